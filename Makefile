@@ -3,6 +3,9 @@
 # ----------------------------------------------------------------------------
 
 CELLS   := nelo_inv_1 nelo_inv_lc_1 nelo_tap
+LOGIC   := nelo_inv_1 nelo_inv_lc_1
+CENTRAL := nelo_inv_1 nelo_inv_lc_1 nelo_tap
+CORNERS := tt_3p30V_25C ss_3p00V_125C
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 BUILD   := build
@@ -12,10 +15,16 @@ export PDK      := ihp-sg13g2
 
 GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF     := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/nelo_site.lef
+NETLIST := $(LOGIC:%=$(BUILD)/extracted/%.spice)
+LIB     := $(CORNERS:%=$(BUILD)/lib/nelo_%.lib)
+LIB_CENTRAL := $(CORNERS:%=$(BUILD)/lib/central/nelo_%.lib)
+VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+SHEETS  := $(CELLS:%=$(BUILD)/datasheets/%.md)
 
-.PHONY: all layout lclayout lef views test signoff clean
+.PHONY: all layout lclayout lef extract char liberty verilog datasheets views \
+        test signoff clean
 
-all: layout lef block
+all: layout lef block liberty verilog datasheets
 
 # ---------------------------------------------------------------- python ---
 
@@ -50,9 +59,47 @@ lef: $(LEF)
 $(LEF) &: $(GDS) cells/*.cdl views/lef.py tech/template.toml | $(PYTHON)
 	$(PYTHON) views/lef.py $(CELLS) --gds $(BUILD)/gds --out $(BUILD)/lef
 
+# -------------------------------------------------------- characterisation ---
+
+extract: $(NETLIST)
+
+$(NETLIST) &: $(GDS) cells/*.cdl signoff/central.toml
+	signoff extract signoff/central.toml $(LOGIC)
+
+char: $(BUILD)/char/summary.json
+
+$(BUILD)/char/summary.json: $(GDS) cells/*.cdl cells/cells.toml char/*.py .spiceinit | $(PYTHON)
+	$(PYTHON) char/characterise.py $(LOGIC) --config signoff/central.toml
+	$(PYTHON) char/timing.py --char $(BUILD)/char --out $(BUILD)/char/timing.md \
+	    --command "make char"
+
+liberty: $(LIB) $(LIB_CENTRAL)
+
+$(BUILD)/lib/nelo_%.lib: $(BUILD)/char/summary.json $(LEF) char/templates/*.j2 | $(PYTHON)
+	$(PYTHON) char/liberty.py $(CELLS) --corner $(firstword $(subst _, ,$*)) --out $(BUILD)/lib
+
+$(BUILD)/lib/central/nelo_%.lib: $(BUILD)/char/summary.json $(LEF) char/templates/*.j2 | $(PYTHON)
+	$(PYTHON) char/liberty.py $(CENTRAL) --corner $(firstword $(subst _, ,$*)) --out $(BUILD)/lib/central
+
+# ----------------------------------------------------------------- views ---
+
+verilog: $(VERILOG)
+
+$(VERILOG) &: $(BUILD)/lib/nelo_tt_3p30V_25C.lib views/verilog.py cells/cells.toml | $(PYTHON)
+	$(PYTHON) views/verilog.py $(CELLS) --lib $< --out $(BUILD)/verilog
+
+datasheets: $(SHEETS)
+
+$(SHEETS) &: $(LIB) $(LEF) views/datasheet.py views/templates/datasheet.md.j2 cells/cells.toml | $(PYTHON)
+	$(PYTHON) views/datasheet.py $(CELLS) --lib $(BUILD)/lib --lef $(BUILD)/lef --out $(BUILD)/datasheets
+
 # Copy the fresh views over the committed ones, which signoff compares.
-views: lef
+views: lef liberty verilog datasheets
 	cp $(BUILD)/lef/*.lef lef/
+	mkdir -p lib verilog doc/datasheets
+	cp $(LIB) lib/
+	cp $(VERILOG) verilog/
+	cp $(SHEETS) doc/datasheets/
 
 # ----------------------------------------------------------------- block ---
 
@@ -60,7 +107,8 @@ include flow/block.mk
 
 # ----------------------------------------------------------------- check ---
 
-test: | $(PYTHON)
+# The simulation tests run on the extracted inverters.
+test: $(NETLIST) | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

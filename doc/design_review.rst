@@ -43,7 +43,8 @@ The findings on ordinary operation are listed in the table below.
      - high
      - The characteriser also writes a Liberty set per stage under
        ``build/lib/STAGE/``.
-     - part not built yet: ``view/liberty``
+     - ``signoff run signoff/central.toml``, check liberty item
+       ``listed``, which reads ``build/lib/central/`` at tt and ss
    * - O3
      - klayout-pex netlists of tapless cells hold NWell and substrate as
        nets on no supply.
@@ -84,7 +85,11 @@ The findings on limits, errors and mode changes are listed below.
      - high
      - Default abstol and gmin. A log with failed stepping, a transient
        operating point or no convergence fails the run.
-     - part not built yet: ``view/liberty``
+     - ``tests/test_char_spice.py`` (each failing log line), and
+       ``tests/test_char_sim.py``, which runs a real operating point that
+       falls back to a transient one and must fail, and holds the LECTOR
+       inverter's leakage with A high against a gear transient run out to
+       20 ms at tt and ss
    * - L2
      - A LECTOR internal node settles as 1/t, so a 1 us gap read the LECTOR
        inverter at 133 times its twin instead of 0.77 times.
@@ -135,7 +140,11 @@ The findings on budgets are listed below.
      - Two corners in CI, one grid point per deck, one thread per ngspice
        run, secant search for constraints, grid set from a measured timing
        record.
-     - part not built yet: ``view/liberty``
+     - ``doc/characterisation_time.md`` from ``make char``. The estimate for
+       the whole library fits the share only with sequential arcs on a
+       4 x 4 grid, a 2 x 2 constraint grid and about 3 secant runs per
+       search, which stays the pending row
+       ``budget/constraint_search`` until a constraint search shows it
    * - B3
      - One demonstrator set of 500 patterns with 10 ms gaps took about 16
        minutes.
@@ -186,3 +195,62 @@ both latch forms, plain and LECTOR, at tt (3.3 V, 25 C) and ss (3.0 V,
        which the latch's setup arc must cover.
      - part not built yet: ``cell/nelo_dlhq_lc_1``, ``cell/nelo_dlhq_1``
        and ``cell/nelo_dllrq_lc_1`` carry the rule and the open-edge bench
+
+3. Review of the central cells after the template
+=================================================
+
+Before the NAND2, sizing, latch, central-block and leakage-study work the
+updated plan was given to one reviewer who had no part in it. Each finding
+came with a failing case from ngspice or Yosys runs on the drawn and
+extracted inverters. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - N1
+     - klayout-pex writes device lines without ``pre_layout``, so the kit's
+       default of 1 applies. The plain inverter with A high leaked 197.5 fA
+       on the netlist of ``signoff extract`` and 404.2 fA on the klayout-pex
+       one.
+     - high
+     - The study writes ``pre_layout=0`` on every device line and fails on
+       a line without it.
+     - part not built yet: ``study/leakage``, ``study/liberty_leakage``
+   * - N2
+     - Yosys with a Liberty file of only the central functions aborts in
+       ABC, or maps only onto the plain twins.
+     - high
+     - The central block stays structural. The demonstrator synthesises its
+       LECTOR and plain copies as separate modules with the other set
+       marked ``dont_use``.
+     - part not built yet: ``block/demo``
+   * - N3
+     - Several latches in one deck, held by ``.nodeset``, came out inverted
+       after a gmin stepping that the log reported as completed.
+     - high
+     - Every storage node is compared with the intended state after each
+       leakage operating point, one cell and one state a deck.
+     - the characteriser already runs one cell and one state a deck, and
+       fails a state whose output is more than 10 % of VDD off its rail
+       (``tests/test_char_benches.py``); the storage-node check waits for
+       ``cell/nelo_dlhq_1``
+   * - N4
+     - Tying only the PMOS bulk terminal to VDD left the klayout-pex well
+       net on capacitors alone, and the fallback printed 375 nA for a
+       95.6 fA inverter.
+     - medium
+     - The study renames the well and substrate nets to VDD and VSS.
+     - part not built yet: ``study/leakage``
+   * - N5
+     - A LECTOR output edge replaced by a straight ramp of the same slew
+       made the next stage's delay up to 17 % short.
+     - medium
+     - A two-stage bench compares the Liberty stage delay with ngspice, and
+       an input waveform or a stated derate keeps the error within 5 %.
+     - part not built yet: ``cell/nelo_nand2_lc_1`` carries the bench

@@ -1,0 +1,248 @@
+# ----------------------------------------------------------------------------
+# liberty.py    Liberty writer for the characterised cells
+# ----------------------------------------------------------------------------
+
+import argparse
+import json
+import pathlib
+import re
+import sys
+
+import jinja2
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from char import library
+
+ROOT = library.ROOT
+TEMPLATES = pathlib.Path(__file__).with_name("templates")
+
+# ------------------------------------------------------------------ grid ---
+
+# Input slews, ns (20 % to 80 %). The fastest edge of the library is a plain
+# output into a single input, about 0.03 ns at tt. A LECTOR rising output
+# into four inverter inputs takes 1.6 ns at tt and 2.1 ns at ss, so the grid
+# ends at 3 ns.
+SLEWS = (0.03, 0.1, 0.3, 1.0, 3.0)
+
+# Loads, pF. One nelo_inv_1 input is 5.2 fF, so the grid runs from under
+# one input (a short wire) to 24 inputs, with four inputs (0.02 pF) in the
+# middle, where the Verilog delays and pin capacitances are taken. A LECTOR
+# output passes 3 ns of slew beyond that, so each output's max_capacitance is
+# the greatest load whose transitions stay on the slew grid.
+LOADS = (0.002, 0.006, 0.02, 0.05, 0.12)
+
+REFERENCE_SLEW = 2          # index of 0.3 ns
+REFERENCE_LOAD = 2          # index of 0.02 pF
+
+
+class LibertyError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------- reductions ---
+
+def greatest(tables):
+    """Entry by entry greatest of equal-shaped tables."""
+    if not tables:
+        raise LibertyError("no table to reduce")
+    shape = (len(tables[0]), len(tables[0][0]))
+    for table in tables:
+        if (len(table), len(table[0])) != shape or any(len(row) != shape[1] for row in table):
+            raise LibertyError("tables of unequal shape")
+        for row in table:
+            for value in row:
+                if value is None or value != value:
+                    raise LibertyError("table holds a missing value")
+    return [[max(table[i][j] for table in tables) for j in range(shape[1])]
+            for i in range(shape[0])]
+
+
+def max_load(transitions):
+    """Greatest grid load at which no output transition runs past the slew grid, pF."""
+    table = greatest(transitions)
+    fitting = [j for j in range(len(LOADS))
+               if all(table[i][j] <= SLEWS[-1] * 1e-9 for i in range(len(SLEWS)))]
+    if not fitting or fitting[0] != 0:
+        raise LibertyError("output transition runs past the slew grid at the least load")
+    limit = 0
+    while limit + 1 in fitting:
+        limit += 1
+    return LOADS[limit]
+
+
+def mean(values):
+    values = list(values)
+    if not values:
+        raise LibertyError("no value to average")
+    return sum(values) / len(values)
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def rows(table, scale):
+    return [", ".join(number(value * scale) for value in row) for row in table]
+
+
+# --------------------------------------------------------------- records ---
+
+def read_record(folder, corner, cell):
+    path = pathlib.Path(folder) / corner / f"{cell}.json"
+    try:
+        record = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise LibertyError(f"{path}: {error}") from error
+    for key in ("cell", "corner", "arcs", "leakage", "slews_ns", "loads_pf"):
+        if key not in record:
+            raise LibertyError(f"{path}: no {key}")
+    if record["cell"] != cell or record["corner"] != corner:
+        raise LibertyError(f"{path}: holds {record['cell']} at {record['corner']}")
+    if tuple(record["slews_ns"]) != SLEWS or tuple(record["loads_pf"]) != LOADS:
+        raise LibertyError(f"{path}: made on another grid")
+    return record
+
+
+def lef_area(path):
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise LibertyError(f"{path}: {error}") from error
+    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.M)
+    if not match:
+        raise LibertyError(f"{path}: no SIZE")
+    return round(float(match.group(1)) * float(match.group(2)), 6)
+
+
+# ------------------------------------------------------------ cell model ---
+
+def pin_capacitance(record, pin, edge):
+    """Greatest input capacitance of the pin's arcs at the reference point, pF."""
+    values = [arc["tables"]["capacitance"][REFERENCE_SLEW][REFERENCE_LOAD]
+              for arc in record["arcs"] if arc["pin"] == pin and arc["input_edge"] == edge]
+    if not values:
+        raise LibertyError(f"{record['cell']}: no {edge} arc from {pin}")
+    return max(values) * 1e12
+
+
+def timing_groups(cell, record, output):
+    groups, powers = [], []
+    arcs = [arc for arc in record["arcs"] if arc["output"] == output]
+    for pin in cell.inputs:
+        own = [arc for arc in arcs if arc["pin"] == pin]
+        if not own:
+            continue
+        sense = library.timing_sense([library.Arc(arc["output"], arc["pin"], arc["sense"], ())
+                                      for arc in own], pin)
+        tables, energy = [], []
+        for edge, delay, slew in (("rise", "cell_rise", "rise_transition"),
+                                  ("fall", "cell_fall", "fall_transition")):
+            edge_arcs = [arc for arc in own if arc["output_edge"] == edge]
+            if not edge_arcs:
+                raise LibertyError(f"{cell.name}: no {edge} arc from {pin} to {output}")
+            tables.append({"kind": delay, "rows": rows(
+                greatest([arc["tables"]["delay"] for arc in edge_arcs]), 1e9)})
+            tables.append({"kind": slew, "rows": rows(
+                greatest([arc["tables"]["transition"] for arc in edge_arcs]), 1e9)})
+            energy.append({"kind": f"{edge}_power", "rows": rows(
+                greatest([arc["tables"]["energy"] for arc in edge_arcs]), 1e12)})
+        tables.sort(key=lambda table: ["cell_rise", "rise_transition", "cell_fall",
+                                       "fall_transition"].index(table["kind"]))
+        groups.append({"pin": pin, "sense": sense, "tables": tables})
+        powers.append({"pin": pin, "tables": energy})
+    limit = max_load([arc["tables"]["transition"] for arc in arcs])
+    return groups, powers, limit
+
+
+def liberty_function(function):
+    return function.text
+
+
+def cell_model(cell, record, area):
+    model = {"name": cell.name, "area": number(area), "physical": cell.physical}
+    if cell.physical:
+        return model
+    states = []
+    for entry in record["leakage"]:
+        vector = {pin: int(value) for pin, value in entry["state"].items()}
+        if sorted(vector) != sorted(cell.inputs):
+            raise LibertyError(f"{cell.name}: leakage state {vector} does not name every input")
+        states.append({"when": library.when(vector), "value": number(entry["power"] * 1e12)})
+    expected = 2 ** len(cell.inputs)
+    if len(states) != expected or len({state["when"] for state in states}) != expected:
+        raise LibertyError(f"{cell.name}: {len(states)} leakage states, expected {expected}")
+    model["leakage"] = states
+    model["leakage_mean"] = number(mean(entry["power"] for entry in record["leakage"]) * 1e12)
+    model["inputs"] = []
+    for pin in cell.inputs:
+        rise = pin_capacitance(record, pin, "rise")
+        fall = pin_capacitance(record, pin, "fall")
+        model["inputs"].append({"name": pin, "capacitance": number((rise + fall) / 2),
+                                "rise_capacitance": number(rise),
+                                "fall_capacitance": number(fall)})
+    model["outputs"] = []
+    for output in cell.outputs:
+        timing, power, limit = timing_groups(cell, record, output)
+        model["outputs"].append({"name": output,
+                                 "function": liberty_function(cell.functions[output]),
+                                 "max_capacitance": number(limit),
+                                 "timing": timing, "power": power})
+    return model
+
+
+# ----------------------------------------------------------------- write ---
+
+def render(corner, models):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                                     trim_blocks=True, lstrip_blocks=True,
+                                     undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    template = environment.get_template("library.lib.j2")
+    return template.render(name=corner.library_name, corner=corner, cells=models,
+                           size=f"{len(SLEWS)}x{len(LOADS)}",
+                           slews=", ".join(number(value) for value in SLEWS),
+                           loads=", ".join(number(value) for value in LOADS),
+                           max_slew=number(SLEWS[-1]))
+
+
+def build(corner_name, cell_names, char_folder, lef_folder):
+    corners = library.read_corners()
+    if corner_name not in corners:
+        raise LibertyError(f"unknown corner {corner_name}")
+    corner = corners[corner_name]
+    cells = library.read_cells()
+    models = []
+    for name in cell_names:
+        if name not in cells:
+            raise LibertyError(f"unknown cell {name}")
+        cell = cells[name]
+        record = None if cell.physical else read_record(char_folder, corner_name, name)
+        area = lef_area(pathlib.Path(lef_folder) / f"{name}.lef")
+        models.append(cell_model(cell, record, area))
+    return corner, render(corner, models)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write a nelo Liberty file")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--char", default=str(ROOT / "build" / "char"))
+    parser.add_argument("--lef", default=str(ROOT / "build" / "lef"))
+    parser.add_argument("--out", required=True, help="folder of the Liberty file")
+    args = parser.parse_args(argv)
+    try:
+        corner, text = build(args.corner, args.cells, args.char, args.lef)
+    except (LibertyError, library.LibraryError) as error:
+        print(f"liberty: {error}", file=sys.stderr)
+        return 1
+    path = pathlib.Path(args.out) / f"{corner.library_name}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(f"liberty: {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,281 @@
+# ----------------------------------------------------------------------------
+# timing.py    CPU record of characterisation and library estimate
+# ----------------------------------------------------------------------------
+
+import argparse
+import json
+import pathlib
+import sys
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from char import benches, liberty, library, spice
+
+CORES = 2
+SHARE_MINUTES = 20.0
+
+# Grid and search options for the sequential cells, in order of preference.
+# Combinational arcs keep the 5 x 5 grid, which costs little. The first
+# option that fits the share is taken for the library.
+OPTIONS = [
+    # arc grid  constraint grid  search       runs per search
+    (5,         3,               "secant",    5),
+    (5,         2,               "secant",    5),
+    (5,         2,               "secant",    3),
+    (4,         2,               "secant",    3),
+    (3,         2,               "secant",    3),
+    (5,         3,               "bisection", 10),
+]
+
+# ------------------------------------------------------------ cell plans ---
+
+# Every cell of the first release with its device count (plain or LECTOR,
+# from the circuits of the architecture), its timing arcs as pins times
+# edges, and its constraint searches (setup, hold, recovery, removal per
+# data edge, and pulse width). Device counts of undrawn cells are estimates.
+PLANNED = [
+    # name               devices  arcs  searches  states
+    ("nelo_inv_1",            2,     2,       0,      2),
+    ("nelo_inv_lc_1",         4,     2,       0,      2),
+    ("nelo_inv_lci_1",        4,     2,       0,      2),
+    ("nelo_nand2_1",          4,     4,       0,      4),
+    ("nelo_nand2_lc_1",       6,     4,       0,      4),
+    ("nelo_nand2_lci_1",      6,     4,       0,      4),
+    ("nelo_dlhq_1",          20,     4,       5,      8),
+    ("nelo_dlhq_lc_1",       32,     4,       5,      8),
+    ("nelo_buf_2",            4,     2,       0,      2),
+    ("nelo_tiehi",            4,     0,       0,      1),
+    ("nelo_tielo",            4,     0,       0,      1),
+    ("nelo_dllrq_1",         26,     5,       9,     16),
+    ("nelo_dllrq_lc_1",      42,     5,       9,     16),
+    ("nelo_lgcp_1",          24,     2,       5,      8),
+    ("nelo_lgcp_lc_1",       38,     2,       5,      8),
+    ("nelo_clkmux2_1",       18,     8,       0,      8),
+    ("nelo_clkmux2_lc_1",    28,     8,       0,      8),
+]
+
+
+class TimingError(ValueError):
+    pass
+
+
+# --------------------------------------------------------------- records ---
+
+def measured(folder, corners, cells):
+    """CPU seconds and runs of each characterised cell and corner."""
+    rows = []
+    for corner in corners:
+        for cell in cells:
+            path = pathlib.Path(folder) / corner / f"{cell}.json"
+            try:
+                record = json.loads(path.read_text())
+                seconds, runs = record["seconds"], record["runs"]
+                rows.append({"cell": cell, "corner": corner,
+                             "arc_seconds": float(seconds["arcs"]),
+                             "arc_runs": int(runs["arcs"]),
+                             "leakage_seconds": float(seconds["leakage"]),
+                             "leakage_runs": int(runs["leakage"])})
+            except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+                raise TimingError(f"{path}: {error}") from error
+            if rows[-1]["arc_runs"] <= 0 or rows[-1]["leakage_runs"] <= 0:
+                raise TimingError(f"{path}: no runs recorded")
+    return rows
+
+
+def fit_line(points):
+    """Least-squares offset and slope of (x, y) points."""
+    if len({x for x, _ in points}) < 2:
+        raise TimingError("a line needs points at two abscissae")
+    x_mean = sum(x for x, _ in points) / len(points)
+    y_mean = sum(y for _, y in points) / len(points)
+    slope = (sum((x - x_mean) * (y - y_mean) for x, y in points)
+             / sum((x - x_mean) ** 2 for x, _ in points))
+    return y_mean - slope * x_mean, slope
+
+
+# ------------------------------------------------------------ run model ---
+
+# The inverters alone cannot tell device count from tail length, so the cost
+# of each added device is measured on chains of the extracted LECTOR inverter
+# with the arc bench's step rule.
+CHAIN_STAGES = (1, 2, 4, 8)
+CHAIN_STOP = 10e-9
+CHAIN_REPEATS = 3                    # the least of three runs, to shed load noise
+
+
+def chain_deck(netlist, corner, stages):
+    lines = [benches.header(f"nelo run-time chain of {stages} LECTOR inverters", netlist, corner),
+             f"VIN n0 0 PWL(0 0 {benches.EDGE_START:g} 0 {benches.EDGE_START + 0.5e-9:g} "
+             f"{corner.vdd:g})"]
+    for stage in range(1, stages + 1):
+        lines.append(f"X{stage} n{stage} n{stage - 1} VDD VSS nelo_inv_lc_1")
+    step = CHAIN_STOP / benches.STEPS_PER_RUN
+    lines += [f"CLOAD n{stages} 0 20f", f".tran {step:g} {CHAIN_STOP:g} 0 {step:g}",
+              ".control", "run", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def chain_slope(netlist, corner, folder):
+    """CPU seconds per added device, from chains of 4 to 32 devices."""
+    points = []
+    for stages in CHAIN_STAGES:
+        deck = chain_deck(netlist, corner, stages)
+        seconds = [spice.run(folder, deck)[2] for _ in range(CHAIN_REPEATS)]
+        points.append((4 * stages, min(seconds)))
+    return fit_line(points)[1], points
+
+
+def per_run_model(rows, devices, slope):
+    """Offset of the run cost, so that the line passes through the measured cells."""
+    offsets = [row["arc_seconds"] / row["arc_runs"] - slope * devices[row["cell"]]
+               for row in rows]
+    return sum(offsets) / len(offsets), slope
+
+
+def library_estimate(rows, corner_count, slope, arc_grid=len(liberty.SLEWS), constraint_grid=3,
+                     search_runs=5):
+    devices = {name: count for name, count, *_ in PLANNED}
+    unknown = [row["cell"] for row in rows if row["cell"] not in devices]
+    if unknown:
+        raise TimingError(f"cells without a plan: {sorted(set(unknown))}")
+    offset, slope = per_run_model(rows, devices, slope)
+    leakage_run = (sum(row["leakage_seconds"] for row in rows)
+                   / sum(row["leakage_runs"] for row in rows))
+    estimate = []
+    for name, count, arcs, searches, states in PLANNED:
+        grid = arc_grid if searches else len(liberty.SLEWS)
+        runs = arcs * grid ** 2 + searches * constraint_grid ** 2 * search_runs
+        seconds = runs * (offset + slope * count) + states * leakage_run
+        estimate.append({"cell": name, "devices": count, "runs": runs, "states": states,
+                         "seconds": seconds * corner_count})
+    total = sum(row["seconds"] for row in estimate)
+    return {"offset": offset, "slope": slope, "leakage_run": leakage_run,
+            "cells": estimate, "cpu_seconds": total,
+            "minutes_on_cores": total / CORES / 60.0}
+
+
+# ---------------------------------------------------------------- report ---
+
+def choose(rows, corner_count, slope, options=OPTIONS):
+    """Estimate of every option; the first that fits the share, else the cheapest."""
+    estimates = [(option, library_estimate(rows, corner_count, slope, option[0], option[1],
+                                           option[3]))
+                 for option in options]
+    for option, estimate in estimates:
+        if estimate["minutes_on_cores"] <= SHARE_MINUTES:
+            return estimates, option, True
+    cheapest = min(estimates, key=lambda pair: pair[1]["minutes_on_cores"])
+    return estimates, cheapest[0], False
+
+
+def report(rows, summary, estimate, corner_count, estimates, chosen, fits, chain, command=""):
+    lines = [
+        "# Characterisation time",
+        "",
+        "Generated by char/timing.py from the records of char/characterise.py "
+        f"({summary['jobs']} ngspice runs on {summary['workers']} workers, "
+        f"{summary['wall_seconds']:.0f} s of wall time"
+        + (f", made by `{command}`" if command else "") + ").",
+        "",
+        "## 1. Measured",
+        "",
+        "The CPU seconds of each cell and corner are listed below, for the transient "
+        "runs of the arc grid and the operating points of the leakage states.",
+        "",
+        "| Cell | Corner | Arc runs | Arc CPU (s) | s per run | Leakage runs | Leakage CPU (s) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        lines.append(f"| {row['cell']} | {row['corner']} | {row['arc_runs']} | "
+                     f"{row['arc_seconds']:.1f} | {row['arc_seconds'] / row['arc_runs']:.2f} | "
+                     f"{row['leakage_runs']} | {row['leakage_seconds']:.2f} |")
+    lines += [
+        "",
+        "## 2. Library estimate",
+        "",
+        "The CPU time of one transient grows with the device count. Chains of the extracted "
+        "LECTOR inverter, run at tt with the step rule of the arc bench, took at least "
+        + ", ".join(f"{seconds:.2f} s for {count} devices" for count, seconds in chain)
+        + f", which gives {estimate['slope']:.4f} s per device. A transient run is taken to "
+        f"cost {estimate['offset']:.3f} s plus that much per device, so that the line passes "
+        f"through the runs above on average, and an operating point "
+        f"{estimate['leakage_run']:.3f} s. With the present "
+        f"{len(liberty.SLEWS)} x {len(liberty.LOADS)} arc grid and searches of 5 secant runs "
+        f"at each point of a 3 x 3 constraint grid, the estimate for every cell of the "
+        f"first release at {corner_count} corners is listed below.",
+        "",
+        "| Cell | Devices | Runs per corner | States | CPU (s) |",
+        "|---|---|---|---|---|",
+    ]
+    for row in estimate["cells"]:
+        lines.append(f"| {row['cell']} | {row['devices']} | {row['runs']} | {row['states']} | "
+                     f"{row['seconds']:.0f} |")
+    verdict = "within" if estimate["minutes_on_cores"] <= SHARE_MINUTES else "over"
+    lines += [
+        "",
+        f"The library comes to {estimate['cpu_seconds'] / 60:.1f} CPU minutes, or "
+        f"{estimate['minutes_on_cores']:.1f} minutes on {CORES} cores, {verdict} the "
+        f"{SHARE_MINUTES:.0f} minute share of extraction and characterisation.",
+        "",
+        "## 3. Grid and search",
+        "",
+        "The options below for the sequential cells were estimated in the same way, in order "
+        "of preference, with every combinational arc on the 5 x 5 grid.",
+        "",
+        "| Sequential arc grid | Constraint grid | Search | Runs per search | Minutes on "
+        f"{CORES} cores |",
+        "|---|---|---|---|---|",
+    ]
+    for (arc_grid, constraint_grid, search, runs), option_estimate in estimates:
+        lines.append(f"| {arc_grid} x {arc_grid} | {constraint_grid} x {constraint_grid} | "
+                     f"{search} | {runs} | {option_estimate['minutes_on_cores']:.1f} |")
+    lines.append("")
+    arc_grid, constraint_grid, search, runs = chosen
+    choice = (f"a {arc_grid} x {arc_grid} grid for their arcs and a {constraint_grid} x "
+              f"{constraint_grid} grid for every constraint, searched by the {search} method "
+              f"in about {runs} runs")
+    if fits:
+        lines.append(f"The sequential cells take the first option within the share: {choice}.")
+    else:
+        minutes = dict((option, value["minutes_on_cores"]) for option, value in estimates)[chosen]
+        lines.append(f"No option fits the share. The sequential cells take the cheapest, "
+                     f"{choice}, which comes to {minutes:.1f} minutes on {CORES} cores. The "
+                     "overrun stands in signoff/pending.")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="record characterisation time")
+    parser.add_argument("--char", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--extracted", default=str(library.ROOT / "build" / "extracted"))
+    parser.add_argument("--command", default="", help="the command that made the records")
+    args = parser.parse_args(argv)
+    folder = pathlib.Path(args.char)
+    try:
+        summary = json.loads((folder / "summary.json").read_text())
+        corners = sorted(path.name for path in folder.iterdir()
+                         if path.is_dir() and path.name in library.read_corners())
+        cells = sorted({path.stem for corner in corners for path in (folder / corner).glob("*.json")})
+        if not corners or not cells:
+            raise TimingError(f"{folder}: no records")
+        rows = measured(folder, corners, cells)
+        netlist = pathlib.Path(args.extracted) / "nelo_inv_lc_1.spice"
+        if not netlist.is_file():
+            raise TimingError(f"{netlist} is missing")
+        slope, chain = chain_slope(netlist, library.read_corners()["tt"], folder / "run" / "chain")
+        estimate = library_estimate(rows, len(corners), slope)
+        estimates, chosen, fits = choose(rows, len(corners), slope)
+    except (OSError, json.JSONDecodeError, KeyError, TimingError, spice.SpiceError) as error:
+        print(f"timing: {error}", file=sys.stderr)
+        return 1
+    pathlib.Path(args.out).write_text(report(rows, summary, estimate, len(corners), estimates,
+                                             chosen, fits, chain, args.command))
+    print(f"timing: {args.out}, library {estimate['minutes_on_cores']:.1f} min on {CORES} cores")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

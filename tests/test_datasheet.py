@@ -1,0 +1,300 @@
+# ----------------------------------------------------------------------------
+# test_datasheet.py    datasheet figures, interpolation and refusals
+# ----------------------------------------------------------------------------
+
+import pathlib
+import shutil
+
+import pytest
+
+from char import library
+from views import datasheet
+from views.datasheet import DatasheetError
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+CORNERS = {"tt": library.Corner("tt", "tt", 3.3, 25.0),
+           "ss": library.Corner("ss", "ss", 3.0, 125.0)}
+
+INVERTER = {"Y": library.Function("!A")}
+PORTS = ["Y", "A", "VDD", "VSS"]
+DIRECTIONS = {"A": "input", "Y": "output", "VDD": "inout", "VSS": "inout"}
+CELLS = {
+    "nelo_inv_1": library.Cell("nelo_inv_1", "Inverter", PORTS, DIRECTIONS, INVERTER,
+                               kit_cell="sg13g2_inv_1"),
+    "nelo_inv_lc_1": library.Cell("nelo_inv_lc_1", "LECTOR inverter", PORTS, DIRECTIONS,
+                                  INVERTER, twin="nelo_inv_1", kit_cell="sg13g2_inv_1"),
+    "nelo_tap": library.Cell("nelo_tap", "Ties", ["VDD", "VSS"],
+                             {"VDD": "inout", "VSS": "inout"}, {}, physical="tap"),
+}
+
+# Points of the kit table between slews 0.174 and 0.3294 and loads 0.001 and
+# 0.0234, whose corners hold 0.2, 0.3 (load up), 0.4 (slew up) and 0.8.
+SLEW_QUARTER = 0.174 + 0.25 * (0.3294 - 0.174)
+LOAD_HALF = (0.001 + 0.0234) / 2
+
+
+# --------------------------------------------------------------- helpers ---
+
+@pytest.fixture
+def tree(tmp_path):
+    folders = {name: tmp_path / name for name in ("lib", "lef", "kit")}
+    for folder in folders.values():
+        folder.mkdir()
+    shutil.copy(CASES / "datasheet_tt.lib", folders["lib"] / "nelo_tt_3p30V_25C.lib")
+    shutil.copy(CASES / "datasheet_ss.lib", folders["lib"] / "nelo_ss_3p00V_125C.lib")
+    shutil.copy(CASES / "datasheet_inv_lc_1.lef", folders["lef"] / "nelo_inv_lc_1.lef")
+    shutil.copy(CASES / "datasheet_tap.lef", folders["lef"] / "nelo_tap.lef")
+    kit = (CASES / "datasheet_kit.lib").read_text()
+    (folders["kit"] / "sg13g2_stdcell_typ_1p20V_25C.lib").write_text(kit)
+    slow = (kit.replace("sg13g2_stdcell_typ_1p20V_25C", "sg13g2_stdcell_slow_1p08V_125C")
+               .replace("nom_voltage : 1.2;", "nom_voltage : 1.08;")
+               .replace("nom_temperature : 25;", "nom_temperature : 125;")
+               .replace("cell_leakage_power : 63;", "cell_leakage_power : 307;"))
+    (folders["kit"] / "sg13g2_stdcell_slow_1p08V_125C.lib").write_text(slow)
+    return folders
+
+
+def edit(path, old, new):
+    source = path.read_text()
+    assert source.count(old) >= 1, old
+    path.write_text(source.replace(old, new))
+
+
+def pages(tree, names=("nelo_inv_lc_1",)):
+    return datasheet.build(names, tree["lib"], tree["lef"], tree["kit"],
+                           cells=CELLS, corners=CORNERS)
+
+
+def model(tree, name="nelo_inv_lc_1"):
+    sources = datasheet.Sources(tree["lib"], tree["lef"], tree["kit"])
+    return datasheet.sheet(CELLS[name], CELLS, CORNERS, sources)
+
+
+def kit_table(kind="cell_rise"):
+    liberty = datasheet.Library(CASES / "datasheet_kit.lib")
+    timing = liberty.cell("sg13g2_inv_1").get_groups("pin", "Y")[0].get_groups("timing")[0]
+    return liberty.table(timing.get_groups(kind)[0], kind)
+
+
+# --------------------------------------------------------- interpolation ---
+
+def test_interpolation_inner_point():
+    table = kit_table()
+    assert datasheet.interpolate(table, SLEW_QUARTER, LOAD_HALF) == pytest.approx(0.3375)
+    assert datasheet.interpolate(table, (0.174 + 0.3294) / 2, LOAD_HALF) == pytest.approx(0.425)
+
+
+def test_interpolation_grid_point():
+    table = kit_table()
+    assert datasheet.interpolate(table, 0.3294, 0.0234) == 0.8
+    assert datasheet.interpolate(table, 0.174, 0.001) == 0.2
+    assert datasheet.interpolate(table, 0.0186, 0.001) == 1.0
+    assert datasheet.interpolate(table, 2.5074, 0.3) == 1.66
+
+
+@pytest.mark.parametrize("slew, load", [(0.0185, 0.02), (2.5075, 0.02),
+                                        (0.3, 0.0009), (0.3, 0.3001)])
+def test_interpolation_outside_table_fails(slew, load):
+    with pytest.raises(DatasheetError, match="outside the table"):
+        datasheet.interpolate(kit_table(), slew, load)
+
+
+def test_reference_point_outside_kit_table_fails(tree):
+    edit(tree["kit"] / "sg13g2_stdcell_slow_1p08V_125C.lib", '"0.001, 0.0234,', '"0.021, 0.0234,')
+    with pytest.raises(DatasheetError, match="sg13g2_stdcell_slow.*outside the table"):
+        pages(tree)
+
+
+def test_kit_figures_at_reference_point(tree):
+    rows = {row["name"]: row["figures"] for row in model(tree)["kit"]["rows"]}
+    # Hand value: s = 0.126 / 0.1554, t = 0.019 / 0.0224 between 0.2, 0.3, 0.4, 0.8.
+    assert rows["Delay A to Y, output rise (ps)"][1] == pytest.approx(653.306, abs=0.01)
+    assert rows["Delay A to Y, output fall (ps)"][1] == pytest.approx(326.653, abs=0.01)
+    assert rows["Mean leakage (pW)"] == pytest.approx([0.3, 63, 20, 307])
+
+
+# ------------------------------------------------------------- figures ---
+
+def test_reference_entry_is_exact(tree):
+    rise, fall = model(tree)["arcs"][0]["edges"]
+    assert rise["edge"] == "rise" and fall["edge"] == "fall"
+    assert rise["delay"] == [0.222 * 1e3, 0.322 * 1e3]
+    assert rise["slew"] == [0.622 * 1e3, 0.722 * 1e3]
+    assert fall["delay"] == [0.422 * 1e3, 0.522 * 1e3]
+    assert fall["slew"] == [0.822 * 1e3, 0.922 * 1e3]
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_rise_and_fall_columns(tree, swapped):
+    if swapped:
+        for path in [*tree["lib"].iterdir(), *tree["kit"].iterdir()]:
+            edit(path, "cell_rise", "cell_was_rise")
+            edit(path, "cell_fall", "cell_rise")
+            edit(path, "cell_was_rise", "cell_fall")
+        for path in tree["lib"].iterdir():
+            edit(path, "rise_transition", "was_rise_transition")
+            edit(path, "fall_transition", "rise_transition")
+            edit(path, "was_rise_transition", "fall_transition")
+    slow = "| 222 | 322 | 622 | 722 |"
+    fast = "| 422 | 522 | 822 | 922 |"
+    rise, fall = (fast, slow) if swapped else (slow, fast)
+    kit_rise, kit_fall = ("327", "653") if swapped else ("653", "327")
+    page = pages(tree)["nelo_inv_lc_1"]
+    assert f"| A to Y | rise {rise}" in page
+    assert f"| A to Y | fall {fall}" in page
+    assert f"| Delay A to Y, output rise (ps) | {rise.split()[1]} | {kit_rise} |" in page
+    assert f"| Delay A to Y, output fall (ps) | {fall.split()[1]} | {kit_fall} |" in page
+
+
+def test_twin_ratio_is_cell_over_twin(tree):
+    twin = model(tree)["twin"]
+    assert twin["mean"] == pytest.approx([0.6, 80])
+    assert twin["ratio"] == pytest.approx([0.5, 0.25])
+    page = pages(tree)["nelo_inv_lc_1"]
+    assert "| Mean of nelo_inv_1 (pW) | 0.600 | 80.0 |" in page
+    assert "| Ratio | 0.500 | 0.250 |" in page
+
+
+def test_leakage_rows(tree):
+    page = pages(tree)["nelo_inv_lc_1"]
+    assert "| A = 0 | `!A` | 0.200 | 10.0 |" in page
+    assert "| A = 1 | `A` | 0.400 | 30.0 |" in page
+    assert "| Mean | | 0.300 | 20.0 |" in page
+
+
+def test_pins_and_size(tree):
+    page = pages(tree)["nelo_inv_lc_1"]
+    assert "| A | input | 5.20 | 4.90 |" in page
+    assert "| 5 | 2.40 | 1 | 5.04 | 12.1 |" in page
+
+
+def test_tap_holds_size_only(tree):
+    page = pages(tree, ["nelo_tap"])["nelo_tap"]
+    assert "It holds no logic" in page
+    assert "## 2. Size" in page
+    assert "| 3 | 1.44 | 1 | 5.04 | 7.26 |" in page
+    assert "## 3." not in page
+
+
+@pytest.mark.parametrize("value, text", [(0.239589, "0.240"), (449.485, "449"),
+                                         (1634.73, "1635"), (-38.19, "-38.2"), (0, "0"),
+                                         (0.2834 * (1 + 1e-6), "0.283")])
+def test_figure(value, text):
+    assert datasheet.figure(value) == text
+
+
+@pytest.mark.parametrize("function, words", [
+    ("!A", "the inverse of A"),
+    ("!(A&B)", "the inverse of (A and B)"),
+    ("A&B|C", "(A and B) or C"),
+    ("A&B&!C", "A and B and not C"),
+])
+def test_function_in_words(function, words):
+    assert datasheet.phrase(library.Function(function).tree, top=True) == words
+
+
+# ------------------------------------------------------------- refusals ---
+
+@pytest.mark.parametrize("old, new, message", [
+    ('value : 30;\n    }\n    pin (A)', 'value : 30;\n    }\n    pin (A', "cannot read the Liberty"),
+    ('"0.32, 0.321, 0.322,', '"0.32, 0.321, 0.3x2,', "cannot read the number"),
+    ('"0.32, 0.321, 0.322, 0.323, 0.324"', '"0.32, 0.321, 0.322, 0.323"', "do not match"),
+    ('time_unit : "1ns"', 'time_unit : "1ps"', "time_unit"),
+    ("variable_1 : input_net_transition", "variable_1 : total_output_net_capacitance",
+     "axes"),
+    ('index_2 ("0.002, 0.006, 0.02,', 'index_2 ("0.002, 0.006, 0.021,',
+     "nelo slew and load grid"),
+])
+def test_garbled_liberty_fails(tree, old, new, message):
+    edit(tree["lib"] / "nelo_ss_3p00V_125C.lib", old, new)
+    with pytest.raises(DatasheetError, match=message):
+        pages(tree)
+
+
+def test_missing_liberty_fails(tree):
+    (tree["lib"] / "nelo_tt_3p30V_25C.lib").unlink()
+    with pytest.raises(DatasheetError, match="nelo_tt_3p30V_25C.lib"):
+        pages(tree)
+
+
+@pytest.mark.parametrize("cell", ["nelo_inv_lc_1", "nelo_inv_1"])
+def test_cell_missing_from_liberty_fails(tree, cell):
+    edit(tree["lib"] / "nelo_ss_3p00V_125C.lib", f"cell ({cell})", "cell (nelo_other)")
+    with pytest.raises(DatasheetError, match=f"nelo_ss_3p00V_125C.lib holds no cell {cell}"):
+        pages(tree)
+
+
+def test_kit_cell_missing_fails(tree):
+    edit(tree["kit"] / "sg13g2_stdcell_typ_1p20V_25C.lib", "cell (sg13g2_inv_1)",
+         "cell (sg13g2_inv_2)")
+    with pytest.raises(DatasheetError, match="holds no cell sg13g2_inv_1"):
+        pages(tree)
+
+
+def test_missing_lef_fails(tree):
+    (tree["lef"] / "nelo_inv_lc_1.lef").unlink()
+    with pytest.raises(DatasheetError, match="nelo_inv_lc_1.lef"):
+        pages(tree)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("SIZE 2.400 BY 5.040 ;", "", "no SIZE"),
+    ("SIZE 2.400 BY", "SIZE 2.4x0 BY", "cannot read the number"),
+    ("MACRO nelo_inv_lc_1", "MACRO nelo_inv_2", "no MACRO"),
+    ("SIZE 2.400 BY", "SIZE 2.410 BY", "sites, expected a whole number"),
+    ("BY 5.040", "BY 5.050", "rows, expected a whole number"),
+])
+def test_garbled_lef_fails(tree, old, new, message):
+    edit(tree["lef"] / "nelo_inv_lc_1.lef", old, new)
+    with pytest.raises(DatasheetError, match=message):
+        pages(tree)
+
+
+def test_duplicated_leakage_state_fails(tree):
+    edit(tree["lib"] / "nelo_tt_3p30V_25C.lib", 'when : "A";\n      value : 0.4;',
+         'when : "!A";\n      value : 0.4;')
+    with pytest.raises(DatasheetError, match="listed twice"):
+        pages(tree)
+
+
+def test_missing_leakage_state_fails(tree):
+    edit(tree["lib"] / "nelo_tt_3p30V_25C.lib",
+         'leakage_power () {\n      when : "A";\n      value : 0.4;\n    }\n', "")
+    with pytest.raises(DatasheetError, match="no leakage for the state A"):
+        pages(tree)
+
+
+@pytest.mark.parametrize("when, message", [("A|!A", "covers 2 input states"),
+                                           ("A&B", "no value for B")])
+def test_leakage_state_not_one_input_state_fails(tree, when, message):
+    edit(tree["lib"] / "nelo_tt_3p30V_25C.lib", 'when : "A";\n      value : 0.4;',
+         f'when : "{when}";\n      value : 0.4;')
+    with pytest.raises(DatasheetError, match=message):
+        pages(tree)
+
+
+# ------------------------------------------------------------ command ---
+
+def test_main_writes_pages(tree, tmp_path, capsys):
+    out = tmp_path / "out"
+    status = datasheet.main(["nelo_inv_lc_1", "nelo_tap", "--lib", str(tree["lib"]),
+                             "--lef", str(tree["lef"]), "--kit", str(tree["kit"]),
+                             "--out", str(out)])
+    assert status == 0
+    page = (out / "nelo_inv_lc_1.md").read_text()
+    assert page.startswith("# nelo_inv_lc_1: ")
+    assert "Generated by views/datasheet.py from " in page.splitlines()[2]
+    assert "nelo_tt_3p30V_25C.lib" in page.splitlines()[2]
+    for text in (str(tmp_path), "/opt", "/work"):
+        assert text not in page
+    assert (out / "nelo_tap.md").exists()
+
+
+def test_main_refuses_with_message(tree, tmp_path, capsys):
+    (tree["lef"] / "nelo_tap.lef").unlink()
+    status = datasheet.main(["nelo_tap", "--lib", str(tree["lib"]), "--lef", str(tree["lef"]),
+                             "--kit", str(tree["kit"]), "--out", str(tmp_path / "out")])
+    assert status == 1
+    assert "nelo_tap.lef" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()

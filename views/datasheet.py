@@ -1,0 +1,554 @@
+# ----------------------------------------------------------------------------
+# datasheet.py    one-page Markdown datasheet of each nelo cell
+# ----------------------------------------------------------------------------
+
+import argparse
+import bisect
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import sys
+
+import jinja2
+from liberty.parser import LibertyParserError, parse_liberty
+from liberty.types import EscapedString
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from char import library                                            # noqa: E402
+from char.liberty import LOADS, REFERENCE_LOAD, REFERENCE_SLEW, SLEWS  # noqa: E402
+from tech import template                                           # noqa: E402
+
+ROOT = library.ROOT
+TEMPLATES = pathlib.Path(__file__).with_name("templates")
+KIT_FOLDER = pathlib.Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "lib"
+
+# Each nelo corner is set beside the kit corner of the same process.
+KIT_CORNERS = {
+    "tt": ("typical", "sg13g2_stdcell_typ_1p20V_25C.lib"),
+    "ss": ("slow",    "sg13g2_stdcell_slow_1p08V_125C.lib"),
+}
+
+UNITS = {"time_unit": "1ns", "leakage_power_unit": "1pW"}
+AXES = ("input_net_transition", "total_output_net_capacitance")
+EDGES = (("rise", "cell_rise", "rise_transition"),
+         ("fall", "cell_fall", "fall_transition"))
+
+
+class DatasheetError(ValueError):
+    pass
+
+
+# --------------------------------------------------------------- figures ---
+
+def figure(value, digits=3):
+    """Value to three significant digits, never in exponent form."""
+    if value == 0:
+        return "0"
+    decimals = max(0, digits - 1 - math.floor(math.log10(abs(value))))
+    return f"{value:.{decimals}f}"
+
+
+def volts(value):
+    text = f"{value:.2f}".rstrip("0")
+    return text + "0" if text.endswith(".") else text
+
+
+# ---------------------------------------------------------------- tables ---
+
+@dataclasses.dataclass(frozen=True)
+class Table:
+    slews: tuple
+    loads: tuple
+    values: tuple
+
+    def at_reference(self, where):
+        """Entry at the reference point of a table on the nelo grid."""
+        same = (len(self.slews) == len(SLEWS) and len(self.loads) == len(LOADS)
+                and all(math.isclose(a, b) for a, b in zip(self.slews, SLEWS))
+                and all(math.isclose(a, b) for a, b in zip(self.loads, LOADS)))
+        if not same:
+            raise DatasheetError(f"{where}: table is not on the nelo slew and load grid")
+        return self.values[REFERENCE_SLEW][REFERENCE_LOAD]
+
+
+def bracket(index, value, axis):
+    if not index[0] <= value <= index[-1]:
+        raise DatasheetError(f"{axis} {value:g} lies outside the table "
+                             f"({index[0]:g} to {index[-1]:g})")
+    upper = min(bisect.bisect_right(index, value), len(index) - 1)
+    lower = upper - 1
+    return lower, upper, (value - index[lower]) / (index[upper] - index[lower])
+
+
+def interpolate(table, slew, load):
+    """Bilinear value between the four neighbouring entries, never extrapolated."""
+    i, i1, s = bracket(table.slews, slew, "slew")
+    j, j1, t = bracket(table.loads, load, "load")
+    v = table.values
+    return ((1 - s) * (1 - t) * v[i][j] + (1 - s) * t * v[i][j1]
+            + s * (1 - t) * v[i1][j] + s * t * v[i1][j1])
+
+
+# --------------------------------------------------------------- Liberty ---
+
+def text(value):
+    return value.value if isinstance(value, EscapedString) else str(value)
+
+
+def number(value, where):
+    try:
+        result = float(text(value))
+    except ValueError:
+        raise DatasheetError(f"{where}: cannot read the number {text(value)!r}") from None
+    if not math.isfinite(result):
+        raise DatasheetError(f"{where}: {text(value)} is not a finite number")
+    return result
+
+
+def numbers(value, where):
+    items = value if isinstance(value, list) else [value]
+    parts = ",".join(text(item) for item in items).split(",")
+    return tuple(number(part.strip(), where) for part in parts)
+
+
+def attribute(group, key, where):
+    values = group.get_attributes(key)
+    if len(values) != 1:
+        raise DatasheetError(f"{where}: {len(values)} {key} attributes, expected one")
+    return values[0]
+
+
+def single(group, kind, name, where):
+    found = [child for child in group.get_groups(kind)
+             if child.args and text(child.args[0]) == name]
+    if len(found) != 1:
+        raise DatasheetError(f"{where}: {len(found)} {kind} groups named {name}, expected one")
+    return found[0]
+
+
+class Library:
+    def __init__(self, path):
+        self.path = pathlib.Path(path)
+        self.name = self.path.name
+        try:
+            source = self.path.read_text()
+        except OSError as error:
+            raise DatasheetError(f"{self.path}: {error.strerror}") from None
+        try:
+            self.group = parse_liberty(source)
+        except LibertyParserError as error:
+            raise DatasheetError(f"{self.name}: cannot read the Liberty ({error})") from None
+        if self.group.group_name != "library":
+            raise DatasheetError(f"{self.name}: top group is {self.group.group_name}, "
+                                 "expected library")
+        self.check_units()
+        self.templates = {text(group.args[0]): group
+                          for group in self.group.get_groups("lu_table_template")
+                          if group.args}
+
+    def check_units(self):
+        for key, unit in UNITS.items():
+            found = text(attribute(self.group, key, self.name))
+            if found != unit:
+                raise DatasheetError(f"{self.name}: {key} is {found}, expected {unit}")
+        load_unit = attribute(self.group, "capacitive_load_unit", self.name)
+        if [text(item).lower() for item in load_unit] not in (["1", "pf"], ["1.0", "pf"]):
+            raise DatasheetError(f"{self.name}: capacitive_load_unit is {load_unit}, "
+                                 "expected 1 pF")
+
+    def cell(self, name):
+        found = [group for group in self.group.get_groups("cell")
+                 if group.args and text(group.args[0]) == name]
+        if not found:
+            raise DatasheetError(f"{self.name} holds no cell {name}")
+        if len(found) > 1:
+            raise DatasheetError(f"{self.name} holds the cell {name} {len(found)} times")
+        return found[0]
+
+    def value(self, key):
+        return number(attribute(self.group, key, self.name), self.name)
+
+    def table(self, group, where):
+        name = text(group.args[0]) if group.args else ""
+        if name not in self.templates:
+            raise DatasheetError(f"{where}: no lu_table_template {name!r}")
+        shape = self.templates[name]
+        axes = tuple(text(attribute(shape, f"variable_{n}", where)) for n in (1, 2))
+        if axes != AXES:
+            raise DatasheetError(f"{where}: table axes are {axes}, expected {AXES}")
+        slews = numbers(attribute(group if "index_1" in group else shape, "index_1", where),
+                        where)
+        loads = numbers(attribute(group if "index_2" in group else shape, "index_2", where),
+                        where)
+        values = attribute(group, "values", where)
+        rows = tuple(numbers(row, where) for row in (values if isinstance(values, list)
+                                                     else [values]))
+        if len(slews) < 2 or len(loads) < 2:
+            raise DatasheetError(f"{where}: table has fewer than two points on an axis")
+        if any(b <= a for a, b in zip(slews, slews[1:])) or \
+                any(b <= a for a, b in zip(loads, loads[1:])):
+            raise DatasheetError(f"{where}: table index does not rise")
+        if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+            raise DatasheetError(f"{where}: table values do not match its index")
+        return Table(slews, loads, rows)
+
+
+# ---------------------------------------------------------- cell figures ---
+
+def timing_tables(liberty, group, cell_name, pin, output, kinds):
+    """Tables of one arc, one for each timing group that names the pin.
+
+    A pin with conditional arcs has several timing groups, and the callers keep
+    the slowest entry of them.
+    """
+    where = f"{liberty.name}, {cell_name} {pin} to {output}"
+    output_group = single(group, "pin", output, f"{liberty.name}, {cell_name}")
+    arcs = [timing for timing in output_group.get_groups("timing")
+            if pin in text(attribute(timing, "related_pin", where)).split()]
+    if not arcs:
+        raise DatasheetError(f"{where}: no timing group")
+    tables = {}
+    for kind in kinds:
+        found = [liberty.table(single_table(timing, kind, where), f"{where}, {kind}")
+                 for timing in arcs]
+        tables[kind] = found
+    return tables
+
+
+def single_table(timing, kind, where):
+    found = timing.get_groups(kind)
+    if len(found) != 1:
+        raise DatasheetError(f"{where}: {len(found)} {kind} tables, expected one")
+    return found[0]
+
+
+def leakage_states(liberty, group, cell):
+    """Leakage of each input state, in the order of library.states."""
+    where = f"{liberty.name}, {cell.name}"
+    vectors = list(library.states(cell.inputs))
+    found = [None] * len(vectors)
+    for entry in group.get_groups("leakage_power"):
+        condition = text(attribute(entry, "when", where))
+        try:
+            function = library.Function(condition)
+            matches = [index for index, vector in enumerate(vectors)
+                       if function.evaluate(vector)]
+        except library.LibraryError as error:
+            raise DatasheetError(f"{where}: leakage state {condition!r}: {error}") from None
+        if len(matches) != 1:
+            raise DatasheetError(f"{where}: leakage state {condition!r} covers "
+                                 f"{len(matches)} input states, expected one")
+        if found[matches[0]] is not None:
+            raise DatasheetError(f"{where}: leakage state {condition!r} is listed twice")
+        found[matches[0]] = (condition, number(attribute(entry, "value", where), where))
+    missing = [library.when(vector) for vector, entry in zip(vectors, found) if entry is None]
+    if missing:
+        raise DatasheetError(f"{where}: no leakage for the state {', '.join(missing)}")
+    return vectors, found
+
+
+def mean(values):
+    return sum(values) / len(values)
+
+
+def corner_figures(liberty, cell):
+    group = liberty.cell(cell.name)
+    where = f"{liberty.name}, {cell.name}"
+    capacitance = {pin: number(attribute(single(group, "pin", pin, where), "capacitance",
+                                         f"{where} pin {pin}"), where) * 1e3
+                   for pin in cell.inputs}
+    arcs = {}
+    for pin, output in arc_pairs(cell):
+        tables = timing_tables(liberty, group, cell.name, pin, output,
+                               [kind for _, delay, slew in EDGES for kind in (delay, slew)])
+        arcs[pin, output] = {kind: max(table.at_reference(f"{where} {pin} to {output}, {kind}")
+                                       for table in found) * 1e3
+                             for kind, found in tables.items()}
+    vectors, states = leakage_states(liberty, group, cell)
+    return {"capacitance": capacitance, "arcs": arcs, "vectors": vectors, "states": states,
+            "leakage": mean([value for _, value in states])}
+
+
+def kit_figures(liberty, kit_cell, pairs):
+    group = liberty.cell(kit_cell)
+    where = f"{liberty.name}, {kit_cell}"
+    slew, load = SLEWS[REFERENCE_SLEW], LOADS[REFERENCE_LOAD]
+    arcs = {}
+    for pin, output in pairs:
+        tables = timing_tables(liberty, group, kit_cell, pin, output,
+                               [kind for _, delay, slew in EDGES for kind in (delay, slew)])
+        arcs[pin, output] = {}
+        for kind, found in tables.items():
+            try:
+                arcs[pin, output][kind] = max(interpolate(table, slew, load)
+                                              for table in found) * 1e3
+            except DatasheetError as error:
+                raise DatasheetError(f"{where} {pin} to {output}, {kind}: {error}") from None
+    return {"arcs": arcs,
+            "leakage": number(attribute(group, "cell_leakage_power", where), where),
+            "vdd": liberty.value("nom_voltage"), "temp": liberty.value("nom_temperature")}
+
+
+def arc_pairs(cell):
+    pairs = []
+    for output in cell.outputs:
+        for pin in cell.inputs:
+            if any(arc.pin == pin and arc.output == output for arc in cell.arcs()):
+                pairs.append((pin, output))
+    return pairs
+
+
+# ------------------------------------------------------------------- LEF ---
+
+def whole(ratio, what, where):
+    count = round(ratio)
+    if count < 1 or not math.isclose(ratio, count, abs_tol=1e-6):
+        raise DatasheetError(f"{where}: {ratio:g} {what}, expected a whole number")
+    return count
+
+
+def read_size(path, name, site):
+    path = pathlib.Path(path)
+    try:
+        source = path.read_text()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+    macro = re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$(.*?)"
+                      rf"^\s*END\s+{re.escape(name)}\s*$", source, re.M | re.S)
+    if not macro:
+        raise DatasheetError(f"{path.name}: no MACRO {name}")
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.M)
+    if not size:
+        raise DatasheetError(f"{path.name}: no SIZE in MACRO {name}")
+    width, height = (number(value, path.name) for value in size.groups())
+    return {"width": width, "height": height, "area": width * height,
+            "sites": whole(width / site.width, "sites", path.name),
+            "rows": whole(height / site.height, "rows", path.name),
+            "site_width": site.width, "row_height": site.height}
+
+
+# -------------------------------------------------------------- function ---
+
+JOINS = {"and": "and", "or": "or", "xor": "exclusive-or"}
+
+
+def flatten(node, kind):
+    if node[0] != kind:
+        return [node]
+    return flatten(node[1], kind) + flatten(node[2], kind)
+
+
+def phrase(node, top=False):
+    kind = node[0]
+    if kind == "name":
+        return node[1]
+    if kind == "const":
+        return f"constant {node[1]}"
+    if kind == "not":
+        inner = phrase(node[1])
+        if node[1][0] in JOINS:
+            inner = f"({inner})"
+        return f"the inverse of {inner}" if top else f"not {inner}"
+    parts = []
+    for part in flatten(node, kind):
+        words = phrase(part)
+        parts.append(f"({words})" if part[0] in JOINS else words)
+    return f" {JOINS[kind]} ".join(parts)
+
+
+def state_name(vector):
+    return ", ".join(f"{pin} = {value}" for pin, value in vector.items())
+
+
+# ---------------------------------------------------------------- sheets ---
+
+class Sources:
+    """Liberty files are parsed once and shared by every sheet."""
+
+    def __init__(self, lib_folder, lef_folder, kit_folder):
+        self.lib_folder = pathlib.Path(lib_folder)
+        self.lef_folder = pathlib.Path(lef_folder)
+        self.kit_folder = pathlib.Path(kit_folder)
+        self.parsed = {}
+
+    def read(self, path):
+        if path not in self.parsed:
+            self.parsed[path] = Library(path)
+        return self.parsed[path]
+
+    def liberty(self, corner):
+        return self.read(self.lib_folder / f"{corner.library_name}.lib")
+
+    def kit(self, corner):
+        if corner.name not in KIT_CORNERS:
+            raise DatasheetError(f"no kit corner is paired with {corner.name}")
+        return self.read(self.kit_folder / KIT_CORNERS[corner.name][1])
+
+    def lef(self, name):
+        return self.lef_folder / f"{name}.lef"
+
+
+def timing_rows(pairs, figures):
+    arcs = []
+    for pin, output in pairs:
+        edges = []
+        for edge, delay, slew in EDGES:
+            edges.append({"edge": edge,
+                          "delay": [corner["arcs"][pin, output][delay] for corner in figures],
+                          "slew": [corner["arcs"][pin, output][slew] for corner in figures]})
+        arcs.append({"name": f"{pin} to {output}", "edges": edges})
+    return arcs
+
+
+def leakage_rows(figures):
+    rows = []
+    for index, vector in enumerate(figures[0]["vectors"]):
+        rows.append({"name": state_name(vector), "when": figures[0]["states"][index][0],
+                     "figures": [corner["states"][index][1] for corner in figures]})
+    return rows
+
+
+def twin_rows(cell, cells, libraries, figures):
+    if cell.twin not in cells:
+        raise DatasheetError(f"{cell.name} names an unknown twin {cell.twin}")
+    twin = cells[cell.twin]
+    means = []
+    for liberty in libraries:
+        _, states = leakage_states(liberty, liberty.cell(twin.name), twin)
+        means.append(mean([value for _, value in states]))
+    if any(value <= 0 for value in means):
+        raise DatasheetError(f"{twin.name}: mean leakage is not above zero")
+    return {"name": twin.name, "mean": means,
+            "ratio": [corner["leakage"] / value for corner, value in zip(figures, means)]}
+
+
+def kit_rows(cell, corners, sources, pairs, figures):
+    found = [kit_figures(sources.kit(corner), cell.kit_cell, pairs) for corner in corners]
+    columns, sides = [], []
+    for corner, kit, own in zip(corners, found, figures):
+        label, file_name = KIT_CORNERS[corner.name]
+        columns += [f"{cell.name} {corner.name}", f"{cell.kit_cell} {label}"]
+        sides.append((own, kit))
+        kit.update(label=label, liberty=file_name, vdd=volts(kit["vdd"]),
+                   text=f"{label} ({volts(kit['vdd'])} V, {kit['temp']:g} C, {file_name})")
+    rows = []
+    for pin, output in pairs:
+        for edge, delay, slew in EDGES:
+            for kind, label in ((delay, "Delay"), (slew, "Output slew")):
+                values = [side["arcs"][pin, output][kind] for pair in sides for side in pair]
+                rows.append({"name": f"{label} {pin} to {output}, output {edge} (ps)",
+                             "figures": values})
+    rows.append({"name": "Mean leakage (pW)",
+                 "figures": [side["leakage"] for pair in sides for side in pair]})
+    return {"cell": cell.kit_cell, "corners": found, "columns": columns, "rows": rows}
+
+
+def sheet(cell, cells, corners, sources):
+    lef = sources.lef(cell.name)
+    model = {"name": cell.name, "title": cell.title, "physical": cell.physical,
+             "twin": None, "kit": None, "lef": lef.name,
+             "size": read_size(lef, cell.name, template.load().site)}
+    if cell.physical:
+        model["sources"] = ["cells/cells.toml", "tech/template.toml", lef.name]
+        return model
+
+    corners = list(corners.values())
+    libraries = [sources.liberty(corner) for corner in corners]
+    figures = [corner_figures(liberty, cell) for liberty in libraries]
+    pairs = arc_pairs(cell)
+    model["corners"] = [{"name": corner.name, "liberty": liberty.name,
+                         "text": f"{corner.name} ({volts(corner.vdd)} V, {corner.temp:g} C)"}
+                        for corner, liberty in zip(corners, libraries)]
+
+    # function and truth table
+    model["functions"] = [{"output": output, "text": function.text,
+                           "words": phrase(function.tree, top=True)}
+                          for output, function in cell.functions.items()]
+    model["truth"] = {"columns": cell.inputs + list(cell.functions), "rows": []}
+    for vector in library.states(cell.inputs):
+        outputs = [function.evaluate(vector) for function in cell.functions.values()]
+        model["truth"]["rows"].append(list(vector.values()) + outputs)
+
+    # pins
+    model["pins"] = [{"name": pin, "direction": "input",
+                      "capacitance": [corner["capacitance"][pin] for corner in figures]}
+                     for pin in cell.inputs]
+    model["pins"] += [{"name": pin, "direction": "output", "capacitance": None}
+                      for pin in cell.outputs]
+    model["supplies"] = [port for port in cell.ports
+                         if port not in cell.inputs and port not in cell.outputs]
+
+    # timing and leakage
+    model["reference"] = {"slew": f"{SLEWS[REFERENCE_SLEW]:g}",
+                          "load": f"{LOADS[REFERENCE_LOAD]:g}"}
+    model["arcs"] = timing_rows(pairs, figures)
+    model["leakage"] = {"states": leakage_rows(figures),
+                        "mean": [corner["leakage"] for corner in figures]}
+    if cell.twin:
+        model["twin"] = twin_rows(cell, cells, libraries, figures)
+    if cell.kit_cell:
+        model["kit"] = kit_rows(cell, corners, sources, pairs, figures)
+
+    model["sources"] = (["cells/cells.toml", "tech/template.toml"]
+                        + [liberty.name for liberty in libraries] + [lef.name])
+    if model["kit"]:
+        model["sources"] += [corner["liberty"] for corner in model["kit"]["corners"]]
+    return model
+
+
+# ----------------------------------------------------------------- write ---
+
+def render(model):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                                     trim_blocks=True, lstrip_blocks=True,
+                                     undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    environment.filters["figure"] = figure
+    environment.filters["cell"] = lambda value: str(value).replace("|", "\\|")
+    return environment.get_template("datasheet.md.j2").render(cell=model)
+
+
+def build(names, lib_folder, lef_folder, kit_folder, cells=None, corners=None):
+    cells = library.read_cells() if cells is None else cells
+    corners = library.read_corners() if corners is None else corners
+    sources = Sources(lib_folder, lef_folder, kit_folder)
+    sheets = {}
+    for name in names:
+        if name not in cells:
+            raise DatasheetError(f"unknown cell {name}")
+        sheets[name] = render(sheet(cells[name], cells, corners, sources))
+    return sheets
+
+
+def kit_default():
+    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_FOLDER
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write nelo cell datasheets")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--lib", default=str(ROOT / "build" / "lib"))
+    parser.add_argument("--lef", default=str(ROOT / "build" / "lef"))
+    parser.add_argument("--kit", default=None, help="folder of the sg13g2_stdcell Liberty")
+    parser.add_argument("--out", required=True, help="folder of the datasheets")
+    args = parser.parse_args(argv)
+    try:
+        sheets = build(args.cells, args.lib, args.lef, args.kit or kit_default())
+    except (DatasheetError, library.LibraryError, template.TemplateError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    folder = pathlib.Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, page in sheets.items():
+        path = folder / f"{name}.md"
+        path.write_text(page)
+        print(f"datasheet: {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

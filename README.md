@@ -7,22 +7,23 @@ nelo is a small open 3.3 V standard-cell library for IHP SG13G2, drawn only with
 Two commands serve on a fresh machine, from the root of a clone:
 
 ```
-make          # builds every cell's GDS and LEF into build/
+make          # builds every cell's views and the central block into build/
 make test     # runs the unit tests with pytest
 ```
 
-`make` creates a Python virtual environment in `.venv` on first use. `make lclayout` draws the lclayout trial of the inverters in a second environment, `.venv-lclayout`, because lclayout 0.0.18 needs klayout 0.29. The library is signed off by the machine's `signoff` command, which the project needs beside the tools listed below. `signoff run signoff/central.toml` judges the central cells, and only a run whose last line reads SIGNOFF PASS is signed off. `bash .ci/run` runs the whole check of continuous integration: installs, tests, build and sign-off.
+`make` creates a Python virtual environment in `.venv` on first use. It draws each cell, writes its LEF, extracts and characterises the logic cells with ngspice at both corners, and writes Liberty, Verilog models and datasheets. `make test` extracts the inverters first, because some tests simulate them. `make views` copies the fresh views over the committed ones in `lef/`, `lib/`, `verilog/` and `doc/datasheets/`. `make lclayout` draws the lclayout trial of the inverters in a second environment, `.venv-lclayout`, because lclayout 0.0.18 needs klayout 0.29. The library is signed off by the machine's `signoff` command, which the project needs beside the tools listed below. `signoff run signoff/central.toml` judges the central cells, and only a run whose last line reads SIGNOFF PASS is signed off. `bash .ci/run` runs the whole check of continuous integration: installs, tests, build and sign-off.
 
 The tools below must be on the machine.
 
 | Tool | Use |
 |---|---|
-| signoff | sign-off: DRC, LVS, extraction, LEF, abutment and every later check |
-| IHP SG13G2 kit in `$PDK_ROOT` | layers, rules, device models, DRC and LVS decks |
+| signoff | sign-off: DRC, LVS, extraction, LEF, abutment, logic, Liberty, arcs and every later check |
+| IHP SG13G2 kit in `$PDK_ROOT` | layers, rules, device models, DRC and LVS decks, sg13g2_stdcell Liberty for comparison |
 | KLayout and its Python module | layout generation, LEF writing |
 | Magic and netgen | used by `signoff` for LVS and extraction |
-| Python 3.11 or newer, make | build |
 | ngspice 45 | characterisation and benches |
+| Icarus Verilog | a unit test of the Verilog models |
+| Python 3.11 or newer, make | build; `requirements.txt` lists the Python packages (jinja2, numpy, pytest, liberty-parser) |
 
 ## 2. Cells
 
@@ -35,6 +36,18 @@ The cells drawn so far are listed below. Widths are in sites of 0.48 um, and eve
 | nelo_tap | well and substrate ties, row end cap | 3 | 7.2576 | klayout.db (layout/draw.py) |
 
 For comparison, sg13g2_inv_1 of the kit covers 1.44 x 3.78 um (5.44 um2) at 1.2 V. The reasons for the choice of generator are given in `layout/README.md`. Every other cell of the library is still open and listed in `signoff/pending`.
+
+The inverters are characterised at the specification's corners tt (3.3 V, 25 C) and ss (3.0 V, 125 C). The table below gives their figures at an input slew of 0.3 ns and a load of 0.02 pF (four `nelo_inv_1` inputs), from the committed Liberty files `lib/nelo_tt_3p30V_25C.lib` and `lib/nelo_ss_3p00V_125C.lib`, which the check rebuilt of `signoff run signoff/central.toml` holds equal to a fresh `make`. The kit's sg13g2_inv_1 runs at its own 1.2 V, and its figures are interpolated to the same point from the kit's typical (1.2 V, 25 C) and slow (1.08 V, 125 C) Liberty files. Delay and slew are in ps, leakage is the mean over the input states in pW.
+
+| Figure | nelo_inv_1 tt | nelo_inv_lc_1 tt | sg13g2_inv_1 typical | nelo_inv_1 ss | nelo_inv_lc_1 ss | sg13g2_inv_1 slow |
+|---|---|---|---|---|---|---|
+| Delay, output rise | 209 | 450 | 181 | 268 | 671 | 245 |
+| Delay, output fall | 170 | 281 | 173 | 231 | 456 | 236 |
+| Slew, output rise | 172 | 1634 | 144 | 240 | 2119 | 185 |
+| Slew, output fall | 159 | 506 | 125 | 195 | 918 | 165 |
+| Leakage | 0.484 | 0.283 | 63.0 | 59.5 | 78.5 | 307 |
+
+The LECTOR inverter leaks 0.585 times its twin at tt but 1.32 times at ss, and its rising edge is about ten times slower. The datasheets in `doc/datasheets/` give every figure of each cell with the run that made it.
 
 ## 3. Row template
 
@@ -52,7 +65,22 @@ The template is fixed in `tech/template.toml`, which the layout generators, the 
 
 Logic cells carry no ties. NWell and ThickGateOx overhang every cell edge by 0.31 um and pSD overhangs the side edges by 0.07 um, so abutted cells merge these layers. A logic cell must never end a row, because its P+ Activ lies only 0.13 um inside its side edge, and `nelo_tap` supplies the NWell needed there. The site is the library's own and does not abut sg13g2_stdcell.
 
-## 4. Sign-off status
+## 4. Characterisation
+
+The characteriser in `char/` runs `signoff extract` for each logic cell and simulates that netlist with the kit's cornerMOShv models, one grid point a deck, in a worker pool of one single-threaded ngspice run per core. Delay is taken from 50 % to 50 %, and slew from 20 % to 80 %, with a straight input ramp. A transient is rerun until its stop time is at least three times the output's 90 % point, because LECTOR tails reach tens of nanoseconds at large loads. The index grid and the reason for each value are given in `char/liberty.py`.
+
+| Item | Method |
+|---|---|
+| Index grid | input slew 0.03, 0.1, 0.3, 1, 3 ns; load 0.002, 0.006, 0.02, 0.05, 0.12 pF |
+| Delay, slew | one transient per grid point and input edge, the slowest side state where several exist |
+| Internal energy | supply energy less leakage and, for a rising output, the load's CV2 |
+| Pin capacitance | input charge over swing at 0.3 ns and 0.02 pF |
+| Leakage | DC operating point per input state with default abstol and gmin, written with a `when` condition; cell_leakage_power is the mean of the states |
+| max_capacitance | greatest grid load whose output transitions stay within 3 ns |
+
+A log with failed gmin or source stepping, a transient operating point, no convergence or any error fails the run, as does an output more than 10 % of VDD off its rail in a leakage state. The CPU time of each cell and corner and an estimate for the whole library are written to `doc/characterisation_time.md`. On two cores the library fits the 20 minute share of extraction and characterisation only with the arcs of sequential cells on a 4 x 4 grid and their constraints on a 2 x 2 grid, searched by the secant method in about three runs, and that choice waits for the first latch to confirm it.
+
+## 5. Sign-off status
 
 Sign-off runs in stages, and each stage is a whole `signoff run` of its own configuration. Only the central stage exists so far.
 
@@ -60,22 +88,25 @@ Sign-off runs in stages, and each stage is a whole `signoff run` of its own conf
 |---|---|---|
 | central | `signoff/central.toml` | nelo_inv_1, nelo_inv_lc_1, nelo_tap |
 
-The checks drc, abutment, lvs, pex, lef, original, lock and rebuilt pass on the three cells, and the check routed passes on the central block. Every item not met yet, and every cell, block, study and fault of the library not built yet, is a row of `signoff/pending`, which CI prints. The files `signoff/*.limits.toml` are the specification's limits and are kept unchanged.
+The checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock and rebuilt pass on the three cells, and the check routed passes on the central block. The tap has no logic, so logic and arcs have nothing to simulate there. Every item not met yet, and every cell, block, study and fault of the library not built yet, is a row of `signoff/pending`, which CI prints. The files `signoff/*.limits.toml` are the specification's limits and are kept unchanged.
 
-## 5. Blocks
+## 6. Blocks
 
 The central block (`flow/central.v`, module nelo_central) is a chain of 18 nelo_inv_1 and 21 nelo_inv_lc_1 cells in two rows of 72 um. OpenROAD places and routes it with `flow/route.tcl` on Metal2 to Metal4, with Metal1 rails and Metal4 straps, and KLayout merges the cells' GDS into the block GDS with `flow/def2gds.py`. `make block` builds it, and `make` includes it.
 
 `nelo_tap` is placed every 30 um, at both ends of every row, and in every gap that placement leaves. A bare gap in a row breaks NW.c1, NW.b and TGO.e, because NWell and ThickGateOx reach only 0.31 um past a cell's side edge. Until the fill cells are drawn, `flow/pack.tcl` moves the cells so that every gap is a whole number of taps, which works only when the free sites of a row segment are a multiple of three.
 
-## 6. Layout
+## 7. Layout and views
 
 | Path | Contents |
 |---|---|
 | `cells/*.cdl` | hand-written transistor netlists, the schematics for LVS |
 | `layout/draw.py`, `layout/plans.py` | klayout.db placer and router, and the cell plans it reads |
-| `views/lef.py` | LEF writer |
+| `char/` | characteriser, Liberty writer and CPU record |
+| `views/lef.py`, `views/verilog.py`, `views/datasheet.py` | LEF, Verilog and datasheet writers |
+| `cells/cells.toml` | function, plain twin and nearest kit cell of each cell |
 | `flow/` | block netlists, OpenROAD script and GDS merge |
-| `lef/` | committed LEF, compared with fresh builds by `signoff` |
+| `lef/`, `lib/`, `verilog/`, `doc/datasheets/` | committed views, compared with fresh builds by `signoff` |
+| `doc/characterisation_time.md` | CPU record of characterisation and the library estimate |
 | `study/prelayout/` | pre-layout benches of the plan's open questions |
 | `doc/design_review.rst` | findings of the design reviews and the tests that cover them |
