@@ -85,12 +85,12 @@ $(BUILD)/lib/central/nelo_%.lib: $(BUILD)/char/summary.json $(LEF) char/template
 
 verilog: $(VERILOG)
 
-$(VERILOG) &: $(BUILD)/lib/nelo_tt_3p30V_25C.lib views/verilog.py cells/cells.toml | $(PYTHON)
+$(VERILOG) &: $(BUILD)/lib/nelo_tt_3p30V_25C.lib views/verilog.py views/liberty_file.py cells/cells.toml | $(PYTHON)
 	$(PYTHON) views/verilog.py $(CELLS) --lib $< --out $(BUILD)/verilog
 
 datasheets: $(SHEETS)
 
-$(SHEETS) &: $(LIB) $(LEF) views/datasheet.py views/templates/datasheet.md.j2 cells/cells.toml | $(PYTHON)
+$(SHEETS) &: $(LIB) $(LEF) views/datasheet.py views/liberty_file.py views/templates/datasheet.md.j2 cells/cells.toml | $(PYTHON)
 	$(PYTHON) views/datasheet.py $(CELLS) --lib $(BUILD)/lib --lef $(BUILD)/lef --out $(BUILD)/datasheets
 
 # Copy the fresh views over the committed ones, which signoff compares.

@@ -9,7 +9,7 @@ import subprocess
 import pytest
 
 from char import library
-from views import verilog
+from views import liberty_file, verilog
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 CASE = CASES / "verilog_inv.lib"
@@ -49,8 +49,8 @@ def test_delay_at_reference_point(tmp_path):
 def test_delay_index_order(tmp_path, monkeypatch):
     # The reference point lies on the diagonal, so a transposed table gives
     # the same entry there. Move it off the diagonal to tell slew from load.
-    monkeypatch.setattr(verilog, "REFERENCE_SLEW", 1)
-    monkeypatch.setattr(verilog, "REFERENCE_LOAD", 3)
+    monkeypatch.setattr(liberty_file, "REFERENCE_SLEW", 1)
+    monkeypatch.setattr(liberty_file, "REFERENCE_LOAD", 3)
     assert paths(models(tmp_path)["nelo_inv_1"]) == ["(A => Y) = (0.33, 0.235);"]
 
 
@@ -132,28 +132,28 @@ def test_expression_brackets():
     ('function : "!A";', 'function : "A";', "disagrees with '!A' of cells.toml at !A"),
     ('function : "!A";', 'function : "!B";', "reads unknown pins"),
     ('function : "!A";', 'function : "!(A";', "ends too early"),
-    ('function : "!A";', "", "pin Y: no function"),
+    ('function : "!A";', "", "pin Y: 0 function attributes"),
     ('function : "!A";', 'function : "!A";\n      function : "!A";', "2 function attributes"),
-    ('time_unit : "1ns";', 'time_unit : "1ps";', "time_unit must be 1ns"),
-    ('time_unit : "1ns";', "", "time_unit must be 1ns"),
+    ('time_unit : "1ns";', 'time_unit : "1ps";', "time_unit is 1ps, expected 1ns"),
+    ('time_unit : "1ns";', "", "0 time_unit attributes"),
     ("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, ff);",
-     "capacitive_load_unit must be"),
+     "capacitive_load_unit is"),
     ("variable_1 : input_net_transition;", "variable_1 : total_output_net_capacitance;",
-     "indexed by"),
+     "table axes are"),
     ('index_1 ("0.03, 0.1, 0.3, 1, 3");', 'index_1 ("0.03, 0.1, 0.30001, 1, 3");',
-     "index_1 differs"),
+     "not on the nelo slew and load grid"),
     ('index_1 ("0.03, 0.1, 0.3, 1, 3");', 'index_1 ("0.03, 0.1, 0.3, 1");',
-     "index_1 differs"),
+     "table values do not match its index"),
     ('index_2 ("0.002, 0.006, 0.02, 0.05, 0.12");',
-     'index_2 ("0.002, 0.006, 0.02001, 0.05, 0.12");', "index_2 differs"),
-    ('index_2 ("0.002, 0.006, 0.02, 0.05, 0.12");', "", "no single index_2"),
+     'index_2 ("0.002, 0.006, 0.02001, 0.05, 0.12");', "not on the nelo slew and load grid"),
+    ('index_2 ("0.002, 0.006, 0.02, 0.05, 0.12");', "", "0 index_2 attributes"),
     ("cell_rise (delay_5x5) {",
      'cell_rise (delay_5x5) {\n  index_1 ("0.03, 0.1, 0.31, 1, 3");',
-     "cell_rise: index_1 differs"),
-    ("cell_fall (delay_5x5)", "cell_fell (delay_5x5)", "cell_fall: 0 tables"),
-    ("cell_rise (delay_5x5)", "cell_rise (delay_9x9)", "unknown table template delay_9x9"),
-    ('values ("0.2,', 'numbers ("0.2,', "cell_rise: no values"),
-    ('"0.4, 0.41, 0.42, 0.43, 0.44"', '"0.4, 0.41, 0.42, 0.43"', "values are not 5x5"),
+     "cell_rise: table is not on the nelo slew and load grid"),
+    ("cell_fall (delay_5x5)", "cell_fell (delay_5x5)", "0 cell_fall tables"),
+    ("cell_rise (delay_5x5)", "cell_rise (delay_9x9)", "no lu_table_template 'delay_9x9'"),
+    ('values ("0.2,', 'numbers ("0.2,', "cell_rise: 0 values attributes"),
+    ('"0.4, 0.41, 0.42, 0.43, 0.44"', '"0.4, 0.41, 0.42, 0.43"', "table values do not match its index"),
     ("0.42,", "-0.001,", "negative delay"),
     ("timing () {", "timing_off () {", "no timing group from A"),
     ('related_pin : "A";', 'related_pin : "B";', "related_pin B is not an input"),
@@ -161,8 +161,8 @@ def test_expression_brackets():
     ("timing_type : combinational;", "timing_type : rising_edge;",
      "timing_type rising_edge is not modelled"),
     ("pin (Y)", "pin (Z)", "pin Y: 0 pin groups"),
-    ("cell (nelo_inv_1)", "cell (nelo_inv_2)", "no cell nelo_inv_1"),
-    ("cell (nelo_tap)", "cell (nelo_inv_1)", "2 cells named nelo_inv_1"),
+    ("cell (nelo_inv_1)", "cell (nelo_inv_2)", "holds no cell nelo_inv_1"),
+    ("cell (nelo_tap)", "cell (nelo_inv_1)", "holds the cell nelo_inv_1 2 times"),
 ])
 def test_fault_fails(tmp_path, old, new, message):
     with pytest.raises(verilog.VerilogError, match=message):
@@ -177,11 +177,11 @@ def test_two_timing_groups_fail(tmp_path):
 
 
 @pytest.mark.parametrize("content, message", [
-    (TEXT[:len(TEXT) // 2].encode(), "not a readable Liberty file"),
-    (TEXT.replace("pin (A) {", "pin (A) {{").encode(), "not a readable Liberty file"),
-    (b"", "not a readable Liberty file"),
-    (b"cell (nelo_inv_1) { area : 1; }", "holds a cell group, not a library"),
-    (TEXT.replace("0.42, 0.43", "0.42, O.43").encode(), "cannot read the numbers"),
+    (TEXT[:len(TEXT) // 2].encode(), "cannot read the Liberty"),
+    (TEXT.replace("pin (A) {", "pin (A) {{").encode(), "cannot read the Liberty"),
+    (b"", "cannot read the Liberty"),
+    (b"cell (nelo_inv_1) { area : 1; }", "top group is cell, expected library"),
+    (TEXT.replace("0.42, 0.43", "0.42, O.43").encode(), "cannot read the number"),
     (b"\x89PNG\r\n\x1a\n\xff\xfe\x00\x00", "cannot read the Liberty file"),
 ])
 def test_garbled_file_fails(tmp_path, content, message):

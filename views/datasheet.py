@@ -4,7 +4,6 @@
 
 import argparse
 import bisect
-import dataclasses
 import math
 import os
 import pathlib
@@ -12,8 +11,6 @@ import re
 import sys
 
 import jinja2
-from liberty.parser import LibertyParserError, parse_liberty
-from liberty.types import EscapedString
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
@@ -21,6 +18,8 @@ if __package__ in (None, ""):
 from char import library                                            # noqa: E402
 from char.liberty import LOADS, REFERENCE_LOAD, REFERENCE_SLEW, SLEWS  # noqa: E402
 from tech import template                                           # noqa: E402
+from views.liberty_file import (Library, ViewError, attribute, number,  # noqa: E402
+                                single, single_table, text)
 
 ROOT = library.ROOT
 TEMPLATES = pathlib.Path(__file__).with_name("templates")
@@ -32,15 +31,11 @@ KIT_CORNERS = {
     "ss": ("slow",    "sg13g2_stdcell_slow_1p08V_125C.lib"),
 }
 
-UNITS = {"time_unit": "1ns", "leakage_power_unit": "1pW"}
-AXES = ("input_net_transition", "total_output_net_capacitance")
 EDGES = (("rise", "cell_rise", "rise_transition"),
          ("fall", "cell_fall", "fall_transition"))
 
 
-class DatasheetError(ValueError):
-    pass
-
+DatasheetError = ViewError
 
 # --------------------------------------------------------------- figures ---
 
@@ -53,27 +48,11 @@ def figure(value, digits=3):
 
 
 def volts(value):
-    text = f"{value:.2f}".rstrip("0")
-    return text + "0" if text.endswith(".") else text
+    label = f"{value:.2f}".rstrip("0")
+    return label + "0" if label.endswith(".") else label
 
 
 # ---------------------------------------------------------------- tables ---
-
-@dataclasses.dataclass(frozen=True)
-class Table:
-    slews: tuple
-    loads: tuple
-    values: tuple
-
-    def at_reference(self, where):
-        """Entry at the reference point of a table on the nelo grid."""
-        same = (len(self.slews) == len(SLEWS) and len(self.loads) == len(LOADS)
-                and all(math.isclose(a, b) for a, b in zip(self.slews, SLEWS))
-                and all(math.isclose(a, b) for a, b in zip(self.loads, LOADS)))
-        if not same:
-            raise DatasheetError(f"{where}: table is not on the nelo slew and load grid")
-        return self.values[REFERENCE_SLEW][REFERENCE_LOAD]
-
 
 def bracket(index, value, axis):
     if not index[0] <= value <= index[-1]:
@@ -91,110 +70,6 @@ def interpolate(table, slew, load):
     v = table.values
     return ((1 - s) * (1 - t) * v[i][j] + (1 - s) * t * v[i][j1]
             + s * (1 - t) * v[i1][j] + s * t * v[i1][j1])
-
-
-# --------------------------------------------------------------- Liberty ---
-
-def text(value):
-    return value.value if isinstance(value, EscapedString) else str(value)
-
-
-def number(value, where):
-    try:
-        result = float(text(value))
-    except ValueError:
-        raise DatasheetError(f"{where}: cannot read the number {text(value)!r}") from None
-    if not math.isfinite(result):
-        raise DatasheetError(f"{where}: {text(value)} is not a finite number")
-    return result
-
-
-def numbers(value, where):
-    items = value if isinstance(value, list) else [value]
-    parts = ",".join(text(item) for item in items).split(",")
-    return tuple(number(part.strip(), where) for part in parts)
-
-
-def attribute(group, key, where):
-    values = group.get_attributes(key)
-    if len(values) != 1:
-        raise DatasheetError(f"{where}: {len(values)} {key} attributes, expected one")
-    return values[0]
-
-
-def single(group, kind, name, where):
-    found = [child for child in group.get_groups(kind)
-             if child.args and text(child.args[0]) == name]
-    if len(found) != 1:
-        raise DatasheetError(f"{where}: {len(found)} {kind} groups named {name}, expected one")
-    return found[0]
-
-
-class Library:
-    def __init__(self, path):
-        self.path = pathlib.Path(path)
-        self.name = self.path.name
-        try:
-            source = self.path.read_text()
-        except OSError as error:
-            raise DatasheetError(f"{self.path}: {error.strerror}") from None
-        try:
-            self.group = parse_liberty(source)
-        except LibertyParserError as error:
-            raise DatasheetError(f"{self.name}: cannot read the Liberty ({error})") from None
-        if self.group.group_name != "library":
-            raise DatasheetError(f"{self.name}: top group is {self.group.group_name}, "
-                                 "expected library")
-        self.check_units()
-        self.templates = {text(group.args[0]): group
-                          for group in self.group.get_groups("lu_table_template")
-                          if group.args}
-
-    def check_units(self):
-        for key, unit in UNITS.items():
-            found = text(attribute(self.group, key, self.name))
-            if found != unit:
-                raise DatasheetError(f"{self.name}: {key} is {found}, expected {unit}")
-        load_unit = attribute(self.group, "capacitive_load_unit", self.name)
-        if [text(item).lower() for item in load_unit] not in (["1", "pf"], ["1.0", "pf"]):
-            raise DatasheetError(f"{self.name}: capacitive_load_unit is {load_unit}, "
-                                 "expected 1 pF")
-
-    def cell(self, name):
-        found = [group for group in self.group.get_groups("cell")
-                 if group.args and text(group.args[0]) == name]
-        if not found:
-            raise DatasheetError(f"{self.name} holds no cell {name}")
-        if len(found) > 1:
-            raise DatasheetError(f"{self.name} holds the cell {name} {len(found)} times")
-        return found[0]
-
-    def value(self, key):
-        return number(attribute(self.group, key, self.name), self.name)
-
-    def table(self, group, where):
-        name = text(group.args[0]) if group.args else ""
-        if name not in self.templates:
-            raise DatasheetError(f"{where}: no lu_table_template {name!r}")
-        shape = self.templates[name]
-        axes = tuple(text(attribute(shape, f"variable_{n}", where)) for n in (1, 2))
-        if axes != AXES:
-            raise DatasheetError(f"{where}: table axes are {axes}, expected {AXES}")
-        slews = numbers(attribute(group if "index_1" in group else shape, "index_1", where),
-                        where)
-        loads = numbers(attribute(group if "index_2" in group else shape, "index_2", where),
-                        where)
-        values = attribute(group, "values", where)
-        rows = tuple(numbers(row, where) for row in (values if isinstance(values, list)
-                                                     else [values]))
-        if len(slews) < 2 or len(loads) < 2:
-            raise DatasheetError(f"{where}: table has fewer than two points on an axis")
-        if any(b <= a for a, b in zip(slews, slews[1:])) or \
-                any(b <= a for a, b in zip(loads, loads[1:])):
-            raise DatasheetError(f"{where}: table index does not rise")
-        if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
-            raise DatasheetError(f"{where}: table values do not match its index")
-        return Table(slews, loads, rows)
 
 
 # ---------------------------------------------------------- cell figures ---
@@ -217,13 +92,6 @@ def timing_tables(liberty, group, cell_name, pin, output, kinds):
                  for timing in arcs]
         tables[kind] = found
     return tables
-
-
-def single_table(timing, kind, where):
-    found = timing.get_groups(kind)
-    if len(found) != 1:
-        raise DatasheetError(f"{where}: {len(found)} {kind} tables, expected one")
-    return found[0]
 
 
 def leakage_states(liberty, group, cell):

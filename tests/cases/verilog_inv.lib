@@ -4,6 +4,7 @@
 
 library (verilog_inv) {
   time_unit : "1ns";
+  leakage_power_unit : "1pW";
   capacitive_load_unit (1, pf);
 
   lu_table_template (delay_5x5) {
