@@ -132,21 +132,14 @@ def test_leakage_power_counts_every_source():
     assert power == pytest.approx(3.3 * 2e-13 + 3.3 * 1e-14)
 
 
-@pytest.mark.parametrize("level, fails", [(0.09, False), (0.11, True)])
-def test_output_off_its_rail_fails(level, fails):
+@pytest.mark.parametrize("state, level, fails", [
+    (1, 0.09, False), (1, 0.11, True),          # Y low, just inside and past 10 %
+    (0, 0.91, False), (0, 0.89, True),          # Y high
+])
+def test_output_off_its_rail_fails(state, level, fails):
     values = {"i_vdd": -2e-13, "i_a": 0.0, "v_y": level * CORNER.vdd}
     if fails:
         with pytest.raises(benches.BenchError):
-            benches.leakage_power(inverter(), CORNER, {"A": 1}, values)
+            benches.leakage_power(inverter(), CORNER, {"A": state}, values)
     else:
-        benches.leakage_power(inverter(), CORNER, {"A": 1}, values)
-
-
-@pytest.mark.parametrize("level, fails", [(0.91, False), (0.89, True)])
-def test_high_output_off_its_rail_fails(level, fails):
-    values = {"i_vdd": -2e-13, "i_a": 0.0, "v_y": level * CORNER.vdd}
-    if fails:
-        with pytest.raises(benches.BenchError):
-            benches.leakage_power(inverter(), CORNER, {"A": 0}, values)
-    else:
-        benches.leakage_power(inverter(), CORNER, {"A": 0}, values)
+        benches.leakage_power(inverter(), CORNER, {"A": state}, values)
