@@ -114,6 +114,36 @@ def test_kit_figures_at_reference_point(tree):
     assert rows["Mean leakage (pW)"] == pytest.approx([0.3, 63, 20, 307])
 
 
+def kit_with_second_group(tree, first, second):
+    """Kit inverter with two timing groups from A, scaled by first and second."""
+    path = tree["kit"] / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    source = path.read_text()
+    start = source.index("      timing () {")
+    end = source.index("\n      }\n", start) + len("\n      }\n")
+    block = source[start:end]
+
+    def scaled(factor):
+        lines = []
+        for line in block.splitlines(keepends=True):
+            if line.strip().startswith('"') and "index" not in line:
+                values = line.strip().rstrip(", \\\n").strip('"').split(", ")
+                tail = line[line.rindex('"') + 1:]
+                indent = line[:len(line) - len(line.lstrip())]
+                line = indent + '"' + ", ".join(f"{float(value) * factor:g}"
+                                                for value in values) + '"' + tail
+            lines.append(line)
+        return "".join(lines)
+
+    path.write_text(source[:start] + scaled(first) + scaled(second) + source[end:])
+
+
+@pytest.mark.parametrize("first, second", [(1, 2), (2, 1)])
+def test_kit_keeps_the_slowest_timing_group_in_both_orders(tree, first, second):
+    kit_with_second_group(tree, first, second)
+    rows = {row["name"]: row["figures"] for row in model(tree)["kit"]["rows"]}
+    assert rows["Delay A to Y, output rise (ps)"][1] == pytest.approx(2 * 653.306, abs=0.02)
+
+
 # ------------------------------------------------------------- figures ---
 
 def test_reference_entry_is_exact(tree):
