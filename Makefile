@@ -2,9 +2,9 @@
 # Makefile    build and test the nelo library
 # ----------------------------------------------------------------------------
 
-CELLS   := nelo_inv_1 nelo_inv_lc_1 nelo_tap
-LOGIC   := nelo_inv_1 nelo_inv_lc_1
-CENTRAL := nelo_inv_1 nelo_inv_lc_1 nelo_tap
+CELLS   := nelo_inv_1 nelo_inv_lc_1 nelo_nand2_1 nelo_nand2_lc_1 nelo_tap
+LOGIC   := nelo_inv_1 nelo_inv_lc_1 nelo_nand2_1 nelo_nand2_lc_1
+CENTRAL := $(CELLS)
 CORNERS := tt_3p30V_25C ss_3p00V_125C
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
@@ -20,9 +20,10 @@ LIB     := $(CORNERS:%=$(BUILD)/lib/nelo_%.lib)
 LIB_CENTRAL := $(CORNERS:%=$(BUILD)/lib/central/nelo_%.lib)
 VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
 SHEETS  := $(CELLS:%=$(BUILD)/datasheets/%.md)
+STAGE   := $(BUILD)/char/two_stage.json
 
-.PHONY: all layout lclayout lef extract char liberty verilog datasheets views \
-        test signoff clean
+.PHONY: all layout lclayout lef extract char liberty twostage report verilog datasheets \
+        views test signoff clean
 
 all: layout lef block liberty verilog datasheets
 
@@ -42,11 +43,15 @@ $(BUILD)/gds/%.gds: cells/%.cdl layout/draw.py layout/plans.py layout/cdl.py tec
 
 # lclayout 0.0.18 breaks on klayout 0.30, so it has a venv of its own.
 LCLAYOUT := .venv-lclayout/bin/python
-LCLAYOUT_CELLS := nelo_inv_1 nelo_inv_lc_1
+# nelo_nand2_lc_1 is left out because lclayout leaves its Y open and fails its own LVS.
+LCLAYOUT_CELLS := nelo_inv_1 nelo_inv_lc_1 nelo_nand2_1
 
+# lclayout's router and cleaner depend on its solver and graph packages, so
+# those are pinned too.
 $(LCLAYOUT):
 	python3 -m venv .venv-lclayout
-	$(LCLAYOUT) -m pip install --quiet lclayout==0.0.18 klayout==0.29.12
+	$(LCLAYOUT) -m pip install --quiet lclayout==0.0.18 klayout==0.29.12 \
+	    networkx==3.6.1 numpy==2.4.6 PySMT==0.9.6 scipy==1.17.1 z3-solver==5.5.0.0
 
 # Trial drawings for the choice of generator, outside the library build.
 lclayout: $(LCLAYOUT)
@@ -68,18 +73,31 @@ $(NETLIST) &: $(GDS) cells/*.cdl signoff/central.toml
 
 char: $(BUILD)/char/summary.json
 
-$(BUILD)/char/summary.json: $(GDS) cells/*.cdl cells/cells.toml char/*.py .spiceinit | $(PYTHON)
+$(BUILD)/char/summary.json: $(GDS) cells/*.cdl cells/cells.toml char/characterise.py \
+                            char/benches.py char/spice.py char/library.py .spiceinit | $(PYTHON)
 	$(PYTHON) char/characterise.py $(LOGIC) --config signoff/central.toml
-	$(PYTHON) char/timing.py --char $(BUILD)/char --out $(BUILD)/char/timing.md \
-	    --command "make char"
 
 liberty: $(LIB) $(LIB_CENTRAL)
 
-$(BUILD)/lib/nelo_%.lib: $(BUILD)/char/summary.json $(LEF) char/templates/*.j2 | $(PYTHON)
+$(BUILD)/lib/nelo_%.lib: $(BUILD)/char/summary.json $(LEF) char/liberty.py char/templates/*.j2 | $(PYTHON)
 	$(PYTHON) char/liberty.py $(CELLS) --corner $(firstword $(subst _, ,$*)) --out $(BUILD)/lib
 
-$(BUILD)/lib/central/nelo_%.lib: $(BUILD)/char/summary.json $(LEF) char/templates/*.j2 | $(PYTHON)
+$(BUILD)/lib/central/nelo_%.lib: $(BUILD)/char/summary.json $(LEF) char/liberty.py char/templates/*.j2 | $(PYTHON)
 	$(PYTHON) char/liberty.py $(CENTRAL) --corner $(firstword $(subst _, ,$*)) --out $(BUILD)/lib/central
+
+# The two-stage bench reads the Liberty files it checks, and the datasheets
+# state the derate it measures.
+twostage: $(STAGE)
+
+$(STAGE): $(LIB) $(NETLIST) char/twostage.py char/benches.py views/liberty_file.py | $(PYTHON)
+	$(PYTHON) char/twostage.py --lib $(BUILD)/lib --extracted $(BUILD)/extracted \
+	    --out $@ --report $(BUILD)/char/two_stage.md
+
+# Characterisation report, committed as doc/characterisation.md from a run
+# pinned to two cores.
+report: $(BUILD)/char/summary.json $(STAGE) char/timing.py | $(PYTHON)
+	$(PYTHON) char/timing.py --char $(BUILD)/char --stage $(BUILD)/char/two_stage.md \
+	    --out $(BUILD)/char/characterisation.md --command "make char report"
 
 # ----------------------------------------------------------------- views ---
 
@@ -90,8 +108,9 @@ $(VERILOG) &: $(BUILD)/lib/nelo_tt_3p30V_25C.lib views/verilog.py views/liberty_
 
 datasheets: $(SHEETS)
 
-$(SHEETS) &: $(LIB) $(LEF) views/datasheet.py views/liberty_file.py views/templates/datasheet.md.j2 cells/cells.toml | $(PYTHON)
-	$(PYTHON) views/datasheet.py $(CELLS) --lib $(BUILD)/lib --lef $(BUILD)/lef --out $(BUILD)/datasheets
+$(SHEETS) &: $(LIB) $(LEF) $(STAGE) views/datasheet.py views/liberty_file.py views/templates/datasheet.md.j2 cells/cells.toml | $(PYTHON)
+	$(PYTHON) views/datasheet.py $(CELLS) --lib $(BUILD)/lib --lef $(BUILD)/lef \
+	    --stage $(STAGE) --out $(BUILD)/datasheets
 
 # Copy the fresh views over the committed ones, which signoff compares.
 views: lef liberty verilog datasheets

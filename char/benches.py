@@ -113,19 +113,24 @@ def arc_deck(cell, netlist, corner, arc, point, stop):
     lines.append(instance(cell))
     lines.append(f"CLOAD {arc.output} 0 {point.load:.6g}")
     step = min(ramp / STEPS_PER_RAMP, stop / STEPS_PER_RUN)
-    lines += [
+    lines += transient(step, stop, arc_columns(arc))
+    return "\n".join(lines)
+
+
+def transient(step, stop, columns):
+    """Closing lines of a transient deck that writes the columns to wave.txt."""
+    return [
         f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
         "run",
-        "wrdata wave.txt " + " ".join(arc_columns(arc)),
+        "wrdata wave.txt " + " ".join(columns),
         ".endc",
         ".end",
         "",
     ]
-    return "\n".join(lines)
 
 
 def arc_columns(arc):

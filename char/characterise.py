@@ -4,7 +4,6 @@
 
 import argparse
 import json
-import multiprocessing
 import os
 import pathlib
 import subprocess
@@ -28,20 +27,31 @@ class CharError(RuntimeError):
 
 def extract(config, cells, folder):
     """Extracted netlists of the cells, written by signoff extract."""
-    result = subprocess.run(["signoff", "extract", str(config)] + list(cells), cwd=ROOT,
+    names = [cell.name for cell in cells]
+    result = subprocess.run(["signoff", "extract", str(config)] + names, cwd=ROOT,
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise CharError(f"signoff extract failed:\n{result.stdout}{result.stderr}")
-    return {cell: netlist(folder, cell) for cell in cells}
+    return {cell.name: netlist(folder, cell) for cell in cells}
 
 
 def netlist(folder, cell):
-    path = pathlib.Path(folder) / f"{cell}.spice"
+    """Extracted netlist of a cell, its ports in the order of the CDL.
+
+    Every deck places the cell by the CDL's port order, so a netlist that
+    orders them otherwise would wire the bench wrongly.
+    """
+    path = pathlib.Path(folder) / f"{cell.name}.spice"
     if not path.is_file():
         raise CharError(f"no extracted netlist {path}")
-    heads = [line.split()[:2] for line in path.read_text().splitlines() if line.strip()]
-    if [".subckt", cell] not in [[head[0].lower(), head[-1]] for head in heads if len(head) == 2]:
-        raise CharError(f"{path} holds no subcircuit {cell}")
+    heads = [line.split() for line in path.read_text().splitlines()]
+    ports = [head[2:] for head in heads
+             if len(head) >= 2 and head[0].lower() == ".subckt" and head[1] == cell.name]
+    if not ports:
+        raise CharError(f"{path} holds no subcircuit {cell.name}")
+    if ports != [cell.ports]:
+        raise CharError(f"{path}: subcircuit {cell.name} ports {ports}, "
+                        f"expected {cell.ports}")
     return path
 
 
@@ -65,10 +75,8 @@ WORKER = {}
 
 
 def start_worker(cells, corners, netlists, folder):
-    identity = multiprocessing.current_process()._identity
-    number = identity[0] if identity else 0
     WORKER.update(cells=cells, corners=corners, netlists=netlists,
-                  folder=pathlib.Path(folder) / f"worker{number}")
+                  folder=spice.worker_folder(folder))
 
 
 def run_job(job):
@@ -92,23 +100,8 @@ def run_job(job):
 
 
 def run_jobs(jobs, cells, corners, netlists, folder, workers):
-    results = {}
-    arguments = (cells, corners, netlists, folder)
-    if workers <= 1:
-        start_worker(*arguments)
-        outcomes = map(run_job, jobs)
-        for job, result, error in outcomes:
-            if error:
-                raise CharError(error)
-            results[job] = result
-        return results
-    with multiprocessing.Pool(workers, start_worker, arguments) as pool:
-        for job, result, error in pool.imap_unordered(run_job, jobs):
-            if error:
-                pool.terminate()
-                raise CharError(error)
-            results[job] = result
-    return results
+    return spice.run_pool(run_job, jobs, workers, start_worker,
+                          (cells, corners, netlists, folder), CharError)
 
 
 # --------------------------------------------------------------- results ---
@@ -185,11 +178,10 @@ def main(argv=None):
             parser.error(f"unknown corner {name}")
 
     try:
-        names = [cell.name for cell in chosen]
         if args.no_extract:
-            netlists = {name: netlist(args.extracted, name) for name in names}
+            netlists = {cell.name: netlist(args.extracted, cell) for cell in chosen}
         else:
-            netlists = extract(args.config, names, args.extracted)
+            netlists = extract(args.config, chosen, args.extracted)
         jobs = [job for name in corner_names for cell in chosen
                 for job in jobs_of(cell, corners[name])]
         began = time.monotonic()

@@ -4,6 +4,7 @@
 
 import argparse
 import json
+import math
 import pathlib
 import re
 import sys
@@ -29,8 +30,9 @@ SLEWS = (0.03, 0.1, 0.3, 1.0, 3.0)
 # Loads, pF. One nelo_inv_1 input is 5.2 fF, so the grid runs from under
 # one input (a short wire) to 24 inputs, with four inputs (0.02 pF) in the
 # middle, where the Verilog delays and pin capacitances are taken. A LECTOR
-# output passes 3 ns of slew beyond that, so each output's max_capacitance is
-# the greatest load whose transitions stay on the slew grid.
+# output passes 3 ns of slew between 0.02 and 0.05 pF, so each output's
+# max_capacitance is the load at which its slowest transition reaches the top
+# of the slew grid, interpolated along the load axis.
 LOADS = (0.002, 0.006, 0.02, 0.05, 0.12)
 
 REFERENCE_SLEW = 2          # index of 0.3 ns
@@ -60,16 +62,23 @@ def greatest(tables):
 
 
 def max_load(transitions):
-    """Greatest grid load at which no output transition runs past the slew grid, pF."""
+    """Load at which the slowest output transition reaches the top slew, pF.
+
+    The crossing is interpolated linearly between grid loads and rounded down
+    to 0.1 fF. An output that stays within the slew grid gets the top load.
+    """
     table = greatest(transitions)
-    fitting = [j for j in range(len(LOADS))
-               if all(table[i][j] <= SLEWS[-1] * 1e-9 for i in range(len(SLEWS)))]
-    if not fitting or fitting[0] != 0:
-        raise LibertyError("output transition runs past the slew grid at the least load")
-    limit = 0
-    while limit + 1 in fitting:
-        limit += 1
-    return LOADS[limit]
+    top = SLEWS[-1] * 1e-9
+    limit = LOADS[-1]
+    for row in table:
+        if row[0] > top:
+            raise LibertyError("output transition runs past the slew grid at the least load")
+        for j in range(1, len(LOADS)):
+            if row[j] > top:
+                share = (top - row[j - 1]) / (row[j] - row[j - 1])
+                limit = min(limit, LOADS[j - 1] + share * (LOADS[j] - LOADS[j - 1]))
+                break
+    return math.floor(limit * 1e4 + 1e-9) / 1e4
 
 
 def mean(values):
@@ -160,10 +169,8 @@ def liberty_function(function):
     return function.text
 
 
-def cell_model(cell, record, area):
-    model = {"name": cell.name, "area": number(area), "physical": cell.physical}
-    if cell.physical:
-        return model
+def leakage_groups(cell, record):
+    """One leakage_power group per input state, in pW, with its when condition."""
     states = []
     for entry in record["leakage"]:
         vector = {pin: int(value) for pin, value in entry["state"].items()}
@@ -173,7 +180,14 @@ def cell_model(cell, record, area):
     expected = 2 ** len(cell.inputs)
     if len(states) != expected or len({state["when"] for state in states}) != expected:
         raise LibertyError(f"{cell.name}: {len(states)} leakage states, expected {expected}")
-    model["leakage"] = states
+    return states
+
+
+def cell_model(cell, record, area):
+    model = {"name": cell.name, "area": number(area), "physical": cell.physical}
+    if cell.physical:
+        return model
+    model["leakage"] = leakage_groups(cell, record)
     model["leakage_mean"] = number(mean(entry["power"] for entry in record["leakage"]) * 1e12)
     model["inputs"] = []
     for pin in cell.inputs:

@@ -2,6 +2,7 @@
 # spice.py    ngspice runs, log checks and printed figures
 # ----------------------------------------------------------------------------
 
+import multiprocessing
 import os
 import pathlib
 import re
@@ -118,3 +119,34 @@ def run(folder, deck, names=(), program="ngspice"):
     except SpiceError as error:
         raise SpiceError(f"{folder / 'deck.sp'}: {error}") from None
     return values, log, seconds
+
+
+# ------------------------------------------------------------------ pool ---
+
+def worker_folder(folder):
+    """Run folder of the calling pool worker, worker0 outside a pool."""
+    identity = multiprocessing.current_process()._identity
+    return pathlib.Path(folder) / f"worker{identity[0] if identity else 0}"
+
+
+def run_pool(run_job, jobs, workers, start, arguments, error):
+    """Results of run_job by job, one simulation a worker.
+
+    run_job returns (job, result, failure text or None), and the first
+    failure stops the pool and is raised as the given error class.
+    """
+    results = {}
+    if workers <= 1:
+        start(*arguments)
+        for job, result, failure in map(run_job, jobs):
+            if failure:
+                raise error(failure)
+            results[job] = result
+        return results
+    with multiprocessing.Pool(workers, start, arguments) as pool:
+        for job, result, failure in pool.imap_unordered(run_job, jobs):
+            if failure:
+                pool.terminate()
+                raise error(failure)
+            results[job] = result
+    return results

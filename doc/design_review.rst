@@ -140,11 +140,13 @@ The findings on budgets are listed below.
      - Two corners in CI, one grid point per deck, one thread per ngspice
        run, secant search for constraints, grid set from a measured timing
        record.
-     - ``doc/characterisation_time.md`` from ``make char``. The estimate for
-       the whole library fits the share only with sequential arcs on a
-       4 x 4 grid, a 2 x 2 constraint grid and about 3 secant runs per
-       search, which stays the pending row
-       ``budget/constraint_search`` until a constraint search shows it
+     - the characterisation report from ``make char report``, now with
+       the inverter and NAND2 pairs. The estimate for the whole library
+       fits the share only with sequential arcs on a 4 x 4 grid, a 2 x 2
+       constraint grid and about 3 secant runs per search, and a second
+       run on the same machine fitted no option, so the pending row
+       ``budget/constraint_search`` stays until a constraint search shows
+       it
    * - B3
      - One demonstrator set of 500 patterns with 10 ms gaps took about 16
        minutes.
@@ -162,7 +164,8 @@ The findings on budgets are listed below.
        poly alone. The plain inverter is 3 sites wide and the LECTOR
        inverter 5.
      - ``signoff run signoff/central.toml``, checks drc, lvs and abutment
-       on ``nelo_inv_lc_1``
+       on ``nelo_inv_lc_1`` and ``nelo_nand2_lc_1``, whose LCT column
+       uses the same two contact rows
 
 2. Second review of the plan
 ============================
@@ -253,4 +256,13 @@ extracted inverters. The findings are listed in the table below.
      - medium
      - A two-stage bench compares the Liberty stage delay with ngspice, and
        an input waveform or a stated derate keeps the error within 5 %.
-     - part not built yet: ``cell/nelo_nand2_lc_1`` carries the bench
+     - ``char/twostage.py``, run by ``make`` and reported in Section 4 of
+       the characterisation report. Within max_capacitance the error after
+       a LECTOR output was -9.0 % to +9.2 % at tt and ss, and the derate of
+       +5 % after a falling and -4 % after a rising output, stated in the
+       LECTOR datasheets, leaves at most 4.9 %.
+       ``tests/test_char_twostage.py`` holds every such case within 5 % on
+       the committed Liberty files and checks the bench against a
+       ``.meas`` deck. Open fanout outputs and the 0.12 pF load stay
+       outside 5 %: ``bench/two_stage_open_fanout``,
+       ``bench/two_stage_max_load``

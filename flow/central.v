@@ -1,15 +1,16 @@
 // ---------------------------------------------------------------------------
-// central.v    inverter chain through the central cells
+// central.v    inverter chain and NAND2 gates of the central cells
 // ---------------------------------------------------------------------------
 
-module nelo_central (A, Y, Z, W, V);
-  input  A;
-  output Y, Z, W, V;
+module nelo_central (A, B, Y, Z, W, V, U, T);
+  input  A, B;
+  output Y, Z, W, V, U, T;
 
   wire   n01, n02, n03, n04, n05, n06, n07, n08, n09, n10,
          n11, n12, n13, n14, n15, n16, n17, n18, n19, n20,
          n21, n22, n23, n24, n25, n26, n27, n28, n29, n30, n31,
-         m01, m03, m04, m06;
+         m01, m03, m04, m06,
+         k01, k02, k03, k04, k05;
 
   // main chain
   nelo_inv_1    u01 (.A(A), .Y(n01));
@@ -53,5 +54,14 @@ module nelo_central (A, Y, Z, W, V);
   nelo_inv_lc_1 b05 (.A(m03), .Y(W));
   nelo_inv_lc_1 b06 (.A(m04), .Y(m06));
   nelo_inv_lc_1 b07 (.A(m06), .Y(V));
+
+  // NAND2 gates
+  nelo_nand2_1    g01 (.A(n05), .B(B),   .Y(k01));
+  nelo_nand2_lc_1 g02 (.A(k01), .B(n12), .Y(k02));
+  nelo_nand2_lc_1 g03 (.A(n25), .B(k02), .Y(k03));
+  nelo_nand2_1    g04 (.A(k03), .B(k01), .Y(k04));
+  nelo_inv_1      g05 (.A(k04), .Y(k05));
+  nelo_nand2_1    g06 (.A(k05), .B(k02), .Y(U));
+  nelo_nand2_lc_1 g07 (.A(k03), .B(k05), .Y(T));
 
 endmodule

@@ -77,12 +77,20 @@ class CellDrawing:
     def contact_column(self, net, x, y_low, y_high):
         rules = self.tech.rules
         size, space = rules.cont_size, rules.cont_space
-        room = y_high - y_low - 2 * rules.activ_cont
+        low, high = y_low + rules.activ_cont, y_high - rules.activ_cont
+
+        # keep the strap of a signal clear of the rails
+        clear = self.tech.rails.width / 2 + rules.m1_space + rules.m1_endcap
+        if net != "VSS":
+            low = max(low, clear)
+        if net != "VDD":
+            high = min(high, self.height - clear)
+        room = high - low
         count = math.floor((room + space) / (size + space) + 1e-9)
         if count < 1:
             raise LayoutError(f"no room for a contact on {net} at x = {x}")
         stack = count * size + (count - 1) * space
-        first = (y_low + y_high - stack) / 2
+        first = (low + high - stack) / 2
         for k in range(count):
             y = first + k * (size + space)
             self.place_contact(net, x, y + size / 2)
@@ -127,29 +135,44 @@ class CellDrawing:
 
     def orient(self, placed):
         """Return the left and right diffusion net of every placed device."""
-        sides = []
+        runs = []
         for index, (column, device) in enumerate(placed):
-            left_near = index > 0 and placed[index - 1][0] == column - 1
-            right_near = index + 1 < len(placed) and placed[index + 1][0] == column + 1
-            nets = set(device.diffusion())
-            if left_near:
-                shared = nets & set(sides[-1][1:2])
-                if not shared:
-                    raise LayoutError(f"{device.name} shares no diffusion with its left neighbour")
-                left = shared.pop()
-                right = device.source if left == device.drain else device.drain
-            elif right_near:
-                neighbour = placed[index + 1][1]
-                shared = nets & set(neighbour.diffusion())
-                if not shared:
-                    raise LayoutError(f"{device.name} shares no diffusion with its right neighbour")
-                right = shared.pop()
-                left = device.source if right == device.drain else device.drain
+            if index and placed[index - 1][0] == column - 1:
+                runs[-1].append(device)
             else:
-                left, right = ((device.source, device.drain) if device.source in SUPPLIES
-                               else (device.drain, device.source))
-            sides.append((left, right))
+                runs.append([device])
+        sides = []
+        for run in runs:
+            sides += self.orient_run(run)
         return sides
+
+    @staticmethod
+    def orient_run(run):
+        """Orientation of a run of devices that share diffusion in turn.
+
+        Both orientations of the first device are followed along the run. Of
+        those that chain, the one with a supply at its left end is taken, then
+        one with a supply at its right end, so the result never depends on
+        set order.
+        """
+        first = run[0]
+        found = []
+        for start in ((first.drain, first.source), (first.source, first.drain)):
+            sides = [start]
+            for device in run[1:]:
+                left = sides[-1][1]
+                if left not in device.diffusion():
+                    break
+                right = device.source if left == device.drain else device.drain
+                sides.append((left, right))
+            else:
+                found.append(sides)
+        if not found:
+            names = " ".join(device.name for device in run)
+            raise LayoutError(f"devices {names} share no diffusion in turn")
+        found.sort(key=lambda sides: (sides[0][0] not in SUPPLIES,
+                                      sides[-1][1] not in SUPPLIES))
+        return found[0]
 
     def net_needs_contact(self, net, device_names):
         if net in self.circuit.ports:

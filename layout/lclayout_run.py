@@ -5,7 +5,7 @@
 # Runs with the interpreter of .venv-lclayout, which holds lclayout 0.0.18
 # and klayout 0.29:
 #
-#   .venv-lclayout/bin/python layout/lclayout_run.py nelo_inv_1 nelo_inv_lc_1
+#   .venv-lclayout/bin/python layout/lclayout_run.py nelo_inv_1 --out build/lclayout
 
 import argparse
 import ctypes
@@ -220,7 +220,7 @@ def main(argv=None):
         pin_hashing()
     parser = argparse.ArgumentParser(description="Draw nelo cells with lclayout.")
     parser.add_argument("cells", nargs="+")
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "lclayout"))
     parser.add_argument("--keep", help="folder for lclayout's netlist and raw GDS")
     parser.add_argument("--tech", default=str(TECH_FILE), help="lclayout technology file")
     parser.add_argument("-v", "--verbose", action="store_true")

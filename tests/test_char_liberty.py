@@ -77,16 +77,32 @@ def transition_table(slow_column, value):
     return rows
 
 
-@pytest.mark.parametrize("value, limit", [(3.0e-9, 4), (3.001e-9, 3)])
-def test_max_load_just_past_the_slew_grid(value, limit):
-    assert liberty.max_load([transition_table(4, value)]) == liberty.LOADS[limit]
+def test_max_load_at_the_top_slew_keeps_the_top_load():
+    assert liberty.max_load([transition_table(4, 3.0e-9)]) == liberty.LOADS[-1]
+
+
+def test_max_load_just_past_the_top_slew():
+    limit = liberty.max_load([transition_table(4, 3.001e-9)])
+    assert liberty.LOADS[-1] - 2e-4 < limit < liberty.LOADS[-1]
+
+
+def test_max_load_against_a_hand_interpolation():
+    # 0.1 ns at 0.006 pF and 5 ns at 0.02 pF cross 3 ns at 0.01429 pF
+    assert liberty.max_load([transition_table(2, 5e-9)]) == pytest.approx(0.0142)
 
 
 def test_max_load_takes_the_slower_arc_in_both_orders():
-    fast = transition_table(4, 1e-9)
+    fast = transition_table(4, 4e-9)
     slow = transition_table(2, 5e-9)
-    assert liberty.max_load([fast, slow]) == liberty.LOADS[1]
-    assert liberty.max_load([slow, fast]) == liberty.LOADS[1]
+    assert liberty.max_load([fast, slow]) == pytest.approx(0.0142)
+    assert liberty.max_load([slow, fast]) == pytest.approx(0.0142)
+
+
+def test_max_load_takes_the_slowest_row():
+    table = transition_table(4, 4e-9)
+    table[0][3] = 5e-9
+    # row 0 crosses between 0.02 and 0.05 pF, the last row only beyond 0.05 pF
+    assert liberty.max_load([table]) == pytest.approx(0.0377)
 
 
 def test_max_load_with_nothing_on_the_grid_fails():

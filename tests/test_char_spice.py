@@ -81,3 +81,29 @@ def test_garbled_deck_fails(tmp_path):
     deck = "* garbled\nVDD VDD 0\n.control\nop\n.endc\n.end\n"
     with pytest.raises(spice.SpiceError):
         spice.run(tmp_path, deck, ["i_vdd"])
+
+
+# ------------------------------------------------------------------ pool ---
+
+def double(job):
+    return job, 2 * job, ("job 3 failed" if job == 3 else None)
+
+
+def start_nothing():
+    pass
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_pool_returns_each_result(workers):
+    results = spice.run_pool(double, [1, 2, 4], workers, start_nothing, (), RuntimeError)
+    assert results == {1: 2, 2: 4, 4: 8}
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_pool_raises_the_first_failure(workers):
+    with pytest.raises(ValueError, match="job 3 failed"):
+        spice.run_pool(double, [1, 3, 4], workers, start_nothing, (), ValueError)
+
+
+def test_worker_folder_outside_a_pool(tmp_path):
+    assert spice.worker_folder(tmp_path) == tmp_path / "worker0"

@@ -101,6 +101,25 @@ def test_garbled_record_fails(tmp_path):
         timing.measured(tmp_path, ["tt"], ["nelo_inv_1"])
 
 
+def test_stage_section_reads(tmp_path):
+    path = tmp_path / "two_stage.md"
+    path.write_text("## 4. Stage delay\n")
+    assert timing.stage_section(path) == "## 4. Stage delay\n"
+
+
+@pytest.mark.parametrize("text", ["Stage delay\n", ""])
+def test_stage_section_without_title_fails(tmp_path, text):
+    path = tmp_path / "two_stage.md"
+    path.write_text(text)
+    with pytest.raises(timing.TimingError):
+        timing.stage_section(path)
+
+
+def test_missing_stage_section_fails(tmp_path):
+    with pytest.raises(timing.TimingError):
+        timing.stage_section(tmp_path / "two_stage.md")
+
+
 # ------------------------------------------------------------ characterise ---
 
 def test_jobs_cover_the_grid_and_every_state():
@@ -113,13 +132,25 @@ def test_jobs_cover_the_grid_and_every_state():
 
 def test_missing_extracted_netlist_fails(tmp_path):
     with pytest.raises(characterise.CharError):
-        characterise.netlist(tmp_path, "nelo_inv_1")
+        characterise.netlist(tmp_path, library.read_cells()["nelo_inv_1"])
 
 
 def test_netlist_of_another_cell_fails(tmp_path):
     (tmp_path / "nelo_inv_1.spice").write_text(".subckt nelo_inv_lc_1 Y A VDD VSS\n.ends\n")
-    with pytest.raises(characterise.CharError):
-        characterise.netlist(tmp_path, "nelo_inv_1")
+    with pytest.raises(characterise.CharError, match="no subcircuit"):
+        characterise.netlist(tmp_path, library.read_cells()["nelo_inv_1"])
+
+
+def test_netlist_in_the_cdl_port_order_reads(tmp_path):
+    (tmp_path / "nelo_inv_1.spice").write_text(".subckt nelo_inv_1 Y A VDD VSS\n.ends\n")
+    cell = library.read_cells()["nelo_inv_1"]
+    assert characterise.netlist(tmp_path, cell) == tmp_path / "nelo_inv_1.spice"
+
+
+def test_netlist_with_other_port_order_fails(tmp_path):
+    (tmp_path / "nelo_inv_1.spice").write_text(".subckt nelo_inv_1 A Y VDD VSS\n.ends\n")
+    with pytest.raises(characterise.CharError, match="ports"):
+        characterise.netlist(tmp_path, library.read_cells()["nelo_inv_1"])
 
 
 def test_chain_takes_the_least_of_its_repeats_in_both_orders(tmp_path, monkeypatch):

@@ -61,14 +61,18 @@ def edit(path, old, new):
     path.write_text(source.replace(old, new))
 
 
+def stage():
+    return datasheet.read_stage(CASES / "datasheet_stage.json")
+
+
 def pages(tree, names=("nelo_inv_lc_1",)):
     return datasheet.build(names, tree["lib"], tree["lef"], tree["kit"],
-                           cells=CELLS, corners=CORNERS)
+                           cells=CELLS, corners=CORNERS, stage=stage())
 
 
-def model(tree, name="nelo_inv_lc_1"):
+def model(tree, name="nelo_inv_lc_1", record=None):
     sources = datasheet.Sources(tree["lib"], tree["lef"], tree["kit"])
-    return datasheet.sheet(CELLS[name], CELLS, CORNERS, sources)
+    return datasheet.sheet(CELLS[name], CELLS, CORNERS, sources, record or stage())
 
 
 def kit_table(kind="cell_rise"):
@@ -304,12 +308,68 @@ def test_leakage_state_not_one_input_state_fails(tree, when, message):
         pages(tree)
 
 
+# ------------------------------------------------------------- next stage ---
+
+def test_stage_rows_take_the_worst_within_the_limits(tree):
+    found = model(tree)["stage"]
+    assert found["derate"] == {"fall": 5.0, "rise": -4.0}
+    rows = {(row["corner"], row["edge"]): (row["error"], row["derated"])
+            for row in found["rows"]}
+    assert rows[("tt", "fall")] == pytest.approx((-9.0, -4.4))
+    assert rows[("ss", "rise")] == pytest.approx((9.2, 4.9))
+
+
+def test_stage_worst_in_both_orders(tree):
+    record = stage()
+    record["cases"].reverse()
+    rows = {(row["corner"], row["edge"]): row["error"] for row in model(tree, record=record)
+            ["stage"]["rows"]}
+    assert rows[("tt", "fall")] == pytest.approx(-9.0)
+    assert rows[("tt", "rise")] == pytest.approx(5.3)
+
+
+def test_stage_derate_is_on_the_page(tree):
+    page = pages(tree)["nelo_inv_lc_1"]
+    assert "derated by +5 % after a falling edge and -4 % after a rising edge" in page
+    assert "| tt | fall | -9.0 | -4.4 |" in page
+
+
+def test_lector_sheet_without_stage_record_fails(tree):
+    sources = datasheet.Sources(tree["lib"], tree["lef"], tree["kit"])
+    with pytest.raises(DatasheetError, match="no two-stage record"):
+        datasheet.sheet(CELLS["nelo_inv_lc_1"], CELLS, CORNERS, sources)
+
+
+def test_stage_record_without_an_edge_fails(tree):
+    record = stage()
+    record["cases"] = [row for row in record["cases"]
+                       if not (row["corner"] == "ss" and row["driver_edge"] == "fall")]
+    with pytest.raises(DatasheetError, match="no fall of nelo_inv_lc_1 at ss"):
+        model(tree, record=record)
+
+
+def test_stage_record_with_only_the_max_load_fails(tree):
+    record = stage()
+    record["cases"] = [row for row in record["cases"] if row["load"] == "max"]
+    with pytest.raises(DatasheetError, match="holds no"):
+        model(tree, record=record)
+
+
+@pytest.mark.parametrize("text", ['{"cases": [', '{"cases": []}', ""])
+def test_garbled_stage_record_fails(tmp_path, text):
+    path = tmp_path / "two_stage.json"
+    path.write_text(text)
+    with pytest.raises(DatasheetError, match="two-stage record"):
+        datasheet.read_stage(path)
+
+
 # ------------------------------------------------------------ command ---
 
 def test_main_writes_pages(tree, tmp_path, capsys):
     out = tmp_path / "out"
     status = datasheet.main(["nelo_inv_lc_1", "nelo_tap", "--lib", str(tree["lib"]),
                              "--lef", str(tree["lef"]), "--kit", str(tree["kit"]),
+                             "--stage", str(CASES / "datasheet_stage.json"),
                              "--out", str(out)])
     assert status == 0
     page = (out / "nelo_inv_lc_1.md").read_text()

@@ -12,7 +12,7 @@ from layout.plans import Pin, Wire
 from tech import template
 from views import lef
 
-CELLS = ("nelo_inv_1", "nelo_inv_lc_1", "nelo_tap")
+CELLS = ("nelo_inv_1", "nelo_inv_lc_1", "nelo_nand2_1", "nelo_nand2_lc_1", "nelo_tap")
 
 
 @pytest.fixture(scope="module")
@@ -135,3 +135,67 @@ def test_shared_node_fits_narrower_device(tech, left, right):
                 and shape.top * draw.DBU < tech.devices.nmos_top]
     assert len(contacts) == 1
     assert contacts[0].bottom * draw.DBU >= lowest - 1e-6
+
+
+# ------------------------------------------------------ diffusion chains ---
+
+def names(sides):
+    return [net for pair in sides for net in pair]
+
+
+# The PMOS of the plain NAND2 chain either way round, so the supply-left
+# order must win whichever way each device is written.
+@pytest.mark.parametrize("flip", [(), ("MPA",), ("MPB",), ("MPA", "MPB")])
+def test_chain_takes_the_supply_at_its_left_end(flip):
+    subcircuit = copy.deepcopy(circuit("nelo_nand2_1"))
+    for name in flip:
+        device = subcircuit.devices[name]
+        device.drain, device.source = device.source, device.drain
+    run = [subcircuit.devices["MPA"], subcircuit.devices["MPB"]]
+    assert names(draw.CellDrawing.orient_run(run)) == ["VDD", "Y", "Y", "VDD"]
+
+
+def test_chain_with_a_supply_only_at_its_right_end():
+    subcircuit = circuit("nelo_nand2_1")
+    run = [subcircuit.devices["MNA"], subcircuit.devices["MNB"]]
+    assert names(draw.CellDrawing.orient_run(run)) == ["Y", "NS", "NS", "VSS"]
+
+
+def test_lector_chain_has_one_order():
+    subcircuit = circuit("nelo_nand2_lc_1")
+    run = [subcircuit.devices[name] for name in ("MPB", "MPA", "MPL")]
+    assert names(draw.CellDrawing.orient_run(run)) == ["N1", "VDD", "VDD", "N1", "N1", "Y"]
+
+
+def test_chain_without_shared_diffusion_fails(tech):
+    edited = plan("nelo_nand2_lc_1", top=["MPB", "MPL", "MPA"])
+    with pytest.raises(draw.LayoutError, match="share no diffusion in turn"):
+        drawing(tech, "nelo_nand2_lc_1", edited).draw()
+
+
+# ------------------------------------------------------- rail clearance ---
+
+def straps(cell, net):
+    return [strap for strap in cell.straps if strap[0] == net]
+
+
+def test_signal_strap_keeps_clear_of_the_rail(tech):
+    """The 1.10 um NMOS reaches 0.08 um from the VSS rail, closer than M1.b."""
+    cell = drawing(tech, "nelo_nand2_1", plan("nelo_nand2_1")).draw()
+    rail_top = tech.rails.width / 2
+    bottoms = [strap[2] for strap in straps(cell, "Y") if strap[4] < tech.devices.nmos_top + 0.1]
+    assert len(bottoms) == 1
+    assert bottoms[0] >= rail_top + tech.rules.m1_space - 1e-9
+    assert bottoms[0] < rail_top + tech.rules.m1_space + tech.rules.cont_space
+
+
+@pytest.mark.parametrize("width, fits", [(0.30, True), (0.29, False)])
+def test_contact_room_just_past_the_limit(tech, width, fits):
+    subcircuit = copy.deepcopy(circuit("nelo_nand2_1"))
+    subcircuit.devices["MNA"].width = width
+    cell = drawing(tech, "nelo_nand2_1", plan("nelo_nand2_1"), subcircuit)
+    if fits:
+        cell.draw()
+    else:
+        with pytest.raises(draw.LayoutError, match="no room for a contact on Y"):
+            cell.draw()

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import bisect
+import json
 import math
 import os
 import pathlib
@@ -54,22 +54,9 @@ def volts(value):
 
 # ---------------------------------------------------------------- tables ---
 
-def bracket(index, value, axis):
-    if not index[0] <= value <= index[-1]:
-        raise DatasheetError(f"{axis} {value:g} lies outside the table "
-                             f"({index[0]:g} to {index[-1]:g})")
-    upper = min(bisect.bisect_right(index, value), len(index) - 1)
-    lower = upper - 1
-    return lower, upper, (value - index[lower]) / (index[upper] - index[lower])
-
-
 def interpolate(table, slew, load):
     """Bilinear value between the four neighbouring entries, never extrapolated."""
-    i, i1, s = bracket(table.slews, slew, "slew")
-    j, j1, t = bracket(table.loads, load, "load")
-    v = table.values
-    return ((1 - s) * (1 - t) * v[i][j] + (1 - s) * t * v[i][j1]
-            + s * (1 - t) * v[i1][j] + s * t * v[i1][j1])
+    return table.lookup(slew, load)
 
 
 # ---------------------------------------------------------- cell figures ---
@@ -315,7 +302,43 @@ def kit_rows(cell, corners, sources, pairs, figures):
     return {"cell": cell.kit_cell, "corners": found, "columns": columns, "rows": rows}
 
 
-def sheet(cell, cells, corners, sources):
+def read_stage(path):
+    """Record of the two-stage bench, char/twostage.py."""
+    path = pathlib.Path(path)
+    try:
+        record = json.loads(path.read_text())
+        record["cases"], record["derate"], record["within_limits"]
+    except (OSError, json.JSONDecodeError, TypeError, KeyError) as error:
+        raise DatasheetError(f"{path}: cannot read the two-stage record ({error})") from None
+    return record
+
+
+def stage_rows(cell, corners, record):
+    """Worst stage error after each output edge of a LECTOR cell, per corner."""
+    rows = []
+    for corner in corners:
+        for edge in ("fall", "rise"):
+            here = [row for row in record["cases"]
+                    if row.get("driver") == cell.name and row.get("corner") == corner.name
+                    and row.get("driver_edge") == edge
+                    and row.get("load") in record["within_limits"]]
+            if not here:
+                raise DatasheetError(f"two-stage record holds no {edge} of {cell.name} "
+                                     f"at {corner.name}")
+            try:
+                raw = max(here, key=lambda row: abs(row["error"]))["error"]
+                derated = max(here, key=lambda row: abs(row["derated"]))["derated"]
+            except (KeyError, TypeError) as error:
+                raise DatasheetError(f"two-stage record of {cell.name}: {error}") from None
+            rows.append({"corner": corner.name, "edge": edge, "error": raw * 100,
+                         "derated": derated * 100})
+    if set(record["derate"]) != {"fall", "rise"}:
+        raise DatasheetError("two-stage record does not give a derate for both edges")
+    return {"rows": rows, "derate": {edge: value * 100 for edge, value in
+                                     record["derate"].items()}}
+
+
+def sheet(cell, cells, corners, sources, stage=None):
     lef = sources.lef(cell.name)
     model = {"name": cell.name, "title": cell.title, "physical": cell.physical,
              "twin": None, "kit": None, "lef": lef.name,
@@ -356,8 +379,13 @@ def sheet(cell, cells, corners, sources):
     model["arcs"] = timing_rows(pairs, figures)
     model["leakage"] = {"states": leakage_rows(figures),
                         "mean": [corner["leakage"] for corner in figures]}
+    model["stage"] = None
     if cell.twin:
         model["twin"] = twin_rows(cell, cells, libraries, figures)
+        if stage is None:
+            raise DatasheetError(f"{cell.name} is a LECTOR cell and no two-stage record "
+                                 "is given")
+        model["stage"] = stage_rows(cell, corners, stage)
     if cell.kit_cell:
         model["kit"] = kit_rows(cell, corners, sources, pairs, figures)
 
@@ -365,6 +393,8 @@ def sheet(cell, cells, corners, sources):
                         + [liberty.name for liberty in libraries] + [lef.name])
     if model["kit"]:
         model["sources"] += [corner["liberty"] for corner in model["kit"]["corners"]]
+    if model["stage"]:
+        model["sources"].append("the record of char/twostage.py")
     return model
 
 
@@ -380,7 +410,7 @@ def render(model):
     return environment.get_template("datasheet.md.j2").render(cell=model)
 
 
-def build(names, lib_folder, lef_folder, kit_folder, cells=None, corners=None):
+def build(names, lib_folder, lef_folder, kit_folder, cells=None, corners=None, stage=None):
     cells = library.read_cells() if cells is None else cells
     corners = library.read_corners() if corners is None else corners
     sources = Sources(lib_folder, lef_folder, kit_folder)
@@ -388,7 +418,7 @@ def build(names, lib_folder, lef_folder, kit_folder, cells=None, corners=None):
     for name in names:
         if name not in cells:
             raise DatasheetError(f"unknown cell {name}")
-        sheets[name] = render(sheet(cells[name], cells, corners, sources))
+        sheets[name] = render(sheet(cells[name], cells, corners, sources, stage))
     return sheets
 
 
@@ -402,10 +432,17 @@ def main(argv=None):
     parser.add_argument("--lib", default=str(ROOT / "build" / "lib"))
     parser.add_argument("--lef", default=str(ROOT / "build" / "lef"))
     parser.add_argument("--kit", default=None, help="folder of the sg13g2_stdcell Liberty")
+    parser.add_argument("--stage", default=str(ROOT / "build" / "char" / "two_stage.json"),
+                        help="record of char/twostage.py")
     parser.add_argument("--out", required=True, help="folder of the datasheets")
     args = parser.parse_args(argv)
     try:
-        sheets = build(args.cells, args.lib, args.lef, args.kit or kit_default())
+        cells = library.read_cells()
+        stage = None
+        if any(cells[name].twin for name in args.cells if name in cells):
+            stage = read_stage(args.stage)
+        sheets = build(args.cells, args.lib, args.lef, args.kit or kit_default(), cells=cells,
+                       stage=stage)
     except (DatasheetError, library.LibraryError, template.TemplateError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -2,6 +2,7 @@
 # liberty_file.py    Liberty reader shared by the view writers
 # ----------------------------------------------------------------------------
 
+import bisect
 import dataclasses
 import math
 import pathlib
@@ -35,6 +36,42 @@ class Table:
         if not same:
             raise ViewError(f"{where}: table is not on the nelo slew and load grid")
         return self.values[REFERENCE_SLEW][REFERENCE_LOAD]
+
+    def lookup(self, slew, load, extrapolate=False):
+        """Bilinear value at one point, in the table's own units.
+
+        Outside the grid the value is refused, or with extrapolate set it is
+        carried on linearly from the edge cell, as OpenSTA does.
+        """
+        self.check_shape()
+        i, s = self.segment(self.slews, slew, "slew", extrapolate)
+        j, t = self.segment(self.loads, load, "load", extrapolate)
+        v = self.values
+        return ((1 - s) * (1 - t) * v[i][j] + (1 - s) * t * v[i][j + 1]
+                + s * (1 - t) * v[i + 1][j] + s * t * v[i + 1][j + 1])
+
+    def check_shape(self):
+        if len(self.slews) < 2 or len(self.loads) < 2:
+            raise ViewError("table has fewer than two points on an axis")
+        for index in (self.slews, self.loads):
+            if any(b <= a for a, b in zip(index, index[1:])):
+                raise ViewError("table index does not rise")
+        if len(self.values) != len(self.slews) or \
+                any(len(row) != len(self.loads) for row in self.values):
+            raise ViewError("table values do not match its index")
+        if not all(math.isfinite(value) for row in self.values for value in row):
+            raise ViewError("table holds a value that is not finite")
+
+    @staticmethod
+    def segment(index, value, axis, extrapolate):
+        """Lower entry of the index cell holding value, and the share across it."""
+        if not math.isfinite(value):
+            raise ViewError(f"{axis} {value} is not a finite number")
+        if not extrapolate and not index[0] <= value <= index[-1]:
+            raise ViewError(f"{axis} {value:g} lies outside the table "
+                            f"({index[0]:g} to {index[-1]:g})")
+        lower = min(max(bisect.bisect_right(index, value) - 1, 0), len(index) - 2)
+        return lower, (value - index[lower]) / (index[lower + 1] - index[lower])
 
 
 # ---------------------------------------------------------------- values ---

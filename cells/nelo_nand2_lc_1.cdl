@@ -1,0 +1,17 @@
+* ----------------------------------------------------------------------------
+* nelo_nand2_lc_1.cdl    LECTOR two-input NAND, Y-LCT sizing with Y = 1
+* ----------------------------------------------------------------------------
+
+.SUBCKT nelo_nand2_lc_1 Y A B VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+
+* pull-up and pull-down, as in nelo_nand2_1
+MPA N1 A VDD VDD sg13_hv_pmos m=1 w=1.80u l=0.45u ng=1
+MPB N1 B VDD VDD sg13_hv_pmos m=1 w=1.80u l=0.45u ng=1
+MNA N2 A NS VSS sg13_hv_nmos m=1 w=1.10u l=0.45u ng=1
+MNB NS B VSS VSS sg13_hv_nmos m=1 w=1.10u l=0.45u ng=1
+
+* leakage control transistors
+MPL Y N2 N1 VDD sg13_hv_pmos m=1 w=1.80u l=0.45u ng=1
+MNL Y N1 N2 VSS sg13_hv_nmos m=1 w=1.10u l=0.45u ng=1
+.ENDS
