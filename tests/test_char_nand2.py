@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_char_nand2.py    NAND2 leakage states against second decks
+# test_char_nand2.py    NAND2 leakage states and sizing
 # ----------------------------------------------------------------------------
 
 import pathlib
@@ -8,6 +8,7 @@ import pytest
 
 from char import benches, library, spice
 from char import liberty
+from views.liberty_file import Library, attribute, number, single, single_table, text
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -95,3 +96,26 @@ def test_both_inputs_low_against_the_bare_stack(tmp_path, corner_name):
     single, _ = benches.run_leakage(tmp_path / "single", cell, netlist(CELL), corner,
                                     {"A": 0, "B": 1})
     assert single > 2 * power
+
+
+# ----------------------------------------------------------------- sizing ---
+
+@pytest.mark.parametrize("pin", ["A", "B"])
+def test_falling_delay_within_a_fifth_of_the_inverter(pin):
+    """Committed tt Liberty, four nelo_inv_1 inputs, 0.3 ns input slew."""
+    corner = library.read_corners()["tt"]
+    found = Library(ROOT / "lib" / f"{corner.library_name}.lib")
+
+    def fall_table(cell, related):
+        output = single(found.cell(cell), "pin", "Y", cell)
+        timing = [group for group in output.get_groups("timing")
+                  if text(attribute(group, "related_pin", cell)) == related]
+        assert len(timing) == 1
+        return found.table(single_table(timing[0], "cell_fall", cell), cell)
+
+    pin_load = number(attribute(single(found.cell("nelo_inv_1"), "pin", "A", "inv"),
+                                "capacitance", "inv"), "inv")
+    slew, load = liberty.SLEWS[liberty.REFERENCE_SLEW], 4 * pin_load
+    inverter = fall_table("nelo_inv_1", "A").lookup(slew, load)
+    nand = fall_table(CELL, pin).lookup(slew, load)
+    assert abs(nand / inverter - 1) <= 0.2
