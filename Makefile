@@ -89,7 +89,8 @@ $(BUILD)/lib/central/nelo_%.lib: $(BUILD)/char/summary.json $(LEF) char/liberty.
 # state the derate it measures.
 twostage: $(STAGE)
 
-$(STAGE): $(LIB) $(NETLIST) char/twostage.py char/benches.py views/liberty_file.py | $(PYTHON)
+$(STAGE): $(LIB) $(NETLIST) cells/cells.toml char/twostage.py char/benches.py char/spice.py \
+          char/characterise.py char/library.py views/liberty_file.py | $(PYTHON)
 	$(PYTHON) char/twostage.py --lib $(BUILD)/lib --extracted $(BUILD)/extracted \
 	    --out $@ --report $(BUILD)/char/two_stage.md
 

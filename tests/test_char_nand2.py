@@ -6,9 +6,9 @@ import pathlib
 
 import pytest
 
-from char import benches, library, spice
+from char import benches, library, spice, twostage
 from char import liberty
-from views.liberty_file import Library, attribute, number, single, single_table, text
+from views.liberty_file import Library, attribute, number, single
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -106,16 +106,9 @@ def test_falling_delay_within_a_fifth_of_the_inverter(pin):
     corner = library.read_corners()["tt"]
     found = Library(ROOT / "lib" / f"{corner.library_name}.lib")
 
-    def fall_table(cell, related):
-        output = single(found.cell(cell), "pin", "Y", cell)
-        timing = [group for group in output.get_groups("timing")
-                  if text(attribute(group, "related_pin", cell)) == related]
-        assert len(timing) == 1
-        return found.table(single_table(timing[0], "cell_fall", cell), cell)
-
     pin_load = number(attribute(single(found.cell("nelo_inv_1"), "pin", "A", "inv"),
                                 "capacitance", "inv"), "inv")
     slew, load = liberty.SLEWS[liberty.REFERENCE_SLEW], 4 * pin_load
-    inverter = fall_table("nelo_inv_1", "A").lookup(slew, load)
-    nand = fall_table(CELL, pin).lookup(slew, load)
+    inverter = twostage.arc_table(found, "nelo_inv_1", "A", "Y", "cell_fall").lookup(slew, load)
+    nand = twostage.arc_table(found, CELL, pin, "Y", "cell_fall").lookup(slew, load)
     assert abs(nand / inverter - 1) <= 0.2
