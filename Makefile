@@ -2,9 +2,11 @@
 # Makefile    build and test the nelo library
 # ----------------------------------------------------------------------------
 
-CELLS   := nelo_inv_1 nelo_inv_lc_1 nelo_nand2_1 nelo_nand2_lc_1 nelo_tap
+CELLS   := nelo_inv_1 nelo_inv_lc_1 nelo_nand2_1 nelo_nand2_lc_1 nelo_dlhq_1 nelo_tap
 LOGIC   := nelo_inv_1 nelo_inv_lc_1 nelo_nand2_1 nelo_nand2_lc_1
-CENTRAL := $(CELLS)
+# nelo_dlhq_1 is drawn and signed off as layout; its characterisation is still to come
+MODELLED := $(LOGIC) nelo_tap
+CENTRAL := $(MODELLED)
 CORNERS := tt_3p30V_25C ss_3p00V_125C
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
@@ -18,8 +20,8 @@ LEF     := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/nelo_site.lef
 NETLIST := $(LOGIC:%=$(BUILD)/extracted/%.spice)
 LIB     := $(CORNERS:%=$(BUILD)/lib/nelo_%.lib)
 LIB_CENTRAL := $(CORNERS:%=$(BUILD)/lib/central/nelo_%.lib)
-VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
-SHEETS  := $(CELLS:%=$(BUILD)/datasheets/%.md)
+VERILOG := $(MODELLED:%=$(BUILD)/verilog/%.v)
+SHEETS  := $(MODELLED:%=$(BUILD)/datasheets/%.md)
 STAGE   := $(BUILD)/char/two_stage.json
 
 .PHONY: all layout lclayout lef extract char liberty twostage report verilog datasheets \
@@ -38,13 +40,14 @@ $(PYTHON): requirements.txt
 
 layout: $(GDS)
 
-$(BUILD)/gds/%.gds: cells/%.cdl layout/draw.py layout/plans.py layout/cdl.py tech/template.toml tech/template.py | $(PYTHON)
+$(BUILD)/gds/%.gds: cells/%.cdl layout/draw.py layout/place.py layout/route.py layout/plans.py \
+                    layout/cdl.py tech/template.toml tech/template.py | $(PYTHON)
 	$(PYTHON) layout/draw.py $* --out $(BUILD)/gds
 
 # lclayout 0.0.18 breaks on klayout 0.30, so it has a venv of its own.
 LCLAYOUT := .venv-lclayout/bin/python
 # nelo_nand2_lc_1 is left out because lclayout leaves its Y open and fails its own LVS.
-LCLAYOUT_CELLS := nelo_inv_1 nelo_inv_lc_1 nelo_nand2_1
+LCLAYOUT_CELLS := nelo_inv_1 nelo_inv_lc_1 nelo_nand2_1 nelo_dlhq_1
 
 # lclayout's router and cleaner depend on its solver and graph packages, so
 # those are pinned too.
@@ -80,7 +83,7 @@ $(BUILD)/char/summary.json: $(GDS) cells/*.cdl cells/cells.toml char/characteris
 liberty: $(LIB) $(LIB_CENTRAL)
 
 $(BUILD)/lib/nelo_%.lib: $(BUILD)/char/summary.json $(LEF) char/liberty.py char/templates/*.j2 | $(PYTHON)
-	$(PYTHON) char/liberty.py $(CELLS) --corner $(firstword $(subst _, ,$*)) --out $(BUILD)/lib
+	$(PYTHON) char/liberty.py $(MODELLED) --corner $(firstword $(subst _, ,$*)) --out $(BUILD)/lib
 
 $(BUILD)/lib/central/nelo_%.lib: $(BUILD)/char/summary.json $(LEF) char/liberty.py char/templates/*.j2 | $(PYTHON)
 	$(PYTHON) char/liberty.py $(CENTRAL) --corner $(firstword $(subst _, ,$*)) --out $(BUILD)/lib/central
@@ -105,12 +108,12 @@ report: $(BUILD)/char/summary.json $(STAGE) char/timing.py | $(PYTHON)
 verilog: $(VERILOG)
 
 $(VERILOG) &: $(BUILD)/lib/nelo_tt_3p30V_25C.lib views/verilog.py views/liberty_file.py cells/cells.toml | $(PYTHON)
-	$(PYTHON) views/verilog.py $(CELLS) --lib $< --out $(BUILD)/verilog
+	$(PYTHON) views/verilog.py $(MODELLED) --lib $< --out $(BUILD)/verilog
 
 datasheets: $(SHEETS)
 
 $(SHEETS) &: $(LIB) $(LEF) $(STAGE) views/datasheet.py views/liberty_file.py views/templates/datasheet.md.j2 cells/cells.toml | $(PYTHON)
-	$(PYTHON) views/datasheet.py $(CELLS) --lib $(BUILD)/lib --lef $(BUILD)/lef \
+	$(PYTHON) views/datasheet.py $(MODELLED) --lib $(BUILD)/lib --lef $(BUILD)/lef \
 	    --stage $(STAGE) --out $(BUILD)/datasheets
 
 # Copy the fresh views over the committed ones, which signoff compares.

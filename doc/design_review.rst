@@ -159,13 +159,15 @@ The findings on budgets are listed below.
        column, where a LECTOR stage needs two of different nets.
      - medium
      - No pin on tracks 1 and 11. The gap holds two contact rows (lower
-       at y = 1.62 um, upper at 2.10 um). The upper LCT contact sits on a
-       poly tab 0.40 um left of its gate, so N1 and N2 cross on Metal1 and
+       at y = 1.62 um, upper at 2.10 um). An LCT contact may sit on a
+       poly tab 0.40 um beside its gate, so N1 and N2 cross on Metal1 and
        poly alone. The plain inverter is 3 sites wide and the LECTOR
        inverter 5.
      - ``signoff run signoff/central.toml``, checks drc, lvs and abutment
-       on ``nelo_inv_lc_1`` and ``nelo_nand2_lc_1``, whose LCT column
-       uses the same two contact rows
+       on ``nelo_inv_lc_1`` and ``nelo_nand2_lc_1``, which the router of
+       ``layout/draw.py`` draws in those widths with Metal1 only;
+       ``tests/test_draw.py``, pins on Metal2 tracks within tracks 2 to 10
+       for every cell
 
 2. Second review of the plan
 ============================
@@ -196,8 +198,11 @@ both latch forms, plain and LECTOR, at tt (3.3 V, 25 C) and ss (3.0 V,
        then moved Q by at most 2.6 mV. With this form S_N and R_N can both
        be low for one inverter delay when D changes while GATE is high,
        which the latch's setup arc must cover.
-     - part not built yet: ``cell/nelo_dlhq_lc_1``, ``cell/nelo_dlhq_1``
-       and ``cell/nelo_dllrq_lc_1`` carry the rule and the open-edge bench
+     - ``cells/nelo_dlhq_1.cdl`` takes R_N from D_N, and
+       ``signoff run signoff/central.toml`` holds its layout to that
+       schematic in check lvs; the open-edge bench waits for the latch
+       characterisation (``cell/nelo_dlhq_1`` in ``signoff/pending``), and
+       ``cell/nelo_dlhq_lc_1`` and ``cell/nelo_dllrq_lc_1`` carry the rule
 
 3. Review of the central cells after the template
 =================================================

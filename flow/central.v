@@ -1,16 +1,17 @@
 // ---------------------------------------------------------------------------
-// central.v    inverter chain and NAND2 gates of the central cells
+// central.v    inverter chain, NAND2 gates and latch of the central cells
 // ---------------------------------------------------------------------------
 
-module nelo_central (A, B, Y, Z, W, V, U, T);
+module nelo_central (A, B, Y, Z, W, V, U, T, S);
   input  A, B;
-  output Y, Z, W, V, U, T;
+  output Y, Z, W, V, U, T, S;
 
   wire   n01, n02, n03, n04, n05, n06, n07, n08, n09, n10,
          n11, n12, n13, n14, n15, n16, n17, n18, n19, n20,
          n21, n22, n23, n24, n25, n26, n27, n28, n29, n30, n31,
          m01, m03, m04, m06,
-         k01, k02, k03, k04, k05;
+         k01, k02, k03, k04, k05,
+         q01, q02;
 
   // main chain
   nelo_inv_1    u01 (.A(A), .Y(n01));
@@ -63,5 +64,10 @@ module nelo_central (A, B, Y, Z, W, V, U, T);
   nelo_inv_1      g05 (.A(k04), .Y(k05));
   nelo_nand2_1    g06 (.A(k05), .B(k02), .Y(U));
   nelo_nand2_lc_1 g07 (.A(k03), .B(k05), .Y(T));
+
+  // latch, open while n15 is high
+  nelo_dlhq_1     l01 (.D(k04), .GATE(n15), .Q(q01));
+  nelo_inv_lc_1   l02 (.A(q01), .Y(q02));
+  nelo_inv_lc_1   l03 (.A(q02), .Y(S));
 
 endmodule

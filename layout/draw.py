@@ -12,15 +12,21 @@ import klayout.db as db
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from layout import cdl, plans          # noqa: E402
-from tech import template               # noqa: E402
+from layout import cdl, place, plans, route     # noqa: E402
+from layout.place import LayoutError            # noqa: E402,F401
+from tech import template                       # noqa: E402
 
 DBU = 0.001
 SUPPLIES = ("VDD", "VSS")
 
+# ------------------------------------------------------------- grid, nm ---
 
-class LayoutError(RuntimeError):
-    pass
+X_STEP = 120
+Y_STEP = 100
+TAB = 400                     # gate contact on a poly tab beside its gate
+PIN_TRACKS = 3                # Metal1 tracks under every pin
+PIN_ORDER = (5, 4, 6, 3, 7, 2, 8)
+RIP_UPS = 8                   # rip-ups in one pass, per net to route
 
 
 def nm(value):
@@ -31,26 +37,29 @@ def box(x1, y1, x2, y2):
     return db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
 
 
+def nm_box(rect):
+    return db.Box(*rect)
+
+
 # ------------------------------------------------------------- the cell ---
 
 class CellDrawing:
-    def __init__(self, tech, circuit, plan):
+    def __init__(self, tech, circuit, plan=None):
         self.tech = tech
         self.circuit = circuit
-        self.plan = plan
-        self.width = tech.cell_width(plan.sites)
+        self.plan = plan or plans.Plan()
+        self.width = tech.cell_width(self.plan.sites) if self.plan.sites else None
         self.height = tech.site.height
+        self.placement = None
+        self.router = None
         self.shapes = {}
         self.labels = []
         self.contacts = []       # (net, box) of every contact drawn
         self.straps = []         # (net, x1, y1, x2, y2) of every diffusion strap
+        self.routings = 0        # net routings, rip-ups included
 
     def add(self, layer, shape):
         self.shapes.setdefault(layer, db.Region()).insert(shape)
-
-    def gate_x(self, column):
-        devices = self.tech.devices
-        return devices.first_gate_x + column * devices.gate_pitch
 
     # ------------------------------------------------------ frame layers ---
 
@@ -109,70 +118,13 @@ class CellDrawing:
     def strap_to_rail(self, x, bottom, top, net):
         half = self.tech.rules.cont_size / 2
         if net == "VSS":
-            self.add("Metal1", box(x - half, 0, x + half, top))
+            shape = box(x - half, 0, x + half, top)
         else:
-            self.add("Metal1", box(x - half, bottom, x + half, self.height))
+            shape = box(x - half, bottom, x + half, self.height)
+        self.add("Metal1", shape)
+        return shape
 
     # ---------------------------------------------------------- devices ---
-
-    def band(self, name):
-        devices = self.tech.devices
-        names = self.plan.top if name == "top" else self.plan.bottom
-        placed = []
-        for column, device_name in enumerate(names):
-            if device_name is None:
-                continue
-            if device_name not in self.circuit.devices:
-                raise LayoutError(f"{device_name} is not in the CDL of {self.circuit.name}")
-            device = self.circuit.devices[device_name]
-            model = devices.pmos if name == "top" else devices.nmos
-            if device.model != model:
-                raise LayoutError(f"{device_name} is a {device.model}, the {name} band holds {model}")
-            if not math.isclose(device.length, devices.gate_length):
-                raise LayoutError(f"{device_name}: L = {device.length} is not the template's")
-            placed.append((column, device))
-        return placed
-
-    def orient(self, placed):
-        """Return the left and right diffusion net of every placed device."""
-        runs = []
-        for index, (column, device) in enumerate(placed):
-            if index and placed[index - 1][0] == column - 1:
-                runs[-1].append(device)
-            else:
-                runs.append([device])
-        sides = []
-        for run in runs:
-            sides += self.orient_run(run)
-        return sides
-
-    @staticmethod
-    def orient_run(run):
-        """Orientation of a run of devices that share diffusion in turn.
-
-        Both orientations of the first device are followed along the run. Of
-        those that chain, the one with a supply at its left end is taken, then
-        one with a supply at its right end, so the result never depends on
-        set order.
-        """
-        first = run[0]
-        found = []
-        for start in ((first.drain, first.source), (first.source, first.drain)):
-            sides = [start]
-            for device in run[1:]:
-                left = sides[-1][1]
-                if left not in device.diffusion():
-                    break
-                right = device.source if left == device.drain else device.drain
-                sides.append((left, right))
-            else:
-                found.append(sides)
-        if not found:
-            names = " ".join(device.name for device in run)
-            raise LayoutError(f"devices {names} share no diffusion in turn")
-        found.sort(key=lambda sides: (sides[0][0] not in SUPPLIES,
-                                      sides[-1][1] not in SUPPLIES))
-        return found[0]
 
     def net_needs_contact(self, net, device_names):
         if net in self.circuit.ports:
@@ -182,135 +134,328 @@ class CellDrawing:
                 return True
         return False
 
-    def draw_band(self, name):
+    def draw_band(self, band):
+        """Activ and diffusion contacts of one band; returns the fixed Metal1."""
         tech = self.tech
         devices, rules = tech.devices, tech.rules
-        placed = self.band(name)
-        sides = self.orient(placed)
+        columns = [c for c in self.placement.columns if c.device(band) is not None]
         reach = rules.cont_size / 2 + rules.activ_cont
-        pitch = devices.gate_pitch
         nodes = {}
-        for index, ((column, device), (left, right)) in enumerate(zip(placed, sides)):
-            x = self.gate_x(column)
-            if name == "top":
+        for index, column in enumerate(columns):
+            device = column.device(band)
+            left, right = column.sides(band)
+            x = column.x
+            if band == "top":
                 y1, y2 = devices.pmos_bottom, devices.pmos_bottom + device.width
             else:
                 y1, y2 = devices.nmos_top - device.width, devices.nmos_top
-            left_shared = index > 0 and placed[index - 1][0] == column - 1
-            right_shared = index + 1 < len(placed) and placed[index + 1][0] == column + 1
-            left_x = x - pitch / 2 if left_shared else x - devices.end_contact
-            right_x = x + pitch / 2 if right_shared else x + devices.end_contact
+            before = columns[index - 1] if index else None
+            after = columns[index + 1] if index + 1 < len(columns) else None
+            left_shared = before is not None and before.sides(band)[1] == left \
+                and self.adjacent(before, column)
+            right_shared = after is not None and after.sides(band)[0] == right \
+                and self.adjacent(column, after)
+            left_x = (before.x + x) / 2 if left_shared else x - devices.end_contact
+            right_x = (x + after.x) / 2 if right_shared else x + devices.end_contact
             self.add("Activ", box(left_x - reach, y1, right_x + reach, y2))
-            for node_x, net in ((left_x, left), (right_x, right)):
+            for node_x, net in ((round(left_x, 4), left), (round(right_x, 4), right)):
                 low, high = nodes.get(node_x, (net, y1, y2))[1:]
                 nodes[node_x] = (net, max(low, y1), min(high, y2))
-        names = {device.name for _, device in placed}
+        names = {column.device(band).name for column in columns}
+        fixed = []
         for node_x, (net, y1, y2) in sorted(nodes.items()):
             if not self.net_needs_contact(net, names):
                 continue
             bottom, top = self.contact_column(net, node_x, y1, y2)
+            half = rules.cont_size / 2
+            rect = (nm(node_x - half), nm(bottom), nm(node_x + half), nm(top))
             if net in SUPPLIES:
-                expected = "VDD" if name == "top" else "VSS"
+                expected = "VDD" if band == "top" else "VSS"
                 if net != expected:
-                    raise LayoutError(f"{net} diffusion in the {name} band")
-                self.strap_to_rail(node_x, bottom, top, net)
-        return {column: device for column, device in placed}
+                    raise LayoutError(f"{net} diffusion in the {band} band")
+                shape = self.strap_to_rail(node_x, bottom, top, net)
+                rect = (shape.left, shape.bottom, shape.right, shape.top)
+            fixed.append((net, rect))
+        return fixed
+
+    def adjacent(self, left, right):
+        columns = self.placement.columns
+        return columns.index(right) == columns.index(left) + 1
 
     # ------------------------------------------------------------ gates ---
 
-    def draw_gates(self, top, bottom):
+    def static_poly(self, column):
+        """Gate poly of a column before its contacts are placed, in nm."""
+        devices, rules = self.tech.devices, self.tech.rules
+        half = nm(devices.gate_length / 2)
+        x = nm(column.x)
+        top, bottom = column.top, column.bottom
+        shapes = []
+        top_end = nm(devices.pmos_bottom + top.width + rules.poly_endcap) if top else None
+        bottom_end = nm(devices.nmos_top - bottom.width - rules.poly_endcap) if bottom else None
+        if top and bottom and top.gate == bottom.gate:
+            shapes.append((top.gate, (x - half, bottom_end, x + half, top_end)))
+            return shapes
+        if top:
+            shapes.append((top.gate, (x - half, nm(devices.pmos_bottom - rules.poly_endcap),
+                                      x + half, top_end)))
+        if bottom:
+            shapes.append((bottom.gate, (x - half, bottom_end,
+                                         x + half, nm(devices.nmos_top + rules.poly_endcap))))
+        return shapes
+
+    def candidates(self, index, column):
+        """Gate contact groups of one column, one group per gate."""
         tech = self.tech
         devices, rules, rows = tech.devices, tech.rules, tech.gate_contacts
-        half_length = devices.gate_length / 2
-        pad = rules.cont_size / 2 + rules.poly_cont
-        contacts = {}
-        for contact in self.plan.gate_contacts:
-            contacts.setdefault(contact.column, []).append(contact)
-        for column in sorted(set(top) | set(bottom)):
-            x = self.gate_x(column)
-            upper = top.get(column)
-            lower = bottom.get(column)
-            column_contacts = contacts.get(column, [])
-            shared = upper is not None and lower is not None and upper.gate == lower.gate
-            top_end = devices.pmos_bottom + upper.width + rules.poly_endcap if upper else None
-            bottom_end = devices.nmos_top - lower.width - rules.poly_endcap if lower else None
-            if shared:
-                self.add("GatPoly", box(x - half_length, bottom_end, x + half_length, top_end))
-            for contact in column_contacts:
-                if contact.row == "upper":
-                    device, y = upper or lower, rows.upper_y
-                else:
-                    device, y = lower or upper, rows.lower_y
-                net = device.gate
-                cx = x + contact.dx
-                self.place_contact(net, cx, y)
-                self.add("GatPoly", box(cx - pad, y - pad, cx + pad, y + pad))
-                if contact.dx:
-                    self.add("GatPoly", box(cx, y - pad, x, y + pad))
-                half = rules.cont_size / 2
-                self.add("Metal1", box(cx - half, y - half - rules.m1_endcap,
-                                       cx + half, y + half + rules.m1_endcap))
-            if not shared:
-                for device, band in ((upper, "upper"), (lower, "lower")):
-                    if device is None:
-                        continue
-                    rows_here = [c for c in column_contacts if c.row == band]
-                    if band == "upper":
-                        low = devices.pmos_bottom - rules.poly_endcap
-                        if rows_here:
-                            low = min(low, rows.upper_y - pad)
-                        self.add("GatPoly", box(x - half_length, low, x + half_length, top_end))
-                    else:
-                        high = devices.nmos_top + rules.poly_endcap
-                        if rows_here:
-                            high = max(high, rows.lower_y + pad)
-                        self.add("GatPoly", box(x - half_length, bottom_end, x + half_length, high))
+        x = nm(column.x)
+        half_gate = nm(devices.gate_length / 2)
+        pad = nm(rules.cont_size / 2 + rules.poly_cont)
+        half = nm(rules.cont_size / 2)
+        m1_y = half + nm(rules.m1_endcap)
+        lower, upper = nm(rows.lower_y), nm(rows.upper_y)
+        top, bottom = column.top, column.bottom
+        poly_low = nm(devices.pmos_bottom - rules.poly_endcap)
+        poly_high = nm(devices.nmos_top + rules.poly_endcap)
 
-    # ------------------------------------------------------ wires, pins ---
+        def make(device, band, y, dx):
+            cx = x + dx
+            poly = [(cx - pad, y - pad, cx + pad, y + pad)]
+            if dx:
+                poly.append((min(cx, x), y - pad, max(cx, x), y + pad))
+            if band == "top" and y - pad < poly_low:
+                poly.append((x - half_gate, y - pad, x + half_gate, poly_low))
+            if band == "bottom" and y + pad > poly_high:
+                poly.append((x - half_gate, poly_high, x + half_gate, y + pad))
+            return route.Candidate(device.gate, index, band, cx, y,
+                                   (cx - half, y - m1_y, cx + half, y + m1_y), poly,
+                                   (cx - half, y - half, cx + half, y + half))
 
-    def draw_wires(self):
-        for wire in self.plan.wires:
-            if wire.net not in self.circuit.nets():
-                raise LayoutError(f"wire on {wire.net}, which the CDL does not hold")
-            path = db.Path([db.Point(nm(x), nm(y)) for x, y in wire.points], nm(wire.width))
-            path.round = False
-            path.bgn_ext = path.end_ext = 0
-            self.add("Metal1", path.polygon())
+        shifts = (0, -TAB, TAB)
+        if top and bottom and top.gate == bottom.gate:
+            return [[make(top, "shared", y, dx) for y in (upper, lower) for dx in shifts]]
+        groups = []
+        if top:
+            rows_here = (upper,) if bottom else (upper, lower)
+            groups.append([make(top, "top", y, dx) for y in rows_here for dx in shifts])
+        if bottom:
+            rows_here = (lower,) if top else (lower, upper)
+            groups.append([make(bottom, "bottom", y, dx) for y in rows_here for dx in shifts])
+        return groups
 
-    def track_y(self, track):
-        return track * self.tech.site.track_pitch
+    # ------------------------------------------------------------ router ---
 
-    def draw_pins(self):
+    def router_rules(self):
+        rules = self.tech.rules
+        return route.Rules(
+            m1_width=nm(rules.m1_width), m1_space=nm(rules.m1_space),
+            m1_wide_space=nm(rules.m1_wide_space), m1_wide=nm(rules.m1_wide_width),
+            m2_width=nm(rules.m2_width), m2_space=nm(rules.m2_space),
+            via_size=nm(rules.via1_size),
+            via_pad=nm(rules.via1_size + 2 * rules.via1_endcap),
+            via_pad_m1=max(nm(rules.via1_size + 2 * rules.via1_endcap),
+                           10 * math.ceil(math.sqrt(rules.m1_area) / DBU / 10)),
+            poly_space=nm(rules.poly_space),
+            side_m1=nm(rules.m1_space / 2), side_m2=nm(rules.m2_space / 2),
+            pin_width=nm(self.tech.pins.width))
+
+    def grid(self, fixed, groups):
         tech = self.tech
-        pins, rules = tech.pins, tech.rules
-        reach = rules.via1_size / 2 + rules.m1_endcap
-        for pin in self.plan.pins:
-            if pin.net not in self.circuit.ports:
-                raise LayoutError(f"pin {pin.net} is not a port of {self.circuit.name}")
-            low, high = pin.tracks
-            if low < pins.lowest_track or high > pins.highest_track:
-                raise LayoutError(f"pin {pin.net} reaches a track next to a rail")
-            offset = (pin.x - pins.m2_offset) / pins.m2_pitch
-            if not math.isclose(offset, round(offset), abs_tol=1e-6):
-                raise LayoutError(f"pin {pin.net} at x = {pin.x} is off the Metal2 tracks")
-            x1, x2 = pin.x - pins.width / 2, pin.x + pins.width / 2
-            y1, y2 = self.track_y(low) - reach, self.track_y(high) + reach
+        width, height = nm(self.width), nm(self.height)
+        pins = tech.pins
+        xs = [nm(pins.m2_offset) + k * nm(pins.m2_pitch)
+              for k in range(int(self.width / pins.m2_pitch) + 1)]
+        xs = [x for x in xs if 0 < x < width]
+        xs += list(range(nm(pins.m2_pitch / 2), width, nm(pins.m2_pitch / 2)))
+        half = nm(tech.rules.m1_width / 2)
+        ys = [k * nm(tech.site.track_pitch) for k in range(1, tech.site.tracks)]
+        for _, rect in fixed:
+            xs.append((rect[0] + rect[2]) // 2)
+            ys += [rect[1] + half, rect[3] - half]
 
-            # merge with overlapping straps of the pin's net, so the pin is one rectangle
-            for net, sx1, sy1, sx2, sy2 in self.straps:
-                if net == pin.net and sx1 < x2 and sx2 > x1:
-                    x1, y1, x2, y2 = min(x1, sx1), min(y1, sy1), max(x2, sx2), max(y2, sy2)
-            shape = box(x1, y1, x2, y2)
-            self.add("Metal1", shape)
-            self.add("Metal1_pin", shape)
-            self.labels.append((pin.net, pin.x, self.track_y((low + high) // 2)))
+        # channel tracks packed above a lower-row gate contact
+        rules, rows = tech.rules, tech.gate_contacts
+        pitch = nm(rules.m1_width + rules.m1_space)
+        first = nm(rows.lower_y + rules.cont_size / 2 + rules.m1_endcap + rules.m1_space) + half
+        ys += [first, first + pitch]
+        for group in groups.values():
+            for candidates in group:
+                for candidate in candidates:
+                    xs.append(candidate.x)
+                    ys.append(candidate.y)
+        xs = [x for x in xs if 0 < x < width]
+        ys = [y for y in ys if 0 < y < height]
+        return route.fill(xs, X_STEP), route.fill(ys, Y_STEP)
+
+    def pin_bars(self, net):
+        pins = self.tech.pins
+        pitch = nm(self.tech.site.track_pitch)
+        reach = nm(self.tech.rules.via1_size / 2 + self.tech.rules.m1_endcap)
+        bars = []
+        order = [t for t in PIN_ORDER
+                 if pins.lowest_track <= t and t + PIN_TRACKS - 1 <= pins.highest_track]
+        tracks = int(self.width / pins.m2_pitch)
+        for k in range(tracks):
+            x = nm(pins.m2_offset) + k * nm(pins.m2_pitch)
+            for low in order:
+                high = low + PIN_TRACKS - 1
+                bars.append(route.PinBar(net, x, low * pitch - reach, high * pitch + reach,
+                                         low, high, reach))
+        return bars
+
+    def nets_to_route(self, fixed, groups):
+        nets = {}
+        for net, rect in fixed:
+            if net not in SUPPLIES:
+                nets.setdefault(net, {"straps": [], "gates": []})["straps"].append(
+                    route.Strap(net, rect))
+        for column_groups in groups.values():
+            for candidates in column_groups:
+                net = candidates[0].net
+                if net in SUPPLIES:
+                    raise LayoutError(f"gate on {net} in {self.circuit.name} is not drawn yet")
+                nets.setdefault(net, {"straps": [], "gates": []})["gates"].append(candidates)
+        for port in self.circuit.ports:
+            if port not in SUPPLIES and port not in nets:
+                raise LayoutError(f"port {port} of {self.circuit.name} reaches no device")
+        spans = {}
+        for net, parts in nets.items():
+            xs = [(s.rect[0] + s.rect[2]) // 2 for s in parts["straps"]]
+            xs += [group[0].x for group in parts["gates"]]
+            spans[net] = max(xs) - min(xs)
+        order = sorted(nets, key=lambda net: (-spans[net], net))
+        return nets, order
+
+    def route(self, fixed, groups, static):
+        """Route with Metal1 alone, and with Metal2 as well only if that fails."""
+        failures = []
+        for metal2 in (False, True):
+            router = self.route_pass(fixed, groups, static, metal2, failures)
+            if router is not None:
+                return router
+        raise LayoutError(f"{self.circuit.name} cannot be routed: {failures[-1]}")
+
+    def route_pass(self, fixed, groups, static, metal2, failures):
+        """Route net by net; a net that finds no room rips up the nets in its way."""
+        nets, order = self.nets_to_route(fixed, groups)
+        rules = self.router_rules()
+        xs, ys = self.grid(fixed, groups)
+        width, height = nm(self.width), nm(self.height)
+        half = nm(self.tech.rails.width / 2)
+        router = route.Router(rules, width, height, xs, ys, metal2)
+        router.add(route.M1, "VSS", (0, -half, width, half), routed=False)
+        router.add(route.M1, "VDD", (0, height - half, width, height + half), routed=False)
+        for net, rect in fixed:
+            router.add(route.M1, net, rect, routed=False)
+        for net, rect in static:
+            router.add_poly(net, rect)
+
+        queue = list(order)
+        budget = RIP_UPS * len(order)
+        while queue:
+            net = queue.pop(0)
+            parts = nets[net]
+            bars = self.pin_bars(net) if net in self.circuit.ports else []
+            self.routings += 1
+            try:
+                router.route_net(net, parts["straps"], parts["gates"], bars)
+                continue
+            except LayoutError as error:
+                failures.append(str(error))
+                router.remove(net)
+            try:
+                victims = router.route_net(net, parts["straps"], parts["gates"], bars, soft=True)
+            except LayoutError as error:
+                failures.append(str(error))
+                return None
+            budget -= len(victims)
+            if not victims or budget < 0:
+                return None
+            for victim in sorted(victims):
+                router.remove(victim)
+                if victim in queue:
+                    queue.remove(victim)
+                queue.append(victim)
+            queue.insert(0, net)
+        return router
+
+    # ------------------------------------------------------------ build ---
+
+    def draw(self):
+        if self.plan.tie_column is not None:
+            self.draw_frame(logic=False)
+            self.draw_tap()
+            self.check_contacts()
+            return self
+
+        self.placement = place.place(self.tech, self.circuit, self.plan.order)
+        if self.width is None:
+            self.width = self.placement.width
+        elif self.width < self.placement.width - 1e-9:
+            raise LayoutError(f"{self.circuit.name} needs {self.placement.sites} sites")
+        self.draw_frame()
+        fixed = self.draw_band("top") + self.draw_band("bottom")
+        static, groups = [], {}
+        for index, column in enumerate(self.placement.columns):
+            static += self.static_poly(column)
+            groups[index] = self.candidates(index, column)
+        self.router = self.route(fixed, groups, static)
+        self.fill_notches()
+        self.draw_routed(static)
+        self.check_contacts()
+        self.check_rules()
+        return self
+
+    def fill_notches(self):
+        """Fill gaps narrower than the space rule between shapes of one net."""
+        router = self.router
+        spaces = {route.M1: router.rules.m1_space, route.M2: router.rules.m2_space}
+        for layer in (route.M1, route.M2):
+            nets = sorted({shape[0] for shape in router.shapes[layer]})
+            for net in nets:
+                region = db.Region()
+                for other, rect, _, _ in router.shapes[layer]:
+                    if other == net:
+                        region.insert(nm_box(rect))
+                for pair in region.merged().space_check(spaces[layer]).each():
+                    gap = pair.bbox()
+                    grid = route.GRID
+                    rect = (gap.left // grid * grid, gap.bottom // grid * grid,
+                            -(-gap.right // grid) * grid, -(-gap.top // grid) * grid)
+                    if rect[0] == rect[2] or rect[1] == rect[3]:
+                        continue
+                    if router.conflicts(layer, net, rect):
+                        raise LayoutError(f"{route.LAYER_NAMES[layer]} gap of {net} "
+                                          f"in {self.circuit.name} cannot be filled")
+                    router.add(layer, net, rect)
+
+    def draw_routed(self, static):
+        router = self.router
+        for _, rect in static:
+            self.add("GatPoly", nm_box(rect))
+        for candidate in router.contacts:
+            for rect in candidate.poly:
+                self.add("GatPoly", nm_box(rect))
+            shape = nm_box(candidate.contact)
+            self.add("Cont", shape)
+            self.contacts.append((candidate.net, shape))
+        for layer, name in ((route.M1, "Metal1"), (route.M2, "Metal2")):
+            for net, rect, _, _ in router.shapes[layer]:
+                if layer == route.M1 and net in SUPPLIES:
+                    continue
+                self.add(name, nm_box(rect))
+        for _, rect in router.vias:
+            self.add("Via1", nm_box(rect))
+        for bar, rect in router.pins:
+            self.add("Metal1_pin", nm_box(rect))
+            self.labels.append((bar.net, bar.x * DBU, (bar.y1 + bar.y2) / 2 * DBU))
 
     # -------------------------------------------------------------- tap ---
 
     def draw_tap(self):
         tech = self.tech
         devices, rules = tech.devices, tech.rules
-        x = self.gate_x(self.plan.tie_column)
+        x = tech.devices.first_gate_x + self.plan.tie_column * devices.gate_pitch
         reach = rules.cont_size / 2 + rules.activ_cont
         ties = (("VDD", devices.pmos_bottom, devices.pmos_bottom + devices.pmos_width),
                 ("VSS", devices.nmos_top - devices.nmos_width, devices.nmos_top))
@@ -322,25 +467,7 @@ class CellDrawing:
         low, high = ties[1][1:]
         self.add("pSD", box(x - reach - margin, low - margin, x + reach + margin, high + margin))
 
-    # ------------------------------------------------------------ build ---
-
-    def draw(self):
-        if self.plan.tie_column is not None:
-            self.draw_frame(logic=False)
-            self.draw_tap()
-        else:
-            self.draw_frame()
-            top = self.draw_band("top")
-            bottom = self.draw_band("bottom")
-            placed = {d.name for d in top.values()} | {d.name for d in bottom.values()}
-            missing = set(self.circuit.devices) - placed
-            if missing:
-                raise LayoutError(f"devices not placed: {sorted(missing)}")
-            self.draw_gates(top, bottom)
-            self.draw_wires()
-            self.draw_pins()
-        self.check_contacts()
-        return self
+    # ----------------------------------------------------------- checks ---
 
     def check_contacts(self):
         """Fail where Metal1 joins contacts of two nets."""
@@ -351,11 +478,32 @@ class CellDrawing:
             if len(nets) > 1:
                 raise LayoutError(f"Metal1 joins {sorted(nets)} in {self.circuit.name}")
 
+    def check_rules(self):
+        """Width, space and area of the routed layers."""
+        rules = self.tech.rules
+        checks = (("Metal1", rules.m1_width, rules.m1_space, rules.m1_area),
+                  ("Metal2", rules.m2_width, rules.m2_space, rules.m2_area),
+                  ("GatPoly", rules.poly_width, rules.poly_space, None))
+        for layer, width, space, area in checks:
+            region = self.shapes.get(layer, db.Region()).merged()
+            found = []
+            if not region.width_check(nm(width)).is_empty():
+                found.append("width")
+            if not region.space_check(nm(space)).is_empty():
+                found.append("space")
+            if area is not None:
+                for polygon in region.each():
+                    if polygon.area() * DBU * DBU < area - 1e-9:
+                        found.append("area")
+                        break
+            if found:
+                raise LayoutError(f"{layer} of {self.circuit.name} breaks {', '.join(found)}")
+
     def write(self, path):
         layout = db.Layout()
         layout.dbu = DBU
         cell = layout.create_cell(self.circuit.name)
-        for name, region in self.shapes.items():
+        for name, region in sorted(self.shapes.items()):
             index = layout.layer(*self.tech.layer(name))
             cell.shapes(index).insert(region.merged())
         text_layer = layout.layer(*self.tech.layer("Metal1_text"))
@@ -363,17 +511,19 @@ class CellDrawing:
             cell.shapes(text_layer).insert(db.Text(net, db.Trans(nm(x), nm(y))))
         path = pathlib.Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
-        layout.write(str(path))
+
+        # no time stamps, so two runs write equal files
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        layout.write(str(path), options)
 
 
 # ----------------------------------------------------------------- main ---
 
 def build(cell, out_dir, tech=None):
     tech = tech or template.load()
-    if cell not in plans.PLANS:
-        raise LayoutError(f"no plan for {cell}")
     circuit = cdl.read(ROOT / "cells" / f"{cell}.cdl", cell)
-    drawing = CellDrawing(tech, circuit, plans.PLANS[cell]).draw()
+    drawing = CellDrawing(tech, circuit, plans.plan_of(cell)).draw()
     drawing.write(pathlib.Path(out_dir) / f"{cell}.gds")
     return drawing
 
@@ -385,8 +535,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     tech = template.load()
     for cell in args.cells:
-        build(cell, args.out, tech)
-        print(f"draw: {cell}")
+        drawing = build(cell, args.out, tech)
+        sites = round(drawing.width / tech.site.width)
+        metal2 = "Metal2" in drawing.shapes
+        print(f"draw: {cell}, {sites} sites, {drawing.routings} net routings, "
+              f"Metal2 {'used' if metal2 else 'unused'}")
 
 
 if __name__ == "__main__":

@@ -34,8 +34,10 @@ SCHEMA = {
               "poly_cont": LENGTH, "poly_cont_activ": LENGTH, "cont_gate": LENGTH,
               "poly_endcap": LENGTH, "poly_space": LENGTH, "poly_activ": LENGTH,
               "poly_width": LENGTH, "m1_width": LENGTH, "m1_space": LENGTH,
-              "m1_endcap": LENGTH, "m1_area": "area", "activ_space": LENGTH,
-              "via1_size": LENGTH, "via1_m1": LENGTH},
+              "m1_endcap": LENGTH, "m1_area": "area", "m1_wide_width": LENGTH,
+              "m1_wide_space": LENGTH, "m2_width": LENGTH, "m2_space": LENGTH,
+              "m2_area": "area", "activ_space": LENGTH, "via1_size": LENGTH,
+              "via1_m1": LENGTH, "via1_endcap": LENGTH},
 }
 
 

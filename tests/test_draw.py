@@ -1,18 +1,27 @@
 # ----------------------------------------------------------------------------
-# test_draw.py    cell generator on the real plans and faults
+# test_draw.py    cell generator on the real cells and faults
 # ----------------------------------------------------------------------------
 
 import copy
 import dataclasses
+import os
+import subprocess
+import sys
 
+import klayout.db as db
 import pytest
 
-from layout import cdl, draw, plans
-from layout.plans import Pin, Wire
+from layout import cdl, draw, place, plans, route
 from tech import template
 from views import lef
 
-CELLS = ("nelo_inv_1", "nelo_inv_lc_1", "nelo_nand2_1", "nelo_nand2_lc_1", "nelo_tap")
+CELLS = ("nelo_inv_1", "nelo_inv_lc_1", "nelo_nand2_1", "nelo_nand2_lc_1", "nelo_dlhq_1",
+         "nelo_tap")
+
+# Widths of the hand-planned cells that came before the router; none may grow.
+SITES = {"nelo_inv_1": 3, "nelo_inv_lc_1": 5, "nelo_nand2_1": 5, "nelo_nand2_lc_1": 7,
+         "nelo_tap": 3}
+LATCH_SITES = 24
 
 
 @pytest.fixture(scope="module")
@@ -23,99 +32,171 @@ def tech():
 @pytest.fixture(scope="module")
 def built(tech, tmp_path_factory):
     out = tmp_path_factory.mktemp("gds")
-    for cell in CELLS:
-        draw.build(cell, out, tech)
-    return out
+    drawings = {cell: draw.build(cell, out, tech) for cell in CELLS}
+    return out, drawings
 
 
 def circuit(cell):
     return cdl.read(draw.ROOT / "cells" / f"{cell}.cdl", cell)
 
 
-def plan(cell, **changes):
-    return dataclasses.replace(copy.deepcopy(plans.PLANS[cell]), **changes)
+def drawing(tech, cell, subcircuit=None, plan=None):
+    return draw.CellDrawing(tech, subcircuit or circuit(cell), plan or plans.plan_of(cell))
 
 
-def drawing(tech, cell, plan, subcircuit=None):
-    return draw.CellDrawing(tech, subcircuit or circuit(cell), plan)
+def layer_region(path, tech, name):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    index = layout.find_layer(*tech.layer(name))
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index))
 
 
 # ------------------------------------------------------------ real cells ---
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_cell_builds(built, cell):
-    assert (built / f"{cell}.gds").stat().st_size > 0
-
-
-@pytest.mark.parametrize("cell", CELLS)
 def test_cell_lef_writes(tech, built, tmp_path, cell):
     out = tmp_path / f"{cell}.lef"
-    lef.write_cell_lef(tech, built / f"{cell}.gds", draw.ROOT / "cells" / f"{cell}.cdl",
+    folder, drawings = built
+    lef.write_cell_lef(tech, folder / f"{cell}.gds", draw.ROOT / "cells" / f"{cell}.cdl",
                        cell, out)
     text = out.read_text()
-    width = tech.cell_width(plans.PLANS[cell].sites)
-    assert f"SIZE {width:.3f} BY 5.040 ;" in text
+    assert f"SIZE {drawings[cell].width:.3f} BY 5.040 ;" in text
     for port in circuit(cell).ports:
         assert f"  PIN {port}\n" in text
 
 
-# ---------------------------------------------------------- device faults ---
-
-def test_device_missing_from_cdl_fails(tech):
-    edited = plan("nelo_inv_1", top=["MPX"])
-    with pytest.raises(draw.LayoutError, match="MPX is not in the CDL of nelo_inv_1"):
-        drawing(tech, "nelo_inv_1", edited).draw()
+@pytest.mark.parametrize("cell", SITES)
+def test_no_cell_grows(tech, built, cell):
+    _, drawings = built
+    assert round(drawings[cell].width / tech.site.width) == SITES[cell]
 
 
-def test_device_in_wrong_band_fails(tech):
-    edited = plan("nelo_inv_1", top=["MN0"], bottom=["MP0"])
-    with pytest.raises(draw.LayoutError, match="MN0 is a sg13_hv_nmos, the top band"):
-        drawing(tech, "nelo_inv_1", edited).draw()
+def test_latch_width_target(tech, built):
+    _, drawings = built
+    assert round(drawings["nelo_dlhq_1"].width / tech.site.width) <= LATCH_SITES
 
 
-def test_gate_length_off_template_fails(tech):
-    subcircuit = circuit("nelo_inv_1")
-    subcircuit.devices["MN0"] = dataclasses.replace(subcircuit.devices["MN0"], length=0.50)
-    with pytest.raises(draw.LayoutError, match="MN0: L = 0.5 is not the template's"):
-        drawing(tech, "nelo_inv_1", plans.PLANS["nelo_inv_1"], subcircuit).draw()
+@pytest.mark.parametrize("cell", ["nelo_inv_1", "nelo_inv_lc_1", "nelo_nand2_1",
+                                  "nelo_nand2_lc_1"])
+def test_metal1_closes_the_small_cells(tech, built, cell):
+    folder, _ = built
+    assert layer_region(folder / f"{cell}.gds", tech, "Metal2").is_empty()
 
 
-def test_device_left_unplaced_fails(tech):
-    edited = plan("nelo_inv_lc_1", bottom=["MN0"])
-    with pytest.raises(draw.LayoutError, match=r"devices not placed: \['MNL'\]"):
-        drawing(tech, "nelo_inv_lc_1", edited).draw()
+@pytest.mark.parametrize("cell", CELLS)
+def test_pins_land_on_metal2_tracks(tech, built, cell):
+    folder, drawings = built
+    pins = tech.pins
+    pitch = tech.site.track_pitch
+    reach = tech.rules.via1_size / 2 + tech.rules.m1_endcap
+    height = tech.site.height
+    for shape in layer_region(folder / f"{cell}.gds", tech, "Metal1_pin").each():
+        box = shape.bbox()
+        x1, y1, x2, y2 = (value * draw.DBU for value in (box.left, box.bottom, box.right,
+                                                          box.top))
+        if y1 < 0 or y2 > height:
+            continue
+        centre = (x1 + x2) / 2
+        assert (centre - pins.m2_offset) / pins.m2_pitch == pytest.approx(
+            round((centre - pins.m2_offset) / pins.m2_pitch), abs=1e-6)
+        assert x2 - x1 == pytest.approx(pins.width)
+        assert y1 >= pins.lowest_track * pitch - reach - 1e-6
+        assert y2 <= pins.highest_track * pitch + reach + 1e-6
 
 
-# ------------------------------------------------------------- pin faults ---
+@pytest.mark.parametrize("cell", ["nelo_nand2_lc_1", "nelo_dlhq_1"])
+def test_two_runs_write_equal_gds(tmp_path, cell):
+    """Separate processes with other hash seeds, so set order cannot leak in."""
+    files = []
+    for seed in ("0", "1"):
+        out = tmp_path / seed
+        environment = dict(os.environ, PYTHONHASHSEED=seed)
+        subprocess.run([sys.executable, str(draw.ROOT / "layout" / "draw.py"), cell,
+                        "--out", str(out)], check=True, env=environment,
+                       capture_output=True)
+        files.append((out / f"{cell}.gds").read_bytes())
+    assert files[0] == files[1]
 
-@pytest.mark.parametrize("pin, message", [
-    (Pin("N1", 1.68, (4, 6)),  "pin N1 is not a port of nelo_inv_lc_1"),
-    (Pin("Y", 2.16, (1, 10)),  "pin Y reaches a track next to a rail"),
-    (Pin("Y", 2.16, (2, 11)),  "pin Y reaches a track next to a rail"),
-    (Pin("Y", 2.15, (2, 10)),  "pin Y at x = 2.15 is off the Metal2 tracks"),
-    (Pin("Y", 2.17, (2, 10)),  "pin Y at x = 2.17 is off the Metal2 tracks"),
-])
-def test_pin_fault_fails(tech, pin, message):
-    edited = plan("nelo_inv_lc_1", pins=[Pin("A", 0.72, (4, 6)), pin])
-    with pytest.raises(draw.LayoutError, match=message):
-        drawing(tech, "nelo_inv_lc_1", edited).draw()
+
+# --------------------------------------------------------------- routing ---
+
+def blocked_drawing(tech, cell, walls):
+    """A drawing placed and banded, with extra walls in the router's way."""
+    cell_drawing = drawing(tech, cell)
+    cell_drawing.placement = place.place(tech, cell_drawing.circuit)
+    cell_drawing.width = cell_drawing.placement.width
+    cell_drawing.draw_frame()
+    fixed = cell_drawing.draw_band("top") + cell_drawing.draw_band("bottom")
+    static, groups = [], {}
+    for index, column in enumerate(cell_drawing.placement.columns):
+        static += cell_drawing.static_poly(column)
+        groups[index] = cell_drawing.candidates(index, column)
+    return cell_drawing, fixed + walls, groups, static
 
 
-# ---------------------------------------------------------- Metal1 shorts ---
+def test_net_that_cannot_be_routed_fails(tech):
+    """A foreign wall across the channel leaves no room for any gate contact."""
+    wall = (200, 1500, 1240, 2500)
+    cell_drawing, fixed, groups, static = blocked_drawing(tech, "nelo_inv_1", [("WALL", wall)])
+    with pytest.raises(draw.LayoutError, match="nelo_inv_1 cannot be routed: no room for a "
+                                               "gate contact of A in column 0"):
+        cell_drawing.route(fixed, groups, static)
+    assert cell_drawing.router is None
 
-def test_wire_joining_two_nets_fails(tech):
-    edited = plan("nelo_inv_1")
-    edited.wires.append(Wire("Y", [(1.20, 2.10), (0.72, 2.10)]))
+
+def test_port_without_device_fails(tech):
+    subcircuit = copy.deepcopy(circuit("nelo_inv_1"))
+    subcircuit.ports.insert(1, "B")
+    with pytest.raises(draw.LayoutError, match="port B of nelo_inv_1 reaches no device"):
+        drawing(tech, "nelo_inv_1", subcircuit).draw()
+
+
+def test_gate_on_a_supply_fails(tech):
+    subcircuit = copy.deepcopy(circuit("nelo_inv_lc_1"))
+    subcircuit.devices["MPL"].gate = "VSS"
+    with pytest.raises(draw.LayoutError, match="gate on VSS in nelo_inv_lc_1"):
+        drawing(tech, "nelo_inv_lc_1", subcircuit).draw()
+
+
+def test_fixed_order_too_wide_for_given_sites_fails(tech):
+    plan = plans.Plan(order=["MPA", "MPB"], sites=3)
+    with pytest.raises(draw.LayoutError, match="nelo_nand2_1 needs 5 sites"):
+        drawing(tech, "nelo_nand2_1", plan=plan).draw()
+
+
+# ------------------------------------------------------------ own checks ---
+
+def small_drawing(tech):
+    return drawing(tech, "nelo_inv_1").draw()
+
+
+def test_metal1_joining_two_nets_fails(tech):
+    cell_drawing = small_drawing(tech)
+    cell_drawing.add("Metal1", draw.box(0.70, 1.25, 1.20, 1.70))
     with pytest.raises(draw.LayoutError, match=r"Metal1 joins \['A', 'Y'\] in nelo_inv_1"):
-        drawing(tech, "nelo_inv_1", edited).draw()
+        cell_drawing.check_contacts()
 
 
-def test_lector_wire_onto_output_fails(tech):
-    edited = plan("nelo_inv_lc_1")
-    edited.wires[0].points[-1] = (1.68, 1.20)
-    edited.wires[0].points.append((2.16, 1.20))
-    with pytest.raises(draw.LayoutError, match=r"Metal1 joins \['N1', 'Y'\]"):
-        drawing(tech, "nelo_inv_lc_1", edited).draw()
+@pytest.mark.parametrize("shapes, fault", [
+    ([(0.20, 2.0, 0.36, 2.6)], None),
+    ([(0.20, 2.0, 0.355, 2.6)], "width"),
+    ([(0.20, 2.0, 0.36, 2.6), (0.54, 2.0, 0.70, 2.6)], None),
+    ([(0.20, 2.0, 0.36, 2.6), (0.535, 2.0, 0.695, 2.6)], "space"),
+    ([(0.20, 2.0, 0.50, 2.3)], None),
+    ([(0.20, 2.0, 0.495, 2.3)], "area"),
+])
+def test_rule_checks_just_past_each_limit(tech, shapes, fault):
+    cell_drawing = draw.CellDrawing(tech, circuit("nelo_inv_1"), plans.Plan(sites=3))
+    for shape in shapes:
+        cell_drawing.add("Metal1", draw.box(*shape))
+    if fault is None:
+        cell_drawing.check_rules()
+    else:
+        with pytest.raises(draw.LayoutError, match=f"Metal1 of nelo_inv_1 breaks {fault}"):
+            cell_drawing.check_rules()
 
 
 # ------------------------------------------------------- shared diffusion ---
@@ -127,7 +208,7 @@ def test_shared_node_fits_narrower_device(tech, left, right):
     subcircuit = copy.deepcopy(circuit("nelo_inv_lc_1"))
     subcircuit.devices["MN0"].width = left
     subcircuit.devices["MNL"].width = right
-    cell = drawing(tech, "nelo_inv_lc_1", plan("nelo_inv_lc_1"), subcircuit).draw()
+    cell = drawing(tech, "nelo_inv_lc_1", subcircuit).draw()
     node_x = tech.devices.first_gate_x + tech.devices.gate_pitch / 2
     lowest = tech.devices.nmos_top - min(left, right) + tech.rules.activ_cont
     contacts = [shape for net, shape in cell.contacts if net == "N2"
@@ -137,40 +218,13 @@ def test_shared_node_fits_narrower_device(tech, left, right):
     assert contacts[0].bottom * draw.DBU >= lowest - 1e-6
 
 
-# ------------------------------------------------------ diffusion chains ---
-
-def names(sides):
-    return [net for pair in sides for net in pair]
-
-
-# The PMOS of the plain NAND2 chain either way round, so the supply-left
-# order must win whichever way each device is written.
-@pytest.mark.parametrize("flip", [(), ("MPA",), ("MPB",), ("MPA", "MPB")])
-def test_chain_takes_the_supply_at_its_left_end(flip):
-    subcircuit = copy.deepcopy(circuit("nelo_nand2_1"))
-    for name in flip:
-        device = subcircuit.devices[name]
-        device.drain, device.source = device.source, device.drain
-    run = [subcircuit.devices["MPA"], subcircuit.devices["MPB"]]
-    assert names(draw.CellDrawing.orient_run(run)) == ["VDD", "Y", "Y", "VDD"]
-
-
-def test_chain_with_a_supply_only_at_its_right_end():
-    subcircuit = circuit("nelo_nand2_1")
-    run = [subcircuit.devices["MNA"], subcircuit.devices["MNB"]]
-    assert names(draw.CellDrawing.orient_run(run)) == ["Y", "NS", "NS", "VSS"]
-
-
-def test_lector_chain_has_one_order():
-    subcircuit = circuit("nelo_nand2_lc_1")
-    run = [subcircuit.devices[name] for name in ("MPB", "MPA", "MPL")]
-    assert names(draw.CellDrawing.orient_run(run)) == ["N1", "VDD", "VDD", "N1", "N1", "Y"]
-
-
-def test_chain_without_shared_diffusion_fails(tech):
-    edited = plan("nelo_nand2_lc_1", top=["MPB", "MPL", "MPA"])
-    with pytest.raises(draw.LayoutError, match="share no diffusion in turn"):
-        drawing(tech, "nelo_nand2_lc_1", edited).draw()
+def test_wide_inverter_draws_with_fingers(tech):
+    subcircuit = cdl.read(draw.ROOT / "tests" / "cases" / "place_wide_inv.cdl")
+    cell = draw.CellDrawing(tech, subcircuit).draw()
+    assert round(cell.width / tech.site.width) == 5
+    activ = cell.shapes["Activ"].merged()
+    nmos = [p for p in activ.each() if p.bbox().top * draw.DBU <= tech.devices.nmos_top + 1e-6]
+    assert len(nmos) == 1
 
 
 # ------------------------------------------------------- rail clearance ---
@@ -181,7 +235,7 @@ def straps(cell, net):
 
 def test_signal_strap_keeps_clear_of_the_rail(tech):
     """The 1.10 um NMOS reaches 0.08 um from the VSS rail, closer than M1.b."""
-    cell = drawing(tech, "nelo_nand2_1", plan("nelo_nand2_1")).draw()
+    cell = drawing(tech, "nelo_nand2_1").draw()
     rail_top = tech.rails.width / 2
     bottoms = [strap[2] for strap in straps(cell, "Y") if strap[4] < tech.devices.nmos_top + 0.1]
     assert len(bottoms) == 1
@@ -193,9 +247,51 @@ def test_signal_strap_keeps_clear_of_the_rail(tech):
 def test_contact_room_just_past_the_limit(tech, width, fits):
     subcircuit = copy.deepcopy(circuit("nelo_nand2_1"))
     subcircuit.devices["MNA"].width = width
-    cell = drawing(tech, "nelo_nand2_1", plan("nelo_nand2_1"), subcircuit)
+    cell = drawing(tech, "nelo_nand2_1", subcircuit)
     if fits:
         cell.draw()
     else:
         with pytest.raises(draw.LayoutError, match="no room for a contact on Y"):
             cell.draw()
+
+
+def test_supply_diffusion_in_the_wrong_band_fails(tech):
+    subcircuit = copy.deepcopy(circuit("nelo_inv_1"))
+    subcircuit.devices["MN0"] = dataclasses.replace(subcircuit.devices["MN0"], source="VDD")
+    with pytest.raises(draw.LayoutError, match="VDD diffusion in the bottom band"):
+        drawing(tech, "nelo_inv_1", subcircuit).draw()
+
+
+# ---------------------------------------------------------------- notches ---
+
+def notch_drawing(tech, shapes):
+    cell_drawing = draw.CellDrawing(tech, circuit("nelo_inv_1"), plans.Plan(sites=3))
+    cell_drawing.router = route.Router(cell_drawing.router_rules(), 1440, 5040,
+                                       [240, 720, 1200], [840, 1680, 2520])
+    for net, rect in shapes:
+        cell_drawing.router.add(route.M1, net, rect)
+    return cell_drawing
+
+
+def test_gap_within_one_net_is_filled(tech):
+    cell_drawing = notch_drawing(tech, [("Y", (300, 1000, 460, 2000)),
+                                        ("Y", (560, 1000, 720, 2000))])
+    cell_drawing.fill_notches()
+    metal = db.Region()
+    for _, rect, _, _ in cell_drawing.router.shapes[route.M1]:
+        metal.insert(db.Box(*rect))
+    assert metal.merged().count() == 1
+    assert metal.merged().space_check(180).is_empty()
+
+
+def test_gap_with_another_net_beside_fails(tech):
+    cell_drawing = notch_drawing(tech, [("Y", (300, 1000, 460, 2000)),
+                                        ("Y", (560, 1000, 720, 2000)),
+                                        ("A", (300, 2100, 720, 2260))])
+    with pytest.raises(draw.LayoutError, match="Metal1 gap of Y in nelo_inv_1 cannot be filled"):
+        cell_drawing.fill_notches()
+
+
+def test_cell_without_a_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        draw.build("nokit_inv_1", tmp_path)

@@ -13,7 +13,7 @@ module nelo_inv_1 (Y, A);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.209093, 0.170034);
+    (A => Y) = (0.209101, 0.170042);
   endspecify
 endmodule
 `endcelldefine

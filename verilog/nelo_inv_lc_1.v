@@ -13,7 +13,7 @@ module nelo_inv_lc_1 (Y, A);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.449657, 0.28139);
+    (A => Y) = (0.448982, 0.280237);
   endspecify
 endmodule
 `endcelldefine

@@ -14,8 +14,8 @@ module nelo_nand2_1 (Y, A, B);
   assign Y = ~(A & B);
 
   specify
-    (A => Y) = (0.21591, 0.179797);
-    (B => Y) = (0.229258, 0.159535);
+    (A => Y) = (0.215514, 0.179383);
+    (B => Y) = (0.228966, 0.159224);
   endspecify
 endmodule
 `endcelldefine

@@ -14,8 +14,8 @@ module nelo_nand2_lc_1 (Y, A, B);
   assign Y = ~(A & B);
 
   specify
-    (A => Y) = (0.476822, 0.26938);
-    (B => Y) = (0.510429, 0.257104);
+    (A => Y) = (0.476391, 0.269167);
+    (B => Y) = (0.510013, 0.256909);
   endspecify
 endmodule
 `endcelldefine

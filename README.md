@@ -11,7 +11,7 @@ make          # builds every cell's views and the central block into build/
 make test     # runs the unit tests with pytest
 ```
 
-`make` creates a Python virtual environment in `.venv` on first use. It draws each cell, writes its LEF, extracts and characterises the logic cells with ngspice at both corners, and writes Liberty, Verilog models and datasheets. `make test` extracts the logic cells first, because some tests simulate them. `make views` copies the fresh views over the committed ones in `lef/`, `lib/`, `verilog/` and `doc/datasheets/`. `make lclayout` draws the lclayout trial of the cells it can draw (Section 1 of `layout/README.md`) in a second environment, `.venv-lclayout`, because lclayout 0.0.18 needs klayout 0.29. The library is signed off by the machine's `signoff` command, which the project needs beside the tools listed below. `signoff run signoff/central.toml` judges the central cells, and only a run whose last line reads SIGNOFF PASS is signed off. `bash .ci/run` runs the whole check of continuous integration: installs, tests, build and sign-off.
+`make` creates a Python virtual environment in `.venv` on first use. It draws each cell, writes its LEF, extracts and characterises the logic cells with ngspice at both corners, and writes Liberty, Verilog models and datasheets. `make test` extracts the logic cells first, because some tests simulate them. `make views` copies the fresh views over the committed ones in `lef/`, `lib/`, `verilog/` and `doc/datasheets/`. `make lclayout` draws the lclayout trial of the cells it can draw (Section 3 of `layout/README.md`) in a second environment, `.venv-lclayout`, because lclayout 0.0.18 needs klayout 0.29. The library is signed off by the machine's `signoff` command, which the project needs beside the tools listed below. `signoff run signoff/central.toml` judges the central cells, and only a run whose last line reads SIGNOFF PASS is signed off. `bash .ci/run` runs the whole check of continuous integration: installs, tests, build and sign-off.
 
 The tools below must be on the machine.
 
@@ -35,30 +35,31 @@ The cells drawn so far are listed below. Widths are in sites of 0.48 um, and eve
 | nelo_inv_lc_1 | Y = !A, LECTOR, Y-LCT with Y = 1 | 5 | 12.096 | klayout.db (layout/draw.py) |
 | nelo_nand2_1 | Y = !(A & B), plain | 5 | 12.096 | klayout.db (layout/draw.py) |
 | nelo_nand2_lc_1 | Y = !(A & B), LECTOR, Y-LCT with Y = 1 | 7 | 16.934 | klayout.db (layout/draw.py) |
+| nelo_dlhq_1 | D latch, transparent while GATE is high, plain | 23 | 55.642 | klayout.db (layout/draw.py) |
 | nelo_tap | well and substrate ties, row end cap | 3 | 7.2576 | klayout.db (layout/draw.py) |
 
-For comparison, sg13g2_inv_1 of the kit covers 1.44 x 3.78 um (5.44 um2) and sg13g2_nand2_1 covers 1.92 x 3.78 um (7.26 um2), both at 1.2 V. The reasons for the choice of generator are given in `layout/README.md`. Every other cell of the library is still open and listed in `signoff/pending`.
+For comparison, sg13g2_inv_1 of the kit covers 1.44 x 3.78 um (5.44 um2), sg13g2_nand2_1 covers 1.92 x 3.78 um (7.26 um2) and sg13g2_dlhq_1 covers 8.16 x 3.78 um (30.8 um2), all at 1.2 V. The generator places and routes every cell from its CDL. Where lclayout drew the same cell in its trial, its drawing was 1 to 7 sites wider (Section 3 of `layout/README.md`). nelo_dlhq_1 is drawn and signed off as layout, and it is in the central block, but it is not characterised yet, so it has no Liberty, Verilog model or datasheet. Every other cell of the library is still open and listed in `signoff/pending`.
 
 The logic cells are characterised at the specification's corners tt (3.3 V, 25 C) and ss (3.0 V, 125 C). The table below gives the inverters' figures at an input slew of 0.3 ns and a load of 0.02 pF (four `nelo_inv_1` inputs), from the committed Liberty files `lib/nelo_tt_3p30V_25C.lib` and `lib/nelo_ss_3p00V_125C.lib`, which the check rebuilt of `signoff run signoff/central.toml` holds equal to a fresh `make`. The kit's sg13g2_inv_1 runs at its own 1.2 V, and its figures are interpolated to the same point from the kit's typical (1.2 V, 25 C) and slow (1.08 V, 125 C) Liberty files. Delay and slew are in ps, leakage is the mean over the input states in pW.
 
 | Figure | nelo_inv_1 tt | nelo_inv_lc_1 tt | sg13g2_inv_1 typical | nelo_inv_1 ss | nelo_inv_lc_1 ss | sg13g2_inv_1 slow |
 |---|---|---|---|---|---|---|
-| Delay, output rise | 209 | 450 | 181 | 268 | 671 | 245 |
-| Delay, output fall | 170 | 281 | 173 | 231 | 456 | 236 |
-| Slew, output rise | 172 | 1634 | 144 | 240 | 2119 | 185 |
-| Slew, output fall | 159 | 506 | 125 | 195 | 918 | 165 |
+| Delay, output rise | 209 | 449 | 181 | 268 | 671 | 245 |
+| Delay, output fall | 170 | 280 | 173 | 231 | 455 | 236 |
+| Slew, output rise | 172 | 1645 | 144 | 240 | 2137 | 185 |
+| Slew, output fall | 159 | 502 | 125 | 195 | 908 | 165 |
 | Leakage | 0.484 | 0.283 | 63.0 | 59.5 | 78.5 | 307 |
 
 The LECTOR inverter leaks 0.585 times its twin at tt but 1.32 times at ss, and its rising edge is about ten times slower.
 
-The NAND2 pair is listed in the same way below, beside sg13g2_nand2_1 at its own 1.2 V. The series NMOS of both cells are 1.10 um wide, so the plain NAND2 falls within 6 % of nelo_inv_1 at the reference point (180 ps from A and 160 ps from B against 170 ps at tt).
+The NAND2 pair is listed in the same way below, beside sg13g2_nand2_1 at its own 1.2 V. The series NMOS of both cells are 1.10 um wide, so the plain NAND2 falls within 6 % of nelo_inv_1 at the reference point (179 ps from A and 159 ps from B against 170 ps at tt).
 
 | Figure | nelo_nand2_1 tt | nelo_nand2_lc_1 tt | sg13g2_nand2_1 typical | nelo_nand2_1 ss | nelo_nand2_lc_1 ss | sg13g2_nand2_1 slow |
 |---|---|---|---|---|---|---|
-| Delay A to Y, output rise | 216 | 477 | 184 | 277 | 714 | 249 |
-| Delay A to Y, output fall | 180 | 269 | 221 | 256 | 445 | 307 |
-| Delay B to Y, output rise | 229 | 510 | 192 | 294 | 762 | 259 |
-| Delay B to Y, output fall | 160 | 257 | 215 | 240 | 437 | 307 |
+| Delay A to Y, output rise | 216 | 476 | 184 | 277 | 713 | 249 |
+| Delay A to Y, output fall | 179 | 269 | 221 | 255 | 445 | 307 |
+| Delay B to Y, output rise | 229 | 510 | 192 | 294 | 761 | 259 |
+| Delay B to Y, output fall | 159 | 257 | 215 | 239 | 437 | 307 |
 | Leakage | 0.535 | 0.345 | 81.2 | 63.1 | 69.3 | 316 |
 
 The LECTOR NAND2 leaks 0.645 times its twin at tt and 1.10 times at ss, where its state A = B = 1 leaks 223 pW against 193 pW. Both tables were read from the datasheets in `doc/datasheets/`, which `make datasheets` writes from the committed Liberty files and the kit's Liberty files, and which give every figure of each cell with the run that made it.
@@ -95,9 +96,9 @@ The characteriser in `char/` runs `signoff extract` for each logic cell and simu
 
 A log with failed gmin or source stepping, a transient operating point, no convergence or any error fails the run, as does an output more than 10 % of VDD off its rail in a leakage state.
 
-A LECTOR output hands the next stage an edge with a long tail, not the straight ramp of that stage's tables. The two-stage bench `char/twostage.py` drives a nelo_inv_1 from each LECTOR cell and its twin at fo4, at the LECTOR cell's max_capacitance and at 0.12 pF, and compares the Liberty stage delay with ngspice at tt and ss. Within max_capacitance the stage after a falling LECTOR output is up to 9.0 % short in Liberty and the stage after a rising one up to 9.2 % long, so the datasheets of the LECTOR cells state a derate of +5 % and -4 % on the stage they drive, which leaves every such case within 5 %. A derate was chosen over a library input waveform because one waveform serves every input pin, while plain and LECTOR outputs, which both drive the same pins, err in opposite directions. The derate holds for fanout gates that drive about four inputs. With open fanout outputs and at 0.12 pF the error stays larger, and after a plain output the stage is up to 9.9 % long in Liberty. These three cases are rows of `signoff/pending`.
+A LECTOR output hands the next stage an edge with a long tail, not the straight ramp of that stage's tables. The two-stage bench `char/twostage.py` drives a nelo_inv_1 from each LECTOR cell and its twin at fo4, at the LECTOR cell's max_capacitance and at 0.12 pF, and compares the Liberty stage delay with ngspice at tt and ss. Within max_capacitance the stage after a falling LECTOR output is up to 8.8 % short in Liberty and the stage after a rising one up to 9.5 % long, so the datasheets of the LECTOR cells state a derate of +5 % and -4.5 % on the stage they drive, which leaves every such case within 4.6 %. A derate was chosen over a library input waveform because one waveform serves every input pin, while plain and LECTOR outputs, which both drive the same pins, err in opposite directions. The derate holds for fanout gates that drive about four inputs. With open fanout outputs and at 0.12 pF the error stays larger, and after a plain output the stage is up to 9.9 % long in Liberty. These three cases are rows of `signoff/pending`.
 
-`make char report` writes `build/char/characterisation.md` with the CPU time of each cell and corner, an estimate for the whole library and the two-stage results, and `doc/characterisation.md` holds a copy from a run pinned to two cores. That estimate of the library moved between 39.6 and 51.9 minutes on two cores in two runs on the same machine, against the 20 minute share of extraction and characterisation, so the grid and search of the sequential cells wait for the first latch.
+`make char report` writes `build/char/characterisation.md` with the CPU time of each cell and corner, an estimate for the whole library and the two-stage results, and `doc/characterisation.md` holds a copy from a run pinned to two cores. That estimate of the library moved between 39.6 and 53.3 minutes on two cores in three runs on the same machine, against the 20 minute share of extraction and characterisation. The committed report is the 53.3 minute run, in which no grid option for the sequential cells fits the share, so their grid and search wait for the first characterised latch.
 
 ## 5. Sign-off status
 
@@ -105,13 +106,13 @@ Sign-off runs in stages, and each stage is a whole `signoff run` of its own conf
 
 | Stage | Configuration | Contents |
 |---|---|---|
-| central | `signoff/central.toml` | nelo_inv_1, nelo_inv_lc_1, nelo_nand2_1, nelo_nand2_lc_1, nelo_tap |
+| central | `signoff/central.toml` | nelo_inv_1, nelo_inv_lc_1, nelo_nand2_1, nelo_nand2_lc_1, nelo_dlhq_1, nelo_tap |
 
-The checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock and rebuilt pass on the five cells, and the check routed passes on the central block. The tap has no logic, so logic and arcs have nothing to simulate there. Every item not met yet, and every cell, block, study and fault of the library not built yet, is a row of `signoff/pending`, which CI prints. The files `signoff/*.limits.toml` are the specification's limits and are kept unchanged.
+The checks drc, abutment, lvs, pex, lef, original, lock and rebuilt pass on the six cells, logic, liberty and arcs pass on all but nelo_dlhq_1, which is not characterised yet, and the check routed passes on the central block. The tap has no logic, so logic and arcs have nothing to simulate there. Every item not met yet, and every cell, block, study and fault of the library not built yet, is a row of `signoff/pending`, which CI prints. The files `signoff/*.limits.toml` are the specification's limits and are kept unchanged.
 
 ## 6. Blocks
 
-The central block (`flow/central.v`, module nelo_central) holds an inverter chain with branches and a net of NAND2 gates, 19 nelo_inv_1, 21 nelo_inv_lc_1, 3 nelo_nand2_1 and 3 nelo_nand2_lc_1 cells in two rows of 72 um. Every cell output drives a cell input or a block output. OpenROAD places and routes it with `flow/route.tcl` on Metal2 to Metal4, with Metal1 rails and Metal4 straps, and KLayout merges the cells' GDS into the block GDS with `flow/def2gds.py`. `make block` builds it, and `make` includes it.
+The central block (`flow/central.v`, module nelo_central) holds an inverter chain with branches, a net of NAND2 gates and a latch, 19 nelo_inv_1, 23 nelo_inv_lc_1, 3 nelo_nand2_1, 3 nelo_nand2_lc_1 and 1 nelo_dlhq_1 cells in two rows of 72 um. Every cell output drives a cell input or a block output. OpenROAD places and routes it with `flow/route.tcl` on Metal2 to Metal4, with Metal1 rails and Metal4 straps, and KLayout merges the cells' GDS into the block GDS with `flow/def2gds.py`. `make block` builds it, and `make` includes it.
 
 `nelo_tap` is placed every 30 um, at both ends of every row, and in every gap that placement leaves. A bare gap in a row breaks NW.c1, NW.b and TGO.e, because NWell and ThickGateOx reach only 0.31 um past a cell's side edge. Until the fill cells are drawn, `flow/pack.tcl` moves the cells so that every gap is a whole number of taps, which works only when the free sites of a row segment are a multiple of three.
 
@@ -120,7 +121,8 @@ The central block (`flow/central.v`, module nelo_central) holds an inverter chai
 | Path | Contents |
 |---|---|
 | `cells/*.cdl` | hand-written transistor netlists, the schematics for LVS |
-| `layout/draw.py`, `layout/plans.py` | klayout.db placer and router, and the cell plans it reads |
+| `layout/draw.py`, `layout/place.py`, `layout/route.py` | klayout.db cell generator, its gate-column placer and its grid router |
+| `layout/plans.py` | column orders that fix a cell's placement, and the tap's plan |
 | `char/` | characteriser, Liberty writer and CPU record |
 | `views/lef.py`, `views/verilog.py`, `views/datasheet.py` | LEF, Verilog and datasheet writers |
 | `cells/cells.toml` | function, plain twin and nearest kit cell of each cell |

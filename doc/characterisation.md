@@ -8,40 +8,40 @@ The CPU seconds of each cell and corner are listed below, for the transient runs
 
 | Cell | Corner | Arc runs | Arc CPU (s) | s per run | Leakage runs | Leakage CPU (s) |
 |---|---|---|---|---|---|---|
-| nelo_inv_1 | ss | 50 | 10.3 | 0.21 | 2 | 0.23 |
-| nelo_inv_lc_1 | ss | 50 | 14.6 | 0.29 | 2 | 0.24 |
-| nelo_nand2_1 | ss | 100 | 27.0 | 0.27 | 4 | 0.43 |
-| nelo_nand2_lc_1 | ss | 100 | 38.8 | 0.39 | 4 | 0.50 |
-| nelo_inv_1 | tt | 50 | 10.7 | 0.21 | 2 | 0.23 |
-| nelo_inv_lc_1 | tt | 50 | 14.6 | 0.29 | 2 | 0.24 |
-| nelo_nand2_1 | tt | 100 | 30.1 | 0.30 | 4 | 0.48 |
-| nelo_nand2_lc_1 | tt | 100 | 38.5 | 0.39 | 4 | 0.56 |
+| nelo_inv_1 | ss | 50 | 10.7 | 0.21 | 2 | 0.27 |
+| nelo_inv_lc_1 | ss | 50 | 13.2 | 0.26 | 2 | 0.21 |
+| nelo_nand2_1 | ss | 100 | 29.2 | 0.29 | 4 | 0.51 |
+| nelo_nand2_lc_1 | ss | 100 | 43.0 | 0.43 | 4 | 0.51 |
+| nelo_inv_1 | tt | 50 | 10.5 | 0.21 | 2 | 0.27 |
+| nelo_inv_lc_1 | tt | 50 | 15.3 | 0.31 | 2 | 0.23 |
+| nelo_nand2_1 | tt | 100 | 27.7 | 0.28 | 4 | 0.51 |
+| nelo_nand2_lc_1 | tt | 100 | 35.8 | 0.36 | 4 | 0.51 |
 
 ## 2. Library estimate
 
-The CPU time of one transient grows with the device count. Chains of the extracted LECTOR inverter, run at tt with the step rule of the arc bench, took at least 0.15 s for 4 devices, 0.27 s for 8 devices, 0.50 s for 16 devices, 0.75 s for 32 devices, which gives 0.0209 s per device. A transient run is taken to cost 0.210 s plus that much per device, so that the line passes through the runs above on average, and an operating point 0.121 s. With the present 5 x 5 arc grid and searches of 5 secant runs at each point of a 3 x 3 constraint grid, the estimate for every cell of the first release at 2 corners is listed below.
+The CPU time of one transient grows with the device count. Chains of the extracted LECTOR inverter, run at tt with the step rule of the arc bench, took at least 0.20 s for 4 devices, 0.35 s for 8 devices, 0.61 s for 16 devices, 1.13 s for 32 devices, which gives 0.0328 s per device. A transient run is taken to cost 0.163 s plus that much per device, so that the line passes through the runs above on average, and an operating point 0.126 s. With the present 5 x 5 arc grid and searches of 5 secant runs at each point of a 3 x 3 constraint grid, the estimate for every cell of the first release at 2 corners is listed below.
 
 | Cell | Devices | Runs per corner | States | CPU (s) |
 |---|---|---|---|---|
-| nelo_inv_1 | 2 | 50 | 2 | 26 |
+| nelo_inv_1 | 2 | 50 | 2 | 23 |
 | nelo_inv_lc_1 | 4 | 50 | 2 | 30 |
 | nelo_inv_lci_1 | 4 | 50 | 2 | 30 |
 | nelo_nand2_1 | 4 | 100 | 4 | 60 |
-| nelo_nand2_lc_1 | 6 | 100 | 4 | 68 |
-| nelo_nand2_lci_1 | 6 | 100 | 4 | 68 |
-| nelo_dlhq_1 | 20 | 325 | 8 | 410 |
-| nelo_dlhq_lc_1 | 32 | 325 | 8 | 573 |
+| nelo_nand2_lc_1 | 6 | 100 | 4 | 73 |
+| nelo_nand2_lci_1 | 6 | 100 | 4 | 73 |
+| nelo_dlhq_1 | 20 | 325 | 8 | 534 |
+| nelo_dlhq_lc_1 | 32 | 325 | 8 | 790 |
 | nelo_buf_2 | 4 | 50 | 2 | 30 |
 | nelo_tiehi | 4 | 0 | 1 | 0 |
 | nelo_tielo | 4 | 0 | 1 | 0 |
-| nelo_dllrq_1 | 26 | 530 | 16 | 802 |
-| nelo_dllrq_lc_1 | 42 | 530 | 16 | 1156 |
-| nelo_lgcp_1 | 24 | 275 | 8 | 393 |
-| nelo_lgcp_lc_1 | 38 | 275 | 8 | 554 |
-| nelo_clkmux2_1 | 18 | 200 | 8 | 236 |
-| nelo_clkmux2_lc_1 | 28 | 200 | 8 | 320 |
+| nelo_dllrq_1 | 26 | 530 | 16 | 1080 |
+| nelo_dllrq_lc_1 | 42 | 530 | 16 | 1636 |
+| nelo_lgcp_1 | 24 | 275 | 8 | 524 |
+| nelo_lgcp_lc_1 | 38 | 275 | 8 | 777 |
+| nelo_clkmux2_1 | 18 | 200 | 8 | 303 |
+| nelo_clkmux2_lc_1 | 28 | 200 | 8 | 434 |
 
-The library comes to 79.2 CPU minutes, or 39.6 minutes on 2 cores, over the 20 minute share of extraction and characterisation.
+The library comes to 106.6 CPU minutes, or 53.3 minutes on 2 cores, over the 20 minute share of extraction and characterisation.
 
 ## 3. Grid and search
 
@@ -49,94 +49,94 @@ The options below for the sequential cells were estimated in the same way, in or
 
 | Sequential arc grid | Constraint grid | Search | Runs per search | Minutes on 2 cores |
 |---|---|---|---|---|
-| 5 x 5 | 3 x 3 | secant | 5 | 39.6 |
-| 5 x 5 | 2 x 2 | secant | 5 | 26.0 |
-| 5 x 5 | 2 x 2 | secant | 3 | 21.7 |
-| 4 x 4 | 2 x 2 | secant | 3 | 18.9 |
-| 3 x 3 | 2 x 2 | secant | 3 | 16.7 |
-| 5 x 5 | 3 x 3 | bisection | 10 | 64.1 |
+| 5 x 5 | 3 x 3 | secant | 5 | 53.3 |
+| 5 x 5 | 2 x 2 | secant | 5 | 34.6 |
+| 5 x 5 | 2 x 2 | secant | 3 | 28.6 |
+| 4 x 4 | 2 x 2 | secant | 3 | 24.8 |
+| 3 x 3 | 2 x 2 | secant | 3 | 21.8 |
+| 5 x 5 | 3 x 3 | bisection | 10 | 87.0 |
 
-The sequential cells take the first option within the share: a 4 x 4 grid for their arcs and a 2 x 2 grid for every constraint, searched by the secant method in about 3 runs.
+No option fits the share. The sequential cells take the cheapest, a 3 x 3 grid for their arcs and a 2 x 2 grid for every constraint, searched by the secant method in about 3 runs, which comes to 21.8 minutes on 2 cores. The overrun stands in signoff/pending.
 
 ## 4. Stage delay after LECTOR outputs
 
 A LECTOR output edge ends in a long weak-inversion tail, so the next stage does not see the straight ramp that its Liberty tables were made with. Each driver below was simulated in ngspice on extracted netlists with an input edge of 0.3 ns and its other input at the sensitising level. It drives a nelo_inv_1 next stage, which itself drives 4 nelo_inv_1 inputs. The driver's load is 4 nelo_inv_1 inputs (fo4), the next stage and a capacitor up to the driver's max_capacitance (limit, LECTOR cells only), or the next stage and 0.12 pF (max). Every other fanout inverter drives 0.02 pF. The Liberty stage delay is the next stage's cell delay at the driver's Liberty transition, with loads summed from the Liberty pin capacitance, read bilinearly and extrapolated linearly beyond the grid as OpenSTA does. The error is Liberty less ngspice over ngspice, and the edge is that of the driver output.
 
-Within the limits, Liberty gives the stage after a falling LECTOR output too short and, near max_capacitance, the stage after a rising one too long. The datasheets of the LECTOR cells therefore state a derate on the stage they drive, +5 % after a falling output and -4 % after a rising output. The derated error is listed beside the raw one. The max load lies beyond the LECTOR cells' max_capacitance, and their transition there passes every input's max_transition, so static timing flags such a net and its error is listed only. Plain drivers get no derate.
+Within the limits, Liberty gives the stage after a falling LECTOR output too short and, near max_capacitance, the stage after a rising one too long. The datasheets of the LECTOR cells therefore state a derate on the stage they drive, +5 % after a falling output and -4.5 % after a rising output. The derated error is listed beside the raw one. The max load lies beyond the LECTOR cells' max_capacitance, and their transition there passes every input's max_transition, so static timing flags such a net and its error is listed only. Plain drivers get no derate.
 
 ### 4.1 Corner tt
 
-Within the limits at tt, the worst error after a LECTOR output is -9.0 % and -4.4 % derated, and after a plain output +9.9 %. At the max load it is +82.0 % after a LECTOR output. The cases are listed below, loads in pF, slews and delays in ps.
+Within the limits at tt, the worst error after a LECTOR output is -8.8 % and -4.3 % derated, and after a plain output +9.9 %. At the max load it is +82.2 % after a LECTOR output. The cases are listed below, loads in pF, slews and delays in ps.
 
 | Driver | Pin | Load | Driver load | Edge | Slew ngspice | Slew Liberty | Stage ngspice | Stage Liberty | Error (%) | Derated (%) | Extrapolated |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| nelo_inv_lc_1 | A | fo4 | 0.0207 | fall | 616 | 524 | 289 | 263 | -9.0 | -4.4 | no |
-| nelo_inv_lc_1 | A | fo4 | 0.0207 | rise | 1865 | 1690 | 247 | 251 | +1.9 | -2.1 | no |
-| nelo_inv_lc_1 | A | limit | 0.0310 | fall | 818 | 801 | 349 | 326 | -6.8 | -2.1 | no |
-| nelo_inv_lc_1 | A | limit | 0.0310 | rise | 2590 | 2577 | 253 | 266 | +5.3 | +1.1 | no |
-| nelo_inv_lc_1 | A | max | 0.1252 | fall | 3533 | 3489 | 758 | 744 | -1.8 | +3.1 | driver load, stage slew |
-| nelo_inv_lc_1 | A | max | 0.1252 | rise | 11180 | 11160 | 230 | 411 | +79.0 | +71.9 | driver load, stage slew |
+| nelo_inv_lc_1 | A | fo4 | 0.0207 | fall | 606 | 521 | 288 | 262 | -8.8 | -4.3 | no |
+| nelo_inv_lc_1 | A | fo4 | 0.0207 | rise | 1878 | 1705 | 247 | 252 | +2.1 | -2.5 | no |
+| nelo_inv_lc_1 | A | limit | 0.0307 | fall | 803 | 785 | 347 | 323 | -7.0 | -2.4 | no |
+| nelo_inv_lc_1 | A | limit | 0.0307 | rise | 2586 | 2573 | 253 | 267 | +5.5 | +0.7 | no |
+| nelo_inv_lc_1 | A | max | 0.1252 | fall | 3492 | 3448 | 757 | 739 | -2.5 | +2.4 | driver load, stage slew |
+| nelo_inv_lc_1 | A | max | 0.1252 | rise | 11305 | 11286 | 230 | 414 | +80.0 | +71.9 | driver load, stage slew |
 | nelo_inv_1 | A | fo4 | 0.0207 | fall | 160 | 162 | 155 | 165 | +6.5 | +6.5 | no |
-| nelo_inv_1 | A | fo4 | 0.0207 | rise | 179 | 176 | 131 | 144 | +9.4 | +9.4 | no |
-| nelo_inv_1 | A | max | 0.1252 | fall | 675 | 674 | 298 | 297 | -0.5 | -0.5 | driver load |
-| nelo_inv_1 | A | max | 0.1252 | rise | 817 | 813 | 206 | 222 | +7.6 | +7.6 | driver load |
-| nelo_nand2_lc_1 | A | fo4 | 0.0207 | fall | 434 | 423 | 253 | 240 | -4.9 | -0.2 | no |
-| nelo_nand2_lc_1 | A | fo4 | 0.0207 | rise | 1955 | 1796 | 248 | 253 | +2.0 | -2.1 | no |
-| nelo_nand2_lc_1 | A | limit | 0.0293 | fall | 607 | 607 | 300 | 282 | -6.0 | -1.3 | no |
-| nelo_nand2_lc_1 | A | limit | 0.0293 | rise | 2569 | 2556 | 252 | 266 | +5.4 | +1.1 | no |
-| nelo_nand2_lc_1 | A | max | 0.1252 | fall | 2838 | 2804 | 683 | 642 | -6.1 | -1.4 | driver load |
-| nelo_nand2_lc_1 | A | max | 0.1252 | rise | 11504 | 11486 | 229 | 417 | +82.0 | +74.8 | driver load, stage slew |
-| nelo_nand2_lc_1 | B | fo4 | 0.0207 | fall | 427 | 418 | 252 | 239 | -5.2 | -0.4 | no |
-| nelo_nand2_lc_1 | B | fo4 | 0.0207 | rise | 1941 | 1780 | 250 | 253 | +1.0 | -3.0 | no |
-| nelo_nand2_lc_1 | B | limit | 0.0293 | fall | 603 | 603 | 299 | 281 | -6.2 | -1.5 | no |
-| nelo_nand2_lc_1 | B | limit | 0.0293 | rise | 2522 | 2510 | 254 | 265 | +4.4 | +0.2 | no |
-| nelo_nand2_lc_1 | B | max | 0.1252 | fall | 2838 | 2804 | 683 | 642 | -6.1 | -1.4 | driver load |
-| nelo_nand2_lc_1 | B | max | 0.1252 | rise | 11178 | 11158 | 227 | 411 | +81.2 | +73.9 | driver load, stage slew |
-| nelo_nand2_1 | A | fo4 | 0.0207 | fall | 179 | 181 | 165 | 171 | +3.9 | +3.9 | no |
-| nelo_nand2_1 | A | fo4 | 0.0207 | rise | 180 | 178 | 132 | 144 | +9.2 | +9.2 | no |
-| nelo_nand2_1 | A | max | 0.1252 | fall | 782 | 780 | 319 | 321 | +0.6 | +0.6 | driver load |
-| nelo_nand2_1 | A | max | 0.1252 | rise | 822 | 818 | 206 | 222 | +7.7 | +7.7 | driver load |
-| nelo_nand2_1 | B | fo4 | 0.0207 | fall | 169 | 173 | 165 | 169 | +2.5 | +2.5 | no |
+| nelo_inv_1 | A | fo4 | 0.0207 | rise | 179 | 176 | 132 | 144 | +9.5 | +9.5 | no |
+| nelo_inv_1 | A | max | 0.1252 | fall | 675 | 674 | 299 | 297 | -0.5 | -0.5 | driver load |
+| nelo_inv_1 | A | max | 0.1252 | rise | 817 | 814 | 206 | 222 | +7.7 | +7.7 | driver load |
+| nelo_nand2_lc_1 | A | fo4 | 0.0207 | fall | 436 | 425 | 253 | 241 | -5.0 | -0.2 | no |
+| nelo_nand2_lc_1 | A | fo4 | 0.0207 | rise | 1960 | 1801 | 249 | 254 | +2.0 | -2.6 | no |
+| nelo_nand2_lc_1 | A | limit | 0.0293 | fall | 608 | 608 | 300 | 282 | -6.0 | -1.3 | no |
+| nelo_nand2_lc_1 | A | limit | 0.0293 | rise | 2572 | 2558 | 253 | 266 | +5.4 | +0.7 | no |
+| nelo_nand2_lc_1 | A | max | 0.1252 | fall | 2844 | 2810 | 684 | 643 | -6.0 | -1.3 | driver load |
+| nelo_nand2_lc_1 | A | max | 0.1252 | rise | 11518 | 11500 | 229 | 418 | +82.2 | +74.0 | driver load, stage slew |
+| nelo_nand2_lc_1 | B | fo4 | 0.0207 | fall | 429 | 420 | 253 | 239 | -5.2 | -0.5 | no |
+| nelo_nand2_lc_1 | B | fo4 | 0.0207 | rise | 1945 | 1784 | 251 | 253 | +1.0 | -3.5 | no |
+| nelo_nand2_lc_1 | B | limit | 0.0293 | fall | 605 | 604 | 300 | 281 | -6.2 | -1.5 | no |
+| nelo_nand2_lc_1 | B | limit | 0.0293 | rise | 2524 | 2511 | 254 | 266 | +4.4 | -0.3 | no |
+| nelo_nand2_lc_1 | B | max | 0.1252 | fall | 2844 | 2810 | 684 | 643 | -6.0 | -1.3 | driver load |
+| nelo_nand2_lc_1 | B | max | 0.1252 | rise | 11188 | 11168 | 227 | 412 | +81.3 | +73.2 | driver load, stage slew |
+| nelo_nand2_1 | A | fo4 | 0.0207 | fall | 179 | 181 | 165 | 172 | +4.0 | +4.0 | no |
+| nelo_nand2_1 | A | fo4 | 0.0207 | rise | 180 | 178 | 132 | 144 | +9.3 | +9.3 | no |
+| nelo_nand2_1 | A | max | 0.1252 | fall | 782 | 779 | 319 | 321 | +0.6 | +0.6 | driver load |
+| nelo_nand2_1 | A | max | 0.1252 | rise | 822 | 817 | 207 | 222 | +7.7 | +7.7 | driver load |
+| nelo_nand2_1 | B | fo4 | 0.0207 | fall | 169 | 173 | 165 | 169 | +2.6 | +2.6 | no |
 | nelo_nand2_1 | B | fo4 | 0.0207 | rise | 191 | 189 | 134 | 147 | +9.9 | +9.9 | no |
-| nelo_nand2_1 | B | max | 0.1252 | fall | 782 | 781 | 319 | 321 | +0.5 | +0.5 | driver load |
-| nelo_nand2_1 | B | max | 0.1252 | rise | 837 | 831 | 208 | 224 | +7.6 | +7.6 | driver load |
+| nelo_nand2_1 | B | max | 0.1252 | fall | 782 | 780 | 320 | 321 | +0.5 | +0.5 | driver load |
+| nelo_nand2_1 | B | max | 0.1252 | rise | 836 | 831 | 208 | 224 | +7.6 | +7.6 | driver load |
 
 ### 4.2 Corner ss
 
-Within the limits at ss, the worst error after a LECTOR output is +9.2 % and +4.9 % derated, and after a plain output +7.4 %. At the max load it is +140.6 % after a LECTOR output. The cases are listed below, loads in pF, slews and delays in ps.
+Within the limits at ss, the worst error after a LECTOR output is +9.5 % and +4.6 % derated, and after a plain output +7.4 %. At the max load it is +141.0 % after a LECTOR output. The cases are listed below, loads in pF, slews and delays in ps.
 
 | Driver | Pin | Load | Driver load | Edge | Slew ngspice | Slew Liberty | Stage ngspice | Stage Liberty | Error (%) | Derated (%) | Extrapolated |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| nelo_inv_lc_1 | A | fo4 | 0.0198 | fall | 1137 | 909 | 446 | 415 | -6.8 | -2.1 | no |
-| nelo_inv_lc_1 | A | fo4 | 0.0198 | rise | 2477 | 2100 | 425 | 428 | +0.7 | -3.3 | no |
-| nelo_inv_lc_1 | A | limit | 0.0249 | fall | 1210 | 1172 | 487 | 463 | -4.9 | -0.1 | no |
-| nelo_inv_lc_1 | A | limit | 0.0249 | rise | 2753 | 2681 | 429 | 469 | +9.2 | +4.9 | no |
-| nelo_inv_lc_1 | A | max | 0.1250 | fall | 6829 | 6746 | 1086 | 1278 | +17.8 | +23.7 | driver load, stage slew |
-| nelo_inv_lc_1 | A | max | 0.1250 | rise | 14986 | 14942 | 566 | 1331 | +135.1 | +125.7 | driver load, stage slew |
-| nelo_inv_1 | A | fo4 | 0.0198 | fall | 188 | 194 | 218 | 231 | +6.0 | +6.0 | no |
-| nelo_inv_1 | A | fo4 | 0.0198 | rise | 237 | 238 | 196 | 211 | +7.4 | +7.4 | no |
-| nelo_inv_1 | A | max | 0.1250 | fall | 983 | 983 | 419 | 433 | +3.4 | +3.4 | driver load |
-| nelo_inv_1 | A | max | 0.1250 | rise | 1283 | 1276 | 346 | 370 | +6.9 | +6.9 | driver load |
-| nelo_nand2_lc_1 | A | fo4 | 0.0198 | fall | 778 | 722 | 392 | 369 | -5.8 | -1.1 | no |
-| nelo_nand2_lc_1 | A | fo4 | 0.0198 | rise | 2589 | 2238 | 430 | 438 | +1.7 | -2.4 | no |
-| nelo_nand2_lc_1 | A | limit | 0.0235 | fall | 878 | 871 | 421 | 406 | -3.7 | +1.1 | no |
-| nelo_nand2_lc_1 | A | limit | 0.0235 | rise | 2746 | 2669 | 429 | 468 | +9.2 | +4.8 | no |
-| nelo_nand2_lc_1 | A | max | 0.1250 | fall | 5384 | 5321 | 995 | 1070 | +7.6 | +12.9 | driver load, stage slew |
-| nelo_nand2_lc_1 | A | max | 0.1250 | rise | 15431 | 15389 | 566 | 1362 | +140.6 | +131.0 | driver load, stage slew |
-| nelo_nand2_lc_1 | B | fo4 | 0.0198 | fall | 773 | 719 | 392 | 369 | -5.9 | -1.2 | no |
-| nelo_nand2_lc_1 | B | fo4 | 0.0198 | rise | 2551 | 2192 | 435 | 434 | -0.1 | -4.0 | no |
-| nelo_nand2_lc_1 | B | limit | 0.0235 | fall | 876 | 868 | 421 | 405 | -3.8 | +1.0 | no |
-| nelo_nand2_lc_1 | B | limit | 0.0235 | rise | 2678 | 2603 | 433 | 463 | +7.0 | +2.7 | no |
-| nelo_nand2_lc_1 | B | max | 0.1250 | fall | 5384 | 5321 | 995 | 1070 | +7.5 | +12.9 | driver load, stage slew |
-| nelo_nand2_lc_1 | B | max | 0.1250 | rise | 14884 | 14838 | 566 | 1324 | +133.7 | +124.4 | driver load, stage slew |
+| nelo_inv_lc_1 | A | fo4 | 0.0198 | fall | 1122 | 902 | 445 | 414 | -6.9 | -2.2 | no |
+| nelo_inv_lc_1 | A | fo4 | 0.0198 | rise | 2501 | 2122 | 425 | 430 | +1.2 | -3.4 | no |
+| nelo_inv_lc_1 | A | limit | 0.0246 | fall | 1180 | 1143 | 483 | 459 | -4.9 | -0.1 | no |
+| nelo_inv_lc_1 | A | limit | 0.0246 | rise | 2746 | 2672 | 428 | 469 | +9.5 | +4.6 | no |
+| nelo_inv_lc_1 | A | max | 0.1250 | fall | 6719 | 6637 | 1085 | 1264 | +16.4 | +22.3 | driver load, stage slew |
+| nelo_inv_lc_1 | A | max | 0.1250 | rise | 15176 | 15132 | 567 | 1347 | +137.7 | +127.0 | driver load, stage slew |
+| nelo_inv_1 | A | fo4 | 0.0198 | fall | 188 | 194 | 218 | 231 | +6.1 | +6.1 | no |
+| nelo_inv_1 | A | fo4 | 0.0198 | rise | 238 | 238 | 196 | 211 | +7.4 | +7.4 | no |
+| nelo_inv_1 | A | max | 0.1250 | fall | 983 | 983 | 419 | 434 | +3.4 | +3.4 | driver load |
+| nelo_inv_1 | A | max | 0.1250 | rise | 1283 | 1276 | 346 | 371 | +6.9 | +6.9 | driver load |
+| nelo_nand2_lc_1 | A | fo4 | 0.0198 | fall | 784 | 725 | 393 | 371 | -5.7 | -1.0 | no |
+| nelo_nand2_lc_1 | A | fo4 | 0.0198 | rise | 2596 | 2245 | 431 | 439 | +1.8 | -2.8 | no |
+| nelo_nand2_lc_1 | A | limit | 0.0235 | fall | 880 | 872 | 422 | 407 | -3.6 | +1.2 | no |
+| nelo_nand2_lc_1 | A | limit | 0.0235 | rise | 2750 | 2672 | 429 | 469 | +9.3 | +4.4 | no |
+| nelo_nand2_lc_1 | A | max | 0.1250 | fall | 5400 | 5336 | 996 | 1073 | +7.8 | +13.1 | driver load, stage slew |
+| nelo_nand2_lc_1 | A | max | 0.1250 | rise | 15455 | 15412 | 567 | 1366 | +141.0 | +130.2 | driver load, stage slew |
+| nelo_nand2_lc_1 | B | fo4 | 0.0198 | fall | 779 | 722 | 393 | 370 | -5.9 | -1.2 | no |
+| nelo_nand2_lc_1 | B | fo4 | 0.0198 | rise | 2557 | 2197 | 435 | 435 | +0.0 | -4.5 | no |
+| nelo_nand2_lc_1 | B | limit | 0.0235 | fall | 878 | 870 | 422 | 406 | -3.7 | +1.1 | no |
+| nelo_nand2_lc_1 | B | limit | 0.0235 | rise | 2680 | 2605 | 434 | 464 | +7.1 | +2.2 | no |
+| nelo_nand2_lc_1 | B | max | 0.1250 | fall | 5400 | 5336 | 996 | 1073 | +7.7 | +13.1 | driver load, stage slew |
+| nelo_nand2_lc_1 | B | max | 0.1250 | rise | 14901 | 14855 | 567 | 1327 | +134.1 | +123.5 | driver load, stage slew |
 | nelo_nand2_1 | A | fo4 | 0.0198 | fall | 227 | 236 | 237 | 245 | +3.5 | +3.5 | no |
-| nelo_nand2_1 | A | fo4 | 0.0198 | rise | 242 | 243 | 199 | 212 | +6.8 | +6.8 | no |
-| nelo_nand2_1 | A | max | 0.1250 | fall | 1217 | 1213 | 458 | 469 | +2.3 | +2.3 | driver load |
-| nelo_nand2_1 | A | max | 0.1250 | rise | 1291 | 1284 | 347 | 371 | +6.9 | +6.9 | driver load |
-| nelo_nand2_1 | B | fo4 | 0.0198 | fall | 221 | 233 | 238 | 244 | +2.5 | +2.5 | no |
-| nelo_nand2_1 | B | fo4 | 0.0198 | rise | 259 | 261 | 203 | 218 | +7.3 | +7.3 | no |
-| nelo_nand2_1 | B | max | 0.1250 | fall | 1218 | 1213 | 458 | 469 | +2.3 | +2.3 | driver load |
-| nelo_nand2_1 | B | max | 0.1250 | rise | 1311 | 1305 | 349 | 372 | +6.6 | +6.6 | driver load |
+| nelo_nand2_1 | A | fo4 | 0.0198 | rise | 241 | 242 | 199 | 212 | +6.8 | +6.8 | no |
+| nelo_nand2_1 | A | max | 0.1250 | fall | 1217 | 1212 | 459 | 469 | +2.3 | +2.3 | driver load |
+| nelo_nand2_1 | A | max | 0.1250 | rise | 1290 | 1283 | 347 | 371 | +7.0 | +7.0 | driver load |
+| nelo_nand2_1 | B | fo4 | 0.0198 | fall | 221 | 233 | 238 | 244 | +2.6 | +2.6 | no |
+| nelo_nand2_1 | B | fo4 | 0.0198 | rise | 259 | 261 | 203 | 218 | +7.4 | +7.4 | no |
+| nelo_nand2_1 | B | max | 0.1250 | fall | 1217 | 1213 | 459 | 469 | +2.3 | +2.3 | driver load |
+| nelo_nand2_1 | B | max | 0.1250 | rise | 1311 | 1304 | 349 | 372 | +6.7 | +6.7 | driver load |
 
 ### 4.3 Fanouts with open outputs
 
@@ -145,4 +145,4 @@ The stage delay error depends on how fast the fanout gates switch, because each 
 | Corner | LECTOR | LECTOR derated | Plain |
 |---|---|---|---|
 | tt | -25.6 | -21.9 | -7.9 |
-| ss | -24.0 | -20.2 | -7.2 |
+| ss | -24.2 | -20.5 | -7.2 |

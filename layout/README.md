@@ -1,22 +1,41 @@
 # Layout generation
 
-Every cell is drawn from its hand-written CDL in `cells/` and the row template in `tech/template.toml`, so the layout never feeds the schematic. Two generators exist. LibreCell's lclayout places and routes a cell with the technology file `lclayout_tech.py`, and `lclayout_run.py` adds the template layers (ThickGateOx, NWell, pSD, rails, boundary, Metal1 pins and labels) with the frame code of `draw.py`. The klayout.db generator `draw.py` places the devices of a cell in gate columns by the plan in `plans.py`, draws diffusion straps and gate contacts from the CDL's nets, adds the plan's Metal1 wires and pins, and refuses a plan whose Metal1 joins contacts of two nets.
+Every cell is drawn from its hand-written CDL in `cells/` and the row template in `tech/template.toml`, so the layout never feeds the schematic. The library's cells come from the klayout.db generator `draw.py`, which places the devices with `place.py` and routes the nets with `route.py` from the CDL alone. A plan in `plans.py` may fix the column order of a cell, but it names no wire coordinates. LibreCell's lclayout is tried on every new cell as well, with the technology file `lclayout_tech.py`, and `lclayout_run.py` adds the template layers to its result with the frame code of `draw.py`.
 
-## 1. Generator of each cell
+## 1. Placement
 
-Each cell is drawn by the generator named in the table below. `make layout` runs `draw.py`, and `make lclayout` draws the lclayout trial of a cell into `build/lclayout/`.
+Each PMOS is placed over an NMOS in one gate column where they share a gate net. When several devices share a gate net, each PMOS is paired with the NMOS of its own stage, the one that reaches the most of its diffusion nets. The two LCTs of a LECTOR stage have different gates and share the output, so they are placed in one split column whose two gates are contacted in the two contact rows of the template. A device wider than its band (1.10 um NMOS, 2.09 um PMOS) is folded into the fewest equal fingers that fit, and the fingers are placed as parallel devices.
 
-| Cell | Generator | Reason |
-|---|---|---|
-| nelo_inv_1 | draw.py | lclayout result breaks the template's pin rule, see Section 2 |
-| nelo_inv_lc_1 | draw.py | as nelo_inv_1 |
-| nelo_nand2_1 | draw.py | lclayout result breaks the pin rule and NW.d1, see Section 2 |
-| nelo_nand2_lc_1 | draw.py | lclayout leaves Y open and fails its own LVS, see Section 2 |
-| nelo_tap | draw.py | holds no device, only ties drawn from plain layers |
+The columns are ordered and each device is oriented by a dynamic programme over the set of columns placed so far. A step between two columns is two sites where both bands share diffusion and three sites where either band needs a break, and every site is weighted by the number of signal nets that cross the step. The least width therefore comes first and the least wire length second, and a supply at the ends of the row is preferred. Ties go to the first column in name order, so the result does not depend on the order of the CDL. Cells of more than 12 columns need a column order from their plan, because the programme grows with two to the power of the column count.
 
-## 2. lclayout trial
+## 2. Routing
 
-lclayout 0.0.18 was run on both inverters, and its cells were judged by `signoff run signoff/central.toml --only drc,lvs,lef,abutment`. Both were clean in DRC and LVS. The table below compares them with the drawings of `draw.py`.
+The router works on a grid of Metal1 and Metal2 nodes whose columns are the Metal2 tracks, the diffusion straps, the gates and the poly tabs, and whose rows are the Metal1 tracks, the two gate contact rows and the strap ends, filled in to at most 0.12 um in x and 0.10 um in y. A node is free for a net where a box of the wire's width centred on it keeps the space rule (M1.b, M1.e for the rails, M2.b) from every shape of another net. Because the grid steps are smaller than any shape grown by its space, checking the nodes is enough to keep every wire legal. Via1 gets a Metal1 pad of 0.30 um, which meets M1.d on its own, and a Metal2 pad of 0.29 um.
+
+Each net joins its diffusion straps, one contact for every gate column it drives and, for a port, one pin. A gate contact is chosen during the search from six places, the two contact rows at the gate and on a poly tab 0.40 um to either side, and a place is taken only if its Metal1 pad and poly keep their spaces. A pin is a Metal1 bar 0.22 um wide over three Metal1 tracks between tracks 2 and 10, on a Metal2 track (x = 0.24 + 0.48 k) where a Via1 and a Metal2 wire fit on at least one of its tracks. Paths are searched with A* and a cost for each bend, and Metal2 costs three times Metal1 plus 4 um for each via.
+
+Nets are routed in order of falling span. A net that finds no room is searched again with the routed nets allowed at a high cost, the nets that this path crosses are ripped up and queued again, and the net is routed first. A pass gives up after eight rip-ups per net. The first pass allows Metal1 only, and Metal2 is allowed only when it fails. A net that still cannot be routed raises an error, and no GDS is written. After routing, a gap narrower than the space rule between two shapes of one net is filled, and the generator checks width, space and area of Metal1, Metal2 and poly and refuses Metal1 that joins contacts of two nets.
+
+Every choice is taken in a fixed order, so two runs give equal GDS, which is written without time stamps. A unit test draws two cells in processes with different hash seeds and compares the files.
+
+## 3. Generator of each cell
+
+Each cell is drawn by the generator named in the table below. Widths are in sites of 0.48 um. The draw.py widths are those printed by `make layout`, and `signoff run signoff/central.toml` judged those cells clean in drc, abutment, lvs, lef and original on the commit that added this table. `make lclayout` draws the lclayout trial into `build/lclayout/`, and Section 4 gives the runs behind the lclayout widths.
+
+| Cell | Generator | draw.py | lclayout | Reason |
+|---|---|---|---|---|
+| nelo_inv_1 | draw.py | 3 | 4 | lclayout puts pins off the Metal2 tracks |
+| nelo_inv_lc_1 | draw.py | 5 | 6 | as nelo_inv_1 |
+| nelo_nand2_1 | draw.py | 5 | 6 | lclayout breaks the pin rule and NW.d1 |
+| nelo_nand2_lc_1 | draw.py | 7 | none | lclayout leaves Y open and fails its own LVS |
+| nelo_dlhq_1 | draw.py | 23 | 28 to 30 | lclayout breaks the pin rule and NW.d1 |
+| nelo_tap | draw.py | 3 | not tried | holds no device, only ties drawn from plain layers |
+
+`draw.py` draws nelo_dlhq_1 in 10 gate columns with two diffusion breaks, both in the NMOS band: one between the cross-coupled NAND2 pair and the output inverter, and one between the R_N stage and the input inverter. These breaks limit the width. The PMOS of all six stages share diffusion in one run. In the NMOS band each series stack and each inverter has one end on VSS and one on its output, and two of them can share only their VSS ends, so the six form three chains at least. Ten columns and two breaks give 2 x 10 + 1 + 2 = 23 sites against the target of 24. Every stage output joins its PMOS and NMOS straps across the channel, and such a joint is a Metal1 wall that no other net can pass on Metal1, because the straps fill both bands. Metal1 alone therefore cannot route the latch, and four nets (S_N, R_N, QN_INT and GATE) cross walls on Metal2 through eight Via1. The four small cells need no Metal2.
+
+## 4. lclayout trial
+
+lclayout 0.0.18 was run on both inverters, and its cells were judged by `signoff run signoff/central.toml --only drc,lvs,lef,abutment`. Both were clean in DRC and LVS. The table below compares them with the earlier hand-planned drawings of `draw.py`, which had the widths of Section 3.
 
 | Item | lclayout | draw.py |
 |---|---|---|
@@ -27,21 +46,24 @@ lclayout 0.0.18 was run on both inverters, and its cells were judged by `signoff
 | Contacts per source or drain | one | a full column |
 | Repeatable result | only with a fixed hash seed and address randomisation off | yes |
 
-The width follows from lclayout's cell outline, which is always one gate pitch wider than its gate columns. Its placer iterates over Python sets, so the placement depends on the hash seed, and one run reported a routed inverter whose output was open (its own LVS caught it). `lclayout_run.py` therefore restarts itself with a fixed seed and refuses a cell that fails lclayout's LVS, with no option to write it anyway. Because committed LEF views must equal rebuilt ones and pins must sit on Metal2 tracks, the lclayout cells do not fit the template, and `draw.py` draws both inverters. Each new cell is tried in lclayout first, and the table in Section 1 records the outcome.
+The width follows from lclayout's cell outline, which is always one gate pitch wider than its gate columns. Its placer iterates over Python sets, so the placement depends on the hash seed, and one run reported a routed inverter whose output was open (its own LVS caught it). `lclayout_run.py` therefore restarts itself with a fixed seed and refuses a cell that fails lclayout's LVS, with no option to write it anyway.
 
-The NAND2 pair was tried in the same way. `make lclayout` was run on two cores (`taskset -c 6,7`) for both inverters and both NAND2 cells. lclayout drew nelo_nand2_1 in 0.7 s with its own LVS matching, and failed on nelo_nand2_lc_1 after 50.8 s, which ended the make with an error. The cells that came out were judged by `signoff run build/lclayout_trial.toml --only drc,lvs,lef,abutment` (32.7 s). That configuration was a temporary copy of `signoff/central.toml` named lclayout-trial, which read the GDS in `build/lclayout/`, LEF views written from them by `views/lef.py` and a `nelo_tap` drawn by `draw.py`. nelo_nand2_1 passed LVS and LEF but failed DRC once on NW.d1, and the abutment rows failed 13 times on the same rule. The inverters took 0.5 s and 8.5 s in lclayout and were clean again. The table below compares nelo_nand2_1 with its drawing by `draw.py`, whose DRC and LVS were clean in `signoff run signoff/central.toml`.
+The NAND2 pair was tried in the same way. `make lclayout` was run on two cores (`taskset -c 6,7`) for both inverters and both NAND2 cells. lclayout drew nelo_nand2_1 in 0.7 s with its own LVS matching, and failed on nelo_nand2_lc_1 after 50.8 s. The cells that came out were judged by `signoff run build/lclayout_trial.toml --only drc,lvs,lef,abutment` (32.7 s), a temporary copy of `signoff/central.toml` that read the GDS in `build/lclayout/`, LEF views written from them by `views/lef.py` and a `nelo_tap` drawn by `draw.py`. nelo_nand2_1 passed LVS and LEF but failed DRC once on NW.d1, and the abutment rows failed 13 times on the same rule. It is 6 sites wide against 5 for `draw.py`, with pins at x = 1.92, 0.96 and 2.40 um and one contact per source or drain.
+
+The NW.d1 error comes from `lclayout_tech.py`, which applies the larger band margin (0.31 um) to both bands. The 1.10 um NMOS of the NAND2 fills its band, so its Activ ends 10 nm above the band and 0.61 um from the NWell edge, where 0.62 um is required. A run with the NMOS margin (0.30 um) in a scratch copy of the technology file put NMOS Activ 0.62 um from NWell, but that cell was not put through DRC and `lclayout_tech.py` is unchanged.
+
+On nelo_nand2_lc_1 lclayout placed the six devices in three gate columns, which gives 8 sites against 7 for `draw.py`. With the runner's fixed seed (0) its router reported success after 938 of its 1000 PathFinder iterations, but the N1 wire crosses the right-hand column between the two Y contacts, and the NMOS-side Y contact keeps only its 0.26 um square pad. The DRC cleaner then found its minimum-area constraints unsatisfiable, and lclayout's own LVS found the drain of MNL on a net of its own, so `lclayout_run.py` refused the cell. Runs with hash seeds 1 and 2 and address randomisation left on failed as well. `LCLAYOUT_CELLS` in the Makefile therefore leaves nelo_nand2_lc_1 out.
+
+The plain latch nelo_dlhq_1 was drawn three times with the runner's fixed seed, pinned to two cores (`taskset -c 6,7`), and lclayout's own LVS matched each time. Run alone (`layout/lclayout_run.py nelo_dlhq_1`) it gave 30 sites twice, in 57.3 s and 51.4 s of lclayout time. Run by `make lclayout` after the three small cells in the same process it gave 28 sites in 69.9 s, so lclayout's result also depends on what it drew before. A temporary configuration of the same form judged both drawings with `signoff run --only drc,lvs,lef,abutment` (38.6 s and 16.3 s). LVS and LEF passed, and DRC failed three times on NW.d1 in both (the 1.10 um NMOS again, at y = 1.715 um), with 33 and 54 abutment failures on the same rule. The table below compares the 30-site drawing with the drawing of `draw.py`.
 
 | Item | lclayout | draw.py |
 |---|---|---|
-| Width | 6 sites | 5 sites |
-| Pin columns (A, B, Y) | x = 1.92, 0.96 and 2.40 um, off the Metal2 tracks | x = 0.72, 1.68 and 1.20 um, on the Metal2 tracks |
-| Pin width | 0.16 um | 0.22 um |
-| Contacts per source or drain | one | a full column (five in PMOS, three in NMOS) |
-| DRC | one NW.d1 error, NMOS Activ 0.61 um from NWell | clean |
-| LVS | clean | clean |
-
-The NW.d1 error comes from `lclayout_tech.py`, which applies the larger band margin (0.31 um) to both bands. The 1.10 um NMOS of the NAND2 fills its band, so its Activ ends 10 nm above the band and 0.61 um from the NWell edge, where 0.62 um is required. The inverters' narrower NMOS leave room. A run with the NMOS margin (0.30 um) in a scratch copy of the technology file put NMOS Activ 0.62 um from NWell, but that cell was not put through DRC and `lclayout_tech.py` is unchanged. The pin rule alone keeps nelo_nand2_1 with `draw.py`.
-
-On nelo_nand2_lc_1 lclayout placed the six devices in three gate columns, which gives 8 sites against 7 for `draw.py`. With the runner's fixed seed (0) its router reported success after 938 of its 1000 PathFinder iterations, but the N1 wire crosses the right-hand column between the two Y contacts, and the NMOS-side Y contact keeps only its 0.26 um square pad. The DRC cleaner then found its minimum-area constraints unsatisfiable, and lclayout's own LVS found the drain of MNL on a net of its own, so `lclayout_run.py` refused the cell. Runs with hash seeds 1 and 2 and address randomisation left on failed as well. Seed 1 stopped after 64.2 s when the router reached its 1000 iterations, and seed 2 failed after 58.8 s in the same way as seed 0. `LCLAYOUT_CELLS` in the Makefile therefore leaves nelo_nand2_lc_1 out, and `make lclayout` then completes in 11.4 s on two cores.
+| Width | 30 sites (28 in `make lclayout`) | 23 sites |
+| Gate columns | 10 | 10 |
+| Diffusion breaks | 4 in each band | 2, in the NMOS band |
+| Contacts per source or drain | one | a full column |
+| Pin columns (D, GATE, Q) | x = 0.48 k, off the Metal2 tracks | Metal2 tracks |
+| Metal2 | none | four nets, eight Via1 |
+| DRC | three NW.d1 errors | clean |
 
 lclayout 0.0.18 fails on klayout 0.30 in its notch filling, so its venv (`.venv-lclayout`) holds klayout 0.29.12. It also reads the channel type from the first letter of the model name, so `lclayout_run.py` renames the kit's models to NMOS and PMOS in the netlist it hands over.

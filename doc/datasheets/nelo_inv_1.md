@@ -24,7 +24,7 @@ Input capacitance is the Liberty `capacitance` of each pin, in fF. The supply pi
 
 | Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 5.16 | 4.95 |
+| A | input | 5.17 | 4.96 |
 | Y | output |  |  |
 
 ## 4. Size

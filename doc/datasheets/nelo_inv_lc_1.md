@@ -25,7 +25,7 @@ Input capacitance is the Liberty `capacitance` of each pin, in fF. The supply pi
 
 | Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 5.03 | 4.81 |
+| A | input | 5.04 | 4.82 |
 | Y | output |  |  |
 
 ## 4. Size
@@ -42,17 +42,17 @@ Delay and output slew are taken at the reference point of the tables, an input s
 
 | Arc | Output edge | Delay tt (ps) | Delay ss (ps) | Output slew tt (ps) | Output slew ss (ps) |
 |---|---|---|---|---|---|
-| A to Y | rise | 450 | 671 | 1634 | 2119 |
-| A to Y | fall | 281 | 456 | 506 | 918 |
+| A to Y | rise | 449 | 671 | 1645 | 2137 |
+| A to Y | fall | 280 | 455 | 502 | 908 |
 
-A LECTOR output ends each edge in a slow tail, so the cell it drives does not see the straight input ramp of its own Liberty tables. The two-stage bench of char/twostage.py sets this cell before a nelo_inv_1 and compares that stage's Liberty delay with ngspice, with loads up to the max_capacitance of this cell and fanout gates that each drive about four inputs. A stage driven by this cell's output must be derated by +5 % after a falling edge and -4 % after a rising edge. The worst errors of Liberty against ngspice are listed below in percent, before and after that derate. Fanout gates with open outputs make the error larger, as the characterisation report states.
+A LECTOR output ends each edge in a slow tail, so the cell it drives does not see the straight input ramp of its own Liberty tables. The two-stage bench of char/twostage.py sets this cell before a nelo_inv_1 and compares that stage's Liberty delay with ngspice, with loads up to the max_capacitance of this cell and fanout gates that each drive about four inputs. A stage driven by this cell's output must be derated by +5 % after a falling edge and -4.5 % after a rising edge. The worst errors of Liberty against ngspice are listed below in percent, before and after that derate. Fanout gates with open outputs make the error larger, as the characterisation report states.
 
 | Corner | Output edge | Error (%) | Derated (%) |
 |---|---|---|---|
-| tt | fall | -9.0 | -4.4 |
-| tt | rise | +5.3 | -2.1 |
-| ss | fall | -6.8 | -2.1 |
-| ss | rise | +9.2 | +4.9 |
+| tt | fall | -8.8 | -4.3 |
+| tt | rise | +5.5 | -2.5 |
+| ss | fall | -6.9 | -2.2 |
+| ss | rise | +9.5 | +4.6 |
 
 ## 6. Leakage
 
@@ -78,8 +78,8 @@ sg13g2_inv_1 runs at 1.2 V, so its figures are taken at its own corners, typical
 
 | Figure | nelo_inv_lc_1 tt | sg13g2_inv_1 typical | nelo_inv_lc_1 ss | sg13g2_inv_1 slow |
 |---|---|---|---|---|
-| Delay A to Y, output rise (ps) | 450 | 181 | 671 | 245 |
-| Output slew A to Y, output rise (ps) | 1634 | 144 | 2119 | 185 |
-| Delay A to Y, output fall (ps) | 281 | 173 | 456 | 236 |
-| Output slew A to Y, output fall (ps) | 506 | 125 | 918 | 165 |
+| Delay A to Y, output rise (ps) | 449 | 181 | 671 | 245 |
+| Output slew A to Y, output rise (ps) | 1645 | 144 | 2137 | 185 |
+| Delay A to Y, output fall (ps) | 280 | 173 | 455 | 236 |
+| Output slew A to Y, output fall (ps) | 502 | 125 | 908 | 165 |
 | Mean leakage (pW) | 0.283 | 63.0 | 78.5 | 307 |

@@ -26,8 +26,8 @@ Input capacitance is the Liberty `capacitance` of each pin, in fF. The supply pi
 
 | Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 5.87 | 5.63 |
-| B | input | 5.77 | 5.52 |
+| A | input | 5.88 | 5.63 |
+| B | input | 5.75 | 5.50 |
 | Y | output |  |  |
 
 ## 4. Size
@@ -44,10 +44,10 @@ Delay and output slew are taken at the reference point of the tables, an input s
 
 | Arc | Output edge | Delay tt (ps) | Delay ss (ps) | Output slew tt (ps) | Output slew ss (ps) |
 |---|---|---|---|---|---|
-| A to Y | rise | 216 | 277 | 174 | 244 |
-| A to Y | fall | 180 | 256 | 177 | 238 |
+| A to Y | rise | 216 | 277 | 174 | 243 |
+| A to Y | fall | 179 | 255 | 177 | 237 |
 | B to Y | rise | 229 | 294 | 185 | 262 |
-| B to Y | fall | 160 | 240 | 169 | 234 |
+| B to Y | fall | 159 | 239 | 169 | 234 |
 
 ## 6. Leakage
 
@@ -68,11 +68,11 @@ sg13g2_nand2_1 runs at 1.2 V, so its figures are taken at its own corners, typic
 | Figure | nelo_nand2_1 tt | sg13g2_nand2_1 typical | nelo_nand2_1 ss | sg13g2_nand2_1 slow |
 |---|---|---|---|---|
 | Delay A to Y, output rise (ps) | 216 | 184 | 277 | 249 |
-| Output slew A to Y, output rise (ps) | 174 | 146 | 244 | 188 |
-| Delay A to Y, output fall (ps) | 180 | 221 | 256 | 307 |
-| Output slew A to Y, output fall (ps) | 177 | 173 | 238 | 242 |
+| Output slew A to Y, output rise (ps) | 174 | 146 | 243 | 188 |
+| Delay A to Y, output fall (ps) | 179 | 221 | 255 | 307 |
+| Output slew A to Y, output fall (ps) | 177 | 173 | 237 | 242 |
 | Delay B to Y, output rise (ps) | 229 | 192 | 294 | 259 |
 | Output slew B to Y, output rise (ps) | 185 | 149 | 262 | 192 |
-| Delay B to Y, output fall (ps) | 160 | 215 | 240 | 307 |
+| Delay B to Y, output fall (ps) | 159 | 215 | 239 | 307 |
 | Output slew B to Y, output fall (ps) | 169 | 157 | 234 | 228 |
 | Mean leakage (pW) | 0.535 | 81.2 | 63.1 | 316 |

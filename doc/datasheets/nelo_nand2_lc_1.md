@@ -27,8 +27,8 @@ Input capacitance is the Liberty `capacitance` of each pin, in fF. The supply pi
 
 | Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 5.81 | 5.55 |
-| B | input | 5.61 | 5.36 |
+| A | input | 5.80 | 5.54 |
+| B | input | 5.60 | 5.35 |
 | Y | output |  |  |
 
 ## 4. Size
@@ -45,19 +45,19 @@ Delay and output slew are taken at the reference point of the tables, an input s
 
 | Arc | Output edge | Delay tt (ps) | Delay ss (ps) | Output slew tt (ps) | Output slew ss (ps) |
 |---|---|---|---|---|---|
-| A to Y | rise | 477 | 714 | 1739 | 2258 |
-| A to Y | fall | 269 | 445 | 410 | 728 |
-| B to Y | rise | 510 | 762 | 1725 | 2211 |
-| B to Y | fall | 257 | 437 | 404 | 725 |
+| A to Y | rise | 476 | 713 | 1741 | 2261 |
+| A to Y | fall | 269 | 445 | 410 | 730 |
+| B to Y | rise | 510 | 761 | 1726 | 2212 |
+| B to Y | fall | 257 | 437 | 405 | 727 |
 
-A LECTOR output ends each edge in a slow tail, so the cell it drives does not see the straight input ramp of its own Liberty tables. The two-stage bench of char/twostage.py sets this cell before a nelo_inv_1 and compares that stage's Liberty delay with ngspice, with loads up to the max_capacitance of this cell and fanout gates that each drive about four inputs. A stage driven by this cell's output must be derated by +5 % after a falling edge and -4 % after a rising edge. The worst errors of Liberty against ngspice are listed below in percent, before and after that derate. Fanout gates with open outputs make the error larger, as the characterisation report states.
+A LECTOR output ends each edge in a slow tail, so the cell it drives does not see the straight input ramp of its own Liberty tables. The two-stage bench of char/twostage.py sets this cell before a nelo_inv_1 and compares that stage's Liberty delay with ngspice, with loads up to the max_capacitance of this cell and fanout gates that each drive about four inputs. A stage driven by this cell's output must be derated by +5 % after a falling edge and -4.5 % after a rising edge. The worst errors of Liberty against ngspice are listed below in percent, before and after that derate. Fanout gates with open outputs make the error larger, as the characterisation report states.
 
 | Corner | Output edge | Error (%) | Derated (%) |
 |---|---|---|---|
 | tt | fall | -6.2 | -1.5 |
-| tt | rise | +5.4 | -3.0 |
-| ss | fall | -5.9 | -1.2 |
-| ss | rise | +9.2 | +4.8 |
+| tt | rise | +5.4 | -3.5 |
+| ss | fall | -5.9 | +1.2 |
+| ss | rise | +9.3 | -4.5 |
 
 ## 6. Leakage
 
@@ -85,12 +85,12 @@ sg13g2_nand2_1 runs at 1.2 V, so its figures are taken at its own corners, typic
 
 | Figure | nelo_nand2_lc_1 tt | sg13g2_nand2_1 typical | nelo_nand2_lc_1 ss | sg13g2_nand2_1 slow |
 |---|---|---|---|---|
-| Delay A to Y, output rise (ps) | 477 | 184 | 714 | 249 |
-| Output slew A to Y, output rise (ps) | 1739 | 146 | 2258 | 188 |
+| Delay A to Y, output rise (ps) | 476 | 184 | 713 | 249 |
+| Output slew A to Y, output rise (ps) | 1741 | 146 | 2261 | 188 |
 | Delay A to Y, output fall (ps) | 269 | 221 | 445 | 307 |
-| Output slew A to Y, output fall (ps) | 410 | 173 | 728 | 242 |
-| Delay B to Y, output rise (ps) | 510 | 192 | 762 | 259 |
-| Output slew B to Y, output rise (ps) | 1725 | 149 | 2211 | 192 |
+| Output slew A to Y, output fall (ps) | 410 | 173 | 730 | 242 |
+| Delay B to Y, output rise (ps) | 510 | 192 | 761 | 259 |
+| Output slew B to Y, output rise (ps) | 1726 | 149 | 2212 | 192 |
 | Delay B to Y, output fall (ps) | 257 | 215 | 437 | 307 |
-| Output slew B to Y, output fall (ps) | 404 | 157 | 725 | 228 |
+| Output slew B to Y, output fall (ps) | 405 | 157 | 727 | 228 |
 | Mean leakage (pW) | 0.345 | 81.2 | 69.3 | 316 |
