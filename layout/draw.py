@@ -13,11 +13,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from layout import cdl, place, plans, route     # noqa: E402
-from layout.place import LayoutError            # noqa: E402,F401
+from layout.place import SUPPLIES, LayoutError  # noqa: E402,F401
 from tech import template                       # noqa: E402
 
 DBU = 0.001
-SUPPLIES = ("VDD", "VSS")
 
 # ------------------------------------------------------------- grid, nm ---
 
