@@ -2,8 +2,9 @@
 # Makefile    build and test the nelo library
 # ----------------------------------------------------------------------------
 
-CELLS   := nelo_inv_1 nelo_inv_lc_1 nelo_nand2_1 nelo_nand2_lc_1 nelo_dlhq_1 nelo_tap
-LOGIC   := nelo_inv_1 nelo_inv_lc_1 nelo_nand2_1 nelo_nand2_lc_1
+CELLS   := nelo_inv_1 nelo_inv_lc_1 nelo_inv_lci_1 nelo_nand2_1 nelo_nand2_lc_1 \
+           nelo_nand2_lci_1 nelo_dlhq_1 nelo_tap
+LOGIC   := nelo_inv_1 nelo_inv_lc_1 nelo_inv_lci_1 nelo_nand2_1 nelo_nand2_lc_1 nelo_nand2_lci_1
 # nelo_dlhq_1 is drawn and signed off as layout; its characterisation is still to come
 MODELLED := $(LOGIC) nelo_tap
 CENTRAL := $(MODELLED)
@@ -24,8 +25,8 @@ VERILOG := $(MODELLED:%=$(BUILD)/verilog/%.v)
 SHEETS  := $(MODELLED:%=$(BUILD)/datasheets/%.md)
 STAGE   := $(BUILD)/char/two_stage.json
 
-.PHONY: all layout lclayout lef extract char liberty twostage report verilog datasheets \
-        views test signoff clean
+.PHONY: all layout lclayout lef extract char liberty twostage report sizing verilog \
+        datasheets views test signoff clean
 
 all: layout lef block liberty verilog datasheets
 
@@ -102,6 +103,22 @@ $(STAGE): $(LIB) $(NETLIST) cells/cells.toml char/twostage.py char/benches.py ch
 report: $(BUILD)/char/summary.json $(STAGE) char/timing.py | $(PYTHON)
 	$(PYTHON) char/timing.py --char $(BUILD)/char --stage $(BUILD)/char/two_stage.md \
 	    --out $(BUILD)/char/characterisation.md --command "make char report"
+
+# ---------------------------------------------------------------- sizing ---
+
+# Y sweep and Iso-LCT search on drawn and extracted variants, outside CI. Its
+# report study/sizing/README.md and plot are committed from this target.
+SIZING_WORKERS ?= 2
+
+# Each base cell runs in a process of its own, side by side.
+sizing: $(NETLIST) $(GDS) | $(PYTHON)
+	$(PYTHON) study/sizing/run.py --bases inv --out $(BUILD)/sizing/inv \
+	    --workers $(SIZING_WORKERS) & inv=$$!; \
+	$(PYTHON) study/sizing/run.py --bases nand2 --out $(BUILD)/sizing/nand2 \
+	    --workers $(SIZING_WORKERS) & nand2=$$!; \
+	wait $$inv && wait $$nand2
+	$(PYTHON) study/sizing/report.py --out study/sizing \
+	    --results $(BUILD)/sizing/inv/results.json $(BUILD)/sizing/nand2/results.json
 
 # ----------------------------------------------------------------- views ---
 

@@ -1,7 +1,9 @@
 * ----------------------------------------------------------------------------
-* nelo_inv_lc_1.cdl    LECTOR inverter, Y-LCT sizing with Y = 1
+* nelo_inv_lc_1.cdl    LECTOR inverter, Y-LCT sizing with Y = 3
 * ----------------------------------------------------------------------------
 
+* Y = 3 is the library's Y from the sizing study (Sizing study of the LECTOR
+* cells, Section 3).
 .SUBCKT nelo_inv_lc_1 Y A VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 
@@ -9,7 +11,7 @@
 MP0 N1 A VDD VDD sg13_hv_pmos m=1 w=1.80u l=0.45u ng=1
 MN0 N2 A VSS VSS sg13_hv_nmos m=1 w=0.80u l=0.45u ng=1
 
-* leakage control transistors
-MPL Y N2 N1 VDD sg13_hv_pmos m=1 w=1.80u l=0.45u ng=1
-MNL Y N1 N2 VSS sg13_hv_nmos m=1 w=0.80u l=0.45u ng=1
+* leakage control transistors, three times the network width
+MPL Y N2 N1 VDD sg13_hv_pmos m=1 w=5.40u l=0.45u ng=1
+MNL Y N1 N2 VSS sg13_hv_nmos m=1 w=2.40u l=0.45u ng=1
 .ENDS

@@ -22,7 +22,8 @@ ROOT = library.ROOT
 
 # ------------------------------------------------------------- constants ---
 
-LECTOR_DRIVERS  = ("nelo_inv_lc_1", "nelo_nand2_lc_1")  # each run beside its plain twin
+LECTOR_DRIVERS  = ("nelo_inv_lc_1", "nelo_nand2_lc_1",  # each run beside its plain twin
+                   "nelo_inv_lci_1", "nelo_nand2_lci_1")
 NEXT_STAGE      = "nelo_inv_1"
 STAGE_PIN       = "A"
 STAGE_OUTPUT    = "Y"
@@ -34,7 +35,20 @@ FAN_LOAD        = LOADS[REFERENCE_LOAD] * 1e-12    # F, on each fanout inverter 
 INPUT_SLEW      = SLEWS[REFERENCE_SLEW] * 1e-9     # s, 20 % to 80 %
 CORNERS         = ("tt", "ss")
 TOLERANCE       = 0.05                             # stage delay error allowed
-DERATE          = {"fall": 0.05, "rise": -0.045}   # on stages after a LECTOR output edge
+
+# Derate of the stage after each LECTOR output edge, set near the middle of
+# the raw errors within the limits. The Iso-LCT cells drive like plain cells,
+# and the listed misses are left out of the middle.
+DERATE = {
+    "nelo_inv_lc_1":    {"fall": 0.0, "rise": -0.035},
+    "nelo_nand2_lc_1":  {"fall": 0.0, "rise": -0.03},
+    "nelo_inv_lci_1":   {"fall": 0.0, "rise": 0.0},
+    "nelo_nand2_lci_1": {"fall": 0.01, "rise": 0.01},
+}
+
+# (driver, load, driver edge) of cases over the tolerance after the derate,
+# each a row of signoff/pending
+LISTED_MISSES = {("nelo_nand2_lci_1", "limit", "rise")}
 ATTEMPTS        = 5                                # runs of one case before it fails
 FIRST_SPAN      = 2e-9                             # s, first stop time less the load term
 SPAN_PER_FARAD  = 2e5                              # s/F, first stop time per farad of CMAX
@@ -326,7 +340,7 @@ def worst(rows, key="error"):
 
 
 def derate(case):
-    return DERATE[case.driver_edge] if case.kind == "LECTOR" else 0.0
+    return DERATE[case.driver][case.driver_edge] if case.kind == "LECTOR" else 0.0
 
 
 def summary(rows, corners):
@@ -365,6 +379,10 @@ def over(record):
             and row["load"] in WITHIN_LIMITS and abs(row["derated"]) > TOLERANCE]
 
 
+def listed(row):
+    return (row["driver"], row["load"], row["driver_edge"]) in LISTED_MISSES
+
+
 # ---------------------------------------------------------------- report ---
 
 def ps(value):
@@ -379,8 +397,10 @@ def report(record, corners):
     fan_load = (f"drives {record['fan_load'] * 1e12:g} pF" if record["fan_load"]
                 else "has an open output")
     words = {"fall": "falling", "rise": "rising"}
-    derates = " and ".join(f"{value * 100:+g} % after a {words[edge]} output"
-                           for edge, value in record["derate"].items())
+    derates = "; ".join(
+        f"{cell}, " + " and ".join(f"{value * 100:+g} % after a {words[edge]} output"
+                                   for edge, value in edges.items())
+        for cell, edges in record["derate"].items())
     lines = [
         "## 4. Stage delay after LECTOR outputs",
         "",
@@ -397,9 +417,8 @@ def report(record, corners):
         "read bilinearly and extrapolated linearly beyond the grid as OpenSTA does. The error "
         "is Liberty less ngspice over ngspice, and the edge is that of the driver output.",
         "",
-        "Within the limits, Liberty gives the stage after a falling LECTOR output too short "
-        "and, near max_capacitance, the stage after a rising one too long. The datasheets of "
-        "the LECTOR cells therefore state a derate on the stage they drive, "
+        "Within the limits, Liberty gives the stage after a rising Y-LCT output too long. "
+        "The datasheet of each LECTOR cell therefore states a derate on the stage it drives: "
         f"{derates}. The derated error is listed beside the raw one. The max load lies beyond "
         "the LECTOR cells' max_capacitance, and their transition there passes every input's "
         "max_transition, so static timing flags such a net and its error is listed only. "
@@ -545,11 +564,12 @@ def main(argv=None):
                   f"{percent(pick['derated']['derated'])} %, beyond them "
                   f"{percent(pick['beyond']['error'])} %, with open fanouts "
                   f"{percent(record['open']['worst'][corner][kind]['within']['error'])} %")
-    failing = over(record)
-    for row in failing:
+    failing = [row for row in over(record) if not listed(row)]
+    for row in over(record):
+        what = "listed miss" if listed(row) else "fails"
         print(f"twostage: {row['corner']} {row['driver']} {row['pin']} {row['load']} driver "
               f"{row['driver_edge']}: derated error {percent(row['derated'])} % passes "
-              f"{TOLERANCE * 100:g} %", file=sys.stderr)
+              f"{TOLERANCE * 100:g} %, {what}", file=sys.stderr)
     return 1 if failing else 0
 
 

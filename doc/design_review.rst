@@ -36,7 +36,11 @@ The findings on ordinary operation are listed in the table below.
      - Iso-LCT delay taken against four plain-twin inputs at 0.2 ns input
        slew. The library's LECTOR cells are Y-LCT; Iso-LCT is drawn for the
        inverter and NAND2 only.
-     - part not built yet: ``study/sizing``, ``cell/nelo_inv_lci_1``
+     - ``make sizing`` and its report, *Sizing study of the LECTOR cells*
+       (Y sweep and Iso-LCT search on drawn and extracted cells), which
+       gave ``nelo_inv_lci_1`` and ``nelo_nand2_lci_1``; ``signoff run
+       signoff/central.toml``, rows iso_delay_tt (bench ``delay``) and
+       leak_ratio (bench ``leakage``), each bound to its own cells
    * - O2
      - One Liberty file per corner holding every cell fails the central
        stage once a cell outside it exists.
@@ -132,7 +136,8 @@ The findings on budgets are listed below.
        leaked 1.49 times its twin at tt and 8.2 times at ss.
      - high
      - As O1. The Iso-LCT row binds at tt only.
-     - part not built yet: ``study/sizing``
+     - as O1; the sizing report lists every variant at tt and ss, and the
+       Iso-LCT cells leak 1.99 and 2.55 times their twins at tt
    * - B2
      - About 4,300 simulations per corner came to about 55 minutes on two
        cores for three corners.

@@ -5,6 +5,8 @@
 BLOCK       := $(BUILD)/block
 BLOCK_TOP   := nelo_central
 BLOCK_TCL   := flow/route.tcl flow/pack.tcl $(BLOCK)/template.tcl
+BLOCK_ROWS  := 3
+BLOCK_SITES := 180            # sites of one row
 
 .PHONY: block
 
@@ -19,6 +21,7 @@ $(BLOCK)/template.tcl: tech/template.toml tech/template.py flow/template_tcl.py 
 
 $(BLOCK)/central.odb $(BLOCK)/central.def &: flow/central.v $(BLOCK_TCL) $(LEF)
 	BUILD=$(BUILD) CELLS="$(CELLS)" DESIGN=$(BLOCK_TOP) TMPDIR=/tmp \
+	    ROWS=$(BLOCK_ROWS) ROW_SITES=$(BLOCK_SITES) \
 	    openroad -exit -no_init flow/route.tcl > $(BLOCK)/route.log 2>&1 \
 	    || { tail -20 $(BLOCK)/route.log; exit 1; }
 	@grep -h "pack_rows\|Number of violations" $(BLOCK)/route.log | tail -2

@@ -13,38 +13,40 @@ module nelo_central (A, B, Y, Z, W, V, U, T, S);
          k01, k02, k03, k04, k05,
          q01, q02;
 
-  // main chain
+  // main chain; its NAND2 stages are spread along the rows because rows are
+  // packed with whole taps, and only cells two sites past a whole tap (the
+  // NAND2 cells and the latch) let a row segment close
   nelo_inv_1    u01 (.A(A), .Y(n01));
   nelo_inv_lc_1 u02 (.A(n01), .Y(n02));
-  nelo_inv_1    u03 (.A(n02), .Y(n03));
+  nelo_nand2_1  u03 (.A(n02), .B(B), .Y(n03));
   nelo_inv_lc_1 u04 (.A(n03), .Y(n04));
-  nelo_inv_1    u05 (.A(n04), .Y(n05));
+  nelo_nand2_1  u05 (.A(n04), .B(B), .Y(n05));
   nelo_inv_lc_1 u06 (.A(n05), .Y(n06));
-  nelo_inv_1    u07 (.A(n06), .Y(n07));
+  nelo_nand2_1  u07 (.A(n06), .B(B), .Y(n07));
   nelo_inv_lc_1 u08 (.A(n07), .Y(n08));
   nelo_inv_1    u09 (.A(n08), .Y(n09));
   nelo_inv_lc_1 u10 (.A(n09), .Y(n10));
-  nelo_inv_1    u11 (.A(n10), .Y(n11));
+  nelo_nand2_1  u11 (.A(n10), .B(B), .Y(n11));
   nelo_inv_lc_1 u12 (.A(n11), .Y(n12));
   nelo_inv_1    u13 (.A(n12), .Y(n13));
   nelo_inv_lc_1 u14 (.A(n13), .Y(n14));
-  nelo_inv_1    u15 (.A(n14), .Y(n15));
+  nelo_nand2_1  u15 (.A(n14), .B(B), .Y(n15));
   nelo_inv_lc_1 u16 (.A(n15), .Y(n16));
   nelo_inv_1    u17 (.A(n16), .Y(n17));
   nelo_inv_lc_1 u18 (.A(n17), .Y(n18));
-  nelo_inv_1    u19 (.A(n18), .Y(n19));
+  nelo_nand2_1  u19 (.A(n18), .B(B), .Y(n19));
   nelo_inv_lc_1 u20 (.A(n19), .Y(n20));
   nelo_inv_1    u21 (.A(n20), .Y(n21));
   nelo_inv_lc_1 u22 (.A(n21), .Y(n22));
-  nelo_inv_1    u23 (.A(n22), .Y(n23));
+  nelo_nand2_1  u23 (.A(n22), .B(B), .Y(n23));
   nelo_inv_lc_1 u24 (.A(n23), .Y(n24));
   nelo_inv_1    u25 (.A(n24), .Y(n25));
   nelo_inv_lc_1 u26 (.A(n25), .Y(n26));
-  nelo_inv_1    u27 (.A(n26), .Y(n27));
+  nelo_nand2_1  u27 (.A(n26), .B(B), .Y(n27));
   nelo_inv_lc_1 u28 (.A(n27), .Y(n28));
   nelo_inv_1    u29 (.A(n28), .Y(n29));
   nelo_inv_lc_1 u30 (.A(n29), .Y(n30));
-  nelo_inv_1    u31 (.A(n30), .Y(n31));
+  nelo_nand2_1  u31 (.A(n30), .B(B), .Y(n31));
   nelo_inv_lc_1 u32 (.A(n31), .Y(Y));
 
   // branches
@@ -57,17 +59,17 @@ module nelo_central (A, B, Y, Z, W, V, U, T, S);
   nelo_inv_lc_1 b07 (.A(m06), .Y(V));
 
   // NAND2 gates
-  nelo_nand2_1    g01 (.A(n05), .B(B),   .Y(k01));
-  nelo_nand2_lc_1 g02 (.A(k01), .B(n12), .Y(k02));
-  nelo_nand2_lc_1 g03 (.A(n25), .B(k02), .Y(k03));
-  nelo_nand2_1    g04 (.A(k03), .B(k01), .Y(k04));
-  nelo_inv_1      g05 (.A(k04), .Y(k05));
-  nelo_nand2_1    g06 (.A(k05), .B(k02), .Y(U));
-  nelo_nand2_lc_1 g07 (.A(k03), .B(k05), .Y(T));
+  nelo_nand2_1     g01 (.A(n05), .B(B),   .Y(k01));
+  nelo_nand2_lc_1  g02 (.A(k01), .B(n12), .Y(k02));
+  nelo_nand2_lci_1 g03 (.A(n25), .B(k02), .Y(k03));
+  nelo_inv_1       g04 (.A(k03), .Y(k04));
+  nelo_inv_1       g05 (.A(k04), .Y(k05));
+  nelo_inv_lci_1   g06 (.A(k05), .Y(U));
+  nelo_inv_lc_1    g07 (.A(k02), .Y(T));
 
   // latch, open while n15 is high
-  nelo_dlhq_1     l01 (.D(k04), .GATE(n15), .Q(q01));
-  nelo_inv_lc_1   l02 (.A(q01), .Y(q02));
-  nelo_inv_lc_1   l03 (.A(q02), .Y(S));
+  nelo_dlhq_1      l01 (.D(k04), .GATE(n15), .Q(q01));
+  nelo_inv_lc_1    l02 (.A(q01), .Y(q02));
+  nelo_inv_lc_1    l03 (.A(q02), .Y(S));
 
 endmodule

@@ -133,6 +133,31 @@ proc assign_runs {cells segments unit} {
 
 # --------------------------------------------------------------- placing ---
 
+# Cells whose widths are not whole taps are brought together in the packing
+# order, in groups whose widths add up to whole taps, because a segment of
+# whole taps can take such cells only in those groups. Each group moves to the
+# place of its last cell.
+proc group_residues {cells site unit} {
+    set grouped {}
+    set held    {}
+    set sum     0
+    foreach cell $cells {
+        set part [expr {[site_count [lindex $cell 2] $site] % $unit}]
+        if {$part == 0} {
+            lappend grouped $cell
+            continue
+        }
+        lappend held $cell
+        set sum [expr {($sum + $part) % $unit}]
+        if {$sum == 0} {
+            lappend grouped {*}$held
+            set held {}
+        }
+    }
+    lappend grouped {*}$held
+    return $grouped
+}
+
 proc place_run {block run segment master prefix} {
     set step   [$master getWidth]
     set y      [dict get $segment y]
@@ -193,7 +218,9 @@ proc pack_rows {master {prefix FILLTAP}} {
                which leaves no whole number of [$master getName] cells"
     }
 
-    set runs     [assign_runs $cells $segments $unit]
+    if {[catch {assign_runs $cells $segments $unit} runs]} {
+        set runs [assign_runs [group_residues $cells $site $unit] $segments $unit]
+    }
     set added    0
     foreach run $runs segment $segments {
         incr added [place_run $block $run $segment $master $prefix]

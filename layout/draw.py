@@ -17,6 +17,7 @@ from layout.place import SUPPLIES, LayoutError  # noqa: E402,F401
 from tech import template                       # noqa: E402
 
 DBU = 0.001
+GRID = 0.005                  # manufacturing grid, um
 
 # ------------------------------------------------------------- grid, nm ---
 
@@ -26,6 +27,7 @@ TAB = 400                     # gate contact on a poly tab beside its gate
 PIN_TRACKS = 3                # Metal1 tracks under every pin
 PIN_ORDER = (5, 4, 6, 3, 7, 2, 8)
 RIP_UPS = 8                   # rip-ups in one pass, per net to route
+NOTCH_PASSES = 10
 
 
 def nm(value):
@@ -98,7 +100,10 @@ class CellDrawing:
         if count < 1:
             raise LayoutError(f"no room for a contact on {net} at x = {x}")
         stack = count * size + (count - 1) * space
-        first = (low + high - stack) / 2
+
+        # centred, then down onto the manufacturing grid
+        first = math.floor(round((low + high - stack) / 2 / GRID, 6)) * GRID
+        first = max(first, math.ceil(round(low / GRID, 6)) * GRID)
         for k in range(count):
             y = first + k * (size + space)
             self.place_contact(net, x, y + size / 2)
@@ -161,9 +166,14 @@ class CellDrawing:
                 low, high = nodes.get(node_x, (net, y1, y2))[1:]
                 nodes[node_x] = (net, max(low, y1), min(high, y2))
         names = {column.device(band).name for column in columns}
+        pieces = {}
+        for net, _, _ in nodes.values():
+            pieces[net] = pieces.get(net, 0) + 1
         fixed = []
         for node_x, (net, y1, y2) in sorted(nodes.items()):
-            if not self.net_needs_contact(net, names):
+
+            # a net on two diffusion pieces is joined by metal, so both are contacted
+            if pieces[net] == 1 and not self.net_needs_contact(net, names):
                 continue
             bottom, top = self.contact_column(net, node_x, y1, y2)
             half = rules.cont_size / 2
@@ -242,6 +252,88 @@ class CellDrawing:
             groups.append([make(bottom, "bottom", y, dx) for y in rows_here for dx in shifts])
         return groups
 
+    # ----------------------------------------------------------- bridges ---
+
+    @staticmethod
+    def row_gates(column):
+        """Gate nets a column can reach in the lower and the upper contact row."""
+        top, bottom = column.top, column.bottom
+        if top is None or bottom is None:
+            gate = (top or bottom).gate
+            return {"lower": gate, "upper": gate}
+        upper = top.gate if top.gate != bottom.gate else None
+        return {"lower": bottom.gate, "upper": upper}
+
+    def bridges(self):
+        """Runs of neighbouring columns with one gate net in one contact row.
+
+        Fingers of a folded device sit side by side, and a poly bridge along
+        the contact row joins their gates, so the run needs one contact.
+        """
+        columns = self.placement.columns
+        found = []
+        for row in ("lower", "upper"):
+            run, run_net = [], None
+            for index in range(len(columns) + 1):
+                net = self.row_gates(columns[index])[row] if index < len(columns) else None
+                if net in SUPPLIES:
+                    net = None
+                if run and net != run_net:
+                    if len(run) > 1:
+                        found.append((row, run_net, run))
+                    run = []
+                if net is not None:
+                    run_net = net
+                    run.append(index)
+        return found
+
+    def bridge_poly(self, row, net, members):
+        """Bridge along the row and the gate poly that reaches down or up to it."""
+        tech = self.tech
+        devices, rules = tech.devices, tech.rules
+        half_gate = nm(devices.gate_length / 2)
+        pad = nm(rules.cont_size / 2 + rules.poly_cont)
+        y = nm(tech.gate_contacts.lower_y if row == "lower" else tech.gate_contacts.upper_y)
+        poly_low = nm(devices.pmos_bottom - rules.poly_endcap)
+        poly_high = nm(devices.nmos_top + rules.poly_endcap)
+        xs = [nm(self.placement.columns[index].x) for index in members]
+        shapes = [(net, (xs[0], y - pad, xs[-1], y + pad))]
+        for index, x in zip(members, xs):
+            column = self.placement.columns[index]
+            if column.top and column.bottom and column.top.gate == column.bottom.gate:
+                continue
+            if row == "lower" and column.bottom:
+                shapes.append((net, (x - half_gate, poly_high, x + half_gate, y + pad)))
+            else:
+                shapes.append((net, (x - half_gate, y - pad, x + half_gate, poly_low)))
+        return shapes
+
+    def bridge_group(self, row, net, members, groups, bridge_index):
+        """One contact group for a bridged run, with places on the bridge too."""
+        tech = self.tech
+        rules = tech.rules
+        pad = nm(rules.cont_size / 2 + rules.poly_cont)
+        half = nm(rules.cont_size / 2)
+        m1_y = half + nm(rules.m1_endcap)
+        y = nm(tech.gate_contacts.lower_y if row == "lower" else tech.gate_contacts.upper_y)
+        merged = []
+        for index in members:
+            keep = []
+            for group in groups[index]:
+                if group[0].net == net and any(c.y == y for c in group):
+                    merged += group
+                else:
+                    keep.append(group)
+            groups[index] = keep
+        xs = [nm(self.placement.columns[index].x) for index in members]
+        for left, right in zip(xs, xs[1:]):
+            x = (left + right) // 2 // route.GRID * route.GRID
+            merged.append(route.Candidate(net, members[0], f"bridge{bridge_index}", x, y,
+                                          (x - half, y - m1_y, x + half, y + m1_y),
+                                          [(x - pad, y - pad, x + pad, y + pad)],
+                                          (x - half, y - half, x + half, y + half)))
+        return merged
+
     # ------------------------------------------------------------ router ---
 
     def router_rules(self):
@@ -254,7 +346,7 @@ class CellDrawing:
             via_pad=nm(rules.via1_size + 2 * rules.via1_endcap),
             via_pad_m1=max(nm(rules.via1_size + 2 * rules.via1_endcap),
                            10 * math.ceil(math.sqrt(rules.m1_area) / DBU / 10)),
-            poly_space=nm(rules.poly_space),
+            poly_space=nm(rules.poly_space), cont_space=nm(rules.cont_space),
             side_m1=nm(rules.m1_space / 2), side_m2=nm(rules.m2_space / 2),
             pin_width=nm(self.tech.pins.width))
 
@@ -344,10 +436,16 @@ class CellDrawing:
         router = route.Router(rules, width, height, xs, ys, metal2)
         router.add(route.M1, "VSS", (0, -half, width, half), routed=False)
         router.add(route.M1, "VDD", (0, height - half, width, height + half), routed=False)
+
+        # Metal2 keeps clear of the rails, where the block's power vias land
+        router.add(route.M2, "VSS", (0, -half, width, half), routed=False)
+        router.add(route.M2, "VDD", (0, height - half, width, height + half), routed=False)
         for net, rect in fixed:
             router.add(route.M1, net, rect, routed=False)
         for net, rect in static:
             router.add_poly(net, rect)
+        for net, shape in self.contacts:
+            router.add_cut(net, (shape.left, shape.bottom, shape.right, shape.top))
 
         queue = list(order)
         budget = RIP_UPS * len(order)
@@ -380,6 +478,17 @@ class CellDrawing:
 
     # ------------------------------------------------------------ build ---
 
+    def gates(self):
+        """Static gate poly and the contact groups of every gate terminal."""
+        static, groups = [], {}
+        for index, column in enumerate(self.placement.columns):
+            static += self.static_poly(column)
+            groups[index] = self.candidates(index, column)
+        for number, (row, net, members) in enumerate(self.bridges()):
+            static += self.bridge_poly(row, net, members)
+            groups[("bridge", number)] = [self.bridge_group(row, net, members, groups, number)]
+        return static, groups
+
     def draw(self):
         if self.plan.tie_column is not None:
             self.draw_frame(logic=False)
@@ -394,11 +503,10 @@ class CellDrawing:
             raise LayoutError(f"{self.circuit.name} needs {self.placement.sites} sites")
         self.draw_frame()
         fixed = self.draw_band("top") + self.draw_band("bottom")
-        static, groups = [], {}
-        for index, column in enumerate(self.placement.columns):
-            static += self.static_poly(column)
-            groups[index] = self.candidates(index, column)
+        static, groups = self.gates()
         self.router = self.route(fixed, groups, static)
+        self.fill_notches()
+        self.fill_areas()
         self.fill_notches()
         self.draw_routed(static)
         self.check_contacts()
@@ -406,9 +514,43 @@ class CellDrawing:
         return self
 
     def fill_notches(self):
-        """Fill gaps narrower than the space rule between shapes of one net."""
+        """Fill gaps narrower than the space rule between shapes of one net.
+
+        A fill can leave a narrower gap beside it, so each net is filled
+        again until no gap is left, at most NOTCH_PASSES times.
+        """
         router = self.router
         spaces = {route.M1: router.rules.m1_space, route.M2: router.rules.m2_space}
+        grid = route.GRID
+        for layer in (route.M1, route.M2):
+            nets = sorted({shape[0] for shape in router.shapes[layer]})
+            for net in nets:
+                for _ in range(NOTCH_PASSES):
+                    region = db.Region()
+                    for other, rect, _, _ in router.shapes[layer]:
+                        if other == net:
+                            region.insert(nm_box(rect))
+                    gaps = [pair.bbox() for pair in
+                            region.merged().space_check(spaces[layer]).each()]
+                    if not gaps:
+                        break
+                    for gap in gaps:
+                        rect = (gap.left // grid * grid, gap.bottom // grid * grid,
+                                -(-gap.right // grid) * grid, -(-gap.top // grid) * grid)
+                        if rect[0] == rect[2] or rect[1] == rect[3]:
+                            continue
+                        if router.conflicts(layer, net, rect):
+                            raise LayoutError(f"{route.LAYER_NAMES[layer]} gap of {net} "
+                                              f"in {self.circuit.name} cannot be filled")
+                        router.add(layer, net, rect)
+
+    def fill_areas(self):
+        """Grow every Metal1 and Metal2 piece below the minimum area."""
+        router = self.router
+        rules = self.tech.rules
+        limits = {route.M1: rules.m1_area, route.M2: rules.m2_area}
+        widths = {route.M1: nm(rules.m1_width), route.M2: nm(rules.m2_width)}
+        grid = route.GRID
         for layer in (route.M1, route.M2):
             nets = sorted({shape[0] for shape in router.shapes[layer]})
             for net in nets:
@@ -416,17 +558,27 @@ class CellDrawing:
                 for other, rect, _, _ in router.shapes[layer]:
                     if other == net:
                         region.insert(nm_box(rect))
-                for pair in region.merged().space_check(spaces[layer]).each():
-                    gap = pair.bbox()
-                    grid = route.GRID
-                    rect = (gap.left // grid * grid, gap.bottom // grid * grid,
-                            -(-gap.right // grid) * grid, -(-gap.top // grid) * grid)
-                    if rect[0] == rect[2] or rect[1] == rect[3]:
+                for polygon in region.merged().each():
+                    area = polygon.area() * DBU * DBU
+                    if area >= limits[layer] - 1e-9:
                         continue
-                    if router.conflicts(layer, net, rect):
-                        raise LayoutError(f"{route.LAYER_NAMES[layer]} gap of {net} "
-                                          f"in {self.circuit.name} cannot be filled")
-                    router.add(layer, net, rect)
+                    box = polygon.bbox()
+                    grown = None
+                    for side in ("top", "bottom", "right", "left"):
+                        across = box.width() if side in ("top", "bottom") else box.height()
+                        need = (limits[layer] - area) / DBU / DBU / across
+                        reach = max(int(-(-need // grid) * grid), widths[layer])
+                        rect = {"top": (box.left, box.top, box.right, box.top + reach),
+                                "bottom": (box.left, box.bottom - reach, box.right, box.bottom),
+                                "right": (box.right, box.bottom, box.right + reach, box.top),
+                                "left": (box.left - reach, box.bottom, box.left, box.top)}[side]
+                        if router.clear(layer, net, rect):
+                            grown = rect
+                            break
+                    if grown is None:
+                        raise LayoutError(f"{route.LAYER_NAMES[layer]} piece of {net} in "
+                                          f"{self.circuit.name} is below the minimum area")
+                    router.add(layer, net, grown)
 
     def draw_routed(self, static):
         router = self.router
@@ -439,8 +591,8 @@ class CellDrawing:
             self.add("Cont", shape)
             self.contacts.append((candidate.net, shape))
         for layer, name in ((route.M1, "Metal1"), (route.M2, "Metal2")):
-            for net, rect, _, _ in router.shapes[layer]:
-                if layer == route.M1 and net in SUPPLIES:
+            for net, rect, _, routed in router.shapes[layer]:
+                if not routed and (layer == route.M2 or net in SUPPLIES):
                     continue
                 self.add(name, nm_box(rect))
         for _, rect in router.vias:
@@ -519,9 +671,9 @@ class CellDrawing:
 
 # ----------------------------------------------------------------- main ---
 
-def build(cell, out_dir, tech=None):
+def build(cell, out_dir, tech=None, source=None):
     tech = tech or template.load()
-    circuit = cdl.read(ROOT / "cells" / f"{cell}.cdl", cell)
+    circuit = cdl.read(source or ROOT / "cells" / f"{cell}.cdl", cell)
     drawing = CellDrawing(tech, circuit, plans.plan_of(cell)).draw()
     drawing.write(pathlib.Path(out_dir) / f"{cell}.gds")
     return drawing
@@ -531,10 +683,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw nelo cells with klayout.db.")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
+    parser.add_argument("--cdl", help="folder of the CDL files, cells/ by default")
     args = parser.parse_args(argv)
     tech = template.load()
     for cell in args.cells:
-        drawing = build(cell, args.out, tech)
+        source = pathlib.Path(args.cdl) / f"{cell}.cdl" if args.cdl else None
+        drawing = build(cell, args.out, tech, source)
         sites = round(drawing.width / tech.site.width)
         metal2 = "Metal2" in drawing.shapes
         print(f"draw: {cell}, {sites} sites, {drawing.routings} net routings, "

@@ -9,6 +9,7 @@ import math
 SUPPLIES = ("VDD", "VSS")
 GRID = 0.005
 WIDTH_WEIGHT = 1000           # one site outweighs any wire length
+BEAM = 2000                   # partial orders kept per size above max_columns
 
 
 class LayoutError(RuntimeError):
@@ -142,14 +143,15 @@ def step(left_sides, right_sides):
     return 3 if broken else 2
 
 
-def order(columns, fixed=False):
+def order(columns, fixed=False, beam=None):
     """Order and orient the columns for the least width, then wire length.
 
     Each column step costs its width in sites, weighted by the signal nets
     that cross it, which depend only on the set of columns placed so far.
     Ties go to the first in the sorted column list, so the result never
     depends on the order of the CDL. With fixed, the given order is kept and
-    only the diffusion orientations are chosen.
+    only the diffusion orientations are chosen. A beam keeps the search to
+    that many partial orders of each size, so it may miss the least width.
     """
     count = len(columns)
     full = (1 << count) - 1
@@ -169,16 +171,16 @@ def order(columns, fixed=False):
         weight = 2 if end == 0 else 1
         return -weight * sum(1 for band in sides if band is not None and band[end] in SUPPLIES)
 
-    # dynamic programme over (placed set, last column, its orientation)
-    best = {}
+    # dynamic programme over (placed set, last column, its orientation),
+    # cut to the best beam entries of each size where a beam is given
+    layer = {}
     starts = [0] if fixed else range(count)
     for index in starts:
         for o, sides in enumerate(options[index]):
-            best[(1 << index, index, o)] = (end_bonus(sides, 0), (index,), (o,))
+            layer[(1 << index, index, o)] = (end_bonus(sides, 0), (index,), (o,))
     for size in range(1, count):
-        layer = sorted((key, value) for key, value in best.items()
-                       if bin(key[0]).count("1") == size)
-        for (mask, last, o), (value, path, path_o) in layer:
+        following = {}
+        for (mask, last, o), (value, path, path_o) in sorted(layer.items()):
             sides_last = options[last][o]
             weight = WIDTH_WEIGHT + crossing(mask)
             nexts = [size] if fixed else [i for i in range(count) if not mask & (1 << i)]
@@ -187,10 +189,13 @@ def order(columns, fixed=False):
                     total = value + step(sides_last, sides) * weight
                     key = (mask | (1 << index), index, o2)
                     entry = (total, path + (index,), path_o + (o2,))
-                    if key not in best or entry < best[key]:
-                        best[key] = entry
+                    if key not in following or entry < following[key]:
+                        following[key] = entry
+        if beam and len(following) > beam:
+            following = dict(sorted(following.items(), key=lambda item: item[1])[:beam])
+        layer = following
     finals = []
-    for (mask, last, o), (value, path, path_o) in best.items():
+    for (mask, last, o), (value, path, path_o) in layer.items():
         if mask == full:
             finals.append((value + end_bonus(options[last][o], 1), path, path_o))
     value, path, path_o = min(finals)
@@ -242,9 +247,7 @@ def place(tech, circuit, column_order=None, max_columns=12):
             raise LayoutError(f"the column order of {circuit.name} leaves out {names}")
         placed = order(ordered, fixed=True)
     else:
-        if len(columns) > max_columns:
-            raise LayoutError(f"{circuit.name} has {len(columns)} columns; give a column order")
-        placed = order(columns)
+        placed = order(columns, beam=BEAM if len(columns) > max_columns else None)
 
     site = tech.site.width
     x = devices.first_gate_x

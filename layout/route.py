@@ -20,6 +20,7 @@ HORIZONTAL, VERTICAL, NONE = 0, 1, 2
 VIA_COST = 4000
 BEND_COST = 200
 SOFT_COST = 20000             # crossing a routed net while looking for what to rip up
+CONTACT_COST = 1000           # a second contact on a gate's poly
 M2_FACTOR = 3
 
 
@@ -36,6 +37,7 @@ class Rules:
     via_pad: int                # Metal2 pad edge at a Via1
     via_pad_m1: int             # Metal1 pad edge, large enough for M1.d alone
     poly_space: int
+    cont_space: int
     side_m1: int                # Metal1 keep-out at the left and right edges
     side_m2: int
     pin_width: int
@@ -104,7 +106,9 @@ class Router:
         self.xs = sorted(set(xs))
         self.ys = sorted(set(ys))
         self.shapes = {M1: [], M2: []}       # (net, rect, space, routed)
+        self.reserved = {M1: [], M2: []}     # kept clear for a pin, never drawn
         self.poly = []                       # (net, rect, routed)
+        self.cuts = []                       # (net, rect, routed) of every Cont
         self.vias = []                       # (net, rect)
         self.contacts = []                   # committed gate candidates
         self.pins = []
@@ -124,11 +128,21 @@ class Router:
     def add_poly(self, net, rect, routed=False):
         self.poly.append((net, rect, routed))
 
+    def add_cut(self, net, rect, routed=False):
+        self.cuts.append((net, rect, routed))
+
+    def cut_clear(self, rect, routed=True):
+        """True where a contact keeps Cnt.b from every other contact, of any net."""
+        return all(apart(rect, shape, self.rules.cont_space)
+                   for _, shape, is_routed in self.cuts if routed or not is_routed)
+
     def remove(self, net):
         """Rip up every routed shape, contact and pin of a net."""
         for layer in (M1, M2):
             self.shapes[layer] = [s for s in self.shapes[layer] if not (s[3] and s[0] == net)]
+            self.reserved[layer] = [s for s in self.reserved[layer] if s[0] != net]
         self.poly = [p for p in self.poly if not (p[2] and p[0] == net)]
+        self.cuts = [c for c in self.cuts if not (c[2] and c[0] == net)]
         self.vias = [v for v in self.vias if v[0] != net]
         self.contacts = [c for c in self.contacts if c.net != net]
         self.pins = [p for p in self.pins if p[0].net != net]
@@ -137,7 +151,7 @@ class Router:
         """Nets whose shapes come closer to rect than their space."""
         own = self.space_of(layer, rect)
         found = set()
-        for other, shape, space, is_routed in self.shapes[layer]:
+        for other, shape, space, is_routed in self.shapes[layer] + self.reserved[layer]:
             if other == net or (is_routed and not routed):
                 continue
             if not apart(rect, shape, max(own, space)):
@@ -167,7 +181,7 @@ class Router:
         """Nodes where a box of the given half sizes would break spacing."""
         xs, ys = self.xs, self.ys
         blocked = numpy.zeros((len(xs), len(ys)), dtype=bool)
-        for other, rect, space, is_routed in self.shapes[layer]:
+        for other, rect, space, is_routed in self.shapes[layer] + self.reserved[layer]:
             if other == net or (is_routed and not routed):
                 continue
             x1 = bisect.bisect_right(xs, rect[0] - space - half_x)
@@ -220,11 +234,14 @@ class Router:
         wire, via_ok, penalty = free
         heap, best, back = [], {}, {}
         count = 0
+        if not isinstance(sources, dict):
+            sources = {node: 0 for node in sources}
         for node in sorted(sources):
             state = node + (NONE,)
-            best[state] = 0
+            best[state] = sources[node]
             back[state] = None
-            heapq.heappush(heap, (guess(node[1], node[2]), 0, count, state))
+            heapq.heappush(heap, (sources[node] + guess(node[1], node[2]), sources[node],
+                                  count, state))
             count += 1
         while heap:
             _, cost, _, state = heapq.heappop(heap)
@@ -323,9 +340,32 @@ class Router:
 
     def commit(self, candidate):
         self.add(M1, candidate.net, candidate.pad)
+        self.add_cut(candidate.net, candidate.contact, routed=True)
         for rect in candidate.poly:
             self.add_poly(candidate.net, rect, routed=True)
         self.contacts.append(candidate)
+
+    def fits(self, candidate, routed=True):
+        """True where a gate contact's pad, cut and poly keep their spaces."""
+        return (self.clear(M1, candidate.net, candidate.pad, routed)
+                and self.cut_clear(candidate.contact, routed)
+                and not self.poly_conflicts(candidate.net, candidate.poly, routed))
+
+    def poly_joined(self, candidate):
+        """True where the candidate's poly touches a contact of its net already placed.
+
+        The path of one search can start on a new contact of a gate's poly
+        and end on another gate's place beside it; where their pads overlap,
+        one contact serves both.
+        """
+        for placed in self.contacts:
+            if placed.net != candidate.net:
+                continue
+            for mine in candidate.poly:
+                for theirs in placed.poly:
+                    if not apart(mine, theirs, 1):
+                        return True
+        return False
 
     def victims(self, net):
         """Other routed nets that the routed shapes of net come too close to."""
@@ -361,8 +401,7 @@ class Router:
         for group in gates:
             nodes = {}
             for candidate in group:
-                if (self.clear(M1, net, candidate.pad, routed)
-                        and not self.poly_conflicts(net, candidate.poly, routed)):
+                if self.fits(candidate, routed):
                     nodes.setdefault((M1,) + self.index(candidate.x, candidate.y), candidate)
             if not nodes:
                 raise LayoutError(f"no room for a gate contact of {net} "
@@ -371,23 +410,43 @@ class Router:
         if len(terminals) + bool(bars) < 2:
             raise LayoutError(f"net {net} has one terminal")
 
-        tree, start = set(), terminals.pop(0)
+        # Every place of a gate group lies on one piece of poly, so once the
+        # group has a contact, its other places join the tree for the cost of
+        # one more contact, and a net can cross a Metal1 wall on poly.
+        tree, start, on_poly = set(), terminals.pop(0), {}
         if start[0] == "strap":
             tree.update(start[1])
             start = None
         while terminals or bars:
             if terminals:
-                targets = {node: terminal for terminal in terminals for node in terminal[1]}
+                targets = {}
+                for terminal in terminals:
+                    for node in terminal[1]:
+                        if terminal[0] == "gate" and not self.fits(terminal[2][node], routed):
+                            continue
+                        targets[node] = terminal
+                if not targets:
+                    raise LayoutError(f"no room left for a gate contact of {net}")
             else:
                 targets = self.pin_targets(net, bars, routed)
-            sources = tree if tree else set(start[1])
-            free = self.free_masks(net, own | tree | sources | set(targets), soft)
+            if tree:
+                sources = {node: 0 for node in tree}
+                for node, candidate in on_poly.items():
+                    if node not in tree and self.fits(candidate, routed):
+                        sources.setdefault(node, CONTACT_COST)
+            else:
+                sources = {node: 0 for node in start[1]}
+            free = self.free_masks(net, own | set(sources) | set(targets), soft)
             path = self.search(net, sources, list(targets), free)
             if path is None:
                 what = "the pin of " if not terminals else ""
                 raise LayoutError(f"{what}net {net} cannot be routed")
+            first = path[0]
             if not tree:
-                self.commit(start[2][path[0]])
+                self.commit(start[2][first])
+                on_poly.update(start[2])
+            elif first not in tree:
+                self.commit(on_poly[first])
             end = path[-1]
             self.draw_path(net, path)
             tree.update(path)
@@ -395,11 +454,22 @@ class Router:
                 bar, rect = targets[end]
                 self.add(M1, net, rect)
                 self.pins.append((bar, rect))
+
+                # a Metal2 track along the pin stays free for the block's Via1
+                half = self.rules.m2_width // 2
+                column = (bar.x - half, bar.y1, bar.x + half, bar.y2)
+                self.reserved[M2].append((net, column, self.space_of(M2, column), True))
                 break
             terminal = targets[end]
             terminals.remove(terminal)
             if terminal[0] == "gate":
-                self.commit(terminal[2][end])
+                candidate = terminal[2][end]
+                if self.fits(candidate, routed):
+                    self.commit(candidate)
+                elif not self.poly_joined(candidate):
+                    raise LayoutError(f"gate contact of {net} at x = {candidate.x / 1000:.3f} "
+                                      f"is too close to its own new contact")
+                on_poly.update(terminal[2])
             else:
                 tree.update(terminal[1])
 

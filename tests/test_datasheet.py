@@ -2,6 +2,7 @@
 # test_datasheet.py    datasheet figures, interpolation and refusals
 # ----------------------------------------------------------------------------
 
+import json
 import pathlib
 import shutil
 
@@ -317,6 +318,13 @@ def test_stage_rows_take_the_worst_within_the_limits(tree):
             for row in found["rows"]}
     assert rows[("tt", "fall")] == pytest.approx((-9.0, -4.4))
     assert rows[("ss", "rise")] == pytest.approx((9.2, 4.9))
+
+
+def test_stage_record_without_the_cell_derate_fails():
+    record = json.loads((CASES / "datasheet_stage.json").read_text())
+    record["derate"] = {"nelo_nand2_lc_1": {"fall": 0.0, "rise": -0.03}}
+    with pytest.raises(DatasheetError, match="does not give nelo_inv_lc_1 a derate"):
+        datasheet.stage_rows(CELLS["nelo_inv_lc_1"], CORNERS.values(), record)
 
 
 def test_stage_worst_in_both_orders(tree):

@@ -15,12 +15,13 @@ from layout import cdl, draw, place, plans, route
 from tech import template
 from views import lef
 
-CELLS = ("nelo_inv_1", "nelo_inv_lc_1", "nelo_nand2_1", "nelo_nand2_lc_1", "nelo_dlhq_1",
-         "nelo_tap")
+CELLS = ("nelo_inv_1", "nelo_inv_lc_1", "nelo_inv_lci_1", "nelo_nand2_1", "nelo_nand2_lc_1",
+         "nelo_nand2_lci_1", "nelo_dlhq_1", "nelo_tap")
 
-# Widths of the hand-planned cells that came before the router; none may grow.
-SITES = {"nelo_inv_1": 3, "nelo_inv_lc_1": 5, "nelo_nand2_1": 5, "nelo_nand2_lc_1": 7,
-         "nelo_tap": 3}
+# The plain cells and the tap keep the widths of their hand-planned drawings,
+# and the LECTOR cells grew from 5 and 7 sites with Y = 3.
+SITES = {"nelo_inv_1": 3, "nelo_nand2_1": 5, "nelo_tap": 3, "nelo_inv_lc_1": 9,
+         "nelo_nand2_lc_1": 11}
 LATCH_SITES = 24
 
 
@@ -69,7 +70,7 @@ def test_cell_lef_writes(tech, built, tmp_path, cell):
 
 
 @pytest.mark.parametrize("cell", SITES)
-def test_no_cell_grows(tech, built, cell):
+def test_cell_widths(tech, built, cell):
     _, drawings = built
     assert round(drawings[cell].width / tech.site.width) == SITES[cell]
 
@@ -79,9 +80,8 @@ def test_latch_width_target(tech, built):
     assert round(drawings["nelo_dlhq_1"].width / tech.site.width) <= LATCH_SITES
 
 
-@pytest.mark.parametrize("cell", ["nelo_inv_1", "nelo_inv_lc_1", "nelo_nand2_1",
-                                  "nelo_nand2_lc_1"])
-def test_metal1_closes_the_small_cells(tech, built, cell):
+@pytest.mark.parametrize("cell", ["nelo_inv_1", "nelo_nand2_1"])
+def test_metal1_closes_the_plain_gates(tech, built, cell):
     folder, _ = built
     assert layer_region(folder / f"{cell}.gds", tech, "Metal2").is_empty()
 
@@ -208,6 +208,7 @@ def test_shared_node_fits_narrower_device(tech, left, right):
     subcircuit = copy.deepcopy(circuit("nelo_inv_lc_1"))
     subcircuit.devices["MN0"].width = left
     subcircuit.devices["MNL"].width = right
+    subcircuit.devices["MPL"].width = 1.80
     cell = drawing(tech, "nelo_inv_lc_1", subcircuit).draw()
     node_x = tech.devices.first_gate_x + tech.devices.gate_pitch / 2
     lowest = tech.devices.nmos_top - min(left, right) + tech.rules.activ_cont
@@ -295,3 +296,47 @@ def test_gap_with_another_net_beside_fails(tech):
 def test_cell_without_a_netlist_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         draw.build("nokit_inv_1", tmp_path)
+
+
+# ------------------------------------------------------- split diffusion ---
+
+def connected(cell, first, second):
+    """True where two Metal1 boxes join through Metal1, Via1 and Metal2."""
+    pieces = [db.Region(p) for p in cell.shapes["Metal1"].merged().each()]
+    pieces += [db.Region(p) for p in cell.shapes.get("Metal2", db.Region()).merged().each()]
+    metal1 = len(list(cell.shapes["Metal1"].merged().each()))
+    vias = cell.shapes.get("Via1", db.Region())
+    links = {index: set() for index in range(len(pieces))}
+    for via in vias.each():
+        ends = [index for index, piece in enumerate(pieces)
+                if not (piece & db.Region(via)).is_empty()]
+        for a in ends:
+            links[a].update(ends)
+    start = {i for i in range(metal1) if not (pieces[i] & db.Region(first)).is_empty()}
+    seen, queue = set(start), list(start)
+    while queue:
+        for nxt in links[queue.pop()]:
+            if nxt not in seen:
+                seen.add(nxt)
+                queue.append(nxt)
+    return any(not (pieces[i] & db.Region(second)).is_empty() for i in seen if i < metal1)
+
+
+def test_series_node_on_two_pieces_is_contacted_and_joined(tech):
+    """With the inverter between them, the NAND2 stack's NS lies on two pieces."""
+    subcircuit = cdl.read(draw.ROOT / "tests" / "cases" / "place_and2.cdl")
+    plan = plans.Plan(order=["MPA", "MPX", "MPB"])
+    cell = draw.CellDrawing(tech, subcircuit, plan).draw()
+    straps = [draw.box(*strap[1:]) for strap in cell.straps if strap[0] == "NS"]
+    assert len(straps) == 2
+    assert connected(cell, straps[0], straps[1])
+
+
+# The generator cannot route a LECTOR inverter whose PMOS LCT has three
+# fingers over a single NMOS LCT finger; signoff/pending lists the case.
+@pytest.mark.xfail(reason="listed miss: miss/draw_unequal_lct_fingers", strict=True)
+def test_unequal_lct_fingers_route(tech):
+    subcircuit = copy.deepcopy(circuit("nelo_inv_lc_1"))
+    subcircuit.devices["MN0"].width = 0.50
+    subcircuit.devices["MNL"].width = 0.80
+    drawing(tech, "nelo_inv_lc_1", subcircuit).draw()

@@ -97,7 +97,8 @@ def test_lector_transistors_share_a_split_column(tech):
     circuit = cdl.read(ROOT / "cells" / "nelo_inv_lc_1.cdl")
     placement = place.place(tech, circuit)
     pairs = {(c.top.name, c.bottom.name) for c in placement.columns}
-    assert pairs == {("MP0", "MN0"), ("MPL", "MNL")}
+    assert pairs == {("MP0", "MN0"), ("MPL.1", "MNL.1"), ("MPL.2", "MNL.2"),
+                     ("MPL.3", "MNL.3")}
 
 
 def test_pairing_follows_the_stage_in_both_name_orders(tech):
@@ -158,9 +159,26 @@ def test_bad_column_order_fails(tech, order_names, message):
         place.place(tech, read("place_and2"), column_order=order_names)
 
 
-def test_too_many_columns_without_an_order_fail(tech):
-    with pytest.raises(place.LayoutError, match="has 3 columns; give a column order"):
-        place.place(tech, read("place_and2"), max_columns=2)
+def steps_of(ordered):
+    return [place.step((a.top_sides, a.bottom_sides), (b.top_sides, b.bottom_sides))
+            for a, b in zip(ordered, ordered[1:])]
+
+
+@pytest.mark.parametrize("beam, width", [(1, None), (2, 4), (3, 4)])
+def test_beam_search_against_the_full_programme(beam, width):
+    """A beam of one is greedy and may miss; two already find the narrow AND2."""
+    circuit = read("place_and2")
+    columns = place.make_columns(list(circuit.devices.values()), "sg13_hv_pmos")
+    exact = sum(steps_of(place.order(columns)))
+    found = sum(steps_of(place.order(columns, beam=beam)))
+    assert found >= exact
+    if width is not None:
+        assert found == exact == width
+
+
+def test_many_columns_take_the_beam(tech):
+    forward = place.place(tech, read("place_and2"), max_columns=2)
+    assert forward.sites == 7
 
 
 # ---------------------------------------------------------------- faults ---

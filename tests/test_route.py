@@ -9,7 +9,7 @@ from layout.place import LayoutError
 
 RULES = route.Rules(m1_width=160, m1_space=180, m1_wide_space=220, m1_wide=300,
                     m2_width=200, m2_space=210, via_size=190, via_pad=290, via_pad_m1=300,
-                    poly_space=180, side_m1=90, side_m2=105, pin_width=220)
+                    poly_space=180, cont_space=180, side_m1=90, side_m2=105, pin_width=220)
 WIDTH, HEIGHT = 2400, 5040
 
 

@@ -332,10 +332,11 @@ def stage_rows(cell, corners, record):
                 raise DatasheetError(f"two-stage record of {cell.name}: {error}") from None
             rows.append({"corner": corner.name, "edge": edge, "error": raw * 100,
                          "derated": derated * 100})
-    if set(record["derate"]) != {"fall", "rise"}:
-        raise DatasheetError("two-stage record does not give a derate for both edges")
-    return {"rows": rows, "derate": {edge: value * 100 for edge, value in
-                                     record["derate"].items()}}
+    derate = record["derate"].get(cell.name)
+    if not isinstance(derate, dict) or set(derate) != {"fall", "rise"}:
+        raise DatasheetError(f"two-stage record does not give {cell.name} a derate for "
+                             "both edges")
+    return {"rows": rows, "derate": {edge: value * 100 for edge, value in derate.items()}}
 
 
 def sheet(cell, cells, corners, sources, stage=None):

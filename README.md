@@ -32,9 +32,11 @@ The cells drawn so far are listed below. Widths are in sites of 0.48 um, and eve
 | Cell | Function | Width (sites) | Area (um2) | Layout generator |
 |---|---|---|---|---|
 | nelo_inv_1 | Y = !A, plain | 3 | 7.2576 | klayout.db (layout/draw.py) |
-| nelo_inv_lc_1 | Y = !A, LECTOR, Y-LCT with Y = 1 | 5 | 12.096 | klayout.db (layout/draw.py) |
+| nelo_inv_lc_1 | Y = !A, LECTOR, Y-LCT with Y = 3 | 9 | 21.773 | klayout.db (layout/draw.py) |
+| nelo_inv_lci_1 | Y = !A, LECTOR, Iso-LCT | 21 | 50.803 | klayout.db (layout/draw.py) |
 | nelo_nand2_1 | Y = !(A & B), plain | 5 | 12.096 | klayout.db (layout/draw.py) |
-| nelo_nand2_lc_1 | Y = !(A & B), LECTOR, Y-LCT with Y = 1 | 7 | 16.934 | klayout.db (layout/draw.py) |
+| nelo_nand2_lc_1 | Y = !(A & B), LECTOR, Y-LCT with Y = 3 | 11 | 26.611 | klayout.db (layout/draw.py) |
+| nelo_nand2_lci_1 | Y = !(A & B), LECTOR, Iso-LCT | 33 | 79.834 | klayout.db (layout/draw.py) |
 | nelo_dlhq_1 | D latch, transparent while GATE is high, plain | 23 | 55.642 | klayout.db (layout/draw.py) |
 | nelo_tap | well and substrate ties, row end cap | 3 | 7.2576 | klayout.db (layout/draw.py) |
 
@@ -44,25 +46,25 @@ The logic cells are characterised at the specification's corners tt (3.3 V, 25 C
 
 | Figure | nelo_inv_1 tt | nelo_inv_lc_1 tt | sg13g2_inv_1 typical | nelo_inv_1 ss | nelo_inv_lc_1 ss | sg13g2_inv_1 slow |
 |---|---|---|---|---|---|---|
-| Delay, output rise | 209 | 449 | 181 | 268 | 671 | 245 |
-| Delay, output fall | 170 | 280 | 173 | 231 | 455 | 236 |
-| Slew, output rise | 172 | 1645 | 144 | 240 | 2137 | 185 |
-| Slew, output fall | 159 | 502 | 125 | 195 | 908 | 165 |
-| Leakage | 0.484 | 0.283 | 63.0 | 59.5 | 78.5 | 307 |
+| Delay, output rise | 209 | 368 | 181 | 268 | 535 | 245 |
+| Delay, output fall | 170 | 244 | 173 | 231 | 369 | 236 |
+| Slew, output rise | 172 | 803 | 144 | 240 | 1076 | 185 |
+| Slew, output fall | 159 | 277 | 125 | 195 | 466 | 165 |
+| Leakage | 0.484 | 0.298 | 63.0 | 59.5 | 134 | 307 |
 
-The LECTOR inverter leaks 0.585 times its twin at tt but 1.32 times at ss, and its rising edge is about ten times slower.
+The LECTOR inverter (Y = 3) leaks 0.616 times its twin at tt but 2.25 times at ss, and its rising edge is about five times slower.
 
 The NAND2 pair is listed in the same way below, beside sg13g2_nand2_1 at its own 1.2 V. The series NMOS of both cells are 1.10 um wide, so the plain NAND2 falls within 6 % of nelo_inv_1 at the reference point (179 ps from A and 159 ps from B against 170 ps at tt).
 
 | Figure | nelo_nand2_1 tt | nelo_nand2_lc_1 tt | sg13g2_nand2_1 typical | nelo_nand2_1 ss | nelo_nand2_lc_1 ss | sg13g2_nand2_1 slow |
 |---|---|---|---|---|---|---|
-| Delay A to Y, output rise | 216 | 476 | 184 | 277 | 713 | 249 |
-| Delay A to Y, output fall | 179 | 269 | 221 | 255 | 445 | 307 |
-| Delay B to Y, output rise | 229 | 510 | 192 | 294 | 761 | 259 |
-| Delay B to Y, output fall | 159 | 257 | 215 | 239 | 437 | 307 |
-| Leakage | 0.535 | 0.345 | 81.2 | 63.1 | 69.3 | 316 |
+| Delay A to Y, output rise | 216 | 392 | 184 | 277 | 575 | 249 |
+| Delay A to Y, output fall | 179 | 254 | 221 | 255 | 402 | 307 |
+| Delay B to Y, output rise | 229 | 414 | 192 | 294 | 606 | 259 |
+| Delay B to Y, output fall | 159 | 235 | 215 | 239 | 388 | 307 |
+| Leakage | 0.535 | 0.363 | 81.2 | 63.1 | 97.5 | 316 |
 
-The LECTOR NAND2 leaks 0.645 times its twin at tt and 1.10 times at ss, where its state A = B = 1 leaks 223 pW against 193 pW. Both tables were read from the datasheets in `doc/datasheets/`, which `make datasheets` writes from the committed Liberty files and the kit's Liberty files, and which give every figure of each cell with the run that made it.
+The LECTOR NAND2 (Y = 3) leaks 0.679 times its twin at tt and 1.55 times at ss, where its state A = B = 1 leaks 334 pW against 193 pW. Both tables were read from the datasheets in `doc/datasheets/`, which `make datasheets` writes from the committed Liberty files and the kit's Liberty files, and which give every figure of each cell with the run that made it.
 
 ## 3. Row template
 
@@ -96,27 +98,42 @@ The characteriser in `char/` runs `signoff extract` for each logic cell and simu
 
 A log with failed gmin or source stepping, a transient operating point, no convergence or any error fails the run, as does an output more than 10 % of VDD off its rail in a leakage state.
 
-A LECTOR output hands the next stage an edge with a long tail, not the straight ramp of that stage's tables. The two-stage bench `char/twostage.py` drives a nelo_inv_1 from each LECTOR cell and its twin at fo4, at the LECTOR cell's max_capacitance and at 0.12 pF, and compares the Liberty stage delay with ngspice at tt and ss. Within max_capacitance the stage after a falling LECTOR output is up to 8.8 % short in Liberty and the stage after a rising one up to 9.5 % long, so the datasheets of the LECTOR cells state a derate of +5 % and -4.5 % on the stage they drive, which leaves every such case within 4.6 %. A derate was chosen over a library input waveform because one waveform serves every input pin, while plain and LECTOR outputs, which both drive the same pins, err in opposite directions. The derate holds for fanout gates that drive about four inputs. With open fanout outputs and at 0.12 pF the error stays larger, and after a plain output the stage is up to 9.9 % long in Liberty. These three cases are rows of `signoff/pending`.
+A LECTOR output hands the next stage an edge with a long tail, not the straight ramp of that stage's tables. The two-stage bench `char/twostage.py` drives a nelo_inv_1 from each LECTOR cell and its twin at fo4, at the LECTOR cell's max_capacitance and at 0.12 pF, and compares the Liberty stage delay with ngspice at tt and ss. Within max_capacitance the stage after a rising Y-LCT output is up to 7.8 % long in Liberty, so the datasheets of nelo_inv_lc_1 and nelo_nand2_lc_1 state a derate of -3.5 % and -3 % on the stage after a rising output. The Iso-LCT cells drive like plain cells, and nelo_nand2_lci_1 gets +1 % after either edge. A derate was chosen over a library input waveform because one waveform serves every input pin, while plain and LECTOR outputs, which both drive the same pins, err in opposite directions. The derate holds for fanout gates that drive about four inputs. With open fanout outputs, at 0.12 pF and after a rising nelo_nand2_lci_1 output at its max_capacitance (up to 12.1 % at ss) the error stays larger, and after a plain output the stage is up to 9.9 % long in Liberty. These cases are rows of `signoff/pending`.
 
-`make char report` writes `build/char/characterisation.md` with the CPU time of each cell and corner, an estimate for the whole library and the two-stage results, and `doc/characterisation.md` holds a copy from a run pinned to two cores. That estimate of the library moved between 39.6 and 53.3 minutes on two cores in three runs on the same machine, against the 20 minute share of extraction and characterisation. The committed report is the 53.3 minute run, in which no grid option for the sequential cells fits the share, so their grid and search wait for the first characterised latch.
+`make char report` writes `build/char/characterisation.md` with the CPU time of each cell and corner, an estimate for the whole library and the two-stage results, and `doc/characterisation.md` holds a copy from a run pinned to two cores. That estimate of the library moved between 39.6 and 53.3 minutes on two cores in three runs with the Y = 1 cells, and came to 101.7 minutes with the Y = 3 and Iso-LCT cells, whose larger netlists slow every run, against the 20 minute share of extraction and characterisation. The committed report is the 101.7 minute run, in which no grid option for the sequential cells fits the share (the cheapest comes to 41.2 minutes), so their grid and search wait for the first characterised latch.
 
-## 5. Sign-off status
+## 5. Sizing study
+
+The Y of the library's LECTOR cells and the Iso-LCT cells come from the sizing study in `study/sizing/`, whose report `study/sizing/README.md` lists every variant. `make sizing` draws each variant with `layout/draw.py`, extracts it with `signoff extract` and simulates it at tt and ss driving four inputs of its plain twin from a 0.2 ns input edge. It runs outside CI, and CI runs the study's unit tests and one variant end to end.
+
+The table below gives the main results at tt from that report, with leakage as the mean-state ratio over the plain twin and delay as the worst edge over the twin's.
+
+| Cell | Y or factors | Sites | Leakage ratio tt | Leakage ratio ss | Delay ratio tt |
+|---|---|---|---|---|---|
+| nelo_inv_lc_1 | Y = 3 | 9 | 0.617 | 2.25 | 2.11 |
+| nelo_nand2_lc_1 | Y = 3 | 11 | 0.679 | 1.54 | 2.17 |
+| nelo_inv_lci_1 | pull-up x4, pull-down x2.4, LCTs x6 | 21 | 1.99 | 5.96 | 1.05 |
+| nelo_nand2_lci_1 | pull-up x5.85, pull-down x2.3, LCTs x4 | 33 | 2.55 | 5.25 | 1.05 |
+
+Y = 3 gives the least product of mean leakage and worst delay at tt for the inverter, and Y = 4 for the NAND2 by 0.4 %. Within the 1 % that the study counts as equal, the smaller Y is taken for both. Larger LCTs cost little leakage at tt but much at ss and 125 C, where the LECTOR cells leak more than their twins at every Y. The split of the supply current by device shows why. The PMOS diffusions on N1 sit about 2.1 V in reverse bias, because N1 falls only to one PMOS threshold, and their junction leakage outweighs the channel leakage that the LCT stack saves. At tt junction leakage is negligible, and the LECTOR cells save 38 % (inverter) and 32 % (NAND2) against the LECTOR paper's 79.4 %, a figure from another process that is no target. The Iso-LCT cells match their twins' delay only by leaking two to two and a half times as much.
+
+## 6. Sign-off status
 
 Sign-off runs in stages, and each stage is a whole `signoff run` of its own configuration. Only the central stage exists so far.
 
 | Stage | Configuration | Contents |
 |---|---|---|
-| central | `signoff/central.toml` | nelo_inv_1, nelo_inv_lc_1, nelo_nand2_1, nelo_nand2_lc_1, nelo_dlhq_1, nelo_tap |
+| central | `signoff/central.toml` | nelo_inv_1, nelo_inv_lc_1, nelo_inv_lci_1, nelo_nand2_1, nelo_nand2_lc_1, nelo_nand2_lci_1, nelo_dlhq_1, nelo_tap |
 
-The checks drc, abutment, lvs, pex, lef, original, lock and rebuilt pass on the six cells, logic, liberty and arcs pass on all but nelo_dlhq_1, which is not characterised yet, and the check routed passes on the central block. The tap has no logic, so logic and arcs have nothing to simulate there. Every item not met yet, and every cell, block, study and fault of the library not built yet, is a row of `signoff/pending`, which CI prints. The files `signoff/*.limits.toml` are the specification's limits and are kept unchanged.
+The checks drc, abutment, lvs, pex, lef, original, lock and rebuilt pass on the eight cells, logic, liberty and arcs pass on all but nelo_dlhq_1, which is not characterised yet, and the check routed passes on the central block. The tap has no logic, so logic and arcs have nothing to simulate there. Two benches of the project run in the same stage on the extraction of `signoff` itself. `signoff/benches/leakage.sp` gives the worst mean-state leakage ratio of the Y-LCT cells over their twins (row leak_ratio, at most 1.0 at tt), and `signoff/benches/delay.sp` the worst delay ratio of the Iso-LCT cells over their twins (row iso_delay_tt, at most 1.05 at tt) and the settling ratio of every LECTOR output. leak_ratio passes at 0.679. iso_delay_tt reads 1.0505 and misses by 0.05 %, and it stands in `signoff/pending` with the printed stretch rows that miss. Every item not met yet, and every cell, block, study and fault of the library not built yet, is a row of `signoff/pending`, which CI prints. The files `signoff/*.limits.toml` are the specification's limits and are kept unchanged.
 
-## 6. Blocks
+## 7. Blocks
 
-The central block (`flow/central.v`, module nelo_central) holds an inverter chain with branches, a net of NAND2 gates and a latch, 19 nelo_inv_1, 23 nelo_inv_lc_1, 3 nelo_nand2_1, 3 nelo_nand2_lc_1 and 1 nelo_dlhq_1 cells in two rows of 72 um. Every cell output drives a cell input or a block output. OpenROAD places and routes it with `flow/route.tcl` on Metal2 to Metal4, with Metal1 rails and Metal4 straps, and KLayout merges the cells' GDS into the block GDS with `flow/def2gds.py`. `make block` builds it, and `make` includes it.
+The central block (`flow/central.v`, module nelo_central) holds an inverter chain with branches, a net of NAND2 gates and a latch, with 11 nelo_inv_1, 24 nelo_inv_lc_1, 1 nelo_inv_lci_1, 10 nelo_nand2_1, 1 nelo_nand2_lc_1, 1 nelo_nand2_lci_1 and 1 nelo_dlhq_1 cells in three rows of 86.4 um. Every cell output drives a cell input or a block output. OpenROAD places and routes it with `flow/route.tcl` on Metal2 to Metal4, with Metal1 rails and Metal4 straps, and KLayout merges the cells' GDS into the block GDS with `flow/def2gds.py`. `make block` builds it, and `make` includes it.
 
-`nelo_tap` is placed every 30 um, at both ends of every row, and in every gap that placement leaves. A bare gap in a row breaks NW.c1, NW.b and TGO.e, because NWell and ThickGateOx reach only 0.31 um past a cell's side edge. Until the fill cells are drawn, `flow/pack.tcl` moves the cells so that every gap is a whole number of taps, which works only when the free sites of a row segment are a multiple of three.
+`nelo_tap` is placed every 30 um, at both ends of every row, and in every gap that placement leaves. A bare gap in a row breaks NW.c1, NW.b and TGO.e, because NWell and ThickGateOx reach only 0.31 um past a cell's side edge. Until the fill cells are drawn, `flow/pack.tcl` moves the cells so that every gap is a whole number of taps. A row segment can then close only where the cells in it add up to whole taps less its own length, and the only cells that are not whole taps wide are two sites past one (the NAND2 cells and the latch). The packer therefore first keeps the placement order, and where that leaves no solution it brings such cells together in groups of whole taps. The chain of the central block holds nine NAND2 stages so that enough of these cells spread along the rows.
 
-## 7. Layout and views
+## 8. Layout and views
 
 | Path | Contents |
 |---|---|
@@ -130,4 +147,6 @@ The central block (`flow/central.v`, module nelo_central) holds an inverter chai
 | `lef/`, `lib/`, `verilog/`, `doc/datasheets/` | committed views, compared with fresh builds by `signoff` |
 | `doc/characterisation.md` | characterisation report: CPU record, library estimate and two-stage bench |
 | `study/prelayout/` | pre-layout benches of the plan's open questions |
+| `study/sizing/` | Y sweep and Iso-LCT search, with its report `study/sizing/README.md` |
+| `signoff/benches/` | decks of the specification's delay and leakage rows |
 | `doc/design_review.rst` | findings of the design reviews and the tests that cover them |
