@@ -47,8 +47,9 @@ $(BUILD)/gds/%.gds: cells/%.cdl layout/draw.py layout/place.py layout/route.py l
 
 # lclayout 0.0.18 breaks on klayout 0.30, so it has a venv of its own.
 LCLAYOUT := .venv-lclayout/bin/python
-# nelo_nand2_lc_1 is left out because lclayout leaves its Y open and fails its own LVS.
-LCLAYOUT_CELLS := nelo_inv_1 nelo_inv_lc_1 nelo_nand2_1 nelo_dlhq_1
+# The LECTOR cells are left out: lclayout left nelo_nand2_lc_1's Y open at Y = 1, and
+# stops on nelo_inv_lc_1 at Y = 3 (layout/README.md, Section 4).
+LCLAYOUT_CELLS := nelo_inv_1 nelo_nand2_1 nelo_dlhq_1
 
 # lclayout's router and cleaner depend on its solver and graph packages, so
 # those are pinned too.

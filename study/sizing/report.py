@@ -137,8 +137,26 @@ def base_section(number, base, entry):
         parts = split["rails"]["VDD"]
         lines.append(f"| {name} | {pw(split['supply'])} | "
                      + " | ".join(pw(parts.get(m, 0.0)) for m in MECHANISMS) + " |")
-    lines.append("")
+    lines += ["", hot_reason(hot, entry["twin"]), ""]
     return lines
+
+
+def hot_reason(hot, twin):
+    """Which mechanism makes each LECTOR variant leak more than its twin."""
+    theirs = hot["cells"][twin]["rails"]["VDD"]
+    sentences = []
+    for name, split in hot["cells"].items():
+        if name == twin:
+            continue
+        ours = split["rails"]["VDD"]
+        change = {m: ours.get(m, 0.0) - theirs.get(m, 0.0) for m in MECHANISMS}
+        cause = max(change, key=lambda m: (change[m], m))
+        words = "GIDL" if cause == "gidl" else cause
+        sentences.append(
+            f"Against the twin, the junction current of {name} changes by "
+            f"{change['junction'] * 1e12:+.3g} pA and its channel current by "
+            f"{change['channel'] * 1e12:+.3g} pA, so {words} leakage makes the difference.")
+    return " ".join(sentences)
 
 
 def report(results):

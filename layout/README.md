@@ -25,7 +25,7 @@ Each cell is drawn by the generator named in the table below. Widths are in site
 | Cell | Generator | draw.py | lclayout | Reason |
 |---|---|---|---|---|
 | nelo_inv_1 | draw.py | 3 | 4 | lclayout puts pins off the Metal2 tracks |
-| nelo_inv_lc_1 | draw.py | 9 (5 at Y = 1) | 6 at Y = 1 | as nelo_inv_1 |
+| nelo_inv_lc_1 | draw.py | 9 (5 at Y = 1) | 6 at Y = 1, none at Y = 3 | as nelo_inv_1, and lclayout stops at Y = 3 |
 | nelo_inv_lci_1 | draw.py | 21 | not tried | drawn from the sizing study's result, see below |
 | nelo_nand2_1 | draw.py | 5 | 6 | lclayout breaks the pin rule and NW.d1 |
 | nelo_nand2_lc_1 | draw.py | 11 (7 at Y = 1) | none at Y = 1 | lclayout leaves Y open and fails its own LVS |
@@ -33,7 +33,7 @@ Each cell is drawn by the generator named in the table below. Widths are in site
 | nelo_dlhq_1 | draw.py | 23 | 28 to 30 | lclayout breaks the pin rule and NW.d1 |
 | nelo_tap | draw.py | 3 | not tried | holds no device, only ties drawn from plain layers |
 
-The LECTOR cells were redrawn at Y = 3 after the sizing study, and the Iso-LCT cells came from it. lclayout was not run on them, because their LCTs and networks are folded into 3 to 6 fingers each and lclayout already failed on nelo_nand2_lc_1 at Y = 1. Their LCT fingers sit in neighbouring split columns, whose gates `draw.py` joins with poly bridges along both contact rows. Each output still forms a Metal1 wall between the bands, so they use Metal2 (`make layout` prints it).
+The LECTOR cells were redrawn at Y = 3 after the sizing study, and the Iso-LCT cells came from it. In `make lclayout` on two cores, lclayout stopped on nelo_inv_lc_1 at Y = 3 after 0.6 s with an assertion that a diffusion node reserved for N2 was used for Y, so `LCLAYOUT_CELLS` leaves it out with nelo_nand2_lc_1. lclayout was not run on the Iso-LCT cells, whose networks and LCTs are folded into up to six fingers each. Their LCT fingers sit in neighbouring split columns, whose gates `draw.py` joins with poly bridges along both contact rows. Each output still forms a Metal1 wall between the bands, so they use Metal2 (`make layout` prints it).
 
 `draw.py` draws nelo_dlhq_1 in 10 gate columns with two diffusion breaks, both in the NMOS band: one between the cross-coupled NAND2 pair and the output inverter, and one between the R_N stage and the input inverter. These breaks limit the width. The PMOS of all six stages share diffusion in one run. In the NMOS band each series stack and each inverter has one end on VSS and one on its output, and two of them can share only their VSS ends, so the six form three chains at least. Ten columns and two breaks give 2 x 10 + 1 + 2 = 23 sites against the target of 24. Every stage output joins its PMOS and NMOS straps across the channel, and such a joint is a Metal1 wall that no other net can pass on Metal1, because the straps fill both bands. Metal1 alone therefore cannot route the latch, and four nets (S_N, R_N, QN_INT and GATE) cross walls on Metal2 through eight Via1. The plain inverter and NAND2 need no Metal2.
 
