@@ -189,3 +189,22 @@ def test_library_y_without_a_common_saving_fails():
     found = {"inv": rows({3.0: 1.10}, below={3.0: False}), "nand2": rows({3.0: 1.60})}
     with pytest.raises(choose.ChooseError, match="no Y that leaks less"):
         choose.choose_library_y(found)
+
+
+def test_a_bracket_top_that_cannot_be_drawn_is_halved():
+    def ratio(factor):
+        if factor > 4.0:
+            raise RuntimeError("cannot be drawn")
+        return 2.2 / factor
+    factor, value = choose.smallest_factor(ratio, errors=(RuntimeError,))
+    assert factor == pytest.approx(2.1)
+    assert value <= choose.ISO_LIMIT
+
+
+def test_a_bracket_that_never_draws_fails():
+    def ratio(factor):
+        if factor > 1.0:
+            raise RuntimeError("cannot be drawn")
+        return 2.0
+    with pytest.raises(RuntimeError):
+        choose.smallest_factor(ratio, errors=(RuntimeError,))

@@ -11,6 +11,7 @@ FACTOR_MAX = 6.0
 LCT_FACTORS = (1.0, 1.5, 2.0, 3.0, 4.0, 6.0)
 SEARCH_RUNS = 8                   # evaluations of one factor search
 ROUNDS = 3                        # turns of the pull-up and pull-down searches
+SHRINKS = 3                       # halvings of a bracket top that cannot be drawn
 BUMPS = 6                         # joint grid steps after the turns
 
 
@@ -102,16 +103,26 @@ def on_grid(value):
     return round(math.ceil(value / FACTOR_STEP - 1e-9) * FACTOR_STEP, 4)
 
 
-def smallest_factor(ratio_of, limit=ISO_LIMIT, low=1.0, high=FACTOR_MAX, runs=SEARCH_RUNS):
+def smallest_factor(ratio_of, limit=ISO_LIMIT, low=1.0, high=FACTOR_MAX, runs=SEARCH_RUNS,
+                    errors=()):
     """Smallest factor on the grid whose ratio meets the limit, by bracketed secant.
 
     ratio_of(factor) must fall as the factor grows. Returns the factor and
-    its ratio, or None where even the largest factor misses the limit.
+    its ratio, or None where even the largest factor misses the limit. A
+    top of the bracket that fails with one of errors is halved towards the
+    bottom, at most SHRINKS times.
     """
     ratio_low = ratio_of(low)
     if ratio_low <= limit:
         return low, ratio_low
-    ratio_high = ratio_of(high)
+    for attempt in range(SHRINKS + 1):
+        try:
+            ratio_high = ratio_of(high)
+            break
+        except errors:
+            if attempt == SHRINKS:
+                raise
+            high = on_grid(low + (high - low) / 2)
     if ratio_high > limit:
         return None
     # secant steps, and a halving step after any that shrank the bracket less
@@ -148,7 +159,7 @@ def iso_search(evaluate, twin, lct_factors=LCT_FACTORS, limit=ISO_LIMIT, errors=
     tried = []
     for lct in lct_factors:
         try:
-            tried.append(search_lct(evaluate, twin, lct, limit))
+            tried.append(search_lct(evaluate, twin, lct, limit, errors))
         except errors as error:
             tried.append({"lct": lct, "result": f"a variant failed: {error}"})
     met = [row for row in tried if row["result"] == "met"]
@@ -159,18 +170,20 @@ def iso_search(evaluate, twin, lct_factors=LCT_FACTORS, limit=ISO_LIMIT, errors=
     return best, tried
 
 
-def search_lct(evaluate, twin, lct, limit):
+def search_lct(evaluate, twin, lct, limit, errors=()):
     """Pull-up and pull-down factors of one LCT factor, in turns."""
     pull_down, result = 1.0, None
     for _ in range(ROUNDS):
         found = smallest_factor(
-            lambda f: edge_ratios(evaluate(f, pull_down, lct), twin)["rise"], limit)
+            lambda f: edge_ratios(evaluate(f, pull_down, lct), twin)["rise"], limit,
+            errors=errors)
         if found is None:
             result = "pull-up cannot meet the rising edge"
             break
         pull_up = found[0]
         found = smallest_factor(
-            lambda f: edge_ratios(evaluate(pull_up, f, lct), twin)["fall"], limit)
+            lambda f: edge_ratios(evaluate(pull_up, f, lct), twin)["fall"], limit,
+            errors=errors)
         if found is None:
             result = "pull-down cannot meet the falling edge"
             break
