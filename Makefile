@@ -24,9 +24,10 @@ LIB_CENTRAL := $(CORNERS:%=$(BUILD)/lib/central/nelo_%.lib)
 VERILOG := $(MODELLED:%=$(BUILD)/verilog/%.v)
 SHEETS  := $(MODELLED:%=$(BUILD)/datasheets/%.md)
 STAGE   := $(BUILD)/char/two_stage.json
+SWEEP   := $(BUILD)/char/temperature.json
 
-.PHONY: all layout lclayout lef extract char liberty twostage report sizing verilog \
-        datasheets views test signoff clean
+.PHONY: all layout lclayout lef extract char liberty twostage temperature report sizing \
+        verilog datasheets views test signoff clean
 
 all: layout lef block liberty verilog datasheets
 
@@ -94,10 +95,18 @@ $(BUILD)/lib/central/nelo_%.lib: $(BUILD)/char/summary.json $(LEF) char/liberty.
 # state the derate it measures.
 twostage: $(STAGE)
 
-$(STAGE): $(LIB) $(NETLIST) cells/cells.toml char/twostage.py char/benches.py char/spice.py \
+$(STAGE): $(LIB) $(NETLIST) cells/cells.toml views/twostage.py char/benches.py char/spice.py \
           char/characterise.py char/library.py views/liberty_file.py | $(PYTHON)
-	$(PYTHON) char/twostage.py --lib $(BUILD)/lib --extracted $(BUILD)/extracted \
+	$(PYTHON) views/twostage.py --lib $(BUILD)/lib --extracted $(BUILD)/extracted \
 	    --out $@ --report $(BUILD)/char/two_stage.md
+
+# Leakage of the Y-LCT cells and their twins from -40 to 125 C at tt, which
+# the datasheets of the Y-LCT cells list.
+temperature: $(SWEEP)
+
+$(SWEEP): $(NETLIST) cells/cells.toml char/temperature.py char/benches.py char/spice.py \
+         char/characterise.py char/library.py signoff/nelo.limits.toml .spiceinit | $(PYTHON)
+	$(PYTHON) char/temperature.py --extracted $(BUILD)/extracted --out $@
 
 # Characterisation report, committed as doc/characterisation.md from a run
 # pinned to two cores.
@@ -107,9 +116,11 @@ report: $(BUILD)/char/summary.json $(STAGE) char/timing.py | $(PYTHON)
 
 # ---------------------------------------------------------------- sizing ---
 
-# Y sweep and Iso-LCT search on drawn and extracted variants, outside CI. Its
-# report study/sizing/README.md and plot are committed from this target.
-SIZING_WORKERS ?= 2
+# Y sweep, leakage over temperature and Iso-LCT search on drawn and extracted
+# variants, outside CI. Its report study/sizing/README.md and plots are
+# committed from this target, run on a clean commit. The two base cells share
+# the cores that nproc gives, which follows the CPU affinity.
+SIZING_WORKERS ?= $(shell echo $$(( ($$(nproc) + 1) / 2 )))
 
 # Each base cell runs in a process of its own, side by side.
 sizing: $(NETLIST) $(GDS) | $(PYTHON)
@@ -130,9 +141,10 @@ $(VERILOG) &: $(BUILD)/lib/nelo_tt_3p30V_25C.lib views/verilog.py views/liberty_
 
 datasheets: $(SHEETS)
 
-$(SHEETS) &: $(LIB) $(LEF) $(STAGE) views/datasheet.py views/liberty_file.py views/templates/datasheet.md.j2 cells/cells.toml | $(PYTHON)
+$(SHEETS) &: $(LIB) $(LEF) $(STAGE) $(SWEEP) views/datasheet.py views/liberty_file.py \
+             views/templates/datasheet.md.j2 char/temperature.py cells/cells.toml | $(PYTHON)
 	$(PYTHON) views/datasheet.py $(MODELLED) --lib $(BUILD)/lib --lef $(BUILD)/lef \
-	    --stage $(STAGE) --out $(BUILD)/datasheets
+	    --stage $(STAGE) --temperature $(SWEEP) --out $(BUILD)/datasheets
 
 # Copy the fresh views over the committed ones, which signoff compares.
 views: lef liberty verilog datasheets
@@ -148,8 +160,9 @@ include flow/block.mk
 
 # ----------------------------------------------------------------- check ---
 
-# The simulation tests run on the extracted inverters.
-test: $(NETLIST) | $(PYTHON)
+# The simulation tests run on the extracted cells and read the Liberty files
+# made from them.
+test: $(NETLIST) $(LIB) | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

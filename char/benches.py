@@ -31,7 +31,7 @@ class BenchError(RuntimeError):
 def header(title, netlist, corner):
     return "\n".join([
         f"* {title}",
-        f".lib cornerMOShv.lib {corner.section}",
+        f".lib {corner.models} {corner.section}",
         f".include {pathlib.Path(netlist).resolve()}",
         f".temp {corner.temp:g}",
         f"VDD VDD 0 {corner.vdd:g}",

@@ -4,7 +4,6 @@
 
 import argparse
 import json
-import os
 import pathlib
 import subprocess
 import sys
@@ -147,23 +146,21 @@ def write_record(record, out):
 
 # ------------------------------------------------------------------ main ---
 
-def worker_count():
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
-
-
-def main(argv=None):
+def command_line():
     parser = argparse.ArgumentParser(description="characterise extracted nelo cells")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--config", default="signoff/central.toml")
     parser.add_argument("--corners", nargs="+", default=None)
     parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"))
     parser.add_argument("--out", default=str(ROOT / "build" / "char"))
-    parser.add_argument("--workers", type=int, default=worker_count())
+    parser.add_argument("--workers", type=int, default=spice.worker_count())
     parser.add_argument("--no-extract", action="store_true",
                         help="use the netlists already in --extracted")
+    return parser
+
+
+def main(argv=None):
+    parser = command_line()
     args = parser.parse_args(argv)
 
     cells = library.read_cells()

@@ -28,6 +28,7 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    models: str = "cornerMOShv.lib"           # sg13g2_stdcell cells take cornerMOSlv.lib
 
     @property
     def section(self):

@@ -123,6 +123,14 @@ def run(folder, deck, names=(), program="ngspice"):
 
 # ------------------------------------------------------------------ pool ---
 
+def worker_count():
+    """Cores this process may run on, the default size of every pool."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def worker_folder(folder):
     """Run folder of the calling pool worker, worker0 outside a pool."""
     identity = multiprocessing.current_process()._identity

@@ -266,12 +266,12 @@ extracted inverters. The findings are listed in the table below.
      - medium
      - A two-stage bench compares the Liberty stage delay with ngspice, and
        an input waveform or a stated derate keeps the error within 5 %.
-     - ``char/twostage.py``, run by ``make`` and reported in Section 4 of
+     - ``views/twostage.py``, run by ``make`` and reported in Section 4 of
        the characterisation report. Within max_capacitance the error after
        a LECTOR output was -9.0 % to +9.2 % at tt and ss, and the derate of
        +5 % after a falling and -4 % after a rising output, stated in the
        LECTOR datasheets, leaves at most 4.9 %.
-       ``tests/test_char_twostage.py`` holds every such case within 5 % on
+       ``tests/test_views_twostage.py`` holds every such case within 5 % on
        the committed Liberty files and checks the bench against a
        ``.meas`` deck. Open fanout outputs and the 0.12 pF load stay
        outside 5 %: ``bench/two_stage_open_fanout``,

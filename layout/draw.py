@@ -27,6 +27,7 @@ TAB = 400                     # gate contact on a poly tab beside its gate
 PIN_TRACKS = 3                # Metal1 tracks under every pin
 PIN_ORDER = (5, 4, 6, 3, 7, 2, 8)
 RIP_UPS = 8                   # rip-ups in one pass, per net to route
+HISTORY_RIP_UPS = 20          # the same in the pass with history costs
 NOTCH_PASSES = 10
 
 
@@ -40,6 +41,35 @@ def box(x1, y1, x2, y2):
 
 def nm_box(rect):
     return db.Box(*rect)
+
+
+def on_grid(shape):
+    """A box grown out onto the manufacturing grid, as a tuple in nm."""
+    grid = route.GRID
+    return (shape.left // grid * grid, shape.bottom // grid * grid,
+            -(-shape.right // grid) * grid, -(-shape.top // grid) * grid)
+
+
+def gap_fills(pair):
+    """Boxes that close the gap of one space-check edge pair, largest first.
+
+    The box around the whole pair also covers the part of a long edge that
+    is too close to the end of the other on a diagonal. Where that reaches
+    another net, the part where two parallel edges face each other is enough.
+    """
+    first, second = pair.first, pair.second
+    fills = [pair.bbox()]
+    if first.dy() == 0 and second.dy() == 0:
+        low = max(min(first.x1, first.x2), min(second.x1, second.x2))
+        high = min(max(first.x1, first.x2), max(second.x1, second.x2))
+        if low < high:
+            fills.append(db.Box(low, first.y1, high, second.y1))
+    elif first.dx() == 0 and second.dx() == 0:
+        low = max(min(first.y1, first.y2), min(second.y1, second.y2))
+        high = min(max(first.y1, first.y2), max(second.y1, second.y2))
+        if low < high:
+            fills.append(db.Box(first.x1, low, second.x1, high))
+    return fills
 
 
 # ------------------------------------------------------------- the cell ---
@@ -302,7 +332,8 @@ class CellDrawing:
             column = self.placement.columns[index]
             if column.top and column.bottom and column.top.gate == column.bottom.gate:
                 continue
-            if row == "lower" and column.bottom:
+            # an NMOS-only column is reached from the upper row as well
+            if column.bottom and (row == "lower" or column.top is None):
                 shapes.append((net, (x - half_gate, poly_high, x + half_gate, y + pad)))
             else:
                 shapes.append((net, (x - half_gate, y - pad, x + half_gate, poly_low)))
@@ -418,22 +449,26 @@ class CellDrawing:
         return nets, order
 
     def route(self, fixed, groups, static):
-        """Route with Metal1 alone, and with Metal2 as well only if that fails."""
+        """Route with Metal1 alone, then with Metal2, then with history costs.
+
+        Each pass is run only when the one before fails, so a cell that
+        routes early never sees the later ones.
+        """
         failures = []
-        for metal2 in (False, True):
-            router = self.route_pass(fixed, groups, static, metal2, failures)
+        for metal2, history in ((False, False), (True, False), (True, True)):
+            router = self.route_pass(fixed, groups, static, metal2, failures, history)
             if router is not None:
                 return router
         raise LayoutError(f"{self.circuit.name} cannot be routed: {failures[-1]}")
 
-    def route_pass(self, fixed, groups, static, metal2, failures):
+    def route_pass(self, fixed, groups, static, metal2, failures, history=False):
         """Route net by net; a net that finds no room rips up the nets in its way."""
         nets, order = self.nets_to_route(fixed, groups)
         rules = self.router_rules()
         xs, ys = self.grid(fixed, groups)
         width, height = nm(self.width), nm(self.height)
         half = nm(self.tech.rails.width / 2)
-        router = route.Router(rules, width, height, xs, ys, metal2)
+        router = route.Router(rules, width, height, xs, ys, metal2, history)
         router.add(route.M1, "VSS", (0, -half, width, half), routed=False)
         router.add(route.M1, "VDD", (0, height - half, width, height + half), routed=False)
 
@@ -448,7 +483,7 @@ class CellDrawing:
             router.add_cut(net, (shape.left, shape.bottom, shape.right, shape.top))
 
         queue = list(order)
-        budget = RIP_UPS * len(order)
+        budget = (HISTORY_RIP_UPS if history else RIP_UPS) * len(order)
         while queue:
             net = queue.pop(0)
             parts = nets[net]
@@ -484,10 +519,33 @@ class CellDrawing:
         for index, column in enumerate(self.placement.columns):
             static += self.static_poly(column)
             groups[index] = self.candidates(index, column)
-        for number, (row, net, members) in enumerate(self.bridges()):
+        found = self.bridges()
+        for number, (row, net, members) in enumerate(found):
             static += self.bridge_poly(row, net, members)
-            groups[("bridge", number)] = [self.bridge_group(row, net, members, groups, number)]
+        for numbers in self.poly_pieces(found):
+            merged = []
+            for number in numbers:
+                row, net, members = found[number]
+                merged += self.bridge_group(row, net, members, groups, number)
+            groups[("bridge", numbers[0])] = [merged]
         return static, groups
+
+    @staticmethod
+    def poly_pieces(found):
+        """Bridges joined into one piece of poly, as lists of bridge numbers.
+
+        Bridges of one net in the two rows that share a column are joined by
+        that column's gate, so the piece needs one contact. A second group
+        would ask for a contact that only takes room from other nets.
+        """
+        pieces = []
+        for number, (_, net, members) in enumerate(found):
+            joined = [piece for piece in pieces
+                      if piece[0] == net and piece[1] & set(members)]
+            columns = set(members).union(*(piece[1] for piece in joined))
+            numbers = sorted(sum((piece[2] for piece in joined), [number]))
+            pieces = [piece for piece in pieces if piece not in joined] + [(net, columns, numbers)]
+        return sorted(piece[2] for piece in pieces)
 
     def draw(self):
         if self.plan.tie_column is not None:
@@ -510,6 +568,7 @@ class CellDrawing:
         self.fill_notches()
         self.draw_routed(static)
         self.check_contacts()
+        self.check_gates()
         self.check_rules()
         return self
 
@@ -521,7 +580,6 @@ class CellDrawing:
         """
         router = self.router
         spaces = {route.M1: router.rules.m1_space, route.M2: router.rules.m2_space}
-        grid = route.GRID
         for layer in (route.M1, route.M2):
             nets = sorted({shape[0] for shape in router.shapes[layer]})
             for net in nets:
@@ -530,19 +588,19 @@ class CellDrawing:
                     for other, rect, _, _ in router.shapes[layer]:
                         if other == net:
                             region.insert(nm_box(rect))
-                    gaps = [pair.bbox() for pair in
-                            region.merged().space_check(spaces[layer]).each()]
+                    gaps = list(region.merged().space_check(spaces[layer]).each())
                     if not gaps:
                         break
                     for gap in gaps:
-                        rect = (gap.left // grid * grid, gap.bottom // grid * grid,
-                                -(-gap.right // grid) * grid, -(-gap.top // grid) * grid)
-                        if rect[0] == rect[2] or rect[1] == rect[3]:
+                        rects = [on_grid(fill) for fill in gap_fills(gap)]
+                        rects = [r for r in rects if r[0] < r[2] and r[1] < r[3]]
+                        if not rects:
                             continue
-                        if router.conflicts(layer, net, rect):
+                        clear = [r for r in rects if not router.conflicts(layer, net, r)]
+                        if not clear:
                             raise LayoutError(f"{route.LAYER_NAMES[layer]} gap of {net} "
                                               f"in {self.circuit.name} cannot be filled")
-                        router.add(layer, net, rect)
+                        router.add(layer, net, clear[0])
 
     def fill_areas(self):
         """Grow every Metal1 and Metal2 piece below the minimum area."""
@@ -628,6 +686,17 @@ class CellDrawing:
             nets = {net for net, shape in self.contacts if not (piece & db.Region(shape)).is_empty()}
             if len(nets) > 1:
                 raise LayoutError(f"Metal1 joins {sorted(nets)} in {self.circuit.name}")
+
+    def check_gates(self):
+        """Fail where a piece of gate poly over Activ has no contact."""
+        activ = self.shapes.get("Activ", db.Region())
+        contacts = self.shapes.get("Cont", db.Region())
+        for polygon in self.shapes.get("GatPoly", db.Region()).merged().each():
+            piece = db.Region(polygon)
+            if (piece & activ).is_empty() or not (piece & contacts).is_empty():
+                continue
+            x = polygon.bbox().center().x * DBU
+            raise LayoutError(f"gate poly at x = {x:.3f} in {self.circuit.name} has no contact")
 
     def check_rules(self):
         """Width, space and area of the routed layers."""

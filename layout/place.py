@@ -132,15 +132,20 @@ def column_nets(column):
     return nets - set(SUPPLIES)
 
 
-def step(left_sides, right_sides):
-    """Column step in sites, three where either band breaks its diffusion."""
-    broken = False
+def breaks(left_sides, right_sides):
+    """Bands whose diffusion breaks between two neighbouring columns."""
+    count = 0
     for band in (0, 1):
         if left_sides[band] is None or right_sides[band] is None:
             continue
         if left_sides[band][1] != right_sides[band][0]:
-            broken = True
-    return 3 if broken else 2
+            count += 1
+    return count
+
+
+def step(left_sides, right_sides):
+    """Column step in sites, three where either band breaks its diffusion."""
+    return 3 if breaks(left_sides, right_sides) else 2
 
 
 def order(columns, fixed=False, beam=None):
@@ -148,10 +153,12 @@ def order(columns, fixed=False, beam=None):
 
     Each column step costs its width in sites, weighted by the signal nets
     that cross it, which depend only on the set of columns placed so far.
-    Ties go to the first in the sorted column list, so the result never
-    depends on the order of the CDL. With fixed, the given order is kept and
-    only the diffusion orientations are chosen. A beam keeps the search to
-    that many partial orders of each size, so it may miss the least width.
+    Of equal costs the fewest band breaks win, so a band shares diffusion
+    where only the other band breaks. Remaining ties go to the first in the
+    sorted column list, so the result never depends on the order of the
+    CDL. With fixed, the given order is kept and only the diffusion
+    orientations are chosen. A beam keeps the search to that many partial
+    orders of each size, so it may miss the least width.
     """
     count = len(columns)
     full = (1 << count) - 1
@@ -177,28 +184,29 @@ def order(columns, fixed=False, beam=None):
     starts = [0] if fixed else range(count)
     for index in starts:
         for o, sides in enumerate(options[index]):
-            layer[(1 << index, index, o)] = (end_bonus(sides, 0), (index,), (o,))
+            layer[(1 << index, index, o)] = (end_bonus(sides, 0), 0, (index,), (o,))
     for size in range(1, count):
         following = {}
-        for (mask, last, o), (value, path, path_o) in sorted(layer.items()):
+        for (mask, last, o), (value, broken, path, path_o) in sorted(layer.items()):
             sides_last = options[last][o]
             weight = WIDTH_WEIGHT + crossing(mask)
             nexts = [size] if fixed else [i for i in range(count) if not mask & (1 << i)]
             for index in nexts:
                 for o2, sides in enumerate(options[index]):
-                    total = value + step(sides_last, sides) * weight
+                    count_here = breaks(sides_last, sides)
+                    total = value + (3 if count_here else 2) * weight
                     key = (mask | (1 << index), index, o2)
-                    entry = (total, path + (index,), path_o + (o2,))
+                    entry = (total, broken + count_here, path + (index,), path_o + (o2,))
                     if key not in following or entry < following[key]:
                         following[key] = entry
         if beam and len(following) > beam:
             following = dict(sorted(following.items(), key=lambda item: item[1])[:beam])
         layer = following
     finals = []
-    for (mask, last, o), (value, path, path_o) in layer.items():
+    for (mask, last, o), (value, broken, path, path_o) in layer.items():
         if mask == full:
-            finals.append((value + end_bonus(options[last][o], 1), path, path_o))
-    value, path, path_o = min(finals)
+            finals.append((value + end_bonus(options[last][o], 1), broken, path, path_o))
+    value, broken, path, path_o = min(finals)
     result = []
     for index, o in zip(path, path_o):
         top_sides, bottom_sides = options[index][o]

@@ -22,6 +22,7 @@ BEND_COST = 200
 SOFT_COST = 20000             # crossing a routed net while looking for what to rip up
 CONTACT_COST = 1000           # a second contact on a gate's poly
 M2_FACTOR = 3
+HISTORY_COST = 1000           # added to a node each time two nets fight over it
 
 
 @dataclasses.dataclass
@@ -98,7 +99,7 @@ def fill(values, step):
 
 
 class Router:
-    def __init__(self, rules, width, height, xs, ys, metal2=False):
+    def __init__(self, rules, width, height, xs, ys, metal2=False, history=False):
         self.rules = rules
         self.metal2 = metal2
         self.width = width
@@ -112,6 +113,10 @@ class Router:
         self.vias = []                       # (net, rect)
         self.contacts = []                   # committed gate candidates
         self.pins = []
+        self.history = None                  # cost of each node, by layer
+        if history:
+            self.history = {layer: numpy.zeros((len(self.xs), len(self.ys)), dtype=numpy.int64)
+                            for layer in (M1, M2)}
 
     # ------------------------------------------------------------ shapes ---
 
@@ -227,11 +232,21 @@ class Router:
         ty1 = min(ys[j] for _, _, j in targets)
         ty2 = max(ys[j] for _, _, j in targets)
 
-        def guess(i, j):
-            x, y = xs[i], ys[j]
-            return max(tx1 - x, 0, x - tx2) + max(ty1 - y, 0, y - ty2)
+        guess_x = [max(tx1 - x, 0, x - tx2) for x in xs]
+        guess_y = [max(ty1 - y, 0, y - ty2) for y in ys]
 
+        def guess(i, j):
+            return guess_x[i] + guess_y[j]
+
+        # plain lists, because indexing a numpy array element by element is slow
         wire, via_ok, penalty = free
+        wire = {layer: wire[layer].tolist() for layer in (M1, M2)}
+        via_ok = via_ok.tolist()
+        if penalty is not None:
+            penalty = {layer: penalty[layer].tolist() for layer in (M1, M2)}
+        history = None
+        if self.history is not None:
+            history = {layer: self.history[layer].tolist() for layer in (M1, M2)}
         heap, best, back = [], {}, {}
         count = 0
         if not isinstance(sources, dict):
@@ -243,9 +258,10 @@ class Router:
             heapq.heappush(heap, (sources[node] + guess(node[1], node[2]), sources[node],
                                   count, state))
             count += 1
+        push, pop, far = heapq.heappush, heapq.heappop, 1 << 60
         while heap:
-            _, cost, _, state = heapq.heappop(heap)
-            if cost > best.get(state, 1 << 60):
+            _, cost, _, state = pop(heap)
+            if cost > best.get(state, far):
                 continue
             layer, i, j, direction = state
             if (layer, i, j) in target_set:
@@ -254,31 +270,41 @@ class Router:
                     path.append(state[:3])
                     state = back[state]
                 return path[::-1]
-            moves = []
+            blocked = wire[layer]
+            crossed = penalty[layer] if penalty is not None else None
+            extra = history[layer] if history is not None else None
+            factor = M2_FACTOR if layer == M2 else 1
             for di, dj, way in ((1, 0, HORIZONTAL), (-1, 0, HORIZONTAL),
                                 (0, 1, VERTICAL), (0, -1, VERTICAL)):
                 i2, j2 = i + di, j + dj
                 if not (0 <= i2 < nx and 0 <= j2 < ny):
                     continue
-                node = (layer, i2, j2)
-                if wire[layer][i2, j2] and node not in target_set:
+                if blocked[i2][j2] and (layer, i2, j2) not in target_set:
                     continue
-                step = abs(xs[i2] - xs[i]) + abs(ys[j2] - ys[j])
-                if layer == M2:
-                    step *= M2_FACTOR
-                if penalty is not None and penalty[layer][i2, j2]:
+                step = (abs(xs[i2] - xs[i]) + abs(ys[j2] - ys[j])) * factor
+                if crossed is not None and crossed[i2][j2]:
                     step += SOFT_COST
-                if direction not in (NONE, way):
+                if extra is not None:
+                    step += extra[i2][j2]
+                if direction != NONE and direction != way:
                     step += BEND_COST
-                moves.append(((layer, i2, j2, way), step))
-            if via_ok[i, j]:
-                moves.append(((1 - layer, i, j, NONE), VIA_COST))
-            for nxt, step in moves:
+                nxt = (layer, i2, j2, way)
                 total = cost + step
-                if total < best.get(nxt, 1 << 60):
+                if total < best.get(nxt, far):
                     best[nxt] = total
                     back[nxt] = state
-                    heapq.heappush(heap, (total + guess(nxt[1], nxt[2]), total, count, nxt))
+                    push(heap, (total + guess_x[i2] + guess_y[j2], total, count, nxt))
+                    count += 1
+            if via_ok[i][j]:
+                step = VIA_COST
+                if history is not None:
+                    step += history[1 - layer][i][j]
+                nxt = (1 - layer, i, j, NONE)
+                total = cost + step
+                if total < best.get(nxt, far):
+                    best[nxt] = total
+                    back[nxt] = state
+                    push(heap, (total + guess_x[i] + guess_y[j], total, count, nxt))
                     count += 1
         return None
 
@@ -379,6 +405,24 @@ class Router:
                 found |= self.poly_conflicts(net, candidate.poly)
         return {victim for victim in found if self.is_routed(victim)}
 
+    def mark_history(self, net):
+        """Raise the cost of the nodes where net comes too close to a routed net."""
+        xs, ys = self.xs, self.ys
+        for layer in (M1, M2):
+            others = [s for s in self.shapes[layer] if s[3] and s[0] != net]
+            for own, rect, _, routed in self.shapes[layer]:
+                if own != net or not routed:
+                    continue
+                for _, shape, space, _ in others:
+                    keep = max(space, self.space_of(layer, rect))
+                    if apart(rect, shape, keep):
+                        continue
+                    x1 = bisect.bisect_left(xs, max(rect[0], shape[0] - keep))
+                    x2 = bisect.bisect_right(xs, min(rect[2], shape[2] + keep))
+                    y1 = bisect.bisect_left(ys, max(rect[1], shape[1] - keep))
+                    y2 = bisect.bisect_right(ys, min(rect[3], shape[3] + keep))
+                    self.history[layer][x1:x2, y1:y2] += HISTORY_COST
+
     def is_routed(self, net):
         return any(s[3] and s[0] == net for layer in (M1, M2) for s in self.shapes[layer])
 
@@ -475,6 +519,8 @@ class Router:
 
         if soft:
             found = self.victims(net)
+            if self.history is not None:
+                self.mark_history(net)
             self.remove(net)
             return found
         return set()

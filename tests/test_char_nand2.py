@@ -6,8 +6,9 @@ import pathlib
 
 import pytest
 
-from char import benches, library, spice, twostage
+from char import benches, library, spice
 from char import liberty
+from views import twostage
 from views.liberty_file import Library, attribute, number, single
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]

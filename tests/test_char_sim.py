@@ -2,6 +2,7 @@
 # test_char_sim.py    characteriser against second decks in ngspice
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import pathlib
 
 import pytest
@@ -48,10 +49,16 @@ def test_inverter_delay_against_a_second_deck(tmp_path):
 
 # --------------------------------------------------------------- leakage ---
 
-@pytest.mark.parametrize("corner_name", ["tt", "ss"])
-def test_leakage_against_a_settled_gear_transient(tmp_path, corner_name):
-    """A LECTOR node settles as 1/t, so the transient runs out to 20 ms."""
+@pytest.mark.parametrize("corner_name, temperature", [("tt", None), ("ss", None), ("tt", -40.0)])
+def test_leakage_against_a_settled_gear_transient(tmp_path, corner_name, temperature):
+    """A LECTOR node settles as 1/t, so the transient runs out to 20 ms.
+
+    At tt and -40 C the cell draws a few fA, far below the default abstol,
+    so that point shows whether the operating point still resolves it.
+    """
     corner = library.read_corners()[corner_name]
+    if temperature is not None:
+        corner = dataclasses.replace(corner, temp=temperature)
     cell = library.read_cells()["nelo_inv_lc_1"]
     deck = second_deck("char_settled_leakage.sp", corner, cell.name)
     settled, _, _ = spice.run(tmp_path / "settled", deck, ["power"])

@@ -42,8 +42,8 @@ def tree(tmp_path):
     folders = {name: tmp_path / name for name in ("lib", "lef", "kit")}
     for folder in folders.values():
         folder.mkdir()
-    shutil.copy(CASES / "datasheet_tt.lib", folders["lib"] / "nelo_tt_3p30V_25C.lib")
-    shutil.copy(CASES / "datasheet_ss.lib", folders["lib"] / "nelo_ss_3p00V_125C.lib")
+    shutil.copy(CASES / "datasheet_limits_tt.lib", folders["lib"] / "nelo_tt_3p30V_25C.lib")
+    shutil.copy(CASES / "datasheet_limits_ss.lib", folders["lib"] / "nelo_ss_3p00V_125C.lib")
     shutil.copy(CASES / "datasheet_inv_lc_1.lef", folders["lef"] / "nelo_inv_lc_1.lef")
     shutil.copy(CASES / "datasheet_tap.lef", folders["lef"] / "nelo_tap.lef")
     kit = (CASES / "datasheet_kit.lib").read_text()
@@ -66,14 +66,20 @@ def stage():
     return datasheet.read_stage(CASES / "datasheet_stage.json")
 
 
-def pages(tree, names=("nelo_inv_lc_1",)):
+def sweep(name="datasheet_temperature.json"):
+    return datasheet.read_sweep(CASES / name)
+
+
+def pages(tree, names=("nelo_inv_lc_1",), heat=None):
     return datasheet.build(names, tree["lib"], tree["lef"], tree["kit"],
-                           cells=CELLS, corners=CORNERS, stage=stage())
+                           cells=CELLS, corners=CORNERS, stage=stage(),
+                           sweep=heat or sweep())
 
 
-def model(tree, name="nelo_inv_lc_1", record=None):
+def model(tree, name="nelo_inv_lc_1", record=None, heat=None):
     sources = datasheet.Sources(tree["lib"], tree["lef"], tree["kit"])
-    return datasheet.sheet(CELLS[name], CELLS, CORNERS, sources, record or stage())
+    return datasheet.sheet(CELLS[name], CELLS, CORNERS, sources, record or stage(),
+                           heat or sweep())
 
 
 def kit_table(kind="cell_rise"):
@@ -202,6 +208,42 @@ def test_pins_and_size(tree):
     page = pages(tree)["nelo_inv_lc_1"]
     assert "| A | input | 5.20 | 4.90 |" in page
     assert "| 5 | 2.40 | 1 | 5.04 | 12.1 |" in page
+
+
+# ---------------------------------------------------------------- limits ---
+
+def test_limits_per_corner(tree):
+    page = pages(tree)["nelo_inv_lc_1"]
+    assert "| A | Max transition (ns) | 3.00 | 2.50 |" in page
+    assert "| Y | Max capacitance (pF) | 0.0703 | 0.0581 |" in page
+    limits = {row["pin"]: row["figures"] for row in model(tree)["limits"]}
+    assert limits == {"A": [3.0, 2.5], "Y": [0.0703, 0.0581]}
+
+
+@pytest.mark.parametrize("corner", ["tt_3p30V_25C", "ss_3p00V_125C"])
+@pytest.mark.parametrize("line, message", [
+    ("      max_capacitance : {};\n", "0 max_capacitance attributes"),
+    ("      max_transition : {};\n", "0 max_transition attributes"),
+])
+def test_missing_limit_fails(tree, corner, line, message):
+    path = tree["lib"] / f"nelo_{corner}.lib"
+    value = {"tt_3p30V_25C": ("3", "0.0703"), "ss_3p00V_125C": ("2.5", "0.0581")}[corner]
+    edit(path, line.format(value[0] if "transition" in line else value[1]), "")
+    with pytest.raises(DatasheetError, match=f"nelo_inv_lc_1 pin .*{message}"):
+        pages(tree)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("max_capacitance : 0.0581;", "max_capacitance : 0.05x1;", "cannot read the number"),
+    ("max_capacitance : 0.0581;", "max_capacitance : 0;", "is not above zero"),
+    ("max_transition : 2.5;", "max_transition : -2.5;", "is not above zero"),
+    ("max_capacitance : 0.0581;", "max_capacitance : 0.0581;\n      max_capacitance : 0.06;",
+     "2 max_capacitance attributes"),
+])
+def test_garbled_limit_fails(tree, old, new, message):
+    edit(tree["lib"] / "nelo_ss_3p00V_125C.lib", old, new)
+    with pytest.raises(DatasheetError, match=message):
+        pages(tree)
 
 
 def test_tap_holds_size_only(tree):
@@ -371,6 +413,122 @@ def test_garbled_stage_record_fails(tmp_path, text):
         datasheet.read_stage(path)
 
 
+# ------------------------------------------------------------ temperature ---
+
+def test_sweep_with_a_crossing(tree):
+    page = pages(tree)["nelo_inv_lc_1"]
+    assert "## 6. Leakage\n" in page
+    assert "## 7. Leakage over temperature" in page
+    assert "## 8. Nearest kit cell" in page
+    assert "at tt (3.3 V) from -40 to 125 C, in pW" in page
+    assert "| Temperature (C) | nelo_inv_lc_1 (pW) | nelo_inv_1 (pW) | Ratio |" in page
+    assert "| -40 | 0.0100 | 0.0400 | 0.250 |" in page
+    assert "| 85 | 10.0 | 8.00 | 1.25 |" in page
+    assert "| 125 | 100 | 40.0 | 2.50 |" in page
+    # log ratio -0.223 at 55 C and +0.223 at 85 C, so the crossing is at 70 C
+    assert ("In these runs of char/temperature.py on the netlist of `signoff extract`, "
+            "the ratio crosses 1 at 70 C.") in page
+    assert "the record of char/temperature.py" in page.splitlines()[2]
+
+
+def test_sweep_without_a_crossing(tree):
+    page = pages(tree, heat=sweep("datasheet_temperature_flat.json"))["nelo_inv_lc_1"]
+    assert "| 125 | 36.0 | 40.0 | 0.900 |" in page
+    assert "the ratio stays below 1 from -40 to 125 C." in page
+    assert "crosses" not in page
+
+
+def test_sweep_above_one_throughout(tree):
+    record = sweep("datasheet_temperature_flat.json")
+    for row in record["pairs"][0]["rows"]:
+        row["cell"] *= 4
+        row["ratio"] *= 4
+    page = pages(tree, heat=record)["nelo_inv_lc_1"]
+    assert "| -40 | 0.0480 | 0.0400 | 1.20 |" in page
+    assert "the ratio stays above 1 from -40 to 125 C." in page
+
+
+def other_lector(tree):
+    """The test LECTOR inverter renamed to an Iso-LCT cell, which gets no sweep."""
+    for path in tree["lib"].iterdir():
+        edit(path, "cell (nelo_inv_lc_1)", "cell (nelo_inv_lci_1)")
+    edit(tree["lef"] / "nelo_inv_lc_1.lef", "nelo_inv_lc_1", "nelo_inv_lci_1")
+    (tree["lef"] / "nelo_inv_lc_1.lef").rename(tree["lef"] / "nelo_inv_lci_1.lef")
+    record = stage()
+    for row in record["cases"]:
+        row["driver"] = "nelo_inv_lci_1"
+    record["derate"] = {"nelo_inv_lci_1": record["derate"]["nelo_inv_lc_1"]}
+    cell = CELLS["nelo_inv_lc_1"]
+    cells = {**CELLS, "nelo_inv_lci_1": library.Cell("nelo_inv_lci_1", "Iso-LCT inverter",
+                                                      cell.ports, cell.directions,
+                                                      cell.functions, twin="nelo_inv_1",
+                                                      kit_cell="sg13g2_inv_1")}
+    return cells, record
+
+
+def test_other_cells_have_no_sweep(tree):
+    cells, record = other_lector(tree)
+    page = datasheet.build(["nelo_inv_lci_1", "nelo_tap"], tree["lib"], tree["lef"],
+                           tree["kit"], cells=cells, corners=CORNERS, stage=record)
+    for name in ("nelo_inv_lci_1", "nelo_tap"):
+        assert "over temperature" not in page[name]
+        assert "char/temperature.py" not in page[name]
+    assert "## 7. Nearest kit cell" in page["nelo_inv_lci_1"]
+
+
+def test_y_lct_sheet_without_a_sweep_fails(tree):
+    sources = datasheet.Sources(tree["lib"], tree["lef"], tree["kit"])
+    with pytest.raises(DatasheetError, match="no temperature record"):
+        datasheet.sheet(CELLS["nelo_inv_lc_1"], CELLS, CORNERS, sources, stage())
+
+
+@pytest.mark.parametrize("temperature", [-40, 85, 125])
+def test_sweep_missing_a_temperature_fails(tree, temperature):
+    record = sweep()
+    pair = record["pairs"][0]
+    pair["rows"] = [row for row in pair["rows"] if row["temperature"] != temperature]
+    with pytest.raises(DatasheetError, match="temperatures .* expected"):
+        pages(tree, heat=record)
+
+
+def test_sweep_missing_the_pair_fails(tree):
+    record = sweep()
+    record["pairs"][0]["cell"] = "nelo_nand2_lc_1"
+    with pytest.raises(DatasheetError, match="0 pairs of nelo_inv_lc_1"):
+        pages(tree, heat=record)
+
+
+def change(record, key, value):
+    record["pairs"][0][key] = value
+    return record
+
+
+@pytest.mark.parametrize("record, message", [
+    (change(sweep(), "twin", "nelo_nand2_1"), "twin nelo_nand2_1, expected nelo_inv_1"),
+    (change(sweep(), "crossing", None), "crossing None, its ratios give 70"),
+    (change(sweep(), "crossing", 71.0), "crossing 71.0"),
+    (change(sweep("datasheet_temperature_flat.json"), "crossing", 70.0), "its ratios give None"),
+    (change(sweep(), "rows", [{**row, "ratio": 0.26} if row["temperature"] == -40 else row
+                               for row in sweep()["pairs"][0]["rows"]]), "ratio 0.26 at -40 C"),
+    (change(sweep(), "rows", [{**row, "twin": None} if row["temperature"] == 25 else row
+                               for row in sweep()["pairs"][0]["rows"]]), "no positive figure"),
+    (change(sweep(), "rows", [{key: value for key, value in row.items() if key != "cell"}
+                              for row in sweep()["pairs"][0]["rows"]]), "no 'cell' entry"),
+    (change(sweep(), "rows", 3), "cannot read the record"),
+])
+def test_garbled_sweep_fails(tree, record, message):
+    with pytest.raises(DatasheetError, match=message):
+        pages(tree, heat=record)
+
+
+@pytest.mark.parametrize("text", ['{"pairs": [', '{"pairs": []}', ""])
+def test_garbled_sweep_record_fails(tmp_path, text):
+    path = tmp_path / "temperature.json"
+    path.write_text(text)
+    with pytest.raises(DatasheetError, match="temperature record"):
+        datasheet.read_sweep(path)
+
+
 # ------------------------------------------------------------ command ---
 
 def test_main_writes_pages(tree, tmp_path, capsys):
@@ -378,6 +536,7 @@ def test_main_writes_pages(tree, tmp_path, capsys):
     status = datasheet.main(["nelo_inv_lc_1", "nelo_tap", "--lib", str(tree["lib"]),
                              "--lef", str(tree["lef"]), "--kit", str(tree["kit"]),
                              "--stage", str(CASES / "datasheet_stage.json"),
+                             "--temperature", str(CASES / "datasheet_temperature.json"),
                              "--out", str(out)])
     assert status == 0
     page = (out / "nelo_inv_lc_1.md").read_text()
@@ -387,6 +546,17 @@ def test_main_writes_pages(tree, tmp_path, capsys):
     for text in (str(tmp_path), "/opt", "/work"):
         assert text not in page
     assert (out / "nelo_tap.md").exists()
+
+
+def test_main_without_the_sweep_record_fails(tree, tmp_path, capsys):
+    status = datasheet.main(["nelo_inv_lc_1", "--lib", str(tree["lib"]),
+                             "--lef", str(tree["lef"]), "--kit", str(tree["kit"]),
+                             "--stage", str(CASES / "datasheet_stage.json"),
+                             "--temperature", str(tmp_path / "none.json"),
+                             "--out", str(tmp_path / "out")])
+    assert status == 1
+    assert "temperature record" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
 
 
 def test_main_refuses_with_message(tree, tmp_path, capsys):

@@ -12,6 +12,7 @@ import klayout.db as db
 import pytest
 
 from layout import cdl, draw, place, plans, route
+from study.sizing import variants
 from tech import template
 from views import lef
 
@@ -180,6 +181,20 @@ def test_metal1_joining_two_nets_fails(tech):
         cell_drawing.check_contacts()
 
 
+# A stray piece of poly over the NMOS Activ of nelo_inv_1, overlapping its
+# VSS contacts (x = 0.20 to 0.36 um) by 5 nm or missing them by 5 nm.
+@pytest.mark.parametrize("left, fault", [(0.355, False), (0.365, True)])
+def test_gate_poly_without_a_contact_fails(tech, left, fault):
+    cell_drawing = small_drawing(tech)
+    cell_drawing.add("GatPoly", draw.box(left, 0.70, 0.45, 1.30))
+    if fault:
+        with pytest.raises(draw.LayoutError, match="gate poly at x = 0.407 in nelo_inv_1 has "
+                                                   "no contact"):
+            cell_drawing.check_gates()
+    else:
+        cell_drawing.check_gates()
+
+
 @pytest.mark.parametrize("shapes, fault", [
     ([(0.20, 2.0, 0.36, 2.6)], None),
     ([(0.20, 2.0, 0.355, 2.6)], "width"),
@@ -293,6 +308,69 @@ def test_gap_with_another_net_beside_fails(tech):
         cell_drawing.fill_notches()
 
 
+def test_gap_beside_another_net_takes_the_facing_part(tech):
+    """The box of the whole edge pair would come 115 nm from A, the notch 260 nm."""
+    cell_drawing = notch_drawing(tech, [("Y", (200, 1020, 1280, 1180)),
+                                        ("Y", (880, 680, 1040, 1180)),
+                                        ("Y", (810, 610, 1110, 910)),
+                                        ("A", (330, 200, 550, 825))])
+    cell_drawing.fill_notches()
+    metal = db.Region()
+    for net, rect, _, _ in cell_drawing.router.shapes[route.M1]:
+        if net == "Y":
+            metal.insert(db.Box(*rect))
+    assert metal.merged().count() == 1
+    assert metal.merged().space_check(180).is_empty()
+    assert metal.merged().separation_check(db.Region(db.Box(330, 200, 550, 825)), 180).is_empty()
+
+
+# ------------------------------------------------------------------ areas ---
+
+def metal_of(cell_drawing, layer, net):
+    region = db.Region()
+    for other, rect, _, _ in cell_drawing.router.shapes[layer]:
+        if other == net:
+            region.insert(db.Box(*rect))
+    return region.merged()
+
+
+# M1.d is 0.09 um2 and M2.d 0.144 um2.
+@pytest.mark.parametrize("layer, rect, grown", [
+    (route.M1, (600, 2000, 760, 2560), True),     # 0.0896 um2
+    (route.M1, (600, 2000, 800, 2450), False),    # 0.0900
+    (route.M1, (600, 2000, 760, 2565), False),    # 0.0904
+    (route.M2, (600, 2000, 800, 2715), True),     # 0.1430
+    (route.M2, (600, 2000, 800, 2720), False),    # 0.1440
+    (route.M2, (600, 2000, 800, 2725), False),    # 0.1450
+])
+def test_area_fill_just_past_the_limit(tech, layer, rect, grown):
+    cell_drawing = notch_drawing(tech, [])
+    cell_drawing.router.add(layer, "Y", rect)
+    cell_drawing.fill_areas()
+    limit = tech.rules.m1_area if layer == route.M1 else tech.rules.m2_area
+    metal = metal_of(cell_drawing, layer, "Y")
+    pieces = [shape for shape in cell_drawing.router.shapes[layer] if shape[0] == "Y"]
+    assert len(pieces) == (2 if grown else 1)
+    assert metal.count() == 1
+    assert metal.area() * draw.DBU ** 2 >= limit - 1e-9
+
+
+@pytest.mark.parametrize("layer", [route.M1, route.M2])
+def test_piece_that_cannot_grow_fails(tech, layer):
+    """Another net 0.10 um away on every side leaves no room to grow."""
+    x1, y1, x2, y2 = 600, 2000, 760, 2560
+    ring = [(x1 - 300, y1 - 300, x2 + 300, y1 - 100), (x1 - 300, y2 + 100, x2 + 300, y2 + 300),
+            (x1 - 300, y1 - 300, x1 - 100, y2 + 300), (x2 + 100, y1 - 300, x2 + 300, y2 + 300)]
+    cell_drawing = notch_drawing(tech, [])
+    cell_drawing.router.add(layer, "Y", (x1, y1, x2, y2))
+    for rect in ring:
+        cell_drawing.router.add(layer, "A", rect)
+    name = route.LAYER_NAMES[layer]
+    with pytest.raises(draw.LayoutError, match=f"{name} piece of Y in nelo_inv_1 is below the "
+                                               "minimum area"):
+        cell_drawing.fill_areas()
+
+
 def test_cell_without_a_netlist_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         draw.build("nokit_inv_1", tmp_path)
@@ -332,11 +410,61 @@ def test_series_node_on_two_pieces_is_contacted_and_joined(tech):
     assert connected(cell, straps[0], straps[1])
 
 
-# The generator cannot route a LECTOR inverter whose PMOS LCT has three
-# fingers over a single NMOS LCT finger; signoff/pending lists the case.
-@pytest.mark.xfail(reason="listed miss: miss/draw_unequal_lct_fingers", strict=True)
+@pytest.mark.parametrize("found, pieces", [
+    ([("lower", "A", [6, 7, 8, 9]), ("lower", "N1", [0, 1]), ("upper", "A", [8, 9])],
+     [[0, 2], [1]]),
+    ([("lower", "A", [0, 1, 2]), ("lower", "A", [4, 5]), ("upper", "A", [2, 3, 4])],
+     [[0, 1, 2]]),
+    ([("lower", "A", [0, 1]), ("upper", "A", [2, 3]), ("upper", "B", [0, 1])],
+     [[0], [1], [2]]),
+])
+def test_bridges_sharing_a_column_form_one_piece(found, pieces):
+    assert draw.CellDrawing.poly_pieces(found) == pieces
+
+
+@pytest.mark.parametrize("row", ["lower", "upper"])
+def test_bridge_reaches_nmos_only_gates_from_both_rows(tech, row):
+    fingers = [cdl.Device(f"MN0.{k}", "Y", "A", "VSS", "VSS", tech.devices.nmos, 0.80, 0.45)
+               for k in (1, 2)]
+    cell_drawing = drawing(tech, "nelo_inv_1")
+    columns = [place.Column(None, finger, x=x) for finger, x in zip(fingers, (0.72, 1.68))]
+    cell_drawing.placement = place.Placement(columns, 2.40, 5)
+    poly = db.Region()
+    for _, rect in cell_drawing.bridge_poly(row, "A", [0, 1]):
+        poly.insert(db.Box(*rect))
+    for column in columns:
+        for _, rect in cell_drawing.static_poly(column):
+            poly.insert(db.Box(*rect))
+    assert poly.merged().count() == 1
+
+
 def test_unequal_lct_fingers_route(tech):
+    """A 5.40 um PMOS LCT in three fingers over one 0.80 um NMOS LCT.
+
+    The N2 bridges of both rows meet on the two PMOS-only columns, so the
+    gate of N2 needs one contact.
+    """
     subcircuit = copy.deepcopy(circuit("nelo_inv_lc_1"))
     subcircuit.devices["MN0"].width = 0.50
     subcircuit.devices["MNL"].width = 0.80
-    drawing(tech, "nelo_inv_lc_1", subcircuit).draw()
+    cell = drawing(tech, "nelo_inv_lc_1", subcircuit).draw()
+    assert round(cell.width / tech.site.width) == 9
+    assert len([c for c in cell.router.contacts if c.net == "N2"]) == 1
+
+
+# Variants of the sizing study that once could not be drawn (a gate contact
+# with no room, Metal1 notches of N2 beside A, N2 and B ripping each other
+# up until the pass with history costs), and one whose NMOS-only A columns
+# are bridged in both rows.
+@pytest.mark.parametrize("variant", [
+    variants.Variant("nand2", 6.0, 6.0, 3.0),
+    variants.Variant("nand2", 4.25, 2.35, 6.0),
+    variants.Variant("nand2", 3.5, 2.35, 4.0),
+    variants.Variant("nand2", 1.35, 1.25, 4.0),
+    variants.Variant("nand2", 1.1, 3.05, 1.5),
+], ids=lambda variant: variant.name)
+def test_sizing_variant_draws(tech, tmp_path, variant):
+    path = variants.write_cdl(variant, tmp_path)
+    cell = draw.build(variant.name, tmp_path, tech, source=path)
+    assert (tmp_path / f"{variant.name}.gds").is_file()
+    cell.check_gates()

@@ -149,6 +149,26 @@ def test_fixed_order_is_kept(tech):
     assert placement.sites == 8
 
 
+def lct_columns():
+    """A stage of gate A and a split LCT column whose NMOS never shares."""
+    stage = place.Column(pmos("MPA", 1.8, drain="N1"), nmos("MNA", 1.1, drain="N2"))
+    lct = place.Column(pmos("MPL", 1.8, drain="Y", gate="N2", source="N1"),
+                       nmos("MNL", 1.1, drain="Y", gate="N1", source="N3"))
+    return [stage, lct]
+
+
+# The NMOS band breaks between the two columns whichever way MNL turns, so
+# the step is three sites either way, and MPL turns to share N1 with MPA.
+@pytest.mark.parametrize("given", [(0, 1), (1, 0)])
+def test_band_shares_where_the_other_band_breaks(given):
+    columns = lct_columns()
+    ordered = place.order([columns[k] for k in given])
+    assert [c.top.name for c in ordered] == ["MPA", "MPL"]
+    assert steps_of(ordered) == [3]
+    assert ordered[0].top_sides == ("VDD", "N1")
+    assert ordered[1].top_sides == ("N1", "Y")
+
+
 @pytest.mark.parametrize("order_names, message", [
     (["MPX", "MPB", "MPQ"], "MPQ is not a device of place_and2"),
     (["MPX", "MNX", "MPA", "MPB"], "MNX names a column twice"),

@@ -13,10 +13,10 @@ RULES = route.Rules(m1_width=160, m1_space=180, m1_wide_space=220, m1_wide=300,
 WIDTH, HEIGHT = 2400, 5040
 
 
-def router(metal2=False, walls=(), width=WIDTH):
+def router(metal2=False, walls=(), width=WIDTH, history=False):
     xs = route.fill([200, 400, 2000, width - 200], 120)
     ys = route.fill([480, HEIGHT - 480], 100)
-    found = route.Router(RULES, width, HEIGHT, xs, ys, metal2)
+    found = route.Router(RULES, width, HEIGHT, xs, ys, metal2, history)
     found.add(route.M1, "VSS", (0, -220, width, 220), routed=False)
     found.add(route.M1, "VDD", (0, HEIGHT - 220, width, HEIGHT + 220), routed=False)
     for net, layer, rect in walls:
@@ -157,3 +157,45 @@ def test_search_is_repeatable():
         found.route_net("A", parts, [], [])
         paths.append([s[1] for s in found.shapes[route.M1] if s[3]])
     assert paths[0] == paths[1]
+
+
+# --------------------------------------------------------------- history ---
+
+def routed_rects(found, net):
+    return [s[1] for s in found.shapes[route.M1] if s[3] and s[0] == net]
+
+
+def test_zero_history_keeps_the_path():
+    paths = []
+    for history in (False, True):
+        found = router(walls=[("B", route.M1, (1120, 1500, 1280, 4740))], history=history)
+        parts = fix(found, straps("A", 400, 2000))
+        found.route_net("A", parts, [], [])
+        paths.append(routed_rects(found, "A"))
+    assert paths[0] == paths[1]
+
+
+def test_soft_route_marks_where_the_nets_meet():
+    found = router(history=True)
+    found.add(route.M1, "B", (1120, 700, 1280, 4700))
+    parts = fix(found, straps("A", 400, 2000))
+    found.route_net("A", parts, [], [], soft=True)
+    marked = [found.xs[i] for i in range(len(found.xs)) if found.history[route.M1][i].any()]
+    assert marked
+    assert min(marked) >= 1120 - 220 and max(marked) <= 1280 + 220
+    assert not found.history[route.M2].any()
+
+
+def test_history_cost_moves_the_path():
+    found = router(history=True)
+    parts = fix(found, straps("A", 400, 2000))
+    found.route_net("A", parts, [], [])
+    first = routed_rects(found, "A")
+    found.remove("A")
+    for rect in first:
+        for i, x in enumerate(found.xs):
+            for j, y in enumerate(found.ys):
+                if 600 <= x <= 1800 and rect[1] <= y <= rect[3]:
+                    found.history[route.M1][i, j] += 100 * route.HISTORY_COST
+    found.route_net("A", parts, [], [])
+    assert routed_rects(found, "A") != first

@@ -126,6 +126,51 @@ def test_reversed_device_keeps_its_junctions_apart(tmp_path):
         forward_device.split["d"]["junction"], rel=1e-3)
 
 
+def lone_device_deck(device, voltages, corner, parameters):
+    """One kit device with each terminal held at its operating-point voltage."""
+    lines = ["* nelo lone device", f".lib {corner.models} {corner.section}",
+             f".temp {corner.temp:g}"]
+    for terminal in decompose.TERMINALS:
+        node = device.nodes[terminal]
+        voltage = corner.vdd if node == "VDD" else 0.0 if node == "VSS" else voltages[node]
+        lines.append(f"V{terminal} n{terminal} 0 {voltage:.12g}")
+    lines.append(f"XM nd ng ns nb {device.model} {' '.join(parameters)}")
+    lines += [".control", "op", "let bulk = -i(vb)", spice.print_block(["bulk"]), ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def test_junction_split_against_a_lone_device(tmp_path):
+    """The PMOS LCT finger X3 of the LECTOR inverter with A high at ss, alone.
+
+    Its bulk current is its junction current, because GIDL and gate current
+    are a millionth of it. With the diffusion areas and perimeters cut to
+    almost nothing, only the gate-edge component is left.
+    """
+    ss = corner("ss")
+    cell = library.read_cells()["nelo_inv_lc_1"]
+    path = netlist(cell.name)
+    result = decompose.decompose(path, cell.name, ss, {"A": 1}, tmp_path / "split", cell)
+    found = {device.name: device for device in result.devices}["X3"]
+    device = {device.name: device for device in
+              decompose.read_subcircuit(path, cell.name).devices}["X3"]
+    assert device.model == "sg13_hv_pmos" and device.nodes["s"] == "n1"
+
+    whole, _, _ = spice.run(tmp_path / "whole", lone_device_deck(
+        device, result.voltages, ss, device.parameters), ["bulk"])
+    assert found.parts["junction"] == pytest.approx(whole["bulk"], rel=0.01)
+
+    tiny = {"as": "1e-9p", "ad": "1e-9p", "ps": "1e-9u", "pd": "1e-9u"}
+    edge_only = [f"{parameter[:2]}={tiny[parameter[:2]]}" if parameter[:3] in
+                 ("as=", "ad=", "ps=", "pd=") else parameter for parameter in device.parameters]
+    edge, _, _ = spice.run(tmp_path / "edge", lone_device_deck(
+        device, result.voltages, ss, edge_only), ["bulk"])
+    assert found.junction_parts["gate"] == pytest.approx(edge["bulk"], rel=0.01)
+    assert sum(found.junction_parts.values()) == pytest.approx(found.parts["junction"],
+                                                               rel=1e-6)
+    assert found.junction_parts["gate"] > 0.5 * found.parts["junction"]
+
+
 # ---------------------------------------------------------- command line ---
 
 def test_command_line_prints_the_tables(tmp_path, capsys):

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import os
 import pathlib
 
 import numpy
@@ -26,7 +27,8 @@ def one_variant():
     folder = ROOT / "build" / "sizing" / "test"
     variant = variants.Variant("inv", lct=1.5)
     sites = measure.prepare([variant], folder, workers=2)
-    records = measure.measure([variant], sites, folder / "run", ("tt", "ss"), workers=2)
+    records = measure.measure([variant], sites, folder / "run", ("tt", "ss"), workers=2,
+                              temperature=True)
     return variant, records
 
 
@@ -103,6 +105,56 @@ def test_one_variant_end_to_end(one_variant):
         ours = max(arc["delay"] for arc in record[corner]["arcs"])
         theirs = max(arc["delay"] for arc in twin[corner]["arcs"])
         assert ours > theirs
+
+
+def test_leakage_over_temperature_end_to_end(one_variant):
+    variant, records = one_variant
+    for name in (variant.name, "nelo_inv_1"):
+        sweep = records[name]["temperature"]
+        assert {corner: sorted(float(key) for key in points) for corner, points in
+                sweep.items()} == {"tt": [-40, 0, 25, 55, 85, 105, 125],
+                                   "ss": [-40, 25, 125], "ff": [25, 125]}
+        # the sweep's tt 25 C and ss 125 C points are the corners themselves
+        assert sweep["tt"]["25"]["mean_leakage"] == pytest.approx(
+            records[name]["tt"]["mean_leakage"], rel=1e-9)
+        assert sweep["ss"]["125"]["mean_leakage"] == pytest.approx(
+            records[name]["ss"]["mean_leakage"], rel=1e-9)
+        means = [sweep["tt"][key]["mean_leakage"] for key in
+                 ("-40", "0", "25", "55", "85", "105", "125")]
+        assert means == sorted(means)
+    # ff runs at 3.6 V, so it leaks more than tt at the same temperature
+    assert (records["nelo_inv_1"]["temperature"]["ff"]["125"]["mean_leakage"]
+            > records["nelo_inv_1"]["temperature"]["tt"]["125"]["mean_leakage"])
+
+
+def test_sweep_corners_hold_each_supply():
+    points = measure.sweep_corners()
+    assert points[("ff", 125.0)] == library.Corner("ff", "ff", 3.6, 125.0)
+    assert points[("ss", -40.0)].vdd == 3.0
+    assert points[("tt", 85.0)] == library.Corner("tt", "tt", 3.3, 85.0)
+    assert len(points) == 7 + 3 + 2
+
+
+def test_sweep_corners_refuse_a_missing_corner():
+    with pytest.raises(measure.MeasureError, match="no corner ss"):
+        measure.sweep_corners({"tt": CORNER})
+
+
+def test_kit_cell_against_its_liberty():
+    """The kit inverter at 1.2 V and 25 C against the kit's typical Liberty.
+
+    The kit's figure comes from another extraction and set-up, so only a
+    factor of 1.15 is asked, which still shows a wrong supply or model.
+    """
+    kit = measure.kit_leakage("inv", ROOT / "build" / "sizing" / "test" / "kit", workers=2)
+    assert kit["cell"] == "sg13g2_inv_1"
+    kit_root = measure.KIT_LIBRARY.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    liberty = pathlib.Path(kit_root) / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    text = liberty.read_text()
+    group = text[text.index("cell (sg13g2_inv_1)"):]
+    line = [row for row in group.splitlines() if "cell_leakage_power" in row][0]
+    listed = float(line.split(":")[1].strip(" ;")) * 1e-12          # leakage unit 1 pW
+    assert kit["mean_leakage"]["25"] == pytest.approx(listed, rel=0.15)
 
 
 def test_delay_against_a_meas_deck(one_variant, tmp_path):

@@ -9,10 +9,26 @@ import pytest
 
 from study.sizing import plot, report
 
-MECHANISMS = {"channel": 20e-12, "junction": 26e-12, "gidl": 0.0, "gate": 0.0, "gmin": 0.0}
+TEMPERATURES = (-40, 0, 25, 55, 85, 105, 125)
+POINTS = {"tt": TEMPERATURES, "ss": (-40, 25, 125), "ff": (25, 125)}
 
 
-def record(rise, fall, leakage, sites=None):
+def sweep(low, high, ratio_of):
+    """Leakage over temperature of a twin with states !A (low) and A (high),
+    scaled by ratio_of(temperature) in state A only."""
+    found = {}
+    for corner, values in POINTS.items():
+        found[corner] = {}
+        for value in values:
+            growth = 2.0 ** (value / 20.0)
+            states = [{"state": "!A", "power": low * growth},
+                      {"state": "A", "power": high * growth * ratio_of(value)}]
+            found[corner][f"{value:g}"] = {
+                "leakage": states, "mean_leakage": sum(s["power"] for s in states) / 2}
+    return found
+
+
+def record(rise, fall, leakage, sites=None, ratio_of=lambda value: 1.0):
     arcs = [{"pin": "A", "input_edge": "fall", "edge": "rise", "delay": rise, "slew": 4 * rise,
              "settle": 3 * rise, "capacitance": 5e-15},
             {"pin": "A", "input_edge": "rise", "edge": "fall", "delay": fall, "slew": 2 * fall,
@@ -20,46 +36,114 @@ def record(rise, fall, leakage, sites=None):
     found = {corner: {"arcs": arcs, "mean_leakage": leakage * scale}
              for corner, scale in (("tt", 1.0), ("ss", 100.0))}
     found["sites"] = sites
+    found["temperature"] = sweep(0.25e-12, 0.75e-12, ratio_of)
     return found
+
+
+def split(supply, channel, gate_edge):
+    rails = {"channel": channel, "junction": gate_edge + 1e-13, "gidl": 0.0, "gate": 0.0,
+             "gmin": 0.0}
+    junctions = {"bottom": 2e-14, "sti": 8e-14, "gate": gate_edge}
+    return {"supply": supply, "rails": {"VDD": rails}, "junctions": {"VDD": junctions}}
+
+
+def hot(names):
+    rows = {name: {"state": "A", "cell": split(46e-12, 20e-12, 26e-12),
+                   "twin": split(32e-12, 21e-12, 11e-12)} for name in names}
+    return {"ss 125": rows, "tt 125": rows}
 
 
 def results():
     twin = record(140e-12, 120e-12, 0.5e-12, 3)
-    sweep = {"nelo_inv_lc_y1": {"y": 1.0, **record(450e-12, 240e-12, 0.3e-12, 5)},
-             "nelo_inv_lc_y2": {"y": 2.0, **record(350e-12, 200e-12, 0.4e-12, 7)}}
+    # Y = 1 crosses 1 at 50 C in state A: 1/3 + 2/3 x 1.5 ** ((t - 50) / 50)
+    sweep_cells = {
+        "nelo_inv_lc_y1": {"y": 1.0, **record(450e-12, 240e-12, 0.3e-12, 5,
+                                              lambda value: 1.5 ** ((value - 50) / 50))},
+        "nelo_inv_lc_y2": {"y": 2.0, **record(350e-12, 200e-12, 0.4e-12, 7,
+                                              lambda value: 0.8)}}
     iso = {"name": "nelo_inv_lci_u4p65_d2p45_l3", "pull_up": 4.65, "pull_down": 2.45,
-           "lct": 3.0, **record(146e-12, 124e-12, 1.1e-12, 15)}
-    hot = {"state": "A", "cells": {
-        "nelo_inv_lc_1": {"supply": 46e-12, "rails": {"VDD": MECHANISMS}},
-        "nelo_inv_1": {"supply": 32e-12, "rails": {"VDD": {**MECHANISMS, "junction": 11e-12}}}}}
-    entry = {"twin": "nelo_inv_1", "twin_record": twin, "sweep": sweep,
-             "y_rows": [{"y": 1.0, "leakage": 0.3e-12, "product": 1.35e-22, "below_twin": True},
-                        {"y": 2.0, "leakage": 0.4e-12, "product": 1.4e-22, "below_twin": True}],
-             "chosen_y": 1.0, "iso": iso,
+           "lct": 3.0, **record(146e-12, 124e-12, 1.1e-12, 15, lambda value: 2.0)}
+    entry = {"twin": "nelo_inv_1", "twin_record": twin, "sweep": sweep_cells,
+             "y_rows": [{"y": 1.0, "leakage": 0.3e-12, "product": 1.35e-22, "below_twin": True,
+                         "worst_ratio": 1.2, "in_range": False},
+                        {"y": 2.0, "leakage": 0.4e-12, "product": 1.4e-22, "below_twin": True,
+                         "worst_ratio": 0.8, "in_range": True}],
+             "chosen_y": 2.0, "iso": iso,
              "iso_tried": [{"lct": 1.0, "result": "pull-up cannot meet the rising edge"},
                            {"lct": 3.0, "pull_up": 4.65, "pull_down": 2.45, "result": "met",
-                            "ratios": {"rise": 1.04, "fall": 1.03}, "leakage": 1.1e-12}],
-             "iso_evaluations": 12, "hot": hot}
-    return {"bases": {"inv": entry},
+                            "ratios": {"rise": 1.02, "fall": 1.03}, "leakage": 1.1e-12}],
+             "iso_evaluations": 12, "hot": hot(list(sweep_cells) + [iso["name"]]),
+             "kit": {"cell": "sg13g2_inv_1", "vdd": 1.2,
+                     "mean_leakage": {f"{value:g}": 60e-12 * 2 ** (value / 25)
+                                      for value in TEMPERATURES}}}
+    return {"bases": {"inv": entry}, "commit": "abc1234",
             "runs": [{"command": "study/sizing/run.py", "commit": "abc1234", "seconds": 60.0}]}
 
 
 def test_report_names_the_choices():
     text = report.report(results())
-    assert "The least product of this cell alone is at Y = 1." in text
-    assert "The library's Y is 1." in text
+    assert "The least product of this cell alone within the range is at Y = 2." in text
+    assert "The library's Y is 2." in text
     assert "nelo_inv_lci_u4p65_d2p45_l3 (pull-up x4.65, pull-down x2.45, LCTs x3)" in text
     assert "| nelo_inv_lc_y1 | 40.0 | 40.0 | 79.4 |" in text
     assert "Generated by study/sizing/report.py" in text
-    assert ("junction current of nelo_inv_lc_1 changes by +15 pA and its channel current "
-            "by +0 pA, so junction leakage makes the difference") in text
-    assert "| `study/sizing/run.py` | abc1234 | 60 |" in text
+    assert ("junction current of nelo_inv_lc_y2 changes by +15 pA and its channel current "
+            "by -1 pA, so junction leakage makes the difference, most of it at the gate "
+            "edge of the diffusions") in text
+    assert "| `study/sizing/run.py` | 60 |" in text
+    assert "all on commit abc1234" in text
 
 
 def test_report_rows_hold_the_ratio_to_the_twin():
     text = report.report(results())
     line = [line for line in text.splitlines() if line.startswith("| nelo_inv_lc_y2 |")][0]
     assert "| 0.800 |" in line
+
+
+def test_crossing_and_hot_state_against_the_hand_value():
+    entry = results()["bases"]["inv"]
+    ratios, found, hot_state = report.crossing_of(entry["sweep"]["nelo_inv_lc_y1"],
+                                                  entry["twin_record"])
+    # mean ratio is (1 + 3 r) / 4 with r = 1.5 ** ((t - 50) / 50), which is 1 at 50 C
+    assert found == pytest.approx(50.0, abs=0.5)
+    assert ratios[125.0] == pytest.approx((1 + 3 * 1.5 ** 1.5) / 4)
+    assert hot_state == "A"
+    assert report.crossing_of(entry["sweep"]["nelo_inv_lc_y2"], entry["twin_record"])[1] is None
+    text = report.report(results())
+    line = [line for line in text.splitlines()
+            if line.startswith("| nelo_inv_lc_y2 |") and "none in range" in line]
+    assert line and line[0].endswith("| none in range | !A |")
+
+
+def test_report_without_a_y_in_range_says_so():
+    data = results()
+    for item in data["bases"]["inv"]["y_rows"]:
+        item["in_range"] = False
+        item["worst_ratio"] = 1.1 if item["y"] == 2.0 else 1.3
+    text = report.report(data)
+    assert "No Y meets the rule. The library keeps Y = 2" in text
+    assert "leak_ratio_hot stays open with that value" in text
+
+
+def test_report_without_a_temperature_fails():
+    data = results()
+    del data["bases"]["inv"]["sweep"]["nelo_inv_lc_y1"]["temperature"]["tt"]["85"]
+    with pytest.raises(report.ReportError):
+        report.report(data)
+
+
+@pytest.mark.parametrize("order", [("channel", "junction"), ("junction", "channel")])
+def test_hot_reason_takes_the_largest_change_in_both_orders(order):
+    ours = split(50e-12, 30e-12, 15e-12)           # channel +9 pA, junction +4 pA
+    theirs = split(37e-12, 21e-12, 11e-12)
+    for item in (ours, theirs):
+        item["rails"]["VDD"] = {m: item["rails"]["VDD"][m] for m in
+                                order + ("gidl", "gate", "gmin")}
+    text = report.hot_reason("nelo_inv_lc_y1", ours, theirs)
+    assert "so channel leakage makes the difference." in text
+    ours = split(50e-12, 22e-12, 20e-12)           # channel +1 pA, junction +9 pA
+    text = report.hot_reason("nelo_inv_lc_y1", ours, theirs)
+    assert "so junction leakage makes the difference, most of it at the gate edge" in text
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -80,6 +164,14 @@ def test_plot_is_valid_svg():
     root = ElementTree.fromstring(text)
     assert root.tag.endswith("svg")
     assert len([e for e in root.iter() if e.tag.endswith("circle")]) == 4 + 1
+
+
+def test_temperature_plot_joins_four_series():
+    entry = results()["bases"]["inv"]
+    root = ElementTree.fromstring(report.temperature_svg("inv", entry, 2.0))
+    assert len([e for e in root.iter() if e.tag.endswith("polyline")]) == 4
+    texts = [e.text for e in root.iter() if e.tag.endswith("text")]
+    assert "sg13g2_inv_1 at 1.2 V" in texts and "nelo_inv_lc_y2 (Y = 2)" in texts
 
 
 def test_plot_refuses_a_non_positive_leakage():
@@ -103,10 +195,25 @@ def test_one_base_in_two_files_fails():
         report.merge([part, part])
 
 
+def parts(commits):
+    return [{"bases": {base: {}}, "command": f"run.py --bases {base}", "commit": commit,
+             "seconds": 1.0} for base, commit in zip(("inv", "nand2"), commits)]
+
+
 def test_merge_keeps_each_run():
-    parts = [{"bases": {base: {}}, "command": f"run.py --bases {base}", "commit": "abc1234",
-              "seconds": 1.0} for base in ("inv", "nand2")]
-    merged = report.merge(parts)
+    merged = report.merge(parts(["abc1234", "abc1234"]))
     assert list(merged["bases"]) == ["inv", "nand2"]
+    assert merged["commit"] == "abc1234"
     assert [run["command"] for run in merged["runs"]] == ["run.py --bases inv",
                                                           "run.py --bases nand2"]
+
+
+@pytest.mark.parametrize("commits", [("abc1234", "def5678"), ("def5678", "abc1234")])
+def test_merge_refuses_two_commits(commits):
+    with pytest.raises(report.ReportError, match="several commits"):
+        report.merge(parts(commits))
+
+
+def test_merge_refuses_a_dirty_commit():
+    with pytest.raises(report.ReportError, match="not a clean commit"):
+        report.merge(parts(["abc1234-dirty", "abc1234-dirty"]))

@@ -15,7 +15,7 @@ import jinja2
 if __package__ in (None, ""):
     sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from char import library                                            # noqa: E402
+from char import library, temperature                               # noqa: E402
 from char.liberty import LOADS, REFERENCE_LOAD, REFERENCE_SLEW, SLEWS  # noqa: E402
 from tech import template                                           # noqa: E402
 from views.liberty_file import (Library, ViewError, attribute, number,  # noqa: E402
@@ -110,12 +110,26 @@ def mean(values):
     return sum(values) / len(values)
 
 
+def pin_value(group, pin, key, where):
+    return number(attribute(single(group, "pin", pin, where), key, f"{where} pin {pin}"),
+                  f"{where} pin {pin}")
+
+
+def limit_value(group, pin, key, where):
+    value = pin_value(group, pin, key, where)
+    if value <= 0:
+        raise DatasheetError(f"{where} pin {pin}: {key} {value:g} is not above zero")
+    return value
+
+
 def corner_figures(liberty, cell):
     group = liberty.cell(cell.name)
     where = f"{liberty.name}, {cell.name}"
-    capacitance = {pin: number(attribute(single(group, "pin", pin, where), "capacitance",
-                                         f"{where} pin {pin}"), where) * 1e3
+    capacitance = {pin: pin_value(group, pin, "capacitance", where) * 1e3
                    for pin in cell.inputs}
+    limits = {pin: limit_value(group, pin, "max_transition", where) for pin in cell.inputs}
+    limits.update({pin: limit_value(group, pin, "max_capacitance", where)
+                   for pin in cell.outputs})
     arcs = {}
     for pin, output in arc_pairs(cell):
         tables = timing_tables(liberty, group, cell.name, pin, output,
@@ -124,8 +138,8 @@ def corner_figures(liberty, cell):
                                        for table in found) * 1e3
                              for kind, found in tables.items()}
     vectors, states = leakage_states(liberty, group, cell)
-    return {"capacitance": capacitance, "arcs": arcs, "vectors": vectors, "states": states,
-            "leakage": mean([value for _, value in states])}
+    return {"capacitance": capacitance, "limits": limits, "arcs": arcs, "vectors": vectors,
+            "states": states, "leakage": mean([value for _, value in states])}
 
 
 def kit_figures(liberty, kit_cell, pairs):
@@ -259,6 +273,14 @@ def timing_rows(pairs, figures):
     return arcs
 
 
+def limit_rows(cell, figures):
+    rows = [{"pin": pin, "name": "Max transition", "unit": "ns",
+             "figures": [corner["limits"][pin] for corner in figures]} for pin in cell.inputs]
+    rows += [{"pin": pin, "name": "Max capacitance", "unit": "pF",
+              "figures": [corner["limits"][pin] for corner in figures]} for pin in cell.outputs]
+    return rows
+
+
 def leakage_rows(figures):
     rows = []
     for index, vector in enumerate(figures[0]["vectors"]):
@@ -303,7 +325,7 @@ def kit_rows(cell, corners, sources, pairs, figures):
 
 
 def read_stage(path):
-    """Record of the two-stage bench, char/twostage.py."""
+    """Record of the two-stage bench, views/twostage.py."""
     path = pathlib.Path(path)
     try:
         record = json.loads(path.read_text())
@@ -339,7 +361,65 @@ def stage_rows(cell, corners, record):
     return {"rows": rows, "derate": {edge: value * 100 for edge, value in derate.items()}}
 
 
-def sheet(cell, cells, corners, sources, stage=None):
+def read_sweep(path):
+    """Record of the leakage sweep over temperature, char/temperature.py."""
+    path = pathlib.Path(path)
+    try:
+        record = json.loads(path.read_text())
+        record["pairs"], record["corner"], record["vdd"]
+    except (OSError, json.JSONDecodeError, TypeError, KeyError) as error:
+        raise DatasheetError(f"{path}: cannot read the temperature record ({error})") from None
+    return record
+
+
+def sweep_rows(cell, record):
+    """Mean leakage of a Y-LCT cell and its twin over temperature, and the crossing."""
+    where = f"temperature record of {cell.name}"
+    try:
+        found = [pair for pair in record["pairs"] if pair["cell"] == cell.name]
+        if len(found) != 1:
+            raise DatasheetError(f"temperature record holds {len(found)} pairs of "
+                                 f"{cell.name}, expected one")
+        pair = found[0]
+        if pair["twin"] != cell.twin:
+            raise DatasheetError(f"{where}: twin {pair['twin']}, expected {cell.twin}")
+        temperatures = [row["temperature"] for row in pair["rows"]]
+        if temperatures != list(temperature.TEMPERATURES):
+            raise DatasheetError(f"{where}: temperatures {temperatures}, expected "
+                                 f"{list(temperature.TEMPERATURES)}")
+        ours = {row["temperature"]: row["cell"] for row in pair["rows"]}
+        twin = {row["temperature"]: row["twin"] for row in pair["rows"]}
+        ratios = temperature.ratios(ours, twin)
+        for row in pair["rows"]:
+            if not math.isclose(row["ratio"], ratios[row["temperature"]], rel_tol=1e-6):
+                raise DatasheetError(f"{where}: ratio {row['ratio']!r} at "
+                                     f"{row['temperature']:g} C, its means give "
+                                     f"{ratios[row['temperature']]:.6g}")
+        crossing = temperature.crossing(temperatures, [ratios[key] for key in temperatures])
+        stated = pair["crossing"]
+        if (crossing is None) != (stated is None) or \
+                crossing is not None and not math.isclose(crossing, stated, abs_tol=1e-6):
+            raise DatasheetError(f"{where}: crossing {stated!r}, its ratios give {crossing!r}")
+        corner = f"{record['corner']} ({volts(float(record['vdd']))} V)"
+    except DatasheetError:
+        raise
+    except temperature.TemperatureError as error:
+        raise DatasheetError(f"{where}: {error}") from None
+    except KeyError as error:
+        raise DatasheetError(f"{where}: no {error.args[0]!r} entry") from None
+    except (TypeError, ValueError) as error:
+        raise DatasheetError(f"{where}: cannot read the record ({error})") from None
+    side = None
+    if crossing is None:
+        side = "below" if ratios[temperatures[0]] < 1 else "above"
+    return {"twin": cell.twin, "corner": corner,
+            "rows": [{"temperature": key, "cell": ours[key] * 1e12, "twin": twin[key] * 1e12,
+                      "ratio": ratios[key]} for key in temperatures],
+            "crossing": None if crossing is None else f"{round(crossing):d}",
+            "side": side, "low": f"{temperatures[0]:g}", "high": f"{temperatures[-1]:g}"}
+
+
+def sheet(cell, cells, corners, sources, stage=None, sweep=None):
     lef = sources.lef(cell.name)
     model = {"name": cell.name, "title": cell.title, "physical": cell.physical,
              "twin": None, "kit": None, "lef": lef.name,
@@ -373,6 +453,7 @@ def sheet(cell, cells, corners, sources, stage=None):
                       for pin in cell.outputs]
     model["supplies"] = [port for port in cell.ports
                          if port not in cell.inputs and port not in cell.outputs]
+    model["limits"] = limit_rows(cell, figures)
 
     # timing and leakage
     model["reference"] = {"slew": f"{SLEWS[REFERENCE_SLEW]:g}",
@@ -387,6 +468,12 @@ def sheet(cell, cells, corners, sources, stage=None):
             raise DatasheetError(f"{cell.name} is a LECTOR cell and no two-stage record "
                                  "is given")
         model["stage"] = stage_rows(cell, corners, stage)
+    model["sweep"] = None
+    if temperature.swept(cell.name):
+        if sweep is None:
+            raise DatasheetError(f"{cell.name} is a Y-LCT cell and no temperature record "
+                                 "is given")
+        model["sweep"] = sweep_rows(cell, sweep)
     if cell.kit_cell:
         model["kit"] = kit_rows(cell, corners, sources, pairs, figures)
 
@@ -395,7 +482,9 @@ def sheet(cell, cells, corners, sources, stage=None):
     if model["kit"]:
         model["sources"] += [corner["liberty"] for corner in model["kit"]["corners"]]
     if model["stage"]:
-        model["sources"].append("the record of char/twostage.py")
+        model["sources"].append("the record of views/twostage.py")
+    if model["sweep"]:
+        model["sources"].append("the record of char/temperature.py")
     return model
 
 
@@ -411,7 +500,8 @@ def render(model):
     return environment.get_template("datasheet.md.j2").render(cell=model)
 
 
-def build(names, lib_folder, lef_folder, kit_folder, cells=None, corners=None, stage=None):
+def build(names, lib_folder, lef_folder, kit_folder, cells=None, corners=None, stage=None,
+          sweep=None):
     cells = library.read_cells() if cells is None else cells
     corners = library.read_corners() if corners is None else corners
     sources = Sources(lib_folder, lef_folder, kit_folder)
@@ -419,7 +509,7 @@ def build(names, lib_folder, lef_folder, kit_folder, cells=None, corners=None, s
     for name in names:
         if name not in cells:
             raise DatasheetError(f"unknown cell {name}")
-        sheets[name] = render(sheet(cells[name], cells, corners, sources, stage))
+        sheets[name] = render(sheet(cells[name], cells, corners, sources, stage, sweep))
     return sheets
 
 
@@ -434,16 +524,22 @@ def main(argv=None):
     parser.add_argument("--lef", default=str(ROOT / "build" / "lef"))
     parser.add_argument("--kit", default=None, help="folder of the sg13g2_stdcell Liberty")
     parser.add_argument("--stage", default=str(ROOT / "build" / "char" / "two_stage.json"),
-                        help="record of char/twostage.py")
+                        help="record of views/twostage.py")
+    parser.add_argument("--temperature",
+                        default=str(ROOT / "build" / "char" / "temperature.json"),
+                        help="record of char/temperature.py")
     parser.add_argument("--out", required=True, help="folder of the datasheets")
     args = parser.parse_args(argv)
     try:
         cells = library.read_cells()
         stage = None
+        sweep = None
         if any(cells[name].twin for name in args.cells if name in cells):
             stage = read_stage(args.stage)
+        if any(temperature.swept(name) for name in args.cells if name in cells):
+            sweep = read_sweep(args.temperature)
         sheets = build(args.cells, args.lib, args.lef, args.kit or kit_default(), cells=cells,
-                       stage=stage)
+                       stage=stage, sweep=sweep)
     except (DatasheetError, library.LibraryError, template.TemplateError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -3,9 +3,21 @@
 # ----------------------------------------------------------------------------
 
 import math
+import pathlib
+import sys
 
-ISO_LIMIT = 1.05                  # delay over the twin's, each edge
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from char import temperature          # noqa: E402
+
+ISO_LIMIT = 1.05                  # delay over the twin's, each edge, signed off
+ISO_TARGET = 1.03                 # aim of the search, so a later redraw keeps margin
 Y_TIE = 0.01                      # library Y scores this close count as equal
+RULE_RANGE = (-40.0, 85.0)        # C at tt, where no Y may leak above its twin
+RULE_TEMPERATURES = tuple(float(value) for value in temperature.TEMPERATURES
+                          if RULE_RANGE[0] <= value <= RULE_RANGE[1])
 FACTOR_STEP = 0.05                # factors are kept on this grid
 FACTOR_MAX = 6.0
 LCT_FACTORS = (1.0, 1.5, 2.0, 3.0, 4.0, 6.0)
@@ -45,56 +57,89 @@ def edge_ratios(record, twin, corner="tt"):
     return ratios
 
 
-def meets(ratios, limit=ISO_LIMIT):
+def meets(ratios, limit=ISO_TARGET):
     return all(value <= limit for value in ratios.values())
+
+
+def tt_means(record):
+    """Mean-state leakage at tt by temperature, from a record's sweep."""
+    try:
+        points = record["temperature"]["tt"]
+    except KeyError:
+        raise ChooseError("record holds no leakage over temperature at tt") from None
+    return {float(key): value["mean_leakage"] for key, value in points.items()}
+
+
+def worst_ratio(record, twin, temperatures=RULE_TEMPERATURES):
+    """Highest mean-state ratio over the twin at the given tt temperatures."""
+    try:
+        found = temperature.ratios(tt_means(record), tt_means(twin), temperatures)
+    except temperature.TemperatureError as error:
+        raise ChooseError(str(error)) from None
+    return max(found.values())
 
 
 # --------------------------------------------------------------- Y choice ---
 
 def choose_y(candidates, twin, corner="tt"):
-    """The Y of least leakage-delay product among those leaking below the twin.
+    """Y rows of one base cell, and its own Y of least leakage-delay product.
 
     candidates maps Y to the record of its variant. The product is the
-    mean-state leakage times the worst delay of any pin and edge. Ties go to
-    the smaller Y.
+    mean-state leakage times the worst delay of any pin and edge, both at
+    tt and 25 C. Only a Y whose mean-state leakage stays at or below the
+    twin's from -40 C to 85 C at tt counts. The own Y is None where no Y
+    does, and ties go to the smaller Y.
     """
     limit = twin[corner]["mean_leakage"]
     rows = []
     for value, record in candidates.items():
         leakage = record[corner]["mean_leakage"]
         product = leakage * worst_delay(record, corner)
+        worst = worst_ratio(record, twin)
         rows.append({"y": value, "leakage": leakage, "product": product,
-                     "below_twin": leakage < limit})
-    usable = [row for row in rows if row["below_twin"]]
-    if not usable:
-        raise ChooseError(f"no Y leaks less than the twin at {corner}")
-    best = min(usable, key=lambda row: (row["product"], row["y"]))
-    return best["y"], sorted(rows, key=lambda row: row["y"])
+                     "below_twin": leakage < limit, "worst_ratio": worst,
+                     "in_range": worst <= 1.0})
+    usable = [row for row in rows if row["in_range"]]
+    best = min(usable, key=lambda row: (row["product"], row["y"]))["y"] if usable else None
+    return best, sorted(rows, key=lambda row: row["y"])
 
 
 def choose_library_y(rows_by_base, tie=Y_TIE):
     """One Y for every LECTOR cell, from the Y rows of each base cell.
 
-    Each Y that leaks below the twin in every base is scored by the sum over
-    the bases of its product over that base's least product. Scores within
-    the tie of the best count as equal, and the smallest such Y is taken,
-    because it is the smallest cell and leaks least.
+    Each Y that stays at or below the twin from -40 C to 85 C at tt in every
+    base is scored by the sum over the bases of its product over that base's
+    least product among such Ys. Scores within the tie of the best count as
+    equal, and the smallest such Y is taken, because it is the smallest cell
+    and leaks least. Where no Y meets the range in every base, the Y with the
+    lowest worst ratio over the range is returned, with met set False.
     """
-    scores = {}
+    if not rows_by_base:
+        raise ChooseError("no base cell")
+    by_y = {}
     for rows in rows_by_base.values():
-        usable = [row for row in rows if row["below_twin"]]
-        if not usable:
-            raise ChooseError("a base cell has no Y that leaks less than its twin")
-        least = min(row["product"] for row in usable)
         for row in rows:
-            if row["below_twin"]:
-                scores.setdefault(row["y"], []).append(row["product"] / least)
+            by_y.setdefault(row["y"], []).append(row)
     count = len(rows_by_base)
-    totals = {y: sum(values) for y, values in scores.items() if len(values) == count}
-    if not totals:
-        raise ChooseError("no Y leaks less than the twin in every base cell")
-    best = min(totals.values())
-    return min(y for y, total in totals.items() if total <= best * (1 + tie)), totals
+    common = {y: rows for y, rows in by_y.items() if len(rows) == count}
+    if not common:
+        raise ChooseError("no Y was measured in every base cell")
+    worst = {y: max(row["worst_ratio"] for row in rows) for y, rows in common.items()}
+
+    eligible = [y for y, rows in common.items() if all(row["in_range"] for row in rows)]
+    if not eligible:
+        chosen = min(worst, key=lambda y: (worst[y], y))
+        return {"y": chosen, "met": False, "scores": {}, "worst": worst}
+
+    scores = {y: 0.0 for y in eligible}
+    for rows in rows_by_base.values():
+        kept = [row for row in rows if row["y"] in scores]
+        least = min(row["product"] for row in kept)
+        for row in kept:
+            scores[row["y"]] += row["product"] / least
+    best = min(scores.values())
+    chosen = min(y for y, total in scores.items() if total <= best * (1 + tie))
+    return {"y": chosen, "met": True, "scores": scores, "worst": worst}
 
 
 # ------------------------------------------------------------- Iso search ---
@@ -103,7 +148,7 @@ def on_grid(value):
     return round(math.ceil(value / FACTOR_STEP - 1e-9) * FACTOR_STEP, 4)
 
 
-def smallest_factor(ratio_of, limit=ISO_LIMIT, low=1.0, high=FACTOR_MAX, runs=SEARCH_RUNS,
+def smallest_factor(ratio_of, limit=ISO_TARGET, low=1.0, high=FACTOR_MAX, runs=SEARCH_RUNS,
                     errors=()):
     """Smallest factor on the grid whose ratio meets the limit, by bracketed secant.
 
@@ -146,7 +191,7 @@ def smallest_factor(ratio_of, limit=ISO_LIMIT, low=1.0, high=FACTOR_MAX, runs=SE
     return high, ratio_high
 
 
-def iso_search(evaluate, twin, lct_factors=LCT_FACTORS, limit=ISO_LIMIT, errors=()):
+def iso_search(evaluate, twin, lct_factors=LCT_FACTORS, limit=ISO_TARGET, errors=()):
     """Pull-up, pull-down and LCT factors meeting the limit, least leakage first.
 
     evaluate(pull_up, pull_down, lct) returns the record of that variant at

@@ -22,7 +22,11 @@ MECHANISMS = ("channel", "junction", "gidl", "gate", "gmin")
 HEADINGS = {"channel": "Channel", "junction": "Junction", "gidl": "GIDL", "gate": "Gate",
             "gmin": "GMIN"}
 OP_OUTPUTS = ("ctype", "sdint", "ids", "idedge", "ijd", "ijs", "igidl", "igisl", "iavl",
-              "igs", "igd", "igb", "ide", "ige", "ise", "ibe")
+              "igs", "igd", "igb", "ide", "ige", "ise", "ibe",
+              "ijdbot", "ijdsti", "ijdgat", "ijsbot", "ijssti", "ijsgat")
+JUNCTIONS = ("bottom", "sti", "gate")           # PSP's junction components
+JUNCTION_OUTPUTS = {"bottom": "bot", "sti": "sti", "gate": "gat"}
+JUNCTION_HEADINGS = {"bottom": "Bottom", "sti": "STI edge", "gate": "Gate edge"}
 RAILS = ("VDD", "VSS")
 
 # PSP 103 adds a fixed 1e-15 S from drain to source (GMIN in
@@ -228,6 +232,8 @@ class DeviceCurrents:
     terminals: dict              # A into each terminal, measured
     split: dict                  # terminal to {mechanism: A into that terminal}
     parts: dict                  # mechanism to A
+    junctions: dict              # terminal to {component: A into that terminal}
+    junction_parts: dict         # component to A, positive for reverse leakage
 
 
 @dataclasses.dataclass
@@ -240,6 +246,7 @@ class Result:
     sources: dict                # rail or input to the A its source delivers
     voltages: dict               # node to V
     rail_split: dict             # rail to {mechanism: A} entering from VDD, leaving to VSS
+    rail_junctions: dict         # rail to {component: A} of the junction part
 
 
 def tolerance(values):
@@ -255,7 +262,8 @@ def instance_frame(op):
     frame = dict(op)
     if op["sdint"] < 0:
         for drain, source in (("ijd", "ijs"), ("igidl", "igisl"), ("igd", "igs"),
-                              ("ide", "ise")):
+                              ("ide", "ise"), ("ijdbot", "ijsbot"), ("ijdsti", "ijssti"),
+                              ("ijdgat", "ijsgat")):
             frame[drain], frame[source] = op[source], op[drain]
     forward = op["sdint"] > 0
     frame["gidl_d"] = frame["igidl"] + (op["iavl"] if forward else 0.0)
@@ -287,6 +295,19 @@ def split_terminals(terminals, op, drain_source):
     for terminal, parts in split.items():
         channel = terminals[terminal] - sum(parts.values()) if terminal in "ds" else 0.0
         split[terminal] = {"channel": channel, **parts}
+    return split
+
+
+def junction_terminals(op):
+    """Junction current of each terminal split by component, in A into the terminal."""
+    frame = instance_frame(op)
+    sign = op["ctype"]
+    split = {"g": {component: 0.0 for component in JUNCTIONS}}
+    for terminal, prefix in (("d", "ijd"), ("s", "ijs")):
+        split[terminal] = {component: -sign * frame[prefix + JUNCTION_OUTPUTS[component]]
+                           for component in JUNCTIONS}
+    split["b"] = {component: -(split["d"][component] + split["s"][component])
+                  for component in JUNCTIONS}
     return split
 
 
@@ -325,6 +346,12 @@ def check_device(name, model, terminals, op, drain_source, limit):
         for label, value in (("PSP", sign * frame[output]), ("probe", terminals[terminal])):
             if abs(rebuilt - value) > limit:
                 fail(f"{terminal} parts miss the {label} current by", rebuilt - value)
+
+    # components of each diode must add up to its total
+    for prefix in ("ijd", "ijs"):
+        parts = sum(op[prefix + JUNCTION_OUTPUTS[component]] for component in JUNCTIONS)
+        if abs(parts - op[prefix]) > limit:
+            fail(f"{prefix} components miss the total by", parts - op[prefix])
 
     # PSP's own drain and source totals, less the parts, must leave its own
     # channel current, which pins down the swap of reverse mode.
@@ -382,20 +409,28 @@ def assemble(subcircuit, corner, state, values):
     for device, terminals, op in measured:
         drain_source = by_node[device.nodes["d"].lower()] - by_node[device.nodes["s"].lower()]
         split = check_device(device.name, device.model, terminals, op, drain_source, limit)
+        junctions = junction_terminals(op)
+        junction_parts = {component: -(op["ijd" + JUNCTION_OUTPUTS[component]]
+                                       + op["ijs" + JUNCTION_OUTPUTS[component]])
+                          for component in JUNCTIONS}
         devices.append(DeviceCurrents(device.name, device.model, device.nodes, terminals,
-                                      split, device_parts(split, op)))
+                                      split, device_parts(split, op), junctions,
+                                      junction_parts))
     check_nodes(devices, sources, limit)
 
-    rail_split = {}
+    rail_split, rail_junctions = {}, {}
     for rail, direction in (("VDD", 1.0), ("VSS", -1.0)):
         rail_split[rail] = {mechanism: 0.0 for mechanism in MECHANISMS}
+        rail_junctions[rail] = {component: 0.0 for component in JUNCTIONS}
         for device in devices:
             for terminal, node in device.nodes.items():
                 if node.lower() == rail.lower():
                     for mechanism, current in device.split[terminal].items():
                         rail_split[rail][mechanism] += direction * current
+                    for component, current in device.junctions[terminal].items():
+                        rail_junctions[rail][component] += direction * current
     return Result(subcircuit.name, corner, dict(state), devices, sources["VDD"], sources,
-                  voltages, rail_split)
+                  voltages, rail_split, rail_junctions)
 
 
 # ============================================================================
@@ -473,11 +508,14 @@ def table(result):
 
     lines += ["", f"The supply current is {picoamps(result.supply)} pA. It enters from VDD "
               "and leaves to VSS by the mechanisms below, in pA.", ""]
-    lines.append("| " + " | ".join(["Rail", "Total", *headings]) + " |")
-    lines.append("|" + "---|" * (len(MECHANISMS) + 2))
+    components = [f"Junction, {JUNCTION_HEADINGS[name].lower()}" for name in JUNCTIONS]
+    lines.append("| " + " | ".join(["Rail", "Total", *headings, *components]) + " |")
+    lines.append("|" + "---|" * (len(MECHANISMS) + len(JUNCTIONS) + 2))
     for rail, split in result.rail_split.items():
         lines.append("| " + " | ".join([rail, picoamps(sum(split.values())),
-                                        *(picoamps(split[name]) for name in MECHANISMS)])
+                                        *(picoamps(split[name]) for name in MECHANISMS),
+                                        *(picoamps(result.rail_junctions[rail][name])
+                                          for name in JUNCTIONS)])
                      + " |")
 
     lines += ["", "Node voltages, in V.", ""]

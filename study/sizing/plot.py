@@ -1,12 +1,12 @@
 # ----------------------------------------------------------------------------
-# plot.py    leakage against delay as a small SVG
+# plot.py    small log-scale SVG plots of the study
 # ----------------------------------------------------------------------------
 
 import math
 from xml.sax.saxutils import escape
 
-WIDTH, HEIGHT = 560, 360
-LEFT, RIGHT, TOP, BOTTOM = 70, 150, 20, 50
+WIDTH, HEIGHT = 640, 360
+LEFT, RIGHT, TOP, BOTTOM = 70, 230, 20, 50
 COLOURS = ("#1f5fa8", "#c0392b", "#27864a", "#8e44ad")
 
 
@@ -19,10 +19,11 @@ def ticks(low, high):
     return [10.0 ** k for k in range(math.floor(math.log10(low)), math.ceil(math.log10(high)) + 1)]
 
 
-def svg(series, x_label, y_label, title):
+def svg(series, x_label, y_label, title, joined=False):
     """Scatter plot with a linear x axis and a log y axis.
 
     series is a list of (name, [(x, y, label), ...]); every y must be positive.
+    With joined set, the points of each series are joined in x order.
     """
     points = [point for _, items in series for point in items]
     if not points:
@@ -66,6 +67,9 @@ def svg(series, x_label, y_label, title):
                f'{escape(y_label)}</text>')
     for index, (name, items) in enumerate(series):
         colour = COLOURS[index % len(COLOURS)]
+        if joined and len(items) > 1:
+            path = " ".join(f"{px(x):.1f},{py(y):.1f}" for x, y, _ in sorted(items))
+            out.append(f'<polyline points="{path}" fill="none" stroke="{colour}"/>')
         for x, y, label in items:
             out.append(f'<circle cx="{px(x):.1f}" cy="{py(y):.1f}" r="4" fill="{colour}"/>')
             if label:

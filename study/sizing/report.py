@@ -11,10 +11,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from study.sizing import choose, plot, variants     # noqa: E402
+from char import temperature                              # noqa: E402
+from study.sizing import choose, decompose, measure, plot, variants     # noqa: E402
 
 PAPER_SAVING = 79.4               # %, the LECTOR paper's reduction, context only
 MECHANISMS = ("channel", "junction", "gidl", "gate", "gmin")
+OTHER_POINTS = (("ss", -40.0), ("ss", 25.0), ("ss", 125.0), ("ff", 25.0), ("ff", 125.0))
 
 
 class ReportError(ValueError):
@@ -28,7 +30,8 @@ def ps(value):
 
 
 def pw(value):
-    return f"{value * 1e12:.3g}"
+    picowatts = value * 1e12
+    return f"{picowatts:.0f}" if abs(picowatts) >= 1000 else f"{picowatts:.3g}"
 
 
 def edge_figure(record, corner, edge, name):
@@ -62,7 +65,7 @@ HEAD = ("| Cell | Sites | Rise tt | Fall tt | Rise ss | Fall ss | Slew rise tt |
         "| Cin (fF) | Leakage tt | Ratio tt | Leakage ss | Ratio ss |")
 
 
-# ------------------------------------------------------------------ plot ---
+# ------------------------------------------------------------------ plots ---
 
 def plot_svg(results):
     series = []
@@ -81,9 +84,161 @@ def plot_svg(results):
                     "Leakage against delay of the sizing variants at tt")
 
 
-# ---------------------------------------------------------------- report ---
+def library_variant(entry, library_y):
+    for name, record in entry["sweep"].items():
+        if record["y"] == library_y:
+            return name, record
+    raise ReportError(f"no variant at the library's Y = {library_y:g}")
 
-def base_section(number, base, entry):
+
+def temperature_svg(base, entry, library_y):
+    """Mean-state leakage at tt against temperature, kit cell at 1.2 V beside."""
+    name, record = library_variant(entry, library_y)
+    iso = entry["iso"]
+    kit = entry["kit"]
+    lines = [(f"{name} (Y = {library_y:g})", choose.tt_means(record)),
+             (f"{iso['name']} (Iso-LCT)", choose.tt_means(iso)),
+             (f"{entry['twin']} (twin)", choose.tt_means(entry["twin_record"])),
+             (f"{kit['cell']} at {kit['vdd']:g} V",
+              {float(key): value for key, value in kit["mean_leakage"].items()})]
+    series = [(label, [(value, means[value] * 1e12, "") for value in sorted(means)])
+              for label, means in lines]
+    return plot.svg(series, "temperature (C)", "mean-state leakage (pW)",
+                    f"Leakage against temperature of the {base} cells at tt", joined=True)
+
+
+# ---------------------------------------------------------- temperature ---
+
+def point_mean(record, name, value):
+    try:
+        return record["temperature"][name][f"{value:g}"]["mean_leakage"]
+    except KeyError:
+        raise ReportError(f"no leakage at {name} {value:g} C") from None
+
+
+def crossing_of(record, twin):
+    """Crossing temperature at tt and the state of the hot loss at 125 C."""
+    try:
+        ratios = temperature.ratios(choose.tt_means(record), choose.tt_means(twin))
+        found = temperature.crossing(list(ratios), list(ratios.values()))
+        hot = temperature.hot_state(
+            {row["state"]: row["power"] for row in record["temperature"]["tt"]["125"]["leakage"]},
+            {row["state"]: row["power"] for row in twin["temperature"]["tt"]["125"]["leakage"]})
+    except (temperature.TemperatureError, KeyError) as error:
+        raise ReportError(f"leakage over temperature: {error}") from None
+    return ratios, found, hot
+
+
+def crossing_text(found):
+    return "none in range" if found is None else f"{found:.0f}"
+
+
+def temperature_section(entry):
+    twin = entry["twin_record"]
+    kit = entry["kit"]
+    cells = list(entry["sweep"].items()) + [(entry["iso"]["name"], entry["iso"])]
+    temperatures = [float(value) for value in temperature.TEMPERATURES]
+    heads = " | ".join(f"{value:g} C" for value in temperatures)
+    rule = "|" + "---|" * (len(temperatures) + 1)
+
+    lines = ["The mean-state leakage at tt (3.3 V) of the twin and of every variant is listed "
+             f"below in pW against temperature, beside the nearest kit cell {kit['cell']} at "
+             f"its own {kit['vdd']:g} V. Each figure is the mean of one DC operating point "
+             "per input state.", "", f"| Cell | {heads} |", rule]
+    lines.append(f"| {kit['cell']} | " + " | ".join(
+        pw(kit["mean_leakage"][f"{value:g}"]) for value in temperatures) + " |")
+    for name, record in [(entry["twin"], twin)] + cells:
+        lines.append(f"| {name} | " + " | ".join(
+            pw(point_mean(record, "tt", value)) for value in temperatures) + " |")
+    lines.append("")
+
+    lines += ["Each variant's ratio to the twin is listed below. The crossing is the "
+              "temperature at which the ratio passes 1, with its log interpolated linearly "
+              "in temperature, and the hot state is the input state that leaks most above "
+              "the twin at 125 C.", "",
+              f"| Cell | {heads} | Crossing (C) | Hot state |", rule + "---|---|"]
+    for name, record in cells:
+        ratios, found, hot = crossing_of(record, twin)
+        lines.append(f"| {name} | " + " | ".join(f"{ratios[value]:.3f}" for value in temperatures)
+                     + f" | {crossing_text(found)} | {hot} |")
+    lines.append("")
+
+    heads = " | ".join(f"{name} {value:g} C" for name, value in OTHER_POINTS)
+    lines += [f"The same ratio at ss ({measure.sweep_corners()[('ss', 25.0)].vdd:g} V) and ff "
+              f"({measure.FF_VDD:g} V) is listed below.", "", f"| Cell | {heads} |",
+              "|" + "---|" * (len(OTHER_POINTS) + 1)]
+    for name, record in cells:
+        lines.append(f"| {name} | " + " | ".join(
+            f"{point_mean(record, *point) / point_mean(twin, *point):.3f}"
+            for point in OTHER_POINTS) + " |")
+    lines.append("")
+    return lines
+
+
+# ------------------------------------------------------------ hot split ---
+
+def junction_total(split):
+    return sum(split["junctions"]["VDD"].values())
+
+
+def hot_reason(name, ours, theirs):
+    """Which mechanism makes a LECTOR variant leak more than its twin."""
+    change = {m: ours["rails"]["VDD"].get(m, 0.0) - theirs["rails"]["VDD"].get(m, 0.0)
+              for m in MECHANISMS}
+    cause = max(change, key=lambda m: (change[m], m))
+    words = "GIDL" if cause == "gidl" else cause
+    parts = {component: ours["junctions"]["VDD"][component]
+             - theirs["junctions"]["VDD"][component] for component in decompose.JUNCTIONS}
+    component = max(parts, key=lambda c: (parts[c], c))
+    text = (f"Against the twin, the junction current of {name} changes by "
+            f"{change['junction'] * 1e12:+.3g} pA and its channel current by "
+            f"{change['channel'] * 1e12:+.3g} pA, so {words} leakage makes the difference")
+    if cause == "junction":
+        text += (f", most of it at the "
+                 f"{decompose.JUNCTION_HEADINGS[component].lower()} of the diffusions")
+    return text + "."
+
+
+def split_cells(split):
+    vdd = split["rails"]["VDD"]
+    junctions = split["junctions"]["VDD"]
+    return ([pw(split["supply"]), pw(vdd["channel"])]
+            + [pw(junctions[component]) for component in decompose.JUNCTIONS]
+            + [pw(vdd["gidl"]), pw(vdd["gate"]), pw(vdd["gmin"])])
+
+
+SPLIT_HEAD = ("| Cell | State | Supply | Channel | Junction, bottom | Junction, STI edge "
+              "| Junction, gate edge | GIDL | Gate | Gmin |")
+
+
+def hot_section(entry, library_y):
+    lines = []
+    chosen, _ = library_variant(entry, library_y)
+    for label, rows in entry["hot"].items():
+        name, value = label.split()
+        corner = measure.sweep_corners()[(name, float(value))]
+        lines += [f"At {name} ({corner.vdd:g} V, {corner.temp:g} C) each variant is taken in "
+                  "the state where it leaks most above its twin. Its supply current splits "
+                  "by mechanism as below, in pA, from the operating-point outputs of each "
+                  "device, with the twin in the same state.", "", SPLIT_HEAD,
+                  "|" + "---|" * (SPLIT_HEAD.count("|") - 1)]
+        twins = {}
+        for cell, row in rows.items():
+            lines.append(f"| {cell} | {row['state']} | " + " | ".join(split_cells(row["cell"]))
+                         + " |")
+            twins.setdefault(row["state"], row["twin"])
+        for state, split in twins.items():
+            lines.append(f"| {entry['twin']} | {state} | " + " | ".join(split_cells(split))
+                         + " |")
+        reasons = [hot_reason(cell, rows[cell]["cell"], rows[cell]["twin"])
+                   for cell in (chosen, entry["iso"]["name"])]
+        lines += ["", " ".join(reasons), ""]
+    return lines
+
+
+# --------------------------------------------------------------- report ---
+
+def base_section(number, base, entry, library_y):
     twin = entry["twin_record"]
     lines = [f"## {number}. {base}", ""]
     lines += [f"The variants of {variants.BASES[base].lector} and its twin {entry['twin']} "
@@ -98,19 +253,30 @@ def base_section(number, base, entry):
     lines.append(row(iso["name"], iso, twin, iso.get("sites", "")))
     lines.append("")
 
-    lines += ["The Y choice is the least product of mean leakage and worst delay at tt "
-              "among the variants that leak less than the twin at tt. The products are "
-              "listed below.", ""]
-    lines += ["| Y | Leakage tt (pW) | Product (pW ns) | Below twin |", "|---|---|---|---|"]
+    lines += temperature_section(entry)
+
+    low, high = choose.RULE_RANGE
+    lines += ["The product is the mean leakage times the worst delay at tt and 25 C. A Y "
+              f"counts only where its mean-state ratio stays at or below 1 from {low:g} C to "
+              f"{high:g} C at tt. The rows of each Y are listed below.", ""]
+    lines += [f"| Y | Leakage tt (pW) | Product (pW ns) | Worst ratio {low:g} to {high:g} C "
+              "| In range |", "|---|---|---|---|---|"]
     for item in entry["y_rows"]:
         lines.append(f"| {item['y']:g} | {pw(item['leakage'])} | "
-                     f"{item['product'] * 1e21:.3g} | {'yes' if item['below_twin'] else 'no'} |")
-    lines += ["", f"The least product of this cell alone is at Y = {entry['chosen_y']:g}.", ""]
+                     f"{item['product'] * 1e21:.3g} | {item['worst_ratio']:.3f} | "
+                     f"{'yes' if item['in_range'] else 'no'} |")
+    own = entry["chosen_y"]
+    lines += ["", "No Y of this cell stays at or below its twin over the range." if own is None
+              else f"The least product of this cell alone within the range is at Y = {own:g}.",
+              ""]
 
     lines += ["The Iso-LCT search tried the LCT factors below. For each, the smallest "
-              "pull-up factor that brings the rising delay within 5 % of the twin's was "
-              "found, then the smallest pull-down factor for the falling delay, on a "
-              f"{choose.FACTOR_STEP:g} grid.", ""]
+              "pull-up factor that brings the rising delay within "
+              f"{(choose.ISO_TARGET - 1) * 100:.0f} % of the twin's was found, then the "
+              "smallest pull-down factor for the falling delay, on a "
+              f"{choose.FACTOR_STEP:g} grid. The search aims at "
+              f"{(choose.ISO_TARGET - 1) * 100:.0f} % so that the signed-off limit of "
+              f"{(choose.ISO_LIMIT - 1) * 100:.0f} % keeps a margin.", ""]
     lines += ["| LCT factor | Pull-up | Pull-down | Rise ratio | Fall ratio | Leakage tt (pW) "
               "| Result |", "|---|---|---|---|---|---|---|"]
     for item in entry["iso_tried"]:
@@ -124,42 +290,15 @@ def base_section(number, base, entry):
               f"pull-down x{iso['pull_down']:g}, LCTs x{iso['lct']:g}), from "
               f"{entry['iso_evaluations']} drawn and extracted evaluations.", ""]
 
-    hot = entry["hot"]
-    lines += [f"At ss (3.0 V, 125 C) the state {hot['state']} shows the largest excess of "
-              "the Y = 1 variant over its twin. The supply current of that state splits by "
-              "mechanism as below for the Y = 1 variant, the variant of this cell's least "
-              "product and the twin, in pA, from the operating point outputs of each device.",
-              ""]
-    lines += ["| Cell | Supply | " + " | ".join(m.capitalize() if m != "gidl" else "GIDL"
-                                              for m in MECHANISMS) + " |",
-              "|" + "---|" * (len(MECHANISMS) + 2)]
-    for name, split in hot["cells"].items():
-        parts = split["rails"]["VDD"]
-        lines.append(f"| {name} | {pw(split['supply'])} | "
-                     + " | ".join(pw(parts.get(m, 0.0)) for m in MECHANISMS) + " |")
-    lines += ["", hot_reason(hot, entry["twin"]), ""]
+    lines += hot_section(entry, library_y)
+    lines += [f"![leakage against temperature](leakage_temperature_{base}.svg)", ""]
     return lines
 
 
-def hot_reason(hot, twin):
-    """Which mechanism makes each LECTOR variant leak more than its twin."""
-    theirs = hot["cells"][twin]["rails"]["VDD"]
-    sentences = []
-    for name, split in hot["cells"].items():
-        if name == twin:
-            continue
-        ours = split["rails"]["VDD"]
-        change = {m: ours.get(m, 0.0) - theirs.get(m, 0.0) for m in MECHANISMS}
-        cause = max(change, key=lambda m: (change[m], m))
-        words = "GIDL" if cause == "gidl" else cause
-        sentences.append(
-            f"Against the twin, the junction current of {name} changes by "
-            f"{change['junction'] * 1e12:+.3g} pA and its channel current by "
-            f"{change['channel'] * 1e12:+.3g} pA, so {words} leakage makes the difference.")
-    return " ".join(sentences)
-
-
 def report(results):
+    chosen = choose.choose_library_y(
+        {base: entry["y_rows"] for base, entry in results["bases"].items()})
+    library_y = chosen["y"]
     lines = [
         "<!-- Generated by study/sizing/report.py from the results of study/sizing/run.py. -->",
         "",
@@ -169,29 +308,42 @@ def report(results):
         "every variant below, extracted by `signoff extract` and simulated with the "
         "characteriser's ngspice set-up. Each variant drives four inputs of its plain twin "
         "from a 0.2 ns input edge (20 % to 80 %), at tt (3.3 V, 25 C) and ss (3.0 V, "
-        "125 C). Y-LCT variants scale only the two LCTs by Y. Iso-LCT variants scale the "
-        "pull-up, the pull-down and the LCTs each by its own factor.",
+        "125 C). Y-LCT variants scale only the two LCTs by Y, and an LCT is never narrower "
+        f"than {variants.LCT_MIN_WIDTH:.2f} um. Iso-LCT variants scale the pull-up, the "
+        "pull-down and the LCTs each by its own factor. The leakage of every input state of "
+        "every variant and twin is also taken by DC operating point at tt from "
+        f"{temperature.TEMPERATURES[0]} C to {temperature.TEMPERATURES[-1]} C, at ss and "
+        f"at ff ({measure.FF_VDD:g} V).",
         "",
     ]
     number = 0
     for base, entry in results["bases"].items():
         number += 1
-        lines += base_section(number, base, entry)
+        lines += base_section(number, base, entry, library_y)
 
     number += 1
-    chosen, totals = choose.choose_library_y(
-        {base: entry["y_rows"] for base, entry in results["bases"].items()})
+    low, high = choose.RULE_RANGE
     lines += [f"## {number}. Library Y", "",
-              "Every LECTOR cell of the library takes one Y. Each Y that leaks less than the "
-              "twin in every base cell is scored by the sum, over the base cells, of its "
-              "product over that cell's least product. Scores within "
+              "Every LECTOR cell of the library takes one Y. Only a Y whose mean-state "
+              "leakage stays at or below the twin's at tt from "
+              f"{low:g} C to {high:g} C in every base cell counts, because always-on logic "
+              "beside RF and analog blocks runs warm. Each such Y is scored by the sum, over "
+              "the base cells, of its leakage-delay product at tt and 25 C over that cell's "
+              "least product among such Ys. Scores within "
               f"{choose.Y_TIE * 100:g} % of the best count as equal, and the smallest such Y "
               "is taken, because it gives the smallest cell and the least leakage. The "
-              "scores are listed below.", "",
-              "| Y | Score |", "|---|---|"]
-    for value, total in sorted(totals.items()):
-        lines.append(f"| {value:g} | {total:.4f} |")
-    lines += ["", f"The library's Y is {chosen:g}.", ""]
+              "worst ratio over the range and the score of each Y are listed below.", "",
+              "| Y | Worst ratio | Score |", "|---|---|---|"]
+    for value in sorted(chosen["worst"]):
+        score = chosen["scores"].get(value)
+        lines.append(f"| {value:g} | {chosen['worst'][value]:.3f} | "
+                     f"{'' if score is None else f'{score:.4f}'} |")
+    if chosen["met"]:
+        lines += ["", f"The library's Y is {library_y:g}.", ""]
+    else:
+        lines += ["", f"No Y meets the rule. The library keeps Y = {library_y:g}, the lowest "
+                  f"worst ratio over the range ({chosen['worst'][library_y]:.3f}), and the "
+                  "specification row leak_ratio_hot stays open with that value.", ""]
 
     number += 1
     lines += [f"## {number}. Saving against the paper", "",
@@ -213,26 +365,33 @@ def report(results):
     number += 1
     lines += [f"## {number}. Runs", "",
               "The figures come from the runs below, each base cell in its own process as "
-              "`make sizing` runs them. A commit marked dirty had changes not yet committed.",
-              "",
-              "| Command | Commit | Wall time (s) |", "|---|---|---|"]
+              f"`make sizing` runs them, all on commit {results['commit']}.", "",
+              "| Command | Wall time (s) |", "|---|---|"]
     for run in results["runs"]:
-        lines.append(f"| `{run['command']}` | {run['commit']} | {run['seconds']:.0f} |")
+        lines.append(f"| `{run['command']}` | {run['seconds']:.0f} |")
     lines.append("")
     return "\n".join(lines)
 
 
 def merge(parts):
-    """One result set from the runs of each base cell."""
+    """One result set from the runs of each base cell, all on one clean commit."""
     merged = {"bases": {}, "runs": []}
+    commits = set()
     for part in parts:
         for base, entry in part["bases"].items():
             if base in merged["bases"]:
                 raise ReportError(f"{base} is in two result files")
             merged["bases"][base] = entry
         merged["runs"].append({key: part[key] for key in ("command", "commit", "seconds")})
+        commits.add(part["commit"])
     if not merged["bases"]:
         raise ReportError("no base cell in the results")
+    if len(commits) != 1:
+        raise ReportError(f"the runs come from several commits: {', '.join(sorted(commits))}")
+    commit = commits.pop()
+    if commit.endswith("-dirty") or commit == "unknown":
+        raise ReportError(f"commit {commit} is not a clean commit")
+    merged["commit"] = commit
     return merged
 
 
@@ -243,12 +402,20 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         results = merge([json.loads(pathlib.Path(path).read_text()) for path in args.results])
-    except (OSError, json.JSONDecodeError, KeyError, ReportError) as error:
+        text = report(results)
+        library_y = choose.choose_library_y(
+            {base: entry["y_rows"] for base, entry in results["bases"].items()})["y"]
+        plots = {"leakage_delay.svg": plot_svg(results)}
+        for base, entry in results["bases"].items():
+            plots[f"leakage_temperature_{base}.svg"] = temperature_svg(base, entry, library_y)
+    except (OSError, json.JSONDecodeError, KeyError, ReportError, choose.ChooseError,
+            plot.PlotError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1
     out = pathlib.Path(args.out)
-    (out / "README.md").write_text(report(results))
-    (out / "leakage_delay.svg").write_text(plot_svg(results))
+    (out / "README.md").write_text(text)
+    for name, content in plots.items():
+        (out / name).write_text(content)
     print(f"report: {out / 'README.md'}")
     return 0
 

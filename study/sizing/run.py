@@ -5,6 +5,7 @@
 import argparse
 import dataclasses
 import json
+import os
 import pathlib
 import subprocess
 import sys
@@ -14,11 +15,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from char import library                                # noqa: E402
+from char import library, temperature                   # noqa: E402
 from layout.place import LayoutError                    # noqa: E402
 from study.sizing import choose, decompose, measure, variants     # noqa: E402
 
 CORNERS = ("tt", "ss")
+HOT_POINTS = (("ss", 125.0), ("tt", 125.0))             # supply current split by mechanism
 
 
 class Evaluator:
@@ -49,28 +51,56 @@ def state_of(when):
     return state
 
 
-def hot_split(base, records, chosen, folder):
-    """Device currents at ss of the Y = 1 and chosen-Y variants and the twin,
-    in the state where the Y = 1 variant leaks most above its twin."""
+def state_tag(when):
+    """A when string as a folder name, such as A&!B to A_nB."""
+    return when.replace("&", "_").replace("!", "n")
+
+
+def point_states(record, point):
+    name, value = point
+    found = record["temperature"][name][f"{value:g}"]["leakage"]
+    return {row["state"]: row["power"] for row in found}
+
+
+def split_record(result):
+    return {"supply": result.supply, "rails": result.rail_split,
+            "junctions": result.rail_junctions,
+            "devices": [{"name": device.name, "model": device.model, "nodes": device.nodes,
+                         "parts": device.parts, "junction_parts": device.junction_parts}
+                        for device in result.devices]}
+
+
+def hot_splits(base, records, names, folder):
+    """Supply current of each variant and its twin split by mechanism.
+
+    At each of HOT_POINTS every variant is taken in the state where it leaks
+    most above its twin, and the twin is split in that state too.
+    """
     twin = variants.BASES[base].twin
-    first = variants.Variant(base, lct=1.0).name
-    ours = {row["state"]: row["power"] for row in records[first]["ss"]["leakage"]}
-    theirs = {row["state"]: row["power"] for row in records[twin]["ss"]["leakage"]}
-    worst = max(ours, key=lambda when: (ours[when] - theirs[when], when))
-    corner = library.read_corners()["ss"]
     cells = library.read_cells()
     lector = cells[variants.BASES[base].lector]
-    names = [first, variants.Variant(base, lct=chosen).name, twin]
-    split = {}
-    for name in dict.fromkeys(names):
-        cell = cells[twin] if name == twin else dataclasses.replace(lector, name=name)
-        result = decompose.decompose(measure.EXTRACTED / f"{name}.spice", name, corner,
-                                     state_of(worst), folder / f"{name}_ss", cell)
-        split[name] = {"supply": result.supply, "rails": result.rail_split,
-                       "devices": [{"name": device.name, "model": device.model,
-                                    "nodes": device.nodes, "parts": device.parts}
-                                   for device in result.devices]}
-    return {"state": worst, "cells": split}
+    corners = measure.sweep_corners()
+    found = {}
+    for point in HOT_POINTS:
+        corner = corners[point]
+        label = measure.point_key(*point)
+        tag = label.replace(" ", "_")
+        theirs = point_states(records[twin], point)
+        twin_splits, rows = {}, {}
+        for name in names:
+            state = temperature.hot_state(point_states(records[name], point), theirs)
+            cell = dataclasses.replace(lector, name=name)
+            ours = decompose.decompose(measure.EXTRACTED / f"{name}.spice", name, corner,
+                                       state_of(state), folder / f"{name}_{tag}", cell)
+            if state not in twin_splits:
+                result = decompose.decompose(measure.EXTRACTED / f"{twin}.spice", twin,
+                                             corner, state_of(state),
+                                             folder / f"{twin}_{tag}_{state_tag(state)}", cells[twin])
+                twin_splits[state] = split_record(result)
+            rows[name] = {"state": state, "cell": split_record(ours),
+                          "twin": twin_splits[state]}
+        found[label] = rows
+    return found
 
 
 def redo_hot(path):
@@ -78,9 +108,11 @@ def redo_hot(path):
     path = pathlib.Path(path)
     results = json.loads(path.read_text())
     for base, entry in results["bases"].items():
-        records = {name: record for name, record in entry["sweep"].items()}
+        records = dict(entry["sweep"])
         records[entry["twin"]] = entry["twin_record"]
-        entry["hot"] = hot_split(base, records, entry["chosen_y"], path.parent / "decompose")
+        records[entry["iso"]["name"]] = entry["iso"]
+        entry["hot"] = hot_splits(base, records, list(entry["sweep"]) + [entry["iso"]["name"]],
+                                  path.parent / "decompose")
     path.write_text(json.dumps(results, indent=1, default=str))
 
 
@@ -95,10 +127,11 @@ def run(folder, workers, bases, lct_factors):
     started = time.time()
     results = {"command": " ".join(sys.argv), "commit": commit_name(), "bases": {}}
 
-    # Y sweep at both corners
+    # Y sweep at both corners, leakage over temperature
     sweep = [variant for variant in variants.sweep() if variant.base in bases]
     sites = measure.prepare(sweep, folder / "sweep", workers)
-    records = measure.measure(sweep, sites, folder / "sweep" / "run", CORNERS, workers)
+    records = measure.measure(sweep, sites, folder / "sweep" / "run", CORNERS, workers,
+                              temperature=True)
 
     for base in bases:
         twin = variants.BASES[base].twin
@@ -117,12 +150,16 @@ def run(folder, workers, bases, lct_factors):
         iso = variants.Variant(base, best["pull_up"], best["pull_down"], best["lct"])
         iso_sites = measure.prepare([iso], folder / "iso" / base, workers)
         iso_record = measure.measure([iso], iso_sites, folder / "iso" / base / "run",
-                                     CORNERS, workers)[iso.name]
+                                     CORNERS, workers, temperature=True)[iso.name]
+        records[iso.name] = iso_record
 
-        hot = hot_split(base, records, chosen, folder / "decompose")
+        names = [variant.name for variant in sweep if variant.base == base] + [iso.name]
+        hot = hot_splits(base, records, names, folder / "decompose")
+        kit = measure.kit_leakage(base, folder / "kit" / base, workers)
 
         results["bases"][base] = {
             "hot": hot,
+            "kit": kit,
             "twin": twin,
             "twin_record": records[twin],
             "sweep": {variant.name: {"y": variant.lct, **records[variant.name]}
@@ -150,7 +187,7 @@ def save(results, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Sizing study of the LECTOR cells.")
     parser.add_argument("--out", default=str(ROOT / "build" / "sizing"))
-    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--bases", nargs="+", default=list(variants.BASES),
                         choices=list(variants.BASES))
     parser.add_argument("--lct", nargs="+", type=float, default=list(choose.LCT_FACTORS))
@@ -166,7 +203,8 @@ def main(argv=None):
     print(f"sizing: {path} in {results['seconds']:.0f} s")
     for base, entry in results["bases"].items():
         iso = entry["iso"]
-        print(f"sizing: {base} chosen Y = {entry['chosen_y']:g}, Iso-LCT pull-up x"
+        own = "none" if entry["chosen_y"] is None else f"{entry['chosen_y']:g}"
+        print(f"sizing: {base} own Y = {own}, Iso-LCT pull-up x"
               f"{iso['pull_up']:g}, pull-down x{iso['pull_down']:g}, LCTs x{iso['lct']:g}")
 
 

@@ -9,7 +9,8 @@ import re
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 GRID = 0.005                      # um
 LCTS = ("MPL", "MNL")
-Y_VALUES = (1.0, 1.5, 2.0, 3.0, 4.0)
+Y_VALUES = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0)
+LCT_MIN_WIDTH = 0.30              # um, the least contacted Activ width
 
 
 class VariantError(ValueError):
@@ -140,6 +141,9 @@ def cdl_text(variant, source=None):
             else:
                 start = float(width.group(1))
             new = scaled(start, factor_of(variant, name, model))
+            if name in LCTS and new < LCT_MIN_WIDTH - 1e-9:
+                raise VariantError(f"{variant.name}: {name} of {new:.3f} um is narrower "
+                                   f"than {LCT_MIN_WIDTH:.2f} um")
             line = line.replace(width.group(0), f"w={new:.3f}u")
             seen.add(name)
         elif not body:

@@ -1,5 +1,5 @@
 /* ---------------------------------------------------------------------------
-   datasheet_tt.lib    LECTOR inverter and twin at tt, distinct table entries
+   datasheet_limits_tt.lib    LECTOR inverter and twin at tt, with pin limits
    --------------------------------------------------------------------------- */
 
 library (nelo_tt_3p30V_25C) {
@@ -40,11 +40,13 @@ library (nelo_tt_3p30V_25C) {
     }
     pin (A) {
       direction : input;
+      max_transition : 3;
       capacitance : 0.0052;
     }
     pin (Y) {
       direction : output;
       function : "!A";
+      max_capacitance : 0.0703;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_char_twostage.py    two-stage bench, table lookup and error pick
+# test_views_twostage.py    two-stage bench, table lookup and error pick
 # ----------------------------------------------------------------------------
 
 import pathlib
@@ -7,12 +7,14 @@ import pathlib
 import numpy
 import pytest
 
-from char import benches, library, spice, twostage
+from char import benches, library, spice
+from views import twostage
 from views.liberty_file import Library, Table, ViewError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 EXTRACTED = ROOT / "build" / "extracted"
+LIBERTY = ROOT / "build" / "lib"
 
 CORNER = library.Corner("tt", "tt", 3.3, 25.0)
 NAMES = {name: f"{name}.spice" for name in ("nelo_inv_lc_1", "nelo_nand2_lc_1", "nelo_inv_1")}
@@ -168,15 +170,73 @@ def test_every_lector_driver_has_a_derate():
     assert set(twostage.DERATE) == set(twostage.LECTOR_DRIVERS)
 
 
-@pytest.mark.parametrize("driver, load, edge, kept", [
-    ("nelo_nand2_lci_1", "limit", "rise", True),
-    ("nelo_nand2_lci_1", "limit", "fall", False),
-    ("nelo_nand2_lci_1", "fo4", "rise", False),
-    ("nelo_inv_lci_1", "limit", "rise", False),
+@pytest.mark.parametrize("corner, driver, pin, load, edge, kept", [
+    ("ss", "nelo_nand2_lci_1", "A", "limit", "rise", True),
+    ("tt", "nelo_nand2_lci_1", "A", "limit", "rise", False),
+    ("ss", "nelo_nand2_lci_1", "A", "limit", "fall", False),
+    ("ss", "nelo_nand2_lci_1", "A", "fo4",   "rise", False),
+    ("ss", "nelo_inv_lci_1",   "A", "limit", "rise", False),
+    ("ss", "nelo_nand2_lci_1", "C", "limit", "rise", False),
 ])
-def test_listed_misses_name_one_case_exactly(driver, load, edge, kept):
-    row = {"driver": driver, "load": load, "driver_edge": edge}
+def test_listed_misses_name_one_case_exactly(monkeypatch, corner, driver, pin, load, edge,
+                                            kept):
+    monkeypatch.setattr(twostage, "LISTED_MISSES",
+                        {("ss", "nelo_nand2_lci_1", "A", "limit", "rise")})
+    row = {"corner": corner, "driver": driver, "pin": pin, "load": load, "driver_edge": edge}
     assert twostage.listed(row) is kept
+
+
+def row(corner, pin, derated, driver="nelo_nand2_lci_1", load="limit", edge="rise"):
+    return {"corner": corner, "driver": driver, "kind": "LECTOR", "pin": pin, "load": load,
+            "driver_edge": edge, "derated": derated}
+
+
+LISTED = {("ss", "nelo_nand2_lci_1", "A", "limit", "rise"),
+          ("tt", "nelo_nand2_lci_1", "A", "limit", "rise")}
+
+
+def test_listing_matches_the_failing_set():
+    record = {"corners": ["tt", "ss"], "cases": [row("ss", "A", 0.12), row("tt", "A", -0.06),
+                                                 row("ss", "B", 0.049)]}
+    assert twostage.listing_errors(record, LISTED) == ([], [])
+
+
+def test_extra_failing_case_shows():
+    # the same case at ss is listed, which must not excuse B there
+    record = {"corners": ["tt", "ss"], "cases": [row("ss", "A", 0.12), row("tt", "A", 0.06),
+                                                 row("ss", "B", 0.0501)]}
+    unlisted, passed = twostage.listing_errors(record, LISTED)
+    assert unlisted == [("ss", "nelo_nand2_lci_1", "B", "limit", "rise")]
+    assert passed == []
+
+
+def test_listed_case_that_passes_shows():
+    record = {"corners": ["tt", "ss"], "cases": [row("ss", "A", 0.12), row("tt", "A", 0.05)]}
+    unlisted, passed = twostage.listing_errors(record, LISTED)
+    assert unlisted == []
+    assert passed == [("tt", "nelo_nand2_lci_1", "A", "limit", "rise")]
+
+
+def test_listing_of_a_corner_not_run_is_not_looked_for():
+    record = {"corners": ["ss"], "cases": [row("ss", "A", 0.12)]}
+    assert twostage.listing_errors(record, LISTED) == ([], [])
+
+
+def test_listing_of_a_garbled_record_fails():
+    with pytest.raises(twostage.TwoStageError, match="two-stage record"):
+        twostage.listing_errors({"cases": [row("ss", "A", 0.12)]}, LISTED)
+    with pytest.raises(twostage.TwoStageError, match="two-stage record"):
+        twostage.listing_errors({"corners": ["ss"], "cases": [{"kind": "LECTOR"}]}, LISTED)
+
+
+def test_listed_misses_are_keyed_by_corner_and_pin():
+    for miss in twostage.LISTED_MISSES:
+        corner, driver, pin, load, edge = miss
+        assert corner in twostage.CORNERS
+        assert driver in twostage.LECTOR_DRIVERS
+        assert pin in library.read_cells()[driver].inputs
+        assert load in twostage.WITHIN_LIMITS
+        assert edge in ("rise", "fall")
 
 
 @pytest.mark.parametrize("kind, load, derated, counted", [
@@ -282,22 +342,29 @@ def test_stage_delay_against_a_second_deck(tmp_path):
 
 
 def test_lector_stages_within_the_tolerance_after_the_derate(tmp_path):
-    """Every LECTOR case within the limits, on the committed Liberty files."""
+    """Every LECTOR case within the limits, on the Liberty files of the build.
+
+    The Liberty files and the netlists come from the same build, because the
+    limit cases follow each driver's max_capacitance.
+    """
     cells = library.read_cells()
     corners = library.read_corners()
-    libraries = {name: twostage.open_library(ROOT / "lib", corners[name])
+    for name in twostage.CORNERS:
+        if not (LIBERTY / f"{corners[name].library_name}.lib").is_file():
+            pytest.fail(f"{LIBERTY} holds no {name} Liberty file; make liberty writes it")
+    libraries = {name: twostage.open_library(LIBERTY, corners[name])
                  for name in twostage.CORNERS}
     cases = [item for item in twostage.cases_of(cells, libraries)
              if item.kind == "LECTOR" and item.load in twostage.WITHIN_LIMITS]
     names = {item.driver for item in cases} | {twostage.NEXT_STAGE}
     netlists = {name: netlist(name) for name in names}
-    results = twostage.run_all(cases, cells, corners, netlists, tmp_path, 2)
+    results = twostage.run_all(cases, cells, corners, netlists, tmp_path,
+                               spice.worker_count())
     rows = [twostage.row_of(item, results[item],
                             twostage.liberty_figures(libraries[item.corner], cells, item))
             for item in cases]
     assert {row["load"] for row in rows} == set(twostage.WITHIN_LIMITS)
 
     # the listed misses fail, and nothing else
-    failing = {(row["driver"], row["load"], row["driver_edge"])
-               for row in twostage.over({"cases": rows})}
-    assert failing == twostage.LISTED_MISSES
+    record = {"corners": list(twostage.CORNERS), "cases": rows}
+    assert twostage.listing_errors(record) == ([], [])

@@ -1,5 +1,5 @@
 /* ---------------------------------------------------------------------------
-   datasheet_ss.lib    LECTOR inverter and twin at ss, distinct table entries
+   datasheet_limits_ss.lib    LECTOR inverter and twin at ss, with pin limits
    --------------------------------------------------------------------------- */
 
 library (nelo_ss_3p00V_125C) {
@@ -40,11 +40,13 @@ library (nelo_ss_3p00V_125C) {
     }
     pin (A) {
       direction : input;
+      max_transition : 2.5;
       capacitance : 0.0049;
     }
     pin (Y) {
       direction : output;
       function : "!A";
+      max_capacitance : 0.0581;
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;

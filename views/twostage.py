@@ -8,10 +8,8 @@ import json
 import pathlib
 import sys
 
-# Run as a script, the char folder would come first on the path and its
-# liberty.py would hide the liberty-parser package, so the root replaces it.
 if __package__ in (None, ""):
-    sys.path[0] = str(pathlib.Path(__file__).resolve().parents[1])
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from char import benches, characterise, library, spice               # noqa: E402
 from char.liberty import LOADS, REFERENCE_LOAD, REFERENCE_SLEW, SLEWS  # noqa: E402
@@ -46,15 +44,19 @@ DERATE = {
     "nelo_nand2_lci_1": {"fall": 0.01, "rise": 0.01},
 }
 
-# (driver, load, driver edge) of cases over the tolerance after the derate,
-# each a row of signoff/pending
-LISTED_MISSES = {("nelo_nand2_lci_1", "limit", "rise")}
+# (corner, driver, pin, load, driver edge) of cases over the tolerance after
+# the derate, each a row of signoff/pending
+LISTED_MISSES = {
+    ("tt", "nelo_nand2_lci_1", "A", "limit", "rise"),
+    ("tt", "nelo_nand2_lci_1", "B", "limit", "rise"),
+    ("ss", "nelo_nand2_lci_1", "A", "limit", "rise"),
+    ("ss", "nelo_nand2_lci_1", "B", "limit", "rise"),
+}
 ATTEMPTS        = 5                                # runs of one case before it fails
 FIRST_SPAN      = 2e-9                             # s, first stop time less the load term
 SPAN_PER_FARAD  = 2e5                              # s/F, first stop time per farad of CMAX
 STEPS_PER_RAMP  = 5
 STEPS_PER_RUN   = 2000
-WORKERS         = 2
 COLUMNS         = ["v(drive_in)", "v(drive_out)", "v(stage_out)"]
 
 
@@ -379,8 +381,28 @@ def over(record):
             and row["load"] in WITHIN_LIMITS and abs(row["derated"]) > TOLERANCE]
 
 
+def key(row):
+    return (row["corner"], row["driver"], row["pin"], row["load"], row["driver_edge"])
+
+
 def listed(row):
-    return (row["driver"], row["load"], row["driver_edge"]) in LISTED_MISSES
+    return key(row) in LISTED_MISSES
+
+
+def listing_errors(record, misses=None):
+    """Cases over the tolerance but not listed, and listed cases that pass.
+
+    Only listed cases at the corners the record holds are looked for, so a
+    run of one corner does not call the other corner's misses passed.
+    """
+    misses = LISTED_MISSES if misses is None else misses
+    try:
+        failing = {key(row) for row in over(record)}
+        corners = set(record["corners"])
+    except (KeyError, TypeError) as failure:
+        raise TwoStageError(f"cannot read the two-stage record ({failure!r})") from None
+    expected = {miss for miss in misses if miss[0] in corners}
+    return sorted(failing - expected), sorted(expected - failing)
 
 
 # ---------------------------------------------------------------- report ---
@@ -502,7 +524,7 @@ def run_all(cases, cells, corners, netlists, folder, workers, fan_load=FAN_LOAD)
 
 # ------------------------------------------------------------------ main ---
 
-def main(argv=None):
+def command_line():
     parser = argparse.ArgumentParser(description="two-stage check of Liberty stage delays")
     parser.add_argument("--lib", default=str(ROOT / "build" / "lib"))
     parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"))
@@ -511,9 +533,14 @@ def main(argv=None):
     parser.add_argument("--run", default=str(ROOT / "build" / "twostage" / "run"),
                         help="folder of the worker run folders")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
-    parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--workers", type=int, default=spice.worker_count())
     parser.add_argument("--fan-load", type=float, default=FAN_LOAD * 1e12,
                         help="load on each fanout inverter's output, pF (0 leaves it open)")
+    return parser
+
+
+def main(argv=None):
+    parser = command_line()
     args = parser.parse_args(argv)
 
     try:
@@ -564,13 +591,18 @@ def main(argv=None):
                   f"{percent(pick['derated']['derated'])} %, beyond them "
                   f"{percent(pick['beyond']['error'])} %, with open fanouts "
                   f"{percent(record['open']['worst'][corner][kind]['within']['error'])} %")
-    failing = [row for row in over(record) if not listed(row)]
     for row in over(record):
         what = "listed miss" if listed(row) else "fails"
         print(f"twostage: {row['corner']} {row['driver']} {row['pin']} {row['load']} driver "
               f"{row['driver_edge']}: derated error {percent(row['derated'])} % passes "
               f"{TOLERANCE * 100:g} %, {what}", file=sys.stderr)
-    return 1 if failing else 0
+
+    # A listed miss that now passes fails too, so the list follows the bench.
+    unlisted, passed = listing_errors(record)
+    for case in passed:
+        print(f"twostage: {' '.join(case)} is a listed miss but within "
+              f"{TOLERANCE * 100:g} %, fails", file=sys.stderr)
+    return 1 if unlisted or passed else 0
 
 
 if __name__ == "__main__":

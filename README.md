@@ -84,7 +84,7 @@ Logic cells carry no ties. NWell and ThickGateOx overhang every cell edge by 0.3
 
 ## 4. Characterisation
 
-The characteriser in `char/` runs `signoff extract` for each logic cell and simulates that netlist with the kit's cornerMOShv models, one grid point a deck, in a worker pool of one single-threaded ngspice run per core. Delay is taken from 50 % to 50 %, and slew from 20 % to 80 %, with a straight input ramp. A transient is rerun until its stop time is at least three times the output's 90 % point, because LECTOR tails reach tens of nanoseconds at large loads. The index grid and the reason for each value are given in `char/liberty.py`.
+The characteriser in `char/` runs `signoff extract` for each logic cell and simulates that netlist with the kit's cornerMOShv models, one grid point a deck, in a worker pool of one single-threaded ngspice run per core that the process may use (its affinity mask). Delay is taken from 50 % to 50 %, and slew from 20 % to 80 %, with a straight input ramp. A transient is rerun until its stop time is at least three times the output's 90 % point, because LECTOR tails reach tens of nanoseconds at large loads. The index grid and the reason for each value are given in `char/liberty.py`.
 
 | Item | Method |
 |---|---|
@@ -98,7 +98,9 @@ The characteriser in `char/` runs `signoff extract` for each logic cell and simu
 
 A log with failed gmin or source stepping, a transient operating point, no convergence or any error fails the run, as does an output more than 10 % of VDD off its rail in a leakage state.
 
-A LECTOR output hands the next stage an edge with a long tail, not the straight ramp of that stage's tables. The two-stage bench `char/twostage.py` drives a nelo_inv_1 from each LECTOR cell and its twin at fo4, at the LECTOR cell's max_capacitance and at 0.12 pF, and compares the Liberty stage delay with ngspice at tt and ss. Within max_capacitance the stage after a rising Y-LCT output is up to 7.8 % long in Liberty, so the datasheets of nelo_inv_lc_1 and nelo_nand2_lc_1 state a derate of -3.5 % and -3 % on the stage after a rising output. The Iso-LCT cells drive like plain cells, and nelo_nand2_lci_1 gets +1 % after either edge. A derate was chosen over a library input waveform because one waveform serves every input pin, while plain and LECTOR outputs, which both drive the same pins, err in opposite directions. The derate holds for fanout gates that drive about four inputs. With open fanout outputs, at 0.12 pF and after a rising nelo_nand2_lci_1 output at its max_capacitance (up to 12.1 % at ss) the error stays larger, and after a plain output the stage is up to 9.9 % long in Liberty. These cases are rows of `signoff/pending`.
+A LECTOR output hands the next stage an edge with a long tail, not the straight ramp of that stage's tables. The two-stage bench `views/twostage.py` drives a nelo_inv_1 from each LECTOR cell and its twin at fo4, at the LECTOR cell's max_capacitance and at 0.12 pF, and compares the Liberty stage delay with ngspice at tt and ss. Within max_capacitance the stage after a rising Y-LCT output is up to 7.8 % long in Liberty, so the datasheets of nelo_inv_lc_1 and nelo_nand2_lc_1 state a derate of -3.5 % and -3 % on the stage after a rising output. The Iso-LCT cells drive like plain cells, and nelo_nand2_lci_1 gets +1 % after either edge. A derate was chosen over a library input waveform because one waveform serves every input pin, while plain and LECTOR outputs, which both drive the same pins, err in opposite directions. The derate holds for fanout gates that drive about four inputs. With open fanout outputs, at 0.12 pF and after a rising nelo_nand2_lci_1 output at its max_capacitance (up to 7.4 % at tt and 12.1 % at ss) the error stays larger, and after a plain output the stage is up to 9.9 % long in Liberty. These cases are rows of `signoff/pending`. Every case within max_capacitance that stays over 5 % after the derate is listed in the bench by corner, driver, pin, load and edge, and the bench fails on a case over 5 % that is not listed and on a listed case that passes.
+
+The leakage of the Y-LCT cells over temperature is run by `char/temperature.py` (`make temperature`) on the netlists of `signoff extract`. Each Y-LCT cell and its twin are run at process tt and 3.3 V at -40, 0, 25, 55, 85, 105 and 125 C, one input state and temperature a deck, with the characteriser's own leakage run and its rules, so at 25 C the figures equal the tt Liberty. The ratio of the mean leakage of the Y-LCT cell over its twin rises with temperature and crosses 1 at 80 C for nelo_inv_lc_1 and at 95 C for nelo_nand2_lc_1. At 125 C the state A = 1 of the inverter and A = B = 1 of the NAND2 leak most above the twin. The datasheets of the two cells list the sweep.
 
 `make char report` writes `build/char/characterisation.md` with the CPU time of each cell and corner, an estimate for the whole library and the two-stage results, and `doc/characterisation.md` holds a copy from a run pinned to two cores. That estimate of the library moved between 39.6 and 53.3 minutes on two cores in three runs with the Y = 1 cells, and came to 101.7 minutes with the Y = 3 and Iso-LCT cells, whose larger netlists slow every run, against the 20 minute share of extraction and characterisation. The committed report is the 101.7 minute run, in which no grid option for the sequential cells fits the share (the cheapest comes to 41.2 minutes), so their grid and search wait for the first characterised latch.
 

@@ -6,15 +6,15 @@ Every cell is drawn from its hand-written CDL in `cells/` and the row template i
 
 Each PMOS is placed over an NMOS in one gate column where they share a gate net. When several devices share a gate net, each PMOS is paired with the NMOS of its own stage, the one that reaches the most of its diffusion nets. The two LCTs of a LECTOR stage have different gates and share the output, so they are placed in one split column whose two gates are contacted in the two contact rows of the template. A device wider than its band (1.10 um NMOS, 2.09 um PMOS) is folded into the fewest equal fingers that fit, and the fingers are placed as parallel devices.
 
-The columns are ordered and each device is oriented by a dynamic programme over the set of columns placed so far. A step between two columns is two sites where both bands share diffusion and three sites where either band needs a break, and every site is weighted by the number of signal nets that cross the step. The least width therefore comes first and the least wire length second, and a supply at the ends of the row is preferred. Ties go to the first column in name order, so the result does not depend on the order of the CDL. Above 12 columns the programme keeps only the 2000 best partial orders of each size, because it grows with two to the power of the column count, so a plan's column order may still beat it there.
+The columns are ordered and each device is oriented by a dynamic programme over the set of columns placed so far. A step between two columns is two sites where both bands share diffusion and three sites where either band needs a break, and every site is weighted by the number of signal nets that cross the step. The least width therefore comes first and the least wire length second, and a supply at the ends of the row is preferred. Among orders of equal cost the one with fewer diffusion breaks, counted band by band, is taken, so a device keeps sharing diffusion with its neighbour where only the other band breaks. Remaining ties go to the first column in name order, so the result does not depend on the order of the CDL. Above 12 columns the programme keeps only the 2000 best partial orders of each size, because it grows with two to the power of the column count, so a plan's column order may still beat it there.
 
 ## 2. Routing
 
 The router works on a grid of Metal1 and Metal2 nodes whose columns are the Metal2 tracks, the diffusion straps, the gates and the poly tabs, and whose rows are the Metal1 tracks, the two gate contact rows and the strap ends, filled in to at most 0.12 um in x and 0.10 um in y. A node is free for a net where a box of the wire's width centred on it keeps the space rule (M1.b, M1.e for the rails, M2.b) from every shape of another net. Because the grid steps are smaller than any shape grown by its space, checking the nodes is enough to keep every wire legal. Via1 gets a Metal1 pad of 0.30 um, which meets M1.d on its own, and a Metal2 pad of 0.29 um.
 
-Each net joins its diffusion straps, one contact for every gate column it drives and, for a port, one pin. Neighbouring columns whose gates share a net in one contact row (the fingers of a folded device) are joined by a poly bridge along that row and need one contact between them. Once a gate has its contact, every other place on the same poly counts as part of the net for the cost of a second contact, so a net can pass under a Metal1 wall on poly. Metal2 keeps clear of the rails, where the power vias of a block land. A gate contact is chosen during the search from six places, the two contact rows at the gate and on a poly tab 0.40 um to either side, and a place is taken only if its Metal1 pad and poly keep their spaces. A pin is a Metal1 bar 0.22 um wide over three Metal1 tracks between tracks 2 and 10, on a Metal2 track (x = 0.24 + 0.48 k) where a Via1 and a Metal2 wire fit on at least one of its tracks. Paths are searched with A* and a cost for each bend, and Metal2 costs three times Metal1 plus 4 um for each via.
+Each net joins its diffusion straps, one contact for every gate column it drives and, for a port, one pin. Neighbouring columns whose gates share a net in one contact row (the fingers of a folded device) are joined by a poly bridge along that row and need one contact between them. A column that holds a single device is bridged in both rows, because its gate reaches both. Bridges of one net that meet in such a column form one piece of poly, which needs one contact as well. This happens where a device has more fingers in one band than in the other. Once a gate has its contact, every other place on the same poly counts as part of the net for the cost of a second contact, so a net can pass under a Metal1 wall on poly. Metal2 keeps clear of the rails, where the power vias of a block land. A gate contact is chosen during the search from six places, the two contact rows at the gate and on a poly tab 0.40 um to either side, and a place is taken only if its Metal1 pad and poly keep their spaces. A pin is a Metal1 bar 0.22 um wide over three Metal1 tracks between tracks 2 and 10, on a Metal2 track (x = 0.24 + 0.48 k) where a Via1 and a Metal2 wire fit on at least one of its tracks. Paths are searched with A* and a cost for each bend, and Metal2 costs three times Metal1 plus 4 um for each via.
 
-Nets are routed in order of falling span. A net that finds no room is searched again with the routed nets allowed at a high cost, the nets that this path crosses are ripped up and queued again, and the net is routed first. A pass gives up after eight rip-ups per net. The first pass allows Metal1 only, and Metal2 is allowed only when it fails. A net that still cannot be routed raises an error, and no GDS is written. After routing, a gap narrower than the space rule between two shapes of one net is filled, and the generator checks width, space and area of Metal1, Metal2 and poly and refuses Metal1 that joins contacts of two nets.
+Nets are routed in order of falling span. A net that finds no room is searched again with the routed nets allowed at a high cost, the nets that this path crosses are ripped up and queued again, and the net is routed first. A pass gives up after eight rip-ups per net. The first pass allows Metal1 only, and Metal2 is allowed only when it fails. When the Metal2 pass fails as well, a third pass is run in which a node costs 1 um more each time a net, searched past the routed nets, comes too close to another net there. Nets that keep ripping each other up around one gate column are thus pushed apart. This pass gives up after 20 rip-ups per net. A net that still cannot be routed raises an error, and no GDS is written. After routing, a gap narrower than the space rule between two shapes of one net is filled with the box around the two edges of the gap. Where that box comes too close to another net, only the part where two parallel edges face each other is filled. The generator then checks width, space and area of Metal1, Metal2 and poly, and refuses Metal1 that joins contacts of two nets and gate poly over Activ that has no contact.
 
 Every choice is taken in a fixed order, so two runs give equal GDS, which is written without time stamps. A unit test draws two cells in processes with different hash seeds and compares the files.
 
@@ -33,7 +33,9 @@ Each cell is drawn by the generator named in the table below. Widths are in site
 | nelo_dlhq_1 | draw.py | 23 | 28 to 30 | lclayout breaks the pin rule and NW.d1 |
 | nelo_tap | draw.py | 3 | not tried | holds no device, only ties drawn from plain layers |
 
-The LECTOR cells were redrawn at Y = 3 after the sizing study, and the Iso-LCT cells came from it. In `make lclayout` on two cores, lclayout stopped on nelo_inv_lc_1 at Y = 3 after 0.6 s with an assertion that a diffusion node reserved for N2 was used for Y, so `LCLAYOUT_CELLS` leaves it out with nelo_nand2_lc_1. lclayout was not run on the Iso-LCT cells, whose networks and LCTs are folded into up to six fingers each. Their LCT fingers sit in neighbouring split columns, whose gates `draw.py` joins with poly bridges along both contact rows. Each output still forms a Metal1 wall between the bands, so they use Metal2 (`make layout` prints it).
+The LECTOR cells were redrawn at Y = 3 after the sizing study, and the Iso-LCT cells came from it. In `make lclayout` on two cores, lclayout stopped on nelo_inv_lc_1 at Y = 3 after 0.6 s with an assertion that a diffusion node reserved for N2 was used for Y, so `LCLAYOUT_CELLS` leaves it out with nelo_nand2_lc_1. lclayout was not run on the Iso-LCT cells, whose networks and LCTs are folded into up to six fingers each. Their LCT fingers sit in neighbouring split columns, whose gates `draw.py` joins with poly bridges along both contact rows. Each output still forms a Metal1 wall between the bands, so they use Metal2 (`make layout` prints it). Their A networks (and the B network of the NAND2) have more PMOS than NMOS fingers, and the PMOS-only columns are bridged in both rows. Because each such piece of poly is contacted once (Section 2), nelo_nand2_lci_1 has two gate contacts fewer than on the commit that added the table, and nelo_inv_lci_1 has one A contact in the lower row instead of the upper. Both keep their widths, and `signoff run --only drc,lvs,abutment` judged the new drawings clean.
+
+`draw.py` also draws the variants of the sizing study (`study/sizing/variants.py`), whose pull-up and pull-down factors run from 1 to 6 in steps of 0.05 and whose LCT factors run from 0.5 to 6. A seeded sample of 316 variants of both bases, holding every corner of that grid, was drawn without a failure, at most 11.1 s for one cell, and `signoff run --only drc,lvs` passed all of them.
 
 `draw.py` draws nelo_dlhq_1 in 10 gate columns with two diffusion breaks, both in the NMOS band: one between the cross-coupled NAND2 pair and the output inverter, and one between the R_N stage and the input inverter. These breaks limit the width. The PMOS of all six stages share diffusion in one run. In the NMOS band each series stack and each inverter has one end on VSS and one on its output, and two of them can share only their VSS ends, so the six form three chains at least. Ten columns and two breaks give 2 x 10 + 1 + 2 = 23 sites against the target of 24. Every stage output joins its PMOS and NMOS straps across the channel, and such a joint is a Metal1 wall that no other net can pass on Metal1, because the straps fill both bands. Metal1 alone therefore cannot route the latch, and four nets (S_N, R_N, QN_INT and GATE) cross walls on Metal2 through eight Via1. The plain inverter and NAND2 need no Metal2.
 
