@@ -48,8 +48,8 @@ $(BUILD)/gds/%.gds: cells/%.cdl layout/draw.py layout/place.py layout/route.py l
 
 # lclayout 0.0.18 breaks on klayout 0.30, so it has a venv of its own.
 LCLAYOUT := .venv-lclayout/bin/python
-# The LECTOR cells are left out: lclayout left nelo_nand2_lc_1's Y open at Y = 1, and
-# stops on nelo_inv_lc_1 at Y = 3 (layout/README.md, Section 4).
+# The LECTOR cells are left out: lclayout stops on both at the library's Y = 2
+# (layout/README.md, Section 3).
 LCLAYOUT_CELLS := nelo_inv_1 nelo_nand2_1 nelo_dlhq_1
 
 # lclayout's router and cleaner depend on its solver and graph packages, so
@@ -109,7 +109,7 @@ $(SWEEP): $(NETLIST) cells/cells.toml char/temperature.py char/benches.py char/s
 	$(PYTHON) char/temperature.py --extracted $(BUILD)/extracted --out $@
 
 # Characterisation report, committed as doc/characterisation.md from a run
-# pinned to two cores.
+# pinned to four cores.
 report: $(BUILD)/char/summary.json $(STAGE) char/timing.py | $(PYTHON)
 	$(PYTHON) char/timing.py --char $(BUILD)/char --stage $(BUILD)/char/two_stage.md \
 	    --out $(BUILD)/char/characterisation.md --command "make char report"

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# temperature.py    Y-LCT leakage over temperature, ratio and crossing
+# temperature.py    LECTOR leakage over temperature and its crossing
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -19,7 +19,7 @@ ROOT = library.ROOT
 TEMPERATURES    = (-40, 0, 25, 55, 85, 105, 125)  # C, at tt
 CORNER          = "tt"                            # process and supply of the sweep
 HOT_TEMPERATURE = 125                             # C, of the hot state
-LECTOR_MARK     = "_lc_"                          # Y-LCT cells; Iso-LCT cells are _lci_
+LECTOR_MARKS    = ("_lc_", "_lci_")               # Y-LCT and Iso-LCT cells
 
 
 class TemperatureError(ValueError):
@@ -94,12 +94,12 @@ def hot_state(ours, twin):
 # ----------------------------------------------------------------- pairs ---
 
 def swept(name):
-    """True for a Y-LCT cell, whose datasheet lists its leakage over temperature."""
-    return LECTOR_MARK in name
+    """True for a LECTOR cell, whose datasheet lists its leakage over temperature."""
+    return any(mark in name for mark in LECTOR_MARKS)
 
 
 def pairs(cells):
-    """Each Y-LCT cell of the cell table with its plain twin, in table order."""
+    """Each LECTOR cell of the cell table with its plain twin, in table order."""
     found = []
     for name, cell in cells.items():
         if not swept(name):
@@ -108,7 +108,8 @@ def pairs(cells):
             raise TemperatureError(f"{name} names no plain twin in the cell table")
         found.append((name, cell.twin))
     if not found:
-        raise TemperatureError(f"the cell table holds no cell named *{LECTOR_MARK}*")
+        raise TemperatureError("the cell table holds no cell named "
+                               + " or ".join(f"*{mark}*" for mark in LECTOR_MARKS))
     return found
 
 
@@ -207,7 +208,7 @@ def shown(path):
 
 def command_line():
     parser = argparse.ArgumentParser(
-        description="leakage of the Y-LCT cells and their twins over temperature")
+        description="leakage of the LECTOR cells and their twins over temperature")
     parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"))
     parser.add_argument("--out", default=str(ROOT / "build" / "char" / "temperature.json"))
     parser.add_argument("--run", default=str(ROOT / "build" / "temperature" / "run"),

@@ -12,8 +12,10 @@ if __package__ in (None, ""):
 
 from char import benches, liberty, library, spice
 
-CORES = 2
-SHARE_MINUTES = 20.0
+# CI is measured pinned to four cores, and extraction, characterisation and
+# the two-stage bench share 22 minutes of it.
+CORES = 4
+SHARE_MINUTES = 22.0
 
 # Grid and search options for the sequential cells, in order of preference.
 # Combinational arcs keep the 5 x 5 grid, which costs little. The first

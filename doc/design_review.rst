@@ -137,7 +137,7 @@ The findings on budgets are listed below.
      - high
      - As O1. The Iso-LCT row binds at tt only.
      - as O1; the sizing report lists every variant at tt and ss, and the
-       Iso-LCT cells leak 1.99 and 2.55 times their twins at tt
+       Iso-LCT cells leak 2.06 and 2.43 times their twins at tt
    * - B2
      - About 4,300 simulations per corner came to about 55 minutes on two
        cores for three corners.
@@ -267,12 +267,89 @@ extracted inverters. The findings are listed in the table below.
      - A two-stage bench compares the Liberty stage delay with ngspice, and
        an input waveform or a stated derate keeps the error within 5 %.
      - ``views/twostage.py``, run by ``make`` and reported in Section 4 of
-       the characterisation report. Within max_capacitance the error after
-       a LECTOR output was -9.0 % to +9.2 % at tt and ss, and the derate of
-       +5 % after a falling and -4 % after a rising output, stated in the
-       LECTOR datasheets, leaves at most 4.9 %.
-       ``tests/test_views_twostage.py`` holds every such case within 5 % on
-       the committed Liberty files and checks the bench against a
-       ``.meas`` deck. Open fanout outputs and the 0.12 pF load stay
-       outside 5 %: ``bench/two_stage_open_fanout``,
+       the characterisation report. With the Y = 2 cells the error after a
+       LECTOR output within max_capacitance is -6.3 % to +8.5 % at tt and
+       ss, and the per-cell derates stated in the LECTOR datasheets leave
+       every case within 5 % except two rising nelo_nand2_lc_1 cases at ss
+       (+5.3 % and -5.4 %), which the bench lists by corner and pin
+       (``bench/two_stage_lc_rise``). ``tests/test_views_twostage.py``
+       holds the listed set equal to the failing set and checks the bench
+       against a ``.meas`` deck. Open fanout outputs and the 0.12 pF load
+       stay outside 5 %: ``bench/two_stage_open_fanout``,
        ``bench/two_stage_max_load``
+
+4. Review of the Y rule over temperature and the library stage
+===============================================================
+
+Measured leakage over temperature showed the Y = 3 cells losing their
+saving above 80 C to 95 C at tt, so a rule for the library's Y, the
+specification row leak_ratio_hot, a four-core CI budget and the buffer,
+tie and filler stage were added to the plan and given to one reviewer who
+had no part in them. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - T1
+     - OpenROAD's ``repair_design`` swaps a LECTOR cell for its twin or
+       for the Iso-LCT cell to mend slews, so a block no longer holds every
+       cell it was given.
+     - high
+     - Every OpenROAD run sets ``set_dont_use`` on the ``lc`` and ``lci``
+       cells and ``set_dont_touch`` on instances placed by hand.
+     - part not built yet: the synthesised block of the library stage,
+       ``stage/nelo``; the central block is structural and runs no
+       resizer
+   * - T2
+     - Copying leak_ratio_hot while the LECTOR cells are at Y = 3 makes
+       the central stage print 1.034 at 85 C with no pending row.
+     - high
+     - The lock copy lands with the pending row and its measured value,
+       and the row goes with the redraw.
+     - commit a426235 copied the row with ``central:spec:leak_ratio_hot``
+       pending at 1.0338; ``bash .ci/run`` on a clean clone of it, pinned
+       to four cores, ended SIGNOFF OPEN with that row open in 414 s. On
+       the commit that redrew the cells at Y = 2 the row is gone and
+       ``signoff run signoff/central.toml`` passes leak_ratio_hot at
+       0.961 (85 C)
+   * - T3
+     - The Iso-LCT search stopped just inside 5 %, and a later generator
+       change moved ``nelo_nand2_lci_1`` to 1.0505.
+     - medium
+     - Generator changes come before the study run, the search aims at
+       1.03, and a test holds a digest of each library cell's GDS.
+     - the generator fixes landed in commit 218fc9d, and ``make sizing``
+       ran both base cells once on that clean commit; the Iso search
+       aims at 1.03 (``tests/test_sizing_choose.py``, target just past
+       3 %); ``tests/test_gds_digest.py`` holds each cell's digest;
+       iso_delay_tt on the final layout is 1.027
+   * - T4
+     - With the library stage, a later cell's build error would abort CI
+       before the central verdict, and fillers in the central block would
+       tie it to a later stage.
+     - medium
+     - CI builds and signs off stage by stage, and the central block keeps
+       ``nelo_tap`` as its fill.
+     - part not built yet: ``stage/nelo``; CI runs only the central stage,
+       whose block is filled by ``flow/pack.tcl``
+   * - T5
+     - The characterisation estimate of 203 CPU minutes is 51 minutes on
+       four cores against a 25 minute share, and the two-stage bench ran
+       on a fixed two workers.
+     - high
+     - Sequential grids of 3 x 3 arcs and 2 x 2 constraints, every pool
+       sized from the CPU affinity, shares that sum to 56 minutes.
+     - ``char/spice.py`` ``worker_count`` sizes the pools of the
+       characteriser, the two-stage bench and the temperature run from
+       ``os.sched_getaffinity`` (``tests/test_char_workers.py``), and
+       ``make sizing`` splits ``nproc`` between its two runs; the
+       characterisation report, run on four cores with the Y = 2 cells,
+       estimates 11.0 minutes for the library with that grid against the
+       22 minute share; the timed latch characterisation waits for the
+       first latch (``budget/constraint_search``)

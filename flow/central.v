@@ -9,13 +9,14 @@ module nelo_central (A, B, Y, Z, W, V, U, T, S);
   wire   n01, n02, n03, n04, n05, n06, n07, n08, n09, n10,
          n11, n12, n13, n14, n15, n16, n17, n18, n19, n20,
          n21, n22, n23, n24, n25, n26, n27, n28, n29, n30, n31,
-         m01, m03, m04, m06,
+         m01, m03, m04, m06, m07,
          k01, k02, k03, k04, k05,
          q01, q02;
 
   // main chain; its NAND2 stages are spread along the rows because rows are
-  // packed with whole taps, and only cells two sites past a whole tap (the
-  // NAND2 cells and the latch) let a row segment close
+  // packed with whole taps, and only cells that are not a whole number of
+  // taps wide (the NAND2, the LECTOR inverter and the latch) let a row
+  // segment close
   nelo_inv_1    u01 (.A(A), .Y(n01));
   nelo_inv_lc_1 u02 (.A(n01), .Y(n02));
   nelo_nand2_1  u03 (.A(n02), .B(B), .Y(n03));
@@ -56,7 +57,8 @@ module nelo_central (A, B, Y, Z, W, V, U, T, S);
   nelo_inv_lc_1 b04 (.A(n20), .Y(m04));
   nelo_inv_lc_1 b05 (.A(m03), .Y(W));
   nelo_inv_lc_1 b06 (.A(m04), .Y(m06));
-  nelo_inv_lc_1 b07 (.A(m06), .Y(V));
+  nelo_inv_lc_1 b07 (.A(m06), .Y(m07));
+  nelo_nand2_1  b08 (.A(m07), .B(B), .Y(V));
 
   // NAND2 gates
   nelo_nand2_1     g01 (.A(n05), .B(B),   .Y(k01));

@@ -43,8 +43,8 @@ def test_lector_inverter():
     assert {name: shape(device) for name, device in circuit.devices.items()} == {
         "MP0": ("N1", "A", "VDD", "VDD", "sg13_hv_pmos", 1.80, 0.45),
         "MN0": ("N2", "A", "VSS", "VSS", "sg13_hv_nmos", 0.80, 0.45),
-        "MPL": ("Y", "N2", "N1", "VDD", "sg13_hv_pmos", 5.40, 0.45),
-        "MNL": ("Y", "N1", "N2", "VSS", "sg13_hv_nmos", 2.40, 0.45),
+        "MPL": ("Y", "N2", "N1", "VDD", "sg13_hv_pmos", 3.60, 0.45),
+        "MNL": ("Y", "N1", "N2", "VSS", "sg13_hv_nmos", 1.60, 0.45),
     }
     assert circuit.nets() == {"Y", "A", "VDD", "VSS", "N1", "N2"}
     assert sorted(circuit.terminals("N1")) == [("MNL", "gate"), ("MP0", "drain"),

@@ -36,13 +36,15 @@ def netlist(name):
 
 def test_pairs_of_the_cell_table():
     pairs = temperature.pairs(library.read_cells())
-    assert pairs == [("nelo_inv_lc_1", "nelo_inv_1"), ("nelo_nand2_lc_1", "nelo_nand2_1")]
+    assert pairs == [("nelo_inv_lc_1", "nelo_inv_1"), ("nelo_nand2_lc_1", "nelo_nand2_1"),
+                     ("nelo_inv_lci_1", "nelo_inv_1"), ("nelo_nand2_lci_1", "nelo_nand2_1")]
 
 
-def test_iso_lct_cells_are_not_swept():
+def test_both_sizings_are_swept():
     assert temperature.swept("nelo_inv_lc_1")
-    assert not temperature.swept("nelo_inv_lci_1")
+    assert temperature.swept("nelo_inv_lci_1")
     assert not temperature.swept("nelo_inv_1")
+    assert not temperature.swept("nelo_tap")
 
 
 def test_cell_without_a_twin_fails():
@@ -51,9 +53,8 @@ def test_cell_without_a_twin_fails():
         temperature.pairs(cells)
 
 
-def test_table_without_a_y_lct_cell_fails():
-    cells = {"nelo_inv_1": cell("nelo_inv_1"), "nelo_inv_lci_1": cell("nelo_inv_lci_1",
-                                                                      "nelo_inv_1")}
+def test_table_without_a_lector_cell_fails():
+    cells = {"nelo_inv_1": cell("nelo_inv_1"), "nelo_nand2_1": cell("nelo_nand2_1")}
     with pytest.raises(temperature.TemperatureError, match="no cell named"):
         temperature.pairs(cells)
 
@@ -143,7 +144,8 @@ def test_sweep_without_the_hot_temperature_fails():
 
 def fake_netlists(folder, cells):
     folder.mkdir()
-    for name in ("nelo_inv_1", "nelo_inv_lc_1", "nelo_nand2_1", "nelo_nand2_lc_1"):
+    for name in ("nelo_inv_1", "nelo_inv_lc_1", "nelo_nand2_1", "nelo_nand2_lc_1",
+                 "nelo_inv_lci_1", "nelo_nand2_lci_1"):
         ports = " ".join(cells[name].ports)
         (folder / f"{name}.spice").write_text(f".subckt {name} {ports}\n.ends\n")
     return folder
@@ -187,8 +189,10 @@ def test_command_writes_the_record(tmp_path, monkeypatch):
     assert status == 0
     record = json.loads(out.read_text())
     assert record["corner"] == "tt" and record["vdd"] == corner.vdd
-    assert record["runs"] == 12 * len(temperature.TEMPERATURES)
-    assert [pair["cell"] for pair in record["pairs"]] == ["nelo_inv_lc_1", "nelo_nand2_lc_1"]
+    # states: 2 + 2 + 4 + 4 of the Y-LCT pairs, 2 + 4 of the Iso-LCT cells
+    assert record["runs"] == 18 * len(temperature.TEMPERATURES)
+    assert [pair["cell"] for pair in record["pairs"]] == ["nelo_inv_lc_1", "nelo_nand2_lc_1",
+                                                          "nelo_inv_lci_1", "nelo_nand2_lci_1"]
     inverter = record["pairs"][0]
     assert [row["temperature"] for row in inverter["rows"]] == list(temperature.TEMPERATURES)
     # mean of 1 and 2 pW at -40 C for the twin, a third of it for the LECTOR cell

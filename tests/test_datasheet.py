@@ -449,7 +449,7 @@ def test_sweep_above_one_throughout(tree):
 
 
 def other_lector(tree):
-    """The test LECTOR inverter renamed to an Iso-LCT cell, which gets no sweep."""
+    """The test LECTOR inverter renamed to an Iso-LCT cell."""
     for path in tree["lib"].iterdir():
         edit(path, "cell (nelo_inv_lc_1)", "cell (nelo_inv_lci_1)")
     edit(tree["lef"] / "nelo_inv_lc_1.lef", "nelo_inv_lc_1", "nelo_inv_lci_1")
@@ -466,14 +466,19 @@ def other_lector(tree):
     return cells, record
 
 
-def test_other_cells_have_no_sweep(tree):
+def test_cells_without_a_twin_have_no_sweep(tree):
+    page = datasheet.build(["nelo_tap"], tree["lib"], tree["lef"], tree["kit"], cells=CELLS,
+                           corners=CORNERS, stage=stage())
+    assert "over temperature" not in page["nelo_tap"]
+    assert "char/temperature.py" not in page["nelo_tap"]
+
+
+def test_iso_lct_sheet_without_a_sweep_fails(tree):
     cells, record = other_lector(tree)
-    page = datasheet.build(["nelo_inv_lci_1", "nelo_tap"], tree["lib"], tree["lef"],
-                           tree["kit"], cells=cells, corners=CORNERS, stage=record)
-    for name in ("nelo_inv_lci_1", "nelo_tap"):
-        assert "over temperature" not in page[name]
-        assert "char/temperature.py" not in page[name]
-    assert "## 7. Nearest kit cell" in page["nelo_inv_lci_1"]
+    with pytest.raises(DatasheetError, match="nelo_inv_lci_1 is a LECTOR cell and no "
+                                             "temperature record"):
+        datasheet.build(["nelo_inv_lci_1"], tree["lib"], tree["lef"], tree["kit"],
+                        cells=cells, corners=CORNERS, stage=record)
 
 
 def test_y_lct_sheet_without_a_sweep_fails(tree):

@@ -20,9 +20,9 @@ CELLS = ("nelo_inv_1", "nelo_inv_lc_1", "nelo_inv_lci_1", "nelo_nand2_1", "nelo_
          "nelo_nand2_lci_1", "nelo_dlhq_1", "nelo_tap")
 
 # The plain cells and the tap keep the widths of their hand-planned drawings,
-# and the LECTOR cells grew from 5 and 7 sites with Y = 3.
-SITES = {"nelo_inv_1": 3, "nelo_nand2_1": 5, "nelo_tap": 3, "nelo_inv_lc_1": 9,
-         "nelo_nand2_lc_1": 11}
+# and the LECTOR cells are two sites wider at the library's Y = 2.
+SITES = {"nelo_inv_1": 3, "nelo_nand2_1": 5, "nelo_tap": 3, "nelo_inv_lc_1": 7,
+         "nelo_nand2_lc_1": 9}
 LATCH_SITES = 24
 
 
@@ -447,6 +447,7 @@ def test_unequal_lct_fingers_route(tech):
     subcircuit = copy.deepcopy(circuit("nelo_inv_lc_1"))
     subcircuit.devices["MN0"].width = 0.50
     subcircuit.devices["MNL"].width = 0.80
+    subcircuit.devices["MPL"].width = 5.40
     cell = drawing(tech, "nelo_inv_lc_1", subcircuit).draw()
     assert round(cell.width / tech.site.width) == 9
     assert len([c for c in cell.router.contacts if c.net == "N2"]) == 1

@@ -17,11 +17,11 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 DIGESTS = {
     "nelo_dlhq_1":       "8a19e187d8abae6612e6065ab2f6e91b71c0c962eeb49bcd51f05d2bb3e19c59",
     "nelo_inv_1":        "303ed01350c760caabfab3fcabef98da5f3dc21bcf21cdf5c3a3bb5ab5cd092b",
-    "nelo_inv_lc_1":     "502a22f902cd824fc6e648df8a12bcfe671a8c8f2db1b6b86200f568fb49261b",
-    "nelo_inv_lci_1":    "f3a2cb3d8b3d3347ce6c21ca7005e8ff9b70df5d6ffe7ac053878c3524e5040b",
+    "nelo_inv_lc_1":     "58f4919550e31df5c49db9676b96bcfe2ac097564f497d9c106a55ea5354608c",
+    "nelo_inv_lci_1":    "b485792338ed53b16503ce7ae7b03623c676d24285e42b4638a8fb82208eb66a",
     "nelo_nand2_1":      "9a5f800db3650016f8fa84e1cbce5425658b4413680a00eaec3d47aa6fca95b3",
-    "nelo_nand2_lc_1":   "8234e04833f2378b8f5749c5cee81bfa75d02b86bf3a39a75477817bd287ccba",
-    "nelo_nand2_lci_1":  "001e15ccde7fb5e337768cd92ac11ff6afa07c3a8c5692baf3cae29aa079a0e8",
+    "nelo_nand2_lc_1":   "29396e8a326bef8dc7822b3fe9e2d3c5fec5d9b9d68f7aec78da16df7e44e297",
+    "nelo_nand2_lci_1":  "5aaf046cef7e41f96efea79a7686bc63a931fb3b9d36cd1c82a436c5dd7f4713",
     "nelo_tap":          "2211e8ab2acbdd69ca6b20ba3b2de53a244b2dee2c9e57690ea3cfcbffb3e882",
 }
 

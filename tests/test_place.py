@@ -97,8 +97,7 @@ def test_lector_transistors_share_a_split_column(tech):
     circuit = cdl.read(ROOT / "cells" / "nelo_inv_lc_1.cdl")
     placement = place.place(tech, circuit)
     pairs = {(c.top.name, c.bottom.name) for c in placement.columns}
-    assert pairs == {("MP0", "MN0"), ("MPL.1", "MNL.1"), ("MPL.2", "MNL.2"),
-                     ("MPL.3", "MNL.3")}
+    assert pairs == {("MP0", "MN0"), ("MPL.1", "MNL.1"), ("MPL.2", "MNL.2")}
 
 
 def test_pairing_follows_the_stage_in_both_name_orders(tech):

@@ -38,7 +38,7 @@ def test_device_currents_sum_to_the_supply(tmp_path):
     result = decompose.decompose(netlist(cell.name), cell.name, corner("tt"), {"A": 1},
                                  tmp_path / "split", cell)
     limit = decompose.FLOOR + decompose.RELATIVE * result.supply
-    assert len(result.devices) == 8           # each LCT in three fingers
+    assert len(result.devices) == 6           # each LCT in two fingers
     for device in result.devices:
         assert abs(sum(device.terminals.values())) < limit
     assert vdd_current(result) == pytest.approx(result.supply, abs=limit)
@@ -141,7 +141,7 @@ def lone_device_deck(device, voltages, corner, parameters):
 
 
 def test_junction_split_against_a_lone_device(tmp_path):
-    """The PMOS LCT finger X3 of the LECTOR inverter with A high at ss, alone.
+    """A PMOS LCT finger of the LECTOR inverter with A high at ss, alone.
 
     Its bulk current is its junction current, because GIDL and gate current
     are a millionth of it. With the diffusion areas and perimeters cut to
@@ -151,10 +151,10 @@ def test_junction_split_against_a_lone_device(tmp_path):
     cell = library.read_cells()["nelo_inv_lc_1"]
     path = netlist(cell.name)
     result = decompose.decompose(path, cell.name, ss, {"A": 1}, tmp_path / "split", cell)
-    found = {device.name: device for device in result.devices}["X3"]
-    device = {device.name: device for device in
-              decompose.read_subcircuit(path, cell.name).devices}["X3"]
-    assert device.model == "sg13_hv_pmos" and device.nodes["s"] == "n1"
+    device = [device for device in decompose.read_subcircuit(path, cell.name).devices
+              if device.model == "sg13_hv_pmos" and device.nodes["g"] == "n2"][0]
+    assert "n1" in (device.nodes["d"], device.nodes["s"])
+    found = {item.name: item for item in result.devices}[device.name]
 
     whole, _, _ = spice.run(tmp_path / "whole", lone_device_deck(
         device, result.voltages, ss, device.parameters), ["bulk"])

@@ -336,9 +336,11 @@ def test_stage_delay_against_a_second_deck(tmp_path):
         assert result["stage_delay"] == pytest.approx(second[f"stage_after_{edge}"], rel=0.01)
         assert result["driver_slew"] == pytest.approx(second[f"slew_{edge}"], rel=0.01)
 
-    # The two edges differ by several times the 1 % tolerance, so a swap shows.
-    assert abs(second["stage_after_rise"] / second["stage_after_fall"] - 1) > 0.05
+    # At Y = 2 the stage delays after the two edges differ by only 2.4 %, so
+    # the driver slews, which differ by more than half, are what show a
+    # swapped edge; the stage delays must still differ by twice the tolerance.
     assert abs(second["slew_rise"] / second["slew_fall"] - 1) > 0.5
+    assert abs(second["stage_after_rise"] / second["stage_after_fall"] - 1) > 0.02
 
 
 def test_lector_stages_within_the_tolerance_after_the_derate(tmp_path):

@@ -373,7 +373,7 @@ def read_sweep(path):
 
 
 def sweep_rows(cell, record):
-    """Mean leakage of a Y-LCT cell and its twin over temperature, and the crossing."""
+    """Mean leakage of a LECTOR cell and its twin over temperature, and the crossing."""
     where = f"temperature record of {cell.name}"
     try:
         found = [pair for pair in record["pairs"] if pair["cell"] == cell.name]
@@ -471,7 +471,7 @@ def sheet(cell, cells, corners, sources, stage=None, sweep=None):
     model["sweep"] = None
     if temperature.swept(cell.name):
         if sweep is None:
-            raise DatasheetError(f"{cell.name} is a Y-LCT cell and no temperature record "
+            raise DatasheetError(f"{cell.name} is a LECTOR cell and no temperature record "
                                  "is given")
         model["sweep"] = sweep_rows(cell, sweep)
     if cell.kit_cell:

@@ -35,11 +35,13 @@ CORNERS         = ("tt", "ss")
 TOLERANCE       = 0.05                             # stage delay error allowed
 
 # Derate of the stage after each LECTOR output edge, set near the middle of
-# the raw errors within the limits. The Iso-LCT cells drive like plain cells,
-# and the listed misses are left out of the middle.
+# the raw errors within the limits. The Iso-LCT cells drive like plain cells.
+# The rising output of nelo_nand2_lc_1 spreads over 11 % at ss (-2.6 % at
+# fo4 from B, +8.4 % at the limit from A), so no derate holds both within
+# 5 %, and -2.8 % leaves the two ends just over, as listed misses.
 DERATE = {
-    "nelo_inv_lc_1":    {"fall": 0.0, "rise": -0.035},
-    "nelo_nand2_lc_1":  {"fall": 0.0, "rise": -0.03},
+    "nelo_inv_lc_1":    {"fall": 0.04, "rise": -0.034},
+    "nelo_nand2_lc_1":  {"fall": 0.02, "rise": -0.028},
     "nelo_inv_lci_1":   {"fall": 0.0, "rise": 0.0},
     "nelo_nand2_lci_1": {"fall": 0.01, "rise": 0.01},
 }
@@ -47,10 +49,8 @@ DERATE = {
 # (corner, driver, pin, load, driver edge) of cases over the tolerance after
 # the derate, each a row of signoff/pending
 LISTED_MISSES = {
-    ("tt", "nelo_nand2_lci_1", "A", "limit", "rise"),
-    ("tt", "nelo_nand2_lci_1", "B", "limit", "rise"),
-    ("ss", "nelo_nand2_lci_1", "A", "limit", "rise"),
-    ("ss", "nelo_nand2_lci_1", "B", "limit", "rise"),
+    ("ss", "nelo_nand2_lc_1", "A", "limit", "rise"),
+    ("ss", "nelo_nand2_lc_1", "B", "fo4", "rise"),
 }
 ATTEMPTS        = 5                                # runs of one case before it fails
 FIRST_SPAN      = 2e-9                             # s, first stop time less the load term

@@ -31,6 +31,8 @@ def ps(value):
 
 def pw(value):
     picowatts = value * 1e12
+    if abs(picowatts) < 1e-4:
+        return "0"
     return f"{picowatts:.0f}" if abs(picowatts) >= 1000 else f"{picowatts:.3g}"
 
 
@@ -154,8 +156,8 @@ def temperature_section(entry):
 
     lines += ["Each variant's ratio to the twin is listed below. The crossing is the "
               "temperature at which the ratio passes 1, with its log interpolated linearly "
-              "in temperature, and the hot state is the input state that leaks most above "
-              "the twin at 125 C.", "",
+              "in temperature, and the hot state is the input state whose leakage exceeds "
+              "the twin's most at 125 C.", "",
               f"| Cell | {heads} | Crossing (C) | Hot state |", rule + "---|---|"]
     for name, record in cells:
         ratios, found, hot = crossing_of(record, twin)
@@ -218,7 +220,8 @@ def hot_section(entry, library_y):
         name, value = label.split()
         corner = measure.sweep_corners()[(name, float(value))]
         lines += [f"At {name} ({corner.vdd:g} V, {corner.temp:g} C) each variant is taken in "
-                  "the state where it leaks most above its twin. Its supply current splits "
+                  "the state where its leakage exceeds the twin's most, or falls short of it "
+                  "least. Its supply current splits "
                   "by mechanism as below, in pA, from the operating-point outputs of each "
                   "device, with the twin in the same state.", "", SPLIT_HEAD,
                   "|" + "---|" * (SPLIT_HEAD.count("|") - 1)]

@@ -32,10 +32,10 @@ The cells drawn so far are listed below. Widths are in sites of 0.48 um, and eve
 | Cell | Function | Width (sites) | Area (um2) | Layout generator |
 |---|---|---|---|---|
 | nelo_inv_1 | Y = !A, plain | 3 | 7.2576 | klayout.db (layout/draw.py) |
-| nelo_inv_lc_1 | Y = !A, LECTOR, Y-LCT with Y = 3 | 9 | 21.773 | klayout.db (layout/draw.py) |
+| nelo_inv_lc_1 | Y = !A, LECTOR, Y-LCT with Y = 2 | 7 | 16.934 | klayout.db (layout/draw.py) |
 | nelo_inv_lci_1 | Y = !A, LECTOR, Iso-LCT | 21 | 50.803 | klayout.db (layout/draw.py) |
 | nelo_nand2_1 | Y = !(A & B), plain | 5 | 12.096 | klayout.db (layout/draw.py) |
-| nelo_nand2_lc_1 | Y = !(A & B), LECTOR, Y-LCT with Y = 3 | 11 | 26.611 | klayout.db (layout/draw.py) |
+| nelo_nand2_lc_1 | Y = !(A & B), LECTOR, Y-LCT with Y = 2 | 9 | 21.773 | klayout.db (layout/draw.py) |
 | nelo_nand2_lci_1 | Y = !(A & B), LECTOR, Iso-LCT | 33 | 79.834 | klayout.db (layout/draw.py) |
 | nelo_dlhq_1 | D latch, transparent while GATE is high, plain | 23 | 55.642 | klayout.db (layout/draw.py) |
 | nelo_tap | well and substrate ties, row end cap | 3 | 7.2576 | klayout.db (layout/draw.py) |
@@ -46,25 +46,25 @@ The logic cells are characterised at the specification's corners tt (3.3 V, 25 C
 
 | Figure | nelo_inv_1 tt | nelo_inv_lc_1 tt | sg13g2_inv_1 typical | nelo_inv_1 ss | nelo_inv_lc_1 ss | sg13g2_inv_1 slow |
 |---|---|---|---|---|---|---|
-| Delay, output rise | 209 | 368 | 181 | 268 | 535 | 245 |
-| Delay, output fall | 170 | 244 | 173 | 231 | 369 | 236 |
-| Slew, output rise | 172 | 803 | 144 | 240 | 1076 | 185 |
-| Slew, output fall | 159 | 277 | 125 | 195 | 466 | 165 |
-| Leakage | 0.484 | 0.298 | 63.0 | 59.5 | 134 | 307 |
+| Delay, output rise | 209 | 379 | 181 | 268 | 553 | 245 |
+| Delay, output fall | 170 | 244 | 173 | 231 | 376 | 236 |
+| Slew, output rise | 172 | 975 | 144 | 240 | 1284 | 185 |
+| Slew, output fall | 159 | 317 | 125 | 195 | 546 | 165 |
+| Leakage | 0.484 | 0.289 | 63.0 | 59.5 | 106 | 307 |
 
-The LECTOR inverter (Y = 3) leaks 0.616 times its twin at tt but 2.25 times at ss, and its rising edge is about five times slower.
+The LECTOR inverter (Y = 2) leaks 0.598 times its twin at tt but 1.79 times at ss, and its rising edge is about six times slower.
 
 The NAND2 pair is listed in the same way below, beside sg13g2_nand2_1 at its own 1.2 V. The series NMOS of both cells are 1.10 um wide, so the plain NAND2 falls within 6 % of nelo_inv_1 at the reference point (179 ps from A and 159 ps from B against 170 ps at tt).
 
 | Figure | nelo_nand2_1 tt | nelo_nand2_lc_1 tt | sg13g2_nand2_1 typical | nelo_nand2_1 ss | nelo_nand2_lc_1 ss | sg13g2_nand2_1 slow |
 |---|---|---|---|---|---|---|
-| Delay A to Y, output rise | 216 | 392 | 184 | 277 | 575 | 249 |
-| Delay A to Y, output fall | 179 | 254 | 221 | 255 | 402 | 307 |
-| Delay B to Y, output rise | 229 | 414 | 192 | 294 | 606 | 259 |
-| Delay B to Y, output fall | 159 | 235 | 215 | 239 | 388 | 307 |
-| Leakage | 0.535 | 0.363 | 81.2 | 63.1 | 97.5 | 316 |
+| Delay A to Y, output rise | 216 | 403 | 184 | 277 | 593 | 249 |
+| Delay A to Y, output fall | 179 | 249 | 221 | 255 | 399 | 307 |
+| Delay B to Y, output rise | 229 | 428 | 192 | 294 | 628 | 259 |
+| Delay B to Y, output fall | 159 | 232 | 215 | 239 | 386 | 307 |
+| Leakage | 0.535 | 0.352 | 81.2 | 63.1 | 83.4 | 316 |
 
-The LECTOR NAND2 (Y = 3) leaks 0.679 times its twin at tt and 1.55 times at ss, where its state A = B = 1 leaks 334 pW against 193 pW. Both tables were read from the datasheets in `doc/datasheets/`, which `make datasheets` writes from the committed Liberty files and the kit's Liberty files, and which give every figure of each cell with the run that made it.
+The LECTOR NAND2 (Y = 2) leaks 0.657 times its twin at tt and 1.32 times at ss, where its state A = B = 1 leaks 278 pW against 193 pW. Both tables were read from the datasheets in `doc/datasheets/`, which `make datasheets` writes from the committed Liberty files and the kit's Liberty files, and which give every figure of each cell with the run that made it.
 
 ## 3. Row template
 
@@ -98,26 +98,35 @@ The characteriser in `char/` runs `signoff extract` for each logic cell and simu
 
 A log with failed gmin or source stepping, a transient operating point, no convergence or any error fails the run, as does an output more than 10 % of VDD off its rail in a leakage state.
 
-A LECTOR output hands the next stage an edge with a long tail, not the straight ramp of that stage's tables. The two-stage bench `views/twostage.py` drives a nelo_inv_1 from each LECTOR cell and its twin at fo4, at the LECTOR cell's max_capacitance and at 0.12 pF, and compares the Liberty stage delay with ngspice at tt and ss. Within max_capacitance the stage after a rising Y-LCT output is up to 7.8 % long in Liberty, so the datasheets of nelo_inv_lc_1 and nelo_nand2_lc_1 state a derate of -3.5 % and -3 % on the stage after a rising output. The Iso-LCT cells drive like plain cells, and nelo_nand2_lci_1 gets +1 % after either edge. A derate was chosen over a library input waveform because one waveform serves every input pin, while plain and LECTOR outputs, which both drive the same pins, err in opposite directions. The derate holds for fanout gates that drive about four inputs. With open fanout outputs, at 0.12 pF and after a rising nelo_nand2_lci_1 output at its max_capacitance (up to 7.4 % at tt and 12.1 % at ss) the error stays larger, and after a plain output the stage is up to 9.9 % long in Liberty. These cases are rows of `signoff/pending`. Every case within max_capacitance that stays over 5 % after the derate is listed in the bench by corner, driver, pin, load and edge, and the bench fails on a case over 5 % that is not listed and on a listed case that passes.
+A LECTOR output hands the next stage an edge with a long tail, not the straight ramp of that stage's tables. The two-stage bench `views/twostage.py` drives a nelo_inv_1 from each LECTOR cell and its twin at fo4, at the LECTOR cell's max_capacitance and at 0.12 pF, and compares the Liberty stage delay with ngspice at tt and ss. Within max_capacitance the stage after a rising Y-LCT output is up to 8.5 % long in Liberty and the stage after a falling one up to 6.3 % short, so the datasheets of nelo_inv_lc_1 and nelo_nand2_lc_1 state a derate of -3.4 % and -2.8 % on the stage after a rising output and +4 % and +2 % after a falling one. The Iso-LCT cells drive like plain cells, and nelo_nand2_lci_1 gets +1 % after either edge. A derate was chosen over a library input waveform because one waveform serves every input pin, while plain and LECTOR outputs, which both drive the same pins, err in opposite directions. The derate holds for fanout gates that drive about four inputs. With open fanout outputs and at 0.12 pF the error stays larger, after a plain output the stage is up to 9.9 % long in Liberty, and after a rising nelo_nand2_lc_1 output at ss the errors spread over 11 % (from -2.6 % at fo4 to +8.4 % at its max_capacitance), so two of its cases stay 0.3 % and 0.4 % over 5 % after the derate. These cases are rows of `signoff/pending`. Every case within max_capacitance that stays over 5 % after the derate is listed in the bench by corner, driver, pin, load and edge, and the bench fails on a case over 5 % that is not listed and on a listed case that passes.
 
-The leakage of the Y-LCT cells over temperature is run by `char/temperature.py` (`make temperature`) on the netlists of `signoff extract`. Each Y-LCT cell and its twin are run at process tt and 3.3 V at -40, 0, 25, 55, 85, 105 and 125 C, one input state and temperature a deck, with the characteriser's own leakage run and its rules, so at 25 C the figures equal the tt Liberty. The ratio of the mean leakage of the Y-LCT cell over its twin rises with temperature and crosses 1 at 80 C for nelo_inv_lc_1 and at 95 C for nelo_nand2_lc_1. At 125 C the state A = 1 of the inverter and A = B = 1 of the NAND2 leak most above the twin. The datasheets of the two cells list the sweep.
+The leakage of the LECTOR cells over temperature is run by `char/temperature.py` (`make temperature`) on the netlists of `signoff extract`. Each LECTOR cell and its twin are run at process tt and 3.3 V at -40, 0, 25, 55, 85, 105 and 125 C, one input state and temperature a deck, with the characteriser's own leakage run and its rules, so at 25 C the figures equal the tt Liberty. The ratio of the mean leakage of a Y-LCT cell over its twin rises with temperature and crosses 1 at 92 C for nelo_inv_lc_1 and at 109 C for nelo_nand2_lc_1, and the Iso-LCT cells leak more than their twins over the whole range. At 125 C the state A = 1 of the inverter and A = B = 1 of the NAND2 leak most above the twin. The datasheet of each LECTOR cell lists its sweep, and Section 5 gives it. At tt and -40 C the cells draw a few fA, far below ngspice's default abstol, and a test holds the operating point of the LECTOR inverter there against a gear transient run out to 20 ms, within 2 %.
 
-`make char report` writes `build/char/characterisation.md` with the CPU time of each cell and corner, an estimate for the whole library and the two-stage results, and `doc/characterisation.md` holds a copy from a run pinned to two cores. That estimate of the library moved between 39.6 and 53.3 minutes on two cores in three runs with the Y = 1 cells, and came to 101.7 minutes with the Y = 3 and Iso-LCT cells, whose larger netlists slow every run, against the 20 minute share of extraction and characterisation. The committed report is the 101.7 minute run, in which no grid option for the sequential cells fits the share (the cheapest comes to 41.2 minutes), so their grid and search wait for the first characterised latch.
+`make char report` writes `build/char/characterisation.md` with the CPU time of each cell and corner, an estimate for the whole library and the two-stage results, and `doc/characterisation.md` holds a copy from a run pinned to four cores (`taskset -c 0-3`), the basis on which CI is measured. With the Y = 2 and Iso-LCT cells the estimate of the library comes to 26.6 minutes on four cores with 5 x 5 sequential arcs and 3 x 3 constraints, against the 22 minute share of extraction and characterisation, and to 11.0 minutes with 3 x 3 arcs, 2 x 2 constraints and three secant runs. The grid and search of the sequential cells are set from the first characterised latch.
 
 ## 5. Sizing study
 
-The Y of the library's LECTOR cells and the Iso-LCT cells come from the sizing study in `study/sizing/`, whose report `study/sizing/README.md` lists every variant. `make sizing` draws each variant with `layout/draw.py`, extracts it with `signoff extract` and simulates it at tt and ss driving four inputs of its plain twin from a 0.2 ns input edge. It runs outside CI, and CI runs the study's unit tests and one variant end to end.
+The Y of the library's LECTOR cells and the Iso-LCT cells come from the sizing study in `study/sizing/`, whose report `study/sizing/README.md` lists every variant. `make sizing` draws each variant with `layout/draw.py`, extracts it with `signoff extract` and simulates it at tt and ss driving four inputs of its plain twin from a 0.2 ns input edge. The leakage of every input state of every variant and twin is also taken at tt from -40 to 125 C, at ss at -40, 25 and 125 C and at ff (3.6 V) at 25 and 125 C, beside the nearest kit cell at its own 1.2 V. The target runs outside CI on a clean commit, and CI runs the study's unit tests and one variant end to end. The committed report comes from one run of both base cells on commit 218fc9d (397 s and 495 s on four workers each).
 
-The table below gives the main results at tt from that report, with leakage as the mean-state ratio over the plain twin and delay as the worst edge over the twin's.
+The library's Y is the one with the least leakage-delay product at tt and 25 C among the Ys whose every base cell leaks no more than its twin at tt from -40 to 85 C, with scores within 1 % taken as equal and the smaller Y preferred. Y = 3 and 4 leak more than the inverter's twin at 85 C (ratios 1.034 and 1.104), and Y = 2 has the least product of the rest, so the library's LECTOR cells are drawn at Y = 2. The table below gives the main results at tt from the report, with leakage as the mean-state ratio over the plain twin and delay as the worst edge over the twin's.
 
 | Cell | Y or factors | Sites | Leakage ratio tt | Leakage ratio ss | Delay ratio tt |
 |---|---|---|---|---|---|
-| nelo_inv_lc_1 | Y = 3 | 9 | 0.617 | 2.25 | 2.11 |
-| nelo_nand2_lc_1 | Y = 3 | 11 | 0.679 | 1.54 | 2.17 |
-| nelo_inv_lci_1 | pull-up x4, pull-down x2.4, LCTs x6 | 21 | 1.99 | 5.96 | 1.05 |
-| nelo_nand2_lci_1 | pull-up x5.85, pull-down x2.3, LCTs x4 | 33 | 2.55 | 5.25 | 1.05 |
+| nelo_inv_lc_1 | Y = 2 | 7 | 0.598 | 1.79 | 2.25 |
+| nelo_nand2_lc_1 | Y = 2 | 9 | 0.657 | 1.32 | 2.32 |
+| nelo_inv_lci_1 | pull-up x4.2, pull-down x2.5, LCTs x6 | 21 | 2.06 | 6.10 | 1.028 |
+| nelo_nand2_lci_1 | pull-up x5.15, pull-down x2.45, LCTs x6 | 33 | 2.43 | 5.26 | 1.030 |
 
-Y = 3 gives the least product of mean leakage and worst delay at tt for the inverter, and Y = 4 for the NAND2 by 0.4 %. Within the 1 % that the study counts as equal, the smaller Y is taken for both. Larger LCTs cost little leakage at tt but much at ss and 125 C, where the LECTOR cells leak more than their twins at every Y. The split of the supply current by device shows why. The PMOS diffusions on N1 sit about 2.1 V in reverse bias, because N1 falls only to one PMOS threshold, and their junction leakage outweighs the channel leakage that the LCT stack saves. At tt junction leakage is negligible, and the LECTOR cells save 38 % (inverter) and 32 % (NAND2) against the LECTOR paper's 79.4 %, a figure from another process that is no target. The Iso-LCT cells match their twins' delay only by leaking two to two and a half times as much.
+The leakage of the Y-LCT cells against temperature is listed below as the mean-state ratio over the twin at tt, from the same run. The last column gives the temperature at which the ratio crosses 1, with its log interpolated linearly in temperature.
+
+| Cell | -40 C | 0 C | 25 C | 55 C | 85 C | 105 C | 125 C | Crossing (C) |
+|---|---|---|---|---|---|---|---|---|
+| nelo_inv_lc_1 (Y = 2) | 0.290 | 0.365 | 0.598 | 0.808 | 0.961 | 1.078 | 1.222 | 92 |
+| nelo_nand2_lc_1 (Y = 2) | 0.329 | 0.429 | 0.657 | 0.829 | 0.925 | 0.985 | 1.054 | 109 |
+| Inverter at Y = 3 | 0.311 | 0.387 | 0.617 | 0.839 | 1.034 | 1.199 | 1.409 | 80 |
+| Inverter at Y = 0.5 | 0.273 | 0.345 | 0.575 | 0.761 | 0.851 | 0.896 | 0.940 | none |
+
+Larger LCTs cost little leakage at 25 C but much when hot. The split of the supply current by device and by PSP's junction components shows why. In the output-low state the PMOS diffusions on N1 and on the output sit 2 to 3 V in reverse bias, and the gate-edge component of their junction current, which scales with the LCT width alone, grows faster with temperature than the channel current that the LCT stack saves. At ss and 125 C it is 44 pA of the 65 pA that the Y = 2 inverter draws in that state, against 10 pA in its twin. Only Y = 0.5 and 0.75 keep the inverter below its twin up to 125 C, at a rising delay of 1.5 to 2 times that of Y = 2. The LECTOR cells save 40 % (inverter) and 34 % (NAND2) at tt and 25 C, against the LECTOR paper's 79.4 %, a figure from another process that is no target. The Iso-LCT cells match their twins' delay only by leaking two to two and a half times as much.
 
 ## 6. Sign-off status
 
@@ -127,13 +136,13 @@ Sign-off runs in stages, and each stage is a whole `signoff run` of its own conf
 |---|---|---|
 | central | `signoff/central.toml` | nelo_inv_1, nelo_inv_lc_1, nelo_inv_lci_1, nelo_nand2_1, nelo_nand2_lc_1, nelo_nand2_lci_1, nelo_dlhq_1, nelo_tap |
 
-The checks drc, abutment, lvs, pex, lef, original, lock and rebuilt pass on the eight cells, logic, liberty and arcs pass on all but nelo_dlhq_1, which is not characterised yet, and the check routed passes on the central block. The tap has no logic, so logic and arcs have nothing to simulate there. Two benches of the project run in the same stage on the extraction of `signoff` itself. `signoff/benches/leakage.sp` gives the worst mean-state leakage ratio of the Y-LCT cells over their twins (row leak_ratio, at most 1.0 at tt), and `signoff/benches/delay.sp` the worst delay ratio of the Iso-LCT cells over their twins (row iso_delay_tt, at most 1.05 at tt) and the settling ratio of every LECTOR output. leak_ratio passes at 0.679. iso_delay_tt reads 1.0505 and misses by 0.05 %, and it stands in `signoff/pending` with the printed stretch rows that miss. Every item not met yet, and every cell, block, study and fault of the library not built yet, is a row of `signoff/pending`, which CI prints. The files `signoff/*.limits.toml` are the specification's limits and are kept unchanged.
+The checks drc, abutment, lvs, pex, lef, original, lock and rebuilt pass on the eight cells, logic, liberty and arcs pass on all but nelo_dlhq_1, which is not characterised yet, and the check routed passes on the central block. The tap has no logic, so logic and arcs have nothing to simulate there. Two benches of the project run in the same stage on the extraction of `signoff` itself. `signoff/benches/leakage.sp` gives the worst mean-state leakage ratio of the Y-LCT cells over their twins (row leak_ratio, at most 1.0 at tt, and row leak_ratio_hot, the same at tt at -40 and 85 C), and `signoff/benches/delay.sp` the worst delay ratio of the Iso-LCT cells over their twins (row iso_delay_tt, at most 1.05 at tt) and the settling ratio of every LECTOR output. On the commit that drew the Y = 2 cells leak_ratio passes at 0.657, leak_ratio_hot at 0.961 (85 C, 0.333 at -40 C) and iso_delay_tt at 1.027. The printed stretch rows that miss stand in `signoff/pending`. Every item not met yet, and every cell, block, study and fault of the library not built yet, is a row of `signoff/pending`, which CI prints. The files `signoff/*.limits.toml` are the specification's limits and are kept unchanged.
 
 ## 7. Blocks
 
-The central block (`flow/central.v`, module nelo_central) holds an inverter chain with branches, a net of NAND2 gates and a latch, with 11 nelo_inv_1, 24 nelo_inv_lc_1, 1 nelo_inv_lci_1, 10 nelo_nand2_1, 1 nelo_nand2_lc_1, 1 nelo_nand2_lci_1 and 1 nelo_dlhq_1 cells in three rows of 86.4 um. Every cell output drives a cell input or a block output. OpenROAD places and routes it with `flow/route.tcl` on Metal2 to Metal4, with Metal1 rails and Metal4 straps, and KLayout merges the cells' GDS into the block GDS with `flow/def2gds.py`. `make block` builds it, and `make` includes it.
+The central block (`flow/central.v`, module nelo_central) holds an inverter chain with branches, a net of NAND2 gates and a latch, with 11 nelo_inv_1, 24 nelo_inv_lc_1, 1 nelo_inv_lci_1, 11 nelo_nand2_1, 1 nelo_nand2_lc_1, 1 nelo_nand2_lci_1 and 1 nelo_dlhq_1 cells in three rows of 86.4 um. Every cell output drives a cell input or a block output. OpenROAD places and routes it with `flow/route.tcl` on Metal2 to Metal4, with Metal1 rails and Metal4 straps, and KLayout merges the cells' GDS into the block GDS with `flow/def2gds.py`. `make block` builds it, and `make` includes it.
 
-`nelo_tap` is placed every 30 um, at both ends of every row, and in every gap that placement leaves. A bare gap in a row breaks NW.c1, NW.b and TGO.e, because NWell and ThickGateOx reach only 0.31 um past a cell's side edge. Until the fill cells are drawn, `flow/pack.tcl` moves the cells so that every gap is a whole number of taps. A row segment can then close only where the cells in it add up to whole taps less its own length, and the only cells that are not whole taps wide are two sites past one (the NAND2 cells and the latch). The packer therefore first keeps the placement order, and where that leaves no solution it brings such cells together in groups of whole taps. The chain of the central block holds nine NAND2 stages so that enough of these cells spread along the rows.
+`nelo_tap` is placed every 30 um, at both ends of every row, and in every gap that placement leaves. A bare gap in a row breaks NW.c1, NW.b and TGO.e, because NWell and ThickGateOx reach only 0.31 um past a cell's side edge. Until the fill cells are drawn, `flow/pack.tcl` moves the cells so that every gap is a whole number of taps. A row segment can then close only where the cells in it add up to whole taps less its own length, and the cells that are not whole taps wide are the plain NAND2 and the latch, two sites past a whole tap, and the LECTOR inverter, one site past. The packer therefore first keeps the placement order, and where that leaves no solution it brings such cells together in groups of whole taps. The cells of a row set must add up to whole taps as well, so the branch that drives V ends in a plain NAND2. The chain of the central block holds nine NAND2 stages so that enough of these cells spread along the rows.
 
 ## 8. Layout and views
 
@@ -142,8 +151,9 @@ The central block (`flow/central.v`, module nelo_central) holds an inverter chai
 | `cells/*.cdl` | hand-written transistor netlists, the schematics for LVS |
 | `layout/draw.py`, `layout/place.py`, `layout/route.py` | klayout.db cell generator, its gate-column placer and its grid router |
 | `layout/plans.py` | column orders that fix a cell's placement, and the tap's plan |
-| `char/` | characteriser, Liberty writer and CPU record |
+| `char/` | characteriser, Liberty writer, CPU record and leakage over temperature (`char/temperature.py`) |
 | `views/lef.py`, `views/verilog.py`, `views/datasheet.py` | LEF, Verilog and datasheet writers |
+| `views/twostage.py` | two-stage bench of Liberty stage delays after a LECTOR driver |
 | `cells/cells.toml` | function, plain twin and nearest kit cell of each cell |
 | `flow/` | block netlists, OpenROAD script and GDS merge |
 | `lef/`, `lib/`, `verilog/`, `doc/datasheets/` | committed views, compared with fresh builds by `signoff` |

@@ -25,15 +25,15 @@ Each cell is drawn by the generator named in the table below. Widths are in site
 | Cell | Generator | draw.py | lclayout | Reason |
 |---|---|---|---|---|
 | nelo_inv_1 | draw.py | 3 | 4 | lclayout puts pins off the Metal2 tracks |
-| nelo_inv_lc_1 | draw.py | 9 (5 at Y = 1) | 6 at Y = 1, none at Y = 3 | as nelo_inv_1, and lclayout stops at Y = 3 |
+| nelo_inv_lc_1 | draw.py | 7 (5 at Y = 1) | 6 at Y = 1, none at Y = 2 or 3 | as nelo_inv_1, and lclayout stops at Y = 2 and 3 |
 | nelo_inv_lci_1 | draw.py | 21 | not tried | drawn from the sizing study's result, see below |
 | nelo_nand2_1 | draw.py | 5 | 6 | lclayout breaks the pin rule and NW.d1 |
-| nelo_nand2_lc_1 | draw.py | 11 (7 at Y = 1) | none at Y = 1 | lclayout leaves Y open and fails its own LVS |
+| nelo_nand2_lc_1 | draw.py | 9 (7 at Y = 1) | none at Y = 1 or 2 | lclayout leaves Y open and fails its own LVS at Y = 1, and stops at Y = 2 |
 | nelo_nand2_lci_1 | draw.py | 33 | not tried | as nelo_inv_lci_1 |
 | nelo_dlhq_1 | draw.py | 23 | 28 to 30 | lclayout breaks the pin rule and NW.d1 |
 | nelo_tap | draw.py | 3 | not tried | holds no device, only ties drawn from plain layers |
 
-The LECTOR cells were redrawn at Y = 3 after the sizing study, and the Iso-LCT cells came from it. In `make lclayout` on two cores, lclayout stopped on nelo_inv_lc_1 at Y = 3 after 0.6 s with an assertion that a diffusion node reserved for N2 was used for Y, so `LCLAYOUT_CELLS` leaves it out with nelo_nand2_lc_1. lclayout was not run on the Iso-LCT cells, whose networks and LCTs are folded into up to six fingers each. Their LCT fingers sit in neighbouring split columns, whose gates `draw.py` joins with poly bridges along both contact rows. Each output still forms a Metal1 wall between the bands, so they use Metal2 (`make layout` prints it). Their A networks (and the B network of the NAND2) have more PMOS than NMOS fingers, and the PMOS-only columns are bridged in both rows. Because each such piece of poly is contacted once (Section 2), nelo_nand2_lci_1 has two gate contacts fewer than on the commit that added the table, and nelo_inv_lci_1 has one A contact in the lower row instead of the upper. Both keep their widths, and `signoff run --only drc,lvs,abutment` judged the new drawings clean.
+The LECTOR cells are drawn at the library's Y = 2 from the sizing study, and the Iso-LCT cells came from the same run. At Y = 2 each LCT folds into two fingers, and both cells route on Metal1 alone. lclayout stopped on nelo_inv_lc_1 at Y = 3 after 0.6 s, and at Y = 2 on both nelo_inv_lc_1 and nelo_nand2_lc_1 after 0.3 s and 0.4 s (`layout/lclayout_run.py` run alone on each), each time with an assertion that a diffusion node reserved for N2 was used for Y, so `LCLAYOUT_CELLS` leaves both out. lclayout was not run on the Iso-LCT cells, whose networks and LCTs are folded into up to six fingers each. Their LCT fingers sit in neighbouring split columns, whose gates `draw.py` joins with poly bridges along both contact rows. Each output still forms a Metal1 wall between the bands, so they use Metal2 (`make layout` prints it). Their A networks (and the B network of the NAND2) have more PMOS than NMOS fingers, and the PMOS-only columns are bridged in both rows. Because each such piece of poly is contacted once (Section 2), nelo_nand2_lci_1 has two gate contacts fewer than on the commit that added the table, and nelo_inv_lci_1 has one A contact in the lower row instead of the upper. Both keep their widths, and `signoff run --only drc,lvs,abutment` judged the new drawings clean.
 
 `draw.py` also draws the variants of the sizing study (`study/sizing/variants.py`), whose pull-up and pull-down factors run from 1 to 6 in steps of 0.05 and whose LCT factors run from 0.5 to 6. A seeded sample of 316 variants of both bases, holding every corner of that grid, was drawn without a failure, at most 11.1 s for one cell, and `signoff run --only drc,lvs` passed all of them.
 

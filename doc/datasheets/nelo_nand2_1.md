@@ -30,6 +30,14 @@ Input capacitance is the Liberty `capacitance` of each pin, in fF. The supply pi
 | B | input | 5.75 | 5.50 |
 | Y | output |  |  |
 
+The limits for static timing are the Liberty `max_transition` of each input, in ns, and the Liberty `max_capacitance` of each output, in pF.
+
+| Pin | Limit | tt | ss |
+|---|---|---|---|
+| A | Max transition (ns) | 3.00 | 3.00 |
+| B | Max transition (ns) | 3.00 | 3.00 |
+| Y | Max capacitance (pF) | 0.120 | 0.120 |
+
 ## 4. Size
 
 Width and height are taken from the SIZE line of nelo_nand2_1.lef. A site of the row template is 0.48 um wide and a row is 5.04 um high.

@@ -2,7 +2,7 @@
 
 # Sizing study of the LECTOR cells
 
-The LECTOR inverter and NAND2 were drawn by the project's placer and router in every variant below, extracted by `signoff extract` and simulated with the characteriser's ngspice set-up. Each variant drives four inputs of its plain twin from a 0.2 ns input edge (20 % to 80 %), at tt (3.3 V, 25 C) and ss (3.0 V, 125 C). Y-LCT variants scale only the two LCTs by Y. Iso-LCT variants scale the pull-up, the pull-down and the LCTs each by its own factor.
+The LECTOR inverter and NAND2 were drawn by the project's placer and router in every variant below, extracted by `signoff extract` and simulated with the characteriser's ngspice set-up. Each variant drives four inputs of its plain twin from a 0.2 ns input edge (20 % to 80 %), at tt (3.3 V, 25 C) and ss (3.0 V, 125 C). Y-LCT variants scale only the two LCTs by Y, and an LCT is never narrower than 0.30 um. Iso-LCT variants scale the pull-up, the pull-down and the LCTs each by its own factor. The leakage of every input state of every variant and twin is also taken by DC operating point at tt from -40 C to 125 C, at ss and at ff (3.6 V).
 
 ## 1. inv
 
@@ -11,45 +11,116 @@ The variants of nelo_inv_lc_1 and its twin nelo_inv_1 are listed below. Delays a
 | Cell | Sites | Rise tt | Fall tt | Rise ss | Fall ss | Slew rise tt | 90 % rise tt | Cin (fF) | Leakage tt | Ratio tt | Leakage ss | Ratio ss |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | nelo_inv_1 | 3 | 177 | 139 | 225 | 181 | 181 | 314 | 5.18 | 0.484 | 1.000 | 59.5 | 1.000 |
+| nelo_inv_lc_y0p5 | 5 | 778 | 363 | 1096 | 585 | 2922 | 4473 | 4.96 | 0.278 | 0.575 | 64.6 | 1.087 |
+| nelo_inv_lc_y0p75 | 5 | 611 | 290 | 831 | 467 | 2125 | 3294 | 5.02 | 0.28 | 0.580 | 71.6 | 1.204 |
 | nelo_inv_lc_y1 | 5 | 525 | 255 | 715 | 406 | 1713 | 2630 | 5.05 | 0.283 | 0.585 | 78.5 | 1.320 |
 | nelo_inv_lc_y1p5 | 7 | 434 | 225 | 603 | 349 | 1226 | 1856 | 5.03 | 0.286 | 0.592 | 92.5 | 1.554 |
 | nelo_inv_lc_y2 | 7 | 398 | 213 | 557 | 327 | 1035 | 1556 | 5.05 | 0.289 | 0.598 | 106 | 1.786 |
 | nelo_inv_lc_y3 | 9 | 374 | 212 | 529 | 319 | 858 | 1287 | 5.06 | 0.298 | 0.617 | 134 | 2.254 |
 | nelo_inv_lc_y4 | 11 | 368 | 214 | 523 | 320 | 763 | 1145 | 5.05 | 0.304 | 0.629 | 162 | 2.718 |
-| nelo_inv_lci_u4_d2p4_l6 | 21 | 186 | 145 | 254 | 216 | 399 | 610 | 16.74 | 0.961 | 1.987 | 354 | 5.958 |
+| nelo_inv_lci_u4p2_d2p5_l6 | 21 | 182 | 143 | 249 | 212 | 395 | 602 | 17.28 | 0.997 | 2.062 | 363 | 6.098 |
 
-The Y choice is the least product of mean leakage and worst delay at tt among the variants that leak less than the twin at tt. The products are listed below.
+The mean-state leakage at tt (3.3 V) of the twin and of every variant is listed below in pW against temperature, beside the nearest kit cell sg13g2_inv_1 at its own 1.2 V. Each figure is the mean of one DC operating point per input state.
 
-| Y | Leakage tt (pW) | Product (pW ns) | Below twin |
-|---|---|---|---|
-| 1 | 0.283 | 0.149 | yes |
-| 1.5 | 0.286 | 0.124 | yes |
-| 2 | 0.289 | 0.115 | yes |
-| 3 | 0.298 | 0.112 | yes |
-| 4 | 0.304 | 0.112 | yes |
+| Cell | -40 C | 0 C | 25 C | 55 C | 85 C | 105 C | 125 C |
+|---|---|---|---|---|---|---|---|
+| sg13g2_inv_1 | 15.1 | 28.4 | 58 | 175 | 559 | 1182 | 2426 |
+| nelo_inv_1 | 0.0355 | 0.125 | 0.484 | 3.26 | 20.7 | 65.1 | 191 |
+| nelo_inv_lc_y0p5 | 0.00969 | 0.0432 | 0.278 | 2.48 | 17.6 | 58.3 | 180 |
+| nelo_inv_lc_y0p75 | 0.00979 | 0.0438 | 0.28 | 2.51 | 18 | 60.3 | 189 |
+| nelo_inv_lc_y1 | 0.00997 | 0.0444 | 0.283 | 2.53 | 18.4 | 62.3 | 198 |
+| nelo_inv_lc_y1p5 | 0.0101 | 0.0452 | 0.286 | 2.58 | 19.2 | 66.3 | 216 |
+| nelo_inv_lc_y2 | 0.0103 | 0.0458 | 0.289 | 2.63 | 19.9 | 70.2 | 234 |
+| nelo_inv_lc_y3 | 0.0111 | 0.0484 | 0.298 | 2.73 | 21.4 | 78 | 269 |
+| nelo_inv_lc_y4 | 0.0117 | 0.0499 | 0.304 | 2.82 | 22.8 | 85.7 | 305 |
+| nelo_inv_lci_u4p2_d2p5_l6 | 0.031 | 0.152 | 0.997 | 9.2 | 69.6 | 244 | 806 |
 
-The least product of this cell alone is at Y = 3.
+Each variant's ratio to the twin is listed below. The crossing is the temperature at which the ratio passes 1, with its log interpolated linearly in temperature, and the hot state is the input state whose leakage exceeds the twin's most at 125 C.
 
-The Iso-LCT search tried the LCT factors below. For each, the smallest pull-up factor that brings the rising delay within 5 % of the twin's was found, then the smallest pull-down factor for the falling delay, on a 0.05 grid.
+| Cell | -40 C | 0 C | 25 C | 55 C | 85 C | 105 C | 125 C | Crossing (C) | Hot state |
+|---|---|---|---|---|---|---|---|---|---|
+| nelo_inv_lc_y0p5 | 0.273 | 0.345 | 0.575 | 0.761 | 0.851 | 0.896 | 0.940 | none in range | A |
+| nelo_inv_lc_y0p75 | 0.275 | 0.350 | 0.580 | 0.770 | 0.870 | 0.927 | 0.988 | none in range | A |
+| nelo_inv_lc_y1 | 0.280 | 0.354 | 0.585 | 0.778 | 0.889 | 0.958 | 1.035 | 116 | A |
+| nelo_inv_lc_y1p5 | 0.285 | 0.361 | 0.592 | 0.793 | 0.926 | 1.019 | 1.129 | 101 | A |
+| nelo_inv_lc_y2 | 0.290 | 0.365 | 0.598 | 0.808 | 0.961 | 1.078 | 1.222 | 92 | A |
+| nelo_inv_lc_y3 | 0.311 | 0.387 | 0.617 | 0.839 | 1.034 | 1.199 | 1.409 | 80 | A |
+| nelo_inv_lc_y4 | 0.329 | 0.398 | 0.629 | 0.866 | 1.104 | 1.317 | 1.594 | 73 | A |
+| nelo_inv_lci_u4p2_d2p5_l6 | 0.872 | 1.214 | 2.062 | 2.827 | 3.366 | 3.755 | 4.218 | -23 | A |
+
+The same ratio at ss (3 V) and ff (3.6 V) is listed below.
+
+| Cell | ss -40 C | ss 25 C | ss 125 C | ff 25 C | ff 125 C |
+|---|---|---|---|---|---|
+| nelo_inv_lc_y0p5 | 0.748 | 0.869 | 1.087 | 0.357 | 0.854 |
+| nelo_inv_lc_y0p75 | 0.762 | 0.889 | 1.204 | 0.360 | 0.870 |
+| nelo_inv_lc_y1 | 0.778 | 0.909 | 1.320 | 0.362 | 0.886 |
+| nelo_inv_lc_y1p5 | 0.785 | 0.944 | 1.554 | 0.366 | 0.919 |
+| nelo_inv_lc_y2 | 0.792 | 0.971 | 1.786 | 0.369 | 0.950 |
+| nelo_inv_lc_y3 | 0.881 | 1.084 | 2.254 | 0.374 | 1.012 |
+| nelo_inv_lc_y4 | 0.928 | 1.150 | 2.718 | 0.377 | 1.073 |
+| nelo_inv_lci_u4p2_d2p5_l6 | 2.367 | 3.396 | 6.098 | 1.266 | 3.189 |
+
+The product is the mean leakage times the worst delay at tt and 25 C. A Y counts only where its mean-state ratio stays at or below 1 from -40 C to 85 C at tt. The rows of each Y are listed below.
+
+| Y | Leakage tt (pW) | Product (pW ns) | Worst ratio -40 to 85 C | In range |
+|---|---|---|---|---|
+| 0.5 | 0.278 | 0.216 | 0.851 | yes |
+| 0.75 | 0.28 | 0.171 | 0.870 | yes |
+| 1 | 0.283 | 0.149 | 0.889 | yes |
+| 1.5 | 0.286 | 0.124 | 0.926 | yes |
+| 2 | 0.289 | 0.115 | 0.961 | yes |
+| 3 | 0.298 | 0.112 | 1.034 | no |
+| 4 | 0.304 | 0.112 | 1.104 | no |
+
+The least product of this cell alone within the range is at Y = 2.
+
+The Iso-LCT search tried the LCT factors below. For each, the smallest pull-up factor that brings the rising delay within 3 % of the twin's was found, then the smallest pull-down factor for the falling delay, on a 0.05 grid. The search aims at 3 % so that the signed-off limit of 5 % keeps a margin.
 
 | LCT factor | Pull-up | Pull-down | Rise ratio | Fall ratio | Leakage tt (pW) | Result |
 |---|---|---|---|---|---|---|
 | 1 | | | | | | pull-up cannot meet the rising edge |
 | 1.5 | | | | | | pull-up cannot meet the rising edge |
 | 2 | | | | | | pull-up cannot meet the rising edge |
-| 3 | 5.6 | 2.45 | 1.048 | 1.050 | 1.17 | met |
-| 4 | 4.6 | 2.35 | 1.048 | 1.047 | 1.01 | met |
-| 6 | 4 | 2.4 | 1.050 | 1.046 | 0.961 | met |
+| 3 | | | | | | pull-up cannot meet the rising edge |
+| 4 | 4.65 | 2.4 | 1.024 | 1.024 | 1.06 | met |
+| 6 | 4.2 | 2.5 | 1.028 | 1.026 | 0.997 | met |
 
-The kept Iso-LCT variant is nelo_inv_lci_u4_d2p4_l6 (pull-up x4, pull-down x2.4, LCTs x6), from 132 drawn and extracted evaluations.
+The kept Iso-LCT variant is nelo_inv_lci_u4p2_d2p5_l6 (pull-up x4.2, pull-down x2.5, LCTs x6), from 92 drawn and extracted evaluations.
 
-At ss (3.0 V, 125 C) the state A shows the largest excess of the LECTOR cell over its twin. Its supply current splits by mechanism as below, in pA, from the operating point outputs of each device.
+At ss (3 V, 125 C) each variant is taken in the state where its leakage exceeds the twin's most, or falls short of it least. Its supply current splits by mechanism as below, in pA, from the operating-point outputs of each device, with the twin in the same state.
 
-| Cell | Supply | Channel | Junction | GIDL | Gate | Gmin |
-|---|---|---|---|---|---|---|
-| nelo_inv_lc_y1 | 46.5 | 20 | 26.4 | 0.00231 | 0 | 0.0021 |
-| nelo_inv_lc_y3 | 83.2 | 20.1 | 63.2 | 0.00264 | 0 | 0.00213 |
-| nelo_inv_1 | 32.4 | 21.8 | 10.5 | 0.0844 | 0 | 0.003 |
+| Cell | State | Supply | Channel | Junction, bottom | Junction, STI edge | Junction, gate edge | GIDL | Gate | Gmin |
+|---|---|---|---|---|---|---|---|---|---|
+| nelo_inv_lc_y0p5 | A | 37.3 | 20 | 0.0256 | 0.375 | 16.9 | 0.0021 | 0 | 0.00209 |
+| nelo_inv_lc_y0p75 | A | 41.9 | 20 | 0.0309 | 0.387 | 21.4 | 0.00222 | 0 | 0.0021 |
+| nelo_inv_lc_y1 | A | 46.5 | 20 | 0.0362 | 0.399 | 26 | 0.00231 | 0 | 0.0021 |
+| nelo_inv_lc_y1p5 | A | 55.7 | 20.1 | 0.0463 | 0.456 | 35.1 | 0.00244 | 0 | 0.00211 |
+| nelo_inv_lc_y2 | A | 64.8 | 20.1 | 0.0568 | 0.457 | 44.2 | 0.00253 | 0 | 0.00212 |
+| nelo_inv_lc_y3 | A | 83.2 | 20.1 | 0.0794 | 0.619 | 62.5 | 0.00264 | 0 | 0.00213 |
+| nelo_inv_lc_y4 | A | 102 | 20.1 | 0.1 | 0.677 | 80.7 | 0.0027 | 0 | 0.00213 |
+| nelo_inv_lci_u4p2_d2p5_l6 | A | 227 | 83.7 | 0.178 | 1.24 | 142 | 0.0102 | 0 | 0.00845 |
+| nelo_inv_1 | A | 32.4 | 21.8 | 0.0171 | 0.304 | 10.2 | 0.0844 | 0 | 0.003 |
+
+Against the twin, the junction current of nelo_inv_lc_y2 changes by +34.2 pA and its channel current by -1.72 pA, so junction leakage makes the difference, most of it at the gate edge of the diffusions. Against the twin, the junction current of nelo_inv_lci_u4p2_d2p5_l6 changes by +133 pA and its channel current by +61.9 pA, so junction leakage makes the difference, most of it at the gate edge of the diffusions.
+
+At tt (3.3 V, 125 C) each variant is taken in the state where its leakage exceeds the twin's most, or falls short of it least. Its supply current splits by mechanism as below, in pA, from the operating-point outputs of each device, with the twin in the same state.
+
+| Cell | State | Supply | Channel | Junction, bottom | Junction, STI edge | Junction, gate edge | GIDL | Gate | Gmin |
+|---|---|---|---|---|---|---|---|---|---|
+| nelo_inv_lc_y0p5 | A | 81.1 | 60.8 | 0.0278 | 0.408 | 19.6 | 0.181 | 0 | 0.00236 |
+| nelo_inv_lc_y0p75 | A | 86.4 | 60.9 | 0.0335 | 0.421 | 24.9 | 0.187 | 0 | 0.00237 |
+| nelo_inv_lc_y1 | A | 91.8 | 60.9 | 0.0393 | 0.434 | 30.2 | 0.192 | 0 | 0.00237 |
+| nelo_inv_lc_y1p5 | A | 103 | 61 | 0.0503 | 0.498 | 40.8 | 0.199 | 0 | 0.00239 |
+| nelo_inv_lc_y2 | A | 113 | 61 | 0.0616 | 0.499 | 51.3 | 0.203 | 0 | 0.00239 |
+| nelo_inv_lc_y3 | A | 135 | 61.1 | 0.0862 | 0.673 | 72.5 | 0.21 | 0 | 0.0024 |
+| nelo_inv_lc_y4 | A | 156 | 61.1 | 0.109 | 0.739 | 93.6 | 0.214 | 0 | 0.00241 |
+| nelo_inv_lci_u4p2_d2p5_l6 | A | 421 | 254 | 0.193 | 1.36 | 165 | 0.831 | 0 | 0.00954 |
+| nelo_inv_1 | A | 80.4 | 66.5 | 0.0185 | 0.329 | 11.8 | 1.75 | 0 | 0.0033 |
+
+Against the twin, the junction current of nelo_inv_lc_y2 changes by +39.8 pA and its channel current by -5.47 pA, so junction leakage makes the difference, most of it at the gate edge of the diffusions. Against the twin, the junction current of nelo_inv_lci_u4p2_d2p5_l6 changes by +154 pA and its channel current by +187 pA, so channel leakage makes the difference.
+
+![leakage against temperature](leakage_temperature_inv.svg)
 
 ## 2. nand2
 
@@ -58,59 +129,133 @@ The variants of nelo_nand2_lc_1 and its twin nelo_nand2_1 are listed below. Dela
 | Cell | Sites | Rise tt | Fall tt | Rise ss | Fall ss | Slew rise tt | 90 % rise tt | Cin (fF) | Leakage tt | Ratio tt | Leakage ss | Ratio ss |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | nelo_nand2_1 | 5 | 199 | 162 | 259 | 224 | 216 | 373 | 5.89 | 0.535 | 1.000 | 63.1 | 1.000 |
+| nelo_nand2_lc_y0p5 | 7 | 925 | 370 | 1259 | 605 | 3643 | 5773 | 5.68 | 0.34 | 0.635 | 62.2 | 0.985 |
+| nelo_nand2_lc_y0p75 | 7 | 723 | 305 | 964 | 499 | 2629 | 4110 | 5.74 | 0.343 | 0.640 | 65.8 | 1.042 |
 | nelo_nand2_lc_y1 | 7 | 613 | 278 | 836 | 451 | 2120 | 3240 | 5.81 | 0.345 | 0.645 | 69.3 | 1.098 |
 | nelo_nand2_lc_y1p5 | 9 | 502 | 253 | 705 | 404 | 1527 | 2318 | 5.74 | 0.349 | 0.651 | 76.4 | 1.210 |
 | nelo_nand2_lc_y2 | 9 | 462 | 245 | 654 | 389 | 1302 | 1924 | 5.81 | 0.352 | 0.657 | 83.4 | 1.320 |
 | nelo_nand2_lc_y3 | 11 | 432 | 244 | 618 | 387 | 1083 | 1598 | 5.72 | 0.363 | 0.679 | 97.5 | 1.544 |
 | nelo_nand2_lc_y4 | 13 | 424 | 248 | 610 | 391 | 954 | 1400 | 5.79 | 0.368 | 0.689 | 111 | 1.765 |
-| nelo_nand2_lci_u5p85_d2p3_l4 | 33 | 209 | 167 | 290 | 260 | 598 | 878 | 25.08 | 1.37 | 2.551 | 332 | 5.253 |
+| nelo_nand2_lci_u5p15_d2p45_l6 | 33 | 205 | 163 | 285 | 253 | 498 | 739 | 21.88 | 1.3 | 2.427 | 332 | 5.260 |
 
-The Y choice is the least product of mean leakage and worst delay at tt among the variants that leak less than the twin at tt. The products are listed below.
+The mean-state leakage at tt (3.3 V) of the twin and of every variant is listed below in pW against temperature, beside the nearest kit cell sg13g2_nand2_1 at its own 1.2 V. Each figure is the mean of one DC operating point per input state.
 
-| Y | Leakage tt (pW) | Product (pW ns) | Below twin |
-|---|---|---|---|
-| 1 | 0.345 | 0.212 | yes |
-| 1.5 | 0.349 | 0.175 | yes |
-| 2 | 0.352 | 0.163 | yes |
-| 3 | 0.363 | 0.157 | yes |
-| 4 | 0.368 | 0.156 | yes |
+| Cell | -40 C | 0 C | 25 C | 55 C | 85 C | 105 C | 125 C |
+|---|---|---|---|---|---|---|---|
+| sg13g2_nand2_1 | 25.3 | 41.7 | 73.7 | 195 | 588 | 1224 | 2493 |
+| nelo_nand2_1 | 0.0371 | 0.134 | 0.535 | 3.62 | 22.8 | 71.3 | 208 |
+| nelo_nand2_lc_y0p5 | 0.0115 | 0.0541 | 0.34 | 2.91 | 19.9 | 64 | 192 |
+| nelo_nand2_lc_y0p75 | 0.0117 | 0.055 | 0.343 | 2.93 | 20.1 | 65.1 | 196 |
+| nelo_nand2_lc_y1 | 0.0119 | 0.0558 | 0.345 | 2.94 | 20.3 | 66.2 | 201 |
+| nelo_nand2_lc_y1p5 | 0.012 | 0.0568 | 0.349 | 2.98 | 20.7 | 68.3 | 210 |
+| nelo_nand2_lc_y2 | 0.0122 | 0.0576 | 0.352 | 3.01 | 21.1 | 70.3 | 219 |
+| nelo_nand2_lc_y3 | 0.0133 | 0.062 | 0.363 | 3.08 | 21.9 | 74.3 | 238 |
+| nelo_nand2_lc_y4 | 0.0136 | 0.0634 | 0.368 | 3.13 | 22.7 | 78.3 | 256 |
+| nelo_nand2_lci_u5p15_d2p45_l6 | 0.0459 | 0.207 | 1.3 | 11.6 | 83.4 | 279 | 873 |
 
-The least product of this cell alone is at Y = 4.
+Each variant's ratio to the twin is listed below. The crossing is the temperature at which the ratio passes 1, with its log interpolated linearly in temperature, and the hot state is the input state whose leakage exceeds the twin's most at 125 C.
 
-The Iso-LCT search tried the LCT factors below. For each, the smallest pull-up factor that brings the rising delay within 5 % of the twin's was found, then the smallest pull-down factor for the falling delay, on a 0.05 grid.
+| Cell | -40 C | 0 C | 25 C | 55 C | 85 C | 105 C | 125 C | Crossing (C) | Hot state |
+|---|---|---|---|---|---|---|---|---|---|
+| nelo_nand2_lc_y0p5 | 0.310 | 0.403 | 0.635 | 0.802 | 0.870 | 0.898 | 0.921 | none in range | A&!B |
+| nelo_nand2_lc_y0p75 | 0.316 | 0.409 | 0.640 | 0.807 | 0.880 | 0.913 | 0.944 | none in range | A&!B |
+| nelo_nand2_lc_y1 | 0.321 | 0.416 | 0.645 | 0.813 | 0.890 | 0.928 | 0.966 | none in range | A&B |
+| nelo_nand2_lc_y1p5 | 0.324 | 0.423 | 0.651 | 0.822 | 0.908 | 0.957 | 1.011 | 121 | A&B |
+| nelo_nand2_lc_y2 | 0.329 | 0.429 | 0.657 | 0.829 | 0.925 | 0.985 | 1.054 | 109 | A&B |
+| nelo_nand2_lc_y3 | 0.358 | 0.462 | 0.679 | 0.849 | 0.961 | 1.042 | 1.141 | 95 | A&B |
+| nelo_nand2_lc_y4 | 0.366 | 0.472 | 0.689 | 0.864 | 0.994 | 1.097 | 1.228 | 86 | A&B |
+| nelo_nand2_lci_u5p15_d2p45_l6 | 1.235 | 1.541 | 2.427 | 3.197 | 3.653 | 3.916 | 4.193 | none in range | A&B |
+
+The same ratio at ss (3 V) and ff (3.6 V) is listed below.
+
+| Cell | ss -40 C | ss 25 C | ss 125 C | ff 25 C | ff 125 C |
+|---|---|---|---|---|---|
+| nelo_nand2_lc_y0p5 | 0.796 | 0.907 | 0.985 | 0.401 | 0.882 |
+| nelo_nand2_lc_y0p75 | 0.816 | 0.930 | 1.042 | 0.404 | 0.890 |
+| nelo_nand2_lc_y1 | 0.834 | 0.951 | 1.098 | 0.406 | 0.898 |
+| nelo_nand2_lc_y1p5 | 0.839 | 0.978 | 1.210 | 0.410 | 0.914 |
+| nelo_nand2_lc_y2 | 0.850 | 1.001 | 1.320 | 0.413 | 0.929 |
+| nelo_nand2_lc_y3 | 0.955 | 1.133 | 1.544 | 0.417 | 0.958 |
+| nelo_nand2_lc_y4 | 0.978 | 1.183 | 1.765 | 0.420 | 0.987 |
+| nelo_nand2_lci_u5p15_d2p45_l6 | 3.110 | 3.843 | 5.260 | 1.535 | 3.549 |
+
+The product is the mean leakage times the worst delay at tt and 25 C. A Y counts only where its mean-state ratio stays at or below 1 from -40 C to 85 C at tt. The rows of each Y are listed below.
+
+| Y | Leakage tt (pW) | Product (pW ns) | Worst ratio -40 to 85 C | In range |
+|---|---|---|---|---|
+| 0.5 | 0.34 | 0.314 | 0.870 | yes |
+| 0.75 | 0.343 | 0.248 | 0.880 | yes |
+| 1 | 0.345 | 0.212 | 0.890 | yes |
+| 1.5 | 0.349 | 0.175 | 0.908 | yes |
+| 2 | 0.352 | 0.163 | 0.925 | yes |
+| 3 | 0.363 | 0.157 | 0.961 | yes |
+| 4 | 0.368 | 0.156 | 0.994 | yes |
+
+The least product of this cell alone within the range is at Y = 4.
+
+The Iso-LCT search tried the LCT factors below. For each, the smallest pull-up factor that brings the rising delay within 3 % of the twin's was found, then the smallest pull-down factor for the falling delay, on a 0.05 grid. The search aims at 3 % so that the signed-off limit of 5 % keeps a margin.
 
 | LCT factor | Pull-up | Pull-down | Rise ratio | Fall ratio | Leakage tt (pW) | Result |
 |---|---|---|---|---|---|---|
 | 1 | | | | | | pull-up cannot meet the rising edge |
 | 1.5 | | | | | | pull-up cannot meet the rising edge |
 | 2 | | | | | | pull-up cannot meet the rising edge |
-| 3 | | | | | | a variant failed: nelo_nand2_lci_u6_d6_l3 cannot be routed: no room for a gate contact of B in column 8 |
-| 4 | 5.85 | 2.3 | 1.049 | 1.047 | 1.37 | met |
-| 6 | | | | | | a variant failed: Metal1 gap of N2 in nelo_nand2_lci_u4p25_d2p35_l6 cannot be filled |
+| 3 | | | | | | pull-up cannot meet the rising edge |
+| 4 | | | | | | pull-up cannot meet the rising edge |
+| 6 | 5.15 | 2.45 | 1.030 | 1.027 | 1.3 | met |
 
-The kept Iso-LCT variant is nelo_nand2_lci_u5p85_d2p3_l4 (pull-up x5.85, pull-down x2.3, LCTs x4), from 65 drawn and extracted evaluations.
+The kept Iso-LCT variant is nelo_nand2_lci_u5p15_d2p45_l6 (pull-up x5.15, pull-down x2.45, LCTs x6), from 66 drawn and extracted evaluations.
 
-At ss (3.0 V, 125 C) the state A&B shows the largest excess of the LECTOR cell over its twin. Its supply current splits by mechanism as below, in pA, from the operating point outputs of each device.
+At ss (3 V, 125 C) each variant is taken in the state where its leakage exceeds the twin's most, or falls short of it least. Its supply current splits by mechanism as below, in pA, from the operating-point outputs of each device, with the twin in the same state.
 
-| Cell | Supply | Channel | Junction | GIDL | Gate | Gmin |
-|---|---|---|---|---|---|---|
-| nelo_nand2_lc_y1 | 74.4 | 40 | 34.4 | 0.00416 | 0 | 0.00417 |
-| nelo_nand2_lc_y4 | 130 | 40.1 | 89.5 | 0.00505 | 0 | 0.00424 |
-| nelo_nand2_1 | 64.3 | 43.6 | 20.6 | 0.169 | 0 | 0.006 |
+| Cell | State | Supply | Channel | Junction, bottom | Junction, STI edge | Junction, gate edge | GIDL | Gate | Gmin |
+|---|---|---|---|---|---|---|---|---|---|
+| nelo_nand2_lc_y0p5 | A&B | 65.1 | 39.9 | 0.039 | 0.608 | 24.5 | 0.00373 | 0 | 0.00413 |
+| nelo_nand2_lc_y0p75 | A&B | 69.8 | 40 | 0.0443 | 0.622 | 29.1 | 0.00398 | 0 | 0.00415 |
+| nelo_nand2_lc_y1 | A&B | 74.4 | 40 | 0.0496 | 0.635 | 33.7 | 0.00416 | 0 | 0.00417 |
+| nelo_nand2_lc_y1p5 | A&B | 83.6 | 40.1 | 0.0598 | 0.691 | 42.8 | 0.00444 | 0 | 0.00419 |
+| nelo_nand2_lc_y2 | A&B | 92.8 | 40.1 | 0.0703 | 0.692 | 52 | 0.00462 | 0 | 0.00421 |
+| nelo_nand2_lc_y3 | A&B | 111 | 40.1 | 0.093 | 0.856 | 70.2 | 0.00488 | 0 | 0.00423 |
+| nelo_nand2_lc_y4 | A&B | 130 | 40.1 | 0.114 | 0.914 | 88.4 | 0.00505 | 0 | 0.00424 |
+| nelo_nand2_lci_u5p15_d2p45_l6 | A&B | 396 | 205 | 0.235 | 1.52 | 189 | 0.022 | 0 | 0.0209 |
+| nelo_nand2_1 | A&B | 64.3 | 43.6 | 0.0239 | 0.122 | 20.5 | 0.169 | 0 | 0.006 |
+
+Against the twin, the junction current of nelo_nand2_lc_y2 changes by +32.1 pA and its channel current by -3.5 pA, so junction leakage makes the difference, most of it at the gate edge of the diffusions. Against the twin, the junction current of nelo_nand2_lci_u5p15_d2p45_l6 changes by +170 pA and its channel current by +162 pA, so junction leakage makes the difference, most of it at the gate edge of the diffusions.
+
+At tt (3.3 V, 125 C) each variant is taken in the state where its leakage exceeds the twin's most, or falls short of it least. Its supply current splits by mechanism as below, in pA, from the operating-point outputs of each device, with the twin in the same state.
+
+| Cell | State | Supply | Channel | Junction, bottom | Junction, STI edge | Junction, gate edge | GIDL | Gate | Gmin |
+|---|---|---|---|---|---|---|---|---|---|
+| nelo_nand2_lc_y0p5 | A&!B | 35.5 | 35.5 | 0 | 0 | 0 | 0 | 0 | 0 |
+| nelo_nand2_lc_y0p75 | A&!B | 35.6 | 35.6 | 0 | 0 | 0 | 0 | 0 | 0 |
+| nelo_nand2_lc_y1 | A&B | 162 | 122 | 0.0539 | 0.691 | 39.2 | 0.359 | 0 | 0.0047 |
+| nelo_nand2_lc_y1p5 | A&B | 173 | 122 | 0.065 | 0.755 | 49.8 | 0.374 | 0 | 0.00473 |
+| nelo_nand2_lc_y2 | A&B | 183 | 122 | 0.0763 | 0.757 | 60.4 | 0.383 | 0 | 0.00475 |
+| nelo_nand2_lc_y3 | A&B | 205 | 122 | 0.101 | 0.933 | 81.5 | 0.397 | 0 | 0.00477 |
+| nelo_nand2_lc_y4 | A&B | 226 | 122 | 0.123 | 0.998 | 103 | 0.407 | 0 | 0.00479 |
+| nelo_nand2_lci_u5p15_d2p45_l6 | A&B | 847 | 623 | 0.255 | 1.66 | 220 | 1.88 | 0 | 0.0236 |
+| nelo_nand2_1 | A&!B | 36 | 36 | 0 | 0 | 0 | 0 | 0 | 0 |
+| nelo_nand2_1 | A&B | 160 | 133 | 0.0259 | 0.133 | 23.5 | 3.49 | 0 | 0.0066 |
+
+Against the twin, the junction current of nelo_nand2_lc_y2 changes by +37.6 pA and its channel current by -11.2 pA, so junction leakage makes the difference, most of it at the gate edge of the diffusions. Against the twin, the junction current of nelo_nand2_lci_u5p15_d2p45_l6 changes by +198 pA and its channel current by +490 pA, so channel leakage makes the difference.
+
+![leakage against temperature](leakage_temperature_nand2.svg)
 
 ## 3. Library Y
 
-Every LECTOR cell of the library takes one Y. Each Y that leaks less than the twin in every base cell is scored by the sum, over the base cells, of its product over that cell's least product. Scores within 1 % of the best count as equal, and the smallest such Y is taken, because it gives the smallest cell and the least leakage. The scores are listed below.
+Every LECTOR cell of the library takes one Y. Only a Y whose mean-state leakage stays at or below the twin's at tt from -40 C to 85 C in every base cell counts, because always-on logic beside RF and analog blocks runs warm. Each such Y is scored by the sum, over the base cells, of its leakage-delay product at tt and 25 C over that cell's least product among such Ys. Scores within 1 % of the best count as equal, and the smallest such Y is taken, because it gives the smallest cell and the least leakage. The worst ratio over the range and the score of each Y are listed below.
 
-| Y | Score |
-|---|---|
-| 1 | 2.6876 |
-| 1.5 | 2.2351 |
-| 2 | 2.0740 |
-| 3 | 2.0042 |
-| 4 | 2.0035 |
+| Y | Worst ratio | Score |
+|---|---|---|
+| 0.5 | 0.870 | 3.8078 |
+| 0.75 | 0.880 | 3.0122 |
+| 1 | 0.890 | 2.5917 |
+| 1.5 | 0.926 | 2.1554 |
+| 2 | 0.961 | 2.0000 |
+| 3 | 1.034 |  |
+| 4 | 1.104 |  |
 
-The library's Y is 3.
+The library's Y is 2.
 
 ## 4. Saving against the paper
 
@@ -118,18 +263,22 @@ The table sets the measured mean-state saving of every variant over its twin bes
 
 | Cell | Saving tt (%) | Saving ss (%) | Paper (%) |
 |---|---|---|---|
+| nelo_inv_lc_y0p5 | 42.5 | -8.7 | 79.4 |
+| nelo_inv_lc_y0p75 | 42.0 | -20.4 | 79.4 |
 | nelo_inv_lc_y1 | 41.5 | -32.0 | 79.4 |
 | nelo_inv_lc_y1p5 | 40.8 | -55.4 | 79.4 |
 | nelo_inv_lc_y2 | 40.2 | -78.6 | 79.4 |
 | nelo_inv_lc_y3 | 38.3 | -125.4 | 79.4 |
 | nelo_inv_lc_y4 | 37.1 | -171.8 | 79.4 |
-| nelo_inv_lci_u4_d2p4_l6 | -98.7 | -495.8 | 79.4 |
+| nelo_inv_lci_u4p2_d2p5_l6 | -106.2 | -509.8 | 79.4 |
+| nelo_nand2_lc_y0p5 | 36.5 | 1.5 | 79.4 |
+| nelo_nand2_lc_y0p75 | 36.0 | -4.2 | 79.4 |
 | nelo_nand2_lc_y1 | 35.5 | -9.8 | 79.4 |
 | nelo_nand2_lc_y1p5 | 34.9 | -21.0 | 79.4 |
 | nelo_nand2_lc_y2 | 34.3 | -32.0 | 79.4 |
 | nelo_nand2_lc_y3 | 32.1 | -54.4 | 79.4 |
 | nelo_nand2_lc_y4 | 31.1 | -76.5 | 79.4 |
-| nelo_nand2_lci_u5p85_d2p3_l4 | -155.1 | -425.3 | 79.4 |
+| nelo_nand2_lci_u5p15_d2p45_l6 | -142.7 | -426.0 | 79.4 |
 
 The plot below sets the mean-state leakage at tt against the worst delay of every variant and twin.
 
@@ -137,9 +286,9 @@ The plot below sets the mean-state leakage at tt against the worst delay of ever
 
 ## 5. Runs
 
-The figures come from the runs below, made by `make sizing`, each base cell in its own process.
+The figures come from the runs below, each base cell in its own process as `make sizing` runs them, all on commit 218fc9d.
 
-| Command | Commit | Wall time (s) |
-|---|---|---|
-| `study/sizing/run.py --workers 4 --bases inv --out build/sizing/inv` | 2364431 | 1373 |
-| `study/sizing/run.py --workers 4 --bases nand2 --out build/sizing/nand2` | 2364431 | 1359 |
+| Command | Wall time (s) |
+|---|---|
+| `study/sizing/run.py --bases inv --out build/sizing/inv --workers 4` | 397 |
+| `study/sizing/run.py --bases nand2 --out build/sizing/nand2 --workers 4` | 495 |
