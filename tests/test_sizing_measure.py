@@ -91,6 +91,14 @@ def test_config_names_the_variants(tmp_path):
     text = measure.config_text(["nelo_inv_lc_y2"], ROOT / "build" / "sizing")
     assert 'cells     = ["nelo_inv_lc_y2"]' in text
     assert 'layout    = "build/sizing/gds/{cell}.gds"' in text
+    assert 'tap       = "nelo_tap"' in text
+
+
+def test_kit_config_names_the_kit_library():
+    text = measure.kit_config_text(["sg13g2_inv_1"])
+    assert 'cells     = ["sg13g2_inv_1"]' in text
+    assert 'schematic = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/' in text
+    assert "tap" not in text
 
 
 # ------------------------------------------------------------- end to end ---
