@@ -3,9 +3,9 @@
 # ----------------------------------------------------------------------------
 
 CELLS   := nelo_inv_1 nelo_inv_lc_1 nelo_inv_lci_1 nelo_nand2_1 nelo_nand2_lc_1 \
-           nelo_nand2_lci_1 nelo_dlhq_1 nelo_tap
-LOGIC   := nelo_inv_1 nelo_inv_lc_1 nelo_inv_lci_1 nelo_nand2_1 nelo_nand2_lc_1 nelo_nand2_lci_1
-# nelo_dlhq_1 is drawn and signed off as layout; its characterisation is still to come
+           nelo_nand2_lci_1 nelo_dlhq_1 nelo_dlhq_lc_1 nelo_tap
+LOGIC   := nelo_inv_1 nelo_inv_lc_1 nelo_inv_lci_1 nelo_nand2_1 nelo_nand2_lc_1 nelo_nand2_lci_1 \
+           nelo_dlhq_1 nelo_dlhq_lc_1
 MODELLED := $(LOGIC) nelo_tap
 CENTRAL := $(MODELLED)
 CORNERS := tt_3p30V_25C ss_3p00V_125C
@@ -80,7 +80,8 @@ $(NETLIST) &: $(GDS) cells/*.cdl signoff/central.toml
 char: $(BUILD)/char/summary.json
 
 $(BUILD)/char/summary.json: $(GDS) cells/*.cdl cells/cells.toml char/characterise.py \
-                            char/benches.py char/spice.py char/library.py .spiceinit | $(PYTHON)
+                            char/benches.py char/spice.py char/library.py char/sequential.py \
+                            char/search.py .spiceinit | $(PYTHON)
 	$(PYTHON) char/characterise.py $(LOGIC) --config signoff/central.toml
 
 liberty: $(LIB) $(LIB_CENTRAL)
@@ -105,7 +106,8 @@ $(STAGE): $(LIB) $(NETLIST) cells/cells.toml views/twostage.py char/benches.py c
 temperature: $(SWEEP)
 
 $(SWEEP): $(NETLIST) cells/cells.toml char/temperature.py char/benches.py char/spice.py \
-         char/characterise.py char/library.py signoff/nelo.limits.toml .spiceinit | $(PYTHON)
+         char/characterise.py char/library.py char/sequential.py signoff/nelo.limits.toml \
+         .spiceinit | $(PYTHON)
 	$(PYTHON) char/temperature.py --extracted $(BUILD)/extracted --out $@
 
 # Characterisation report, committed as doc/characterisation.md from a run

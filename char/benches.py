@@ -99,7 +99,7 @@ def ramp_time(slew):
     return slew / (SLEW_HIGH - SLEW_LOW)
 
 
-def arc_deck(cell, netlist, corner, arc, point, stop):
+def arc_deck(cell, netlist, corner, arc, point, stop, extra=()):
     vdd = corner.vdd
     start, end = (0.0, vdd) if point.input_edge == "rise" else (vdd, 0.0)
     ramp = ramp_time(point.slew)
@@ -111,6 +111,7 @@ def arc_deck(cell, netlist, corner, arc, point, stop):
     for pin, value in arc.side:
         lines.append(f"V{pin} {pin} 0 {vdd * value:g}")
     lines.append(instance(cell))
+    lines += list(extra)
     lines.append(f"CLOAD {arc.output} 0 {point.load:.6g}")
     step = min(ramp / STEPS_PER_RAMP, stop / STEPS_PER_RUN)
     lines += transient(step, stop, arc_columns(arc))
@@ -178,12 +179,16 @@ def arc_figures(wave, corner, arc, point):
     }
 
 
-def run_arc(folder, cell, netlist, corner, arc, point):
-    """One grid point, rerun until the stop time is three times the 90 % point."""
+def run_arc(folder, cell, netlist, corner, arc, point, extra=()):
+    """One grid point, rerun until the stop time is three times the 90 % point.
+
+    extra holds deck lines after the instance, such as the initial state of
+    a latch.
+    """
     stop = EDGE_START + STOP_SPAN * (ramp_time(point.slew) + 1e-9 + point.load * 2e5)
     seconds = 0.0
     for attempt in range(1, ATTEMPTS + 1):
-        deck = arc_deck(cell, netlist, corner, arc, point, stop)
+        deck = arc_deck(cell, netlist, corner, arc, point, stop, extra)
         (pathlib.Path(folder) / "wave.txt").unlink(missing_ok=True)
         _, _, used = spice.run(folder, deck)
         seconds += used

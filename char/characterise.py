@@ -12,7 +12,7 @@ import time
 if __package__ in (None, ""):
     sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from char import benches, library, spice
+from char import benches, library, sequential, spice
 from char import liberty as grid
 
 ROOT = library.ROOT
@@ -58,6 +58,8 @@ def netlist(folder, cell):
 
 def jobs_of(cell, corner):
     """Every simulation of one cell at one corner, as plain tuples."""
+    if cell.sequential:
+        return latch_jobs(cell, corner)
     jobs = []
     for index, arc in enumerate(cell.arcs()):
         for edge in ("rise", "fall"):
@@ -68,6 +70,36 @@ def jobs_of(cell, corner):
     for vector in library.states(cell.inputs):
         jobs.append(("leakage", corner.name, cell.name, tuple(vector.items())))
     return jobs
+
+
+def latch_jobs(cell, corner):
+    """D and GATE arcs, setup, hold and pulse width, and every stored state."""
+    jobs = []
+    for pin in (cell.latch["data_in"], cell.latch["enable"]):
+        for edge in ("rise", "fall"):
+            for slew_index in range(len(grid.LATCH_SLEWS)):
+                for load_index in range(len(grid.LATCH_LOADS)):
+                    jobs.append(("latch_arc", corner.name, cell.name,
+                                 (pin, edge, slew_index, load_index)))
+    for kind in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            for data_index in range(len(grid.CONSTRAINT_SLEWS)):
+                for gate_index in range(len(grid.CONSTRAINT_SLEWS)):
+                    jobs.append(("check", corner.name, cell.name,
+                                 (kind, edge, data_index, gate_index)))
+    for edge in ("rise", "fall"):
+        for gate_index in range(len(grid.CONSTRAINT_SLEWS)):
+            jobs.append(("check", corner.name, cell.name, ("width", edge, gate_index, gate_index)))
+    jobs.append(("closing", corner.name, cell.name, (grid.REFERENCE_SLEW,)))
+    for state in cell.states():
+        jobs.append(("state", corner.name, cell.name, tuple(state.items())))
+    return jobs
+
+
+def check_of(detail):
+    kind, edge, data_index, gate_index = detail
+    return sequential.Check(kind, edge, grid.CONSTRAINT_SLEWS[data_index] * 1e-9,
+                            grid.CONSTRAINT_SLEWS[gate_index] * 1e-9)
 
 
 WORKER = {}
@@ -92,10 +124,25 @@ def run_job(job):
                                      grid.LOADS[load_index] * 1e-12,
                                      edge, arc.output_edge(edge))
             return job, benches.run_arc(folder, cell, netlist_path, corner, arc, point), None
+        if kind == "latch_arc":
+            pin, edge, slew_index, load_index = detail
+            return job, sequential.run_latch_arc(
+                folder, cell, netlist_path, corner, pin, edge,
+                grid.LATCH_SLEWS[slew_index] * 1e-9, grid.LATCH_LOADS[load_index] * 1e-12), None
+        if kind == "check":
+            return job, sequential.run_check(folder, cell, netlist_path, corner,
+                                             check_of(detail)), None
+        if kind == "closing":
+            return job, sequential.run_closing_charge(
+                folder, cell, netlist_path, corner, grid.SLEWS[detail[0]] * 1e-9), None
+        if kind == "state":
+            power, seconds = sequential.run_state(folder, cell, netlist_path, corner,
+                                                  dict(detail))
+            return job, {"power": power, "seconds": seconds}, None
         power, seconds = benches.run_leakage(folder, cell, netlist_path, corner, dict(detail))
         return job, {"power": power, "seconds": seconds}, None
-    except (benches.BenchError, spice.SpiceError) as error:
-        return job, None, str(error)
+    except (benches.BenchError, spice.SpiceError, sequential.SequentialError) as error:
+        return job, None, f"{cell_name} {corner_name} {kind} {detail}: {error}"
 
 
 def run_jobs(jobs, cells, corners, netlists, folder, workers):
@@ -105,15 +152,20 @@ def run_jobs(jobs, cells, corners, netlists, folder, workers):
 
 # --------------------------------------------------------------- results ---
 
+ARC_TABLES = ("delay", "transition", "settle", "energy", "capacitance", "stop", "attempts")
+
+
 def collect(cell, corner, netlist_path, results):
     """Tables of one cell at one corner from the finished jobs."""
+    if cell.sequential:
+        return collect_latch(cell, corner, netlist_path, results)
     record = {"cell": cell.name, "corner": corner.name, "process": corner.process,
               "vdd": corner.vdd, "temp": corner.temp,
               "netlist": str(pathlib.Path(netlist_path).relative_to(ROOT)),
               "slews_ns": list(grid.SLEWS), "loads_pf": list(grid.LOADS),
               "arcs": [], "leakage": [], "seconds": {"arcs": 0.0, "leakage": 0.0},
               "runs": {"arcs": 0, "leakage": 0}}
-    names = ("delay", "transition", "settle", "energy", "capacitance", "stop", "attempts")
+    names = ARC_TABLES
     for index, arc in enumerate(cell.arcs()):
         for edge in ("rise", "fall"):
             tables = {name: [[None] * len(grid.LOADS) for _ in grid.SLEWS] for name in names}
@@ -134,6 +186,66 @@ def collect(cell, corner, netlist_path, results):
         record["leakage"].append({"state": vector, "power": result["power"]})
         record["seconds"]["leakage"] += result["seconds"]
         record["runs"]["leakage"] += 1
+    return record
+
+
+def collect_latch(cell, corner, netlist_path, results):
+    """Arc tables, constraint tables and state leakage of one latch at one corner."""
+    record = {"cell": cell.name, "corner": corner.name, "process": corner.process,
+              "vdd": corner.vdd, "temp": corner.temp,
+              "netlist": str(pathlib.Path(netlist_path).relative_to(ROOT)),
+              "slews_ns": list(grid.LATCH_SLEWS), "loads_pf": list(grid.LATCH_LOADS),
+              "constraint_slews_ns": list(grid.CONSTRAINT_SLEWS),
+              "constraint_load_pf": sequential.CONSTRAINT_LOAD * 1e12,
+              "arcs": [], "constraints": [], "leakage": [],
+              "seconds": {"arcs": 0.0, "constraints": 0.0, "leakage": 0.0},
+              "runs": {"arcs": 0, "constraints": 0, "leakage": 0}}
+    size = range(len(grid.LATCH_SLEWS)), range(len(grid.LATCH_LOADS))
+    for pin in (cell.latch["data_in"], cell.latch["enable"]):
+        for edge in ("rise", "fall"):
+            tables = {name: [[None] * len(size[1]) for _ in size[0]] for name in ARC_TABLES}
+            for slew_index in size[0]:
+                for load_index in size[1]:
+                    result = results[("latch_arc", corner.name, cell.name,
+                                      (pin, edge, slew_index, load_index))]
+                    for name in ARC_TABLES:
+                        tables[name][slew_index][load_index] = result[name]
+                    record["seconds"]["arcs"] += result["seconds"]
+                    record["runs"]["arcs"] += 1
+            gate = pin == cell.latch["enable"]
+            record["arcs"].append({"output": cell.latch_output, "pin": pin,
+                                   "timing_type": "rising_edge" if gate else "combinational",
+                                   "input_edge": "rise" if gate else edge,
+                                   "output_edge": edge, "tables": tables})
+    constraint = range(len(grid.CONSTRAINT_SLEWS))
+    for kind in ("setup", "hold", "width"):
+        for edge in ("rise", "fall"):
+            values = [[None] * len(constraint) for _ in constraint]
+            runs = [[None] * len(constraint) for _ in constraint]
+            for data_index in constraint:
+                for gate_index in constraint:
+                    if kind == "width" and data_index != gate_index:
+                        continue
+                    result = results[("check", corner.name, cell.name,
+                                      (kind, edge, data_index, gate_index))]
+                    values[data_index][gate_index] = result["value"]
+                    runs[data_index][gate_index] = result["runs"]
+                    record["seconds"]["constraints"] += result["seconds"]
+                    record["runs"]["constraints"] += result["runs"]
+            if kind == "width":
+                values = [values[index][index] for index in constraint]
+                runs = [runs[index][index] for index in constraint]
+            record["constraints"].append({"kind": kind, "edge": edge, "values": values,
+                                          "runs": runs})
+    closing = results[("closing", corner.name, cell.name, (grid.REFERENCE_SLEW,))]
+    record["capacitance"] = {cell.latch["enable"]: {"fall": closing["capacitance"]}}
+    record["seconds"]["arcs"] += closing["seconds"]
+    record["runs"]["arcs"] += 1
+    for state in cell.states():
+        result = results[("state", corner.name, cell.name, tuple(state.items()))]
+        record["leakage"].append({"state": state, "power": result["power"]})
+        record["seconds"]["leakage"] += result["seconds"]
+        record["runs"]["leakage"] += 2
     return record
 
 

@@ -38,6 +38,16 @@ LOADS = (0.002, 0.006, 0.02, 0.05, 0.12)
 REFERENCE_SLEW = 2          # index of 0.3 ns
 REFERENCE_LOAD = 2          # index of 0.02 pF
 
+# Latches take their arcs on three of those slews and loads, which hold the
+# reference point, and their setup, hold and pulse width at the two ends of
+# the slew grid, because each constraint point is a search of about a dozen
+# runs.
+LATCH_SLEWS = (0.03, 0.3, 3.0)
+LATCH_LOADS = (0.002, 0.02, 0.12)
+CONSTRAINT_SLEWS = (0.03, 3.0)
+LATCH_REFERENCE = (LATCH_SLEWS.index(SLEWS[REFERENCE_SLEW]),
+                   LATCH_LOADS.index(LOADS[REFERENCE_LOAD]))
+
 
 class LibertyError(ValueError):
     pass
@@ -61,7 +71,7 @@ def greatest(tables):
             for i in range(shape[0])]
 
 
-def max_load(transitions):
+def max_load(transitions, loads=LOADS):
     """Load at which the slowest output transition reaches the top slew, pF.
 
     The crossing is interpolated linearly between grid loads and rounded down
@@ -69,14 +79,16 @@ def max_load(transitions):
     """
     table = greatest(transitions)
     top = SLEWS[-1] * 1e-9
-    limit = LOADS[-1]
+    limit = loads[-1]
     for row in table:
+        if len(row) != len(loads):
+            raise LibertyError("transition table does not match the load grid")
         if row[0] > top:
             raise LibertyError("output transition runs past the slew grid at the least load")
-        for j in range(1, len(LOADS)):
+        for j in range(1, len(loads)):
             if row[j] > top:
                 share = (top - row[j - 1]) / (row[j] - row[j - 1])
-                limit = min(limit, LOADS[j - 1] + share * (LOADS[j] - LOADS[j - 1]))
+                limit = min(limit, loads[j - 1] + share * (loads[j] - loads[j - 1]))
                 break
     return math.floor(limit * 1e4 + 1e-9) / 1e4
 
@@ -109,7 +121,12 @@ def read_record(folder, corner, cell):
             raise LibertyError(f"{path}: no {key}")
     if record["cell"] != cell or record["corner"] != corner:
         raise LibertyError(f"{path}: holds {record['cell']} at {record['corner']}")
-    if tuple(record["slews_ns"]) != SLEWS or tuple(record["loads_pf"]) != LOADS:
+    grid = (SLEWS, LOADS)
+    if "constraints" in record:
+        grid = (LATCH_SLEWS, LATCH_LOADS)
+        if tuple(record.get("constraint_slews_ns", ())) != CONSTRAINT_SLEWS:
+            raise LibertyError(f"{path}: constraints made on another grid")
+    if tuple(record["slews_ns"]) != grid[0] or tuple(record["loads_pf"]) != grid[1]:
         raise LibertyError(f"{path}: made on another grid")
     return record
 
@@ -170,23 +187,128 @@ def liberty_function(function):
 
 
 def leakage_groups(cell, record):
-    """One leakage_power group per input state, in pW, with its when condition."""
+    """One leakage_power group per static state, in pW, with its when condition.
+
+    A latch's states name its output as well, which carries the stored value.
+    """
+    names = sorted(cell.inputs + ([cell.latch_output] if cell.sequential else []))
     states = []
     for entry in record["leakage"]:
         vector = {pin: int(value) for pin, value in entry["state"].items()}
-        if sorted(vector) != sorted(cell.inputs):
-            raise LibertyError(f"{cell.name}: leakage state {vector} does not name every input")
+        if sorted(vector) != names:
+            raise LibertyError(f"{cell.name}: leakage state {vector} does not name "
+                               f"exactly {', '.join(names)}")
         states.append({"when": library.when(vector), "value": number(entry["power"] * 1e12)})
-    expected = 2 ** len(cell.inputs)
-    if len(states) != expected or len({state["when"] for state in states}) != expected:
-        raise LibertyError(f"{cell.name}: {len(states)} leakage states, expected {expected}")
+    wanted = {library.when(state) for state in cell.states()}
+    found = [state["when"] for state in states]
+    if len(found) != len(wanted) or set(found) != wanted:
+        raise LibertyError(f"{cell.name}: leakage states {sorted(found)}, "
+                           f"expected {sorted(wanted)}")
     return states
 
 
+# ----------------------------------------------------------------- latch ---
+
+CONSTRAINT_TYPES = {"setup": "setup_falling", "hold": "hold_falling"}
+
+
+def latch_arcs(record, pin):
+    found = [arc for arc in record["arcs"] if arc["pin"] == pin]
+    edges = sorted(arc["output_edge"] for arc in found)
+    if edges != ["fall", "rise"]:
+        raise LibertyError(f"{record['cell']}: arcs from {pin} have output edges {edges}")
+    return {arc["output_edge"]: arc for arc in found}
+
+
+def latch_timing(record, pin, timing_type, sense):
+    arcs = latch_arcs(record, pin)
+    tables = []
+    for edge, delay, slew in (("rise", "cell_rise", "rise_transition"),
+                              ("fall", "cell_fall", "fall_transition")):
+        tables.append({"kind": delay, "rows": rows(arcs[edge]["tables"]["delay"], 1e9)})
+        tables.append({"kind": slew, "rows": rows(arcs[edge]["tables"]["transition"], 1e9)})
+    power = {"pin": pin, "tables": [
+        {"kind": f"{edge}_power", "rows": rows(arcs[edge]["tables"]["energy"], 1e12)}
+        for edge in ("rise", "fall")]}
+    return {"pin": pin, "sense": sense, "type": timing_type, "tables": tables}, power
+
+
+def latch_capacitance(record, pin, edge):
+    """Input capacitance of a latch pin at the reference point, pF."""
+    if "capacitance" in record and pin in record["capacitance"] \
+            and edge in record["capacitance"][pin]:
+        return record["capacitance"][pin][edge] * 1e12
+    slew, load = LATCH_REFERENCE
+    values = [arc["tables"]["capacitance"][slew][load] for arc in record["arcs"]
+              if arc["pin"] == pin and arc["input_edge"] == edge]
+    if not values:
+        raise LibertyError(f"{record['cell']}: no {edge} capacitance of {pin}")
+    return max(values) * 1e12
+
+
+def constraint_entry(record, kind, edge):
+    found = [entry for entry in record["constraints"]
+             if entry["kind"] == kind and entry["edge"] == edge]
+    if len(found) != 1:
+        raise LibertyError(f"{record['cell']}: {len(found)} {kind} tables for a {edge} edge")
+    values = found[0]["values"]
+    size = len(CONSTRAINT_SLEWS)
+    flat = values if kind == "width" else [value for row in values for value in row]
+    shape_ok = (len(values) == size and (kind == "width" or all(len(row) == size
+                                                                 for row in values)))
+    if not shape_ok or any(value is None or value != value for value in flat):
+        raise LibertyError(f"{record['cell']}: {kind} table for a {edge} edge is incomplete")
+    return values
+
+
+def latch_model(cell, record, model):
+    data, gate = cell.latch["data_in"], cell.latch["enable"]
+    output = cell.latch_output
+    model["latch"] = {"state": cell.latch["state"], "enable": gate, "data_in": data}
+    model["leakage"] = leakage_groups(cell, record)
+    model["leakage_mean"] = number(mean(entry["power"] for entry in record["leakage"]) * 1e12)
+
+    checks = []
+    for kind in ("setup", "hold"):
+        checks.append({"pin": gate, "type": CONSTRAINT_TYPES[kind], "tables": [
+            {"kind": f"{edge}_constraint",
+             "rows": rows(constraint_entry(record, kind, edge), 1e9)}
+            for edge in ("rise", "fall")]})
+    widths = [max(pair) for pair in zip(constraint_entry(record, "width", "rise"),
+                                        constraint_entry(record, "width", "fall"))]
+
+    model["inputs"] = []
+    for pin in cell.inputs:
+        rise = latch_capacitance(record, pin, "rise")
+        fall = latch_capacitance(record, pin, "fall")
+        entry = {"name": pin, "capacitance": number((rise + fall) / 2),
+                 "rise_capacitance": number(rise), "fall_capacitance": number(fall),
+                 "clock": pin == gate, "constraints": [], "width": None}
+        if pin == data:
+            entry["constraints"] = checks
+        if pin == gate:
+            entry["width"] = ", ".join(number(value * 1e9) for value in widths)
+        model["inputs"].append(entry)
+
+    data_timing, data_power = latch_timing(record, data, "combinational", "positive_unate")
+    gate_timing, gate_power = latch_timing(record, gate, "rising_edge", "non_unate")
+    limit = max_load([arc["tables"]["transition"] for arc in record["arcs"]], LATCH_LOADS)
+    model["outputs"] = [{"name": output, "function": cell.latch["state"],
+                         "max_capacitance": number(limit),
+                         "timing": [data_timing, gate_timing],
+                         "power": [data_power, gate_power]}]
+    if liberty_function(cell.functions[output]) != cell.latch["state"]:
+        raise LibertyError(f"{cell.name}: {output} must carry the state {cell.latch['state']}")
+    return model
+
+
 def cell_model(cell, record, area):
-    model = {"name": cell.name, "area": number(area), "physical": cell.physical}
+    model = {"name": cell.name, "area": number(area), "physical": cell.physical,
+             "latch": None}
     if cell.physical:
         return model
+    if cell.sequential:
+        return latch_model(cell, record, model)
     model["leakage"] = leakage_groups(cell, record)
     model["leakage_mean"] = number(mean(entry["power"] for entry in record["leakage"]) * 1e12)
     model["inputs"] = []
@@ -195,7 +317,8 @@ def cell_model(cell, record, area):
         fall = pin_capacitance(record, pin, "fall")
         model["inputs"].append({"name": pin, "capacitance": number((rise + fall) / 2),
                                 "rise_capacitance": number(rise),
-                                "fall_capacitance": number(fall)})
+                                "fall_capacitance": number(fall),
+                                "clock": False, "constraints": [], "width": None})
     model["outputs"] = []
     for output in cell.outputs:
         timing, power, limit = timing_groups(cell, record, output)
@@ -218,7 +341,15 @@ def render(corner, models):
                            size=f"{len(SLEWS)}x{len(LOADS)}",
                            slews=", ".join(number(value) for value in SLEWS),
                            loads=", ".join(number(value) for value in LOADS),
-                           max_slew=number(SLEWS[-1]))
+                           max_slew=number(SLEWS[-1]),
+                           latches=any(model["latch"] for model in models),
+                           latch_size=f"{len(LATCH_SLEWS)}x{len(LATCH_LOADS)}",
+                           latch_slews=", ".join(number(value) for value in LATCH_SLEWS),
+                           latch_loads=", ".join(number(value) for value in LATCH_LOADS),
+                           constraint_size=f"{len(CONSTRAINT_SLEWS)}x{len(CONSTRAINT_SLEWS)}",
+                           width_size=f"{len(CONSTRAINT_SLEWS)}",
+                           constraint_slews=", ".join(number(value)
+                                                      for value in CONSTRAINT_SLEWS))
 
 
 def build(corner_name, cell_names, char_folder, lef_folder):

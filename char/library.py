@@ -238,6 +238,11 @@ class Cell:
     twin: str = ""
     kit_cell: str = ""
     physical: str = ""
+    latch: dict = None           # enable, data_in and state of a latch
+
+    @property
+    def sequential(self):
+        return bool(self.latch)
 
     @property
     def inputs(self):
@@ -252,8 +257,36 @@ class Cell:
         return not self.physical
 
     def arcs(self):
+        if self.sequential:
+            raise LibraryError(f"{self.name} is a latch; its arcs are sequential")
         return [arc for output, function in self.functions.items()
                 for arc in arcs(output, function)]
+
+    def states(self):
+        """Static states: every input vector, and for a latch the stored value too.
+
+        A transparent latch holds the value of its data input, so only the
+        closed latch adds the stored value as a free state.
+        """
+        if not self.sequential:
+            yield from states(self.inputs)
+            return
+        output = self.latch_output
+        for vector in states(self.inputs):
+            if vector[self.latch["enable"]]:
+                yield {**vector, output: vector[self.latch["data_in"]]}
+            else:
+                for stored in (0, 1):
+                    yield {**vector, output: stored}
+
+    @property
+    def latch_output(self):
+        """Output pin that carries the stored state."""
+        found = [output for output, function in self.functions.items()
+                 if function.inputs == [self.latch["state"]]]
+        if len(found) != 1:
+            raise LibraryError(f"{self.name}: {len(found)} outputs carry {self.latch['state']}")
+        return found[0]
 
 
 PIN_DIRECTION = {"I": "input", "O": "output", "B": "inout"}
@@ -294,7 +327,7 @@ def read_cells(table=CELLS_TABLE, cdl_folder=None):
         raise LibraryError(f"{table}: {error}") from error
     cells = {}
     for name, entry in data.items():
-        known = {"title", "function", "twin", "kit_cell", "physical"}
+        known = {"title", "function", "twin", "kit_cell", "physical", "latch"}
         unknown = set(entry) - known
         if unknown:
             raise LibraryError(f"{table}: {name} has unknown keys {sorted(unknown)}")
@@ -303,7 +336,7 @@ def read_cells(table=CELLS_TABLE, cdl_folder=None):
                      for output, text in entry.get("function", {}).items()}
         cell = Cell(name, entry.get("title", ""), ports, directions, functions,
                     entry.get("twin", ""), entry.get("kit_cell", ""),
-                    entry.get("physical", ""))
+                    entry.get("physical", ""), read_latch(entry.get("latch"), name, table))
         if cell.logic:
             check_logic(cell, table)
         cells[name] = cell
@@ -313,12 +346,39 @@ def read_cells(table=CELLS_TABLE, cdl_folder=None):
     return cells
 
 
+LATCH_KEYS = ("enable", "data_in", "state", "nodes")
+
+
+def read_latch(entry, name, table):
+    if entry is None:
+        return None
+    if not isinstance(entry, dict) or sorted(entry) != sorted(LATCH_KEYS):
+        raise LibraryError(f"{table}: {name} latch needs exactly {', '.join(LATCH_KEYS)}")
+    nodes = entry["nodes"]
+    if not isinstance(nodes, dict) or not nodes or \
+            any(value not in ("true", "inverted") for value in nodes.values()):
+        raise LibraryError(f"{table}: {name} latch nodes must map each storage net "
+                           "to true or inverted")
+    return dict(entry)
+
+
 def check_logic(cell, table):
     if not cell.functions:
         raise LibraryError(f"{table}: {cell.name} has no function and is not physical")
+    known = set(cell.inputs)
+    if cell.sequential:
+        for key in ("enable", "data_in"):
+            if cell.latch[key] not in cell.inputs:
+                raise LibraryError(f"{table}: {cell.name} latch {key} "
+                                   f"{cell.latch[key]} is not an input")
+        if cell.latch["state"] in cell.ports:
+            raise LibraryError(f"{table}: {cell.name} latch state {cell.latch['state']} "
+                               "is a port name")
+        known.add(cell.latch["state"])
+        cell.latch_output
     for output, function in cell.functions.items():
         if output not in cell.outputs:
             raise LibraryError(f"{table}: {cell.name} has no output pin {output}")
-        extra = set(function.inputs) - set(cell.inputs)
+        extra = set(function.inputs) - known
         if extra:
             raise LibraryError(f"{table}: {cell.name}.{output} reads unknown pins {sorted(extra)}")

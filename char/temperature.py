@@ -12,7 +12,7 @@ import sys
 if __package__ in (None, ""):
     sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from char import benches, characterise, library, spice   # noqa: E402
+from char import benches, characterise, library, sequential, spice   # noqa: E402
 
 ROOT = library.ROOT
 
@@ -123,15 +123,18 @@ def run_state(folder, cell, netlist, corner, vector, temperature):
     """Leakage of one input state at one temperature, W, and its CPU time.
 
     The run is the characteriser's own leakage run with only the temperature
-    replaced, so its log and rail checks hold here too.
+    replaced, so its log, rail and stored-state checks hold here too.
     """
+    if cell.sequential:
+        return sequential.run_state(folder, cell, netlist, corner_at(corner, temperature),
+                                    vector)
     return benches.run_leakage(folder, cell, netlist, corner_at(corner, temperature), vector)
 
 
 def jobs_of(names, cells, temperatures=TEMPERATURES):
     return [(name, tuple(vector.items()), temperature)
             for name in names
-            for vector in library.states(cells[name].inputs)
+            for vector in cells[name].states()
             for temperature in temperatures]
 
 
@@ -150,7 +153,7 @@ def run_job(job):
                                    WORKER["netlists"][name], WORKER["corner"], dict(state),
                                    temperature)
         return job, {"power": power, "seconds": seconds}, None
-    except (benches.BenchError, spice.SpiceError) as failure:
+    except (benches.BenchError, spice.SpiceError, sequential.SequentialError) as failure:
         return job, None, f"{name} {library.when(dict(state))} at {temperature:g} C: {failure}"
 
 
@@ -164,7 +167,7 @@ def run_all(jobs, cells, corner, netlists, folder, workers):
 def state_powers(cell, temperature, results):
     """Leakage of each input state of one cell at one temperature, by when condition."""
     found = {}
-    for vector in library.states(cell.inputs):
+    for vector in cell.states():
         job = (cell.name, tuple(vector.items()), temperature)
         if job not in results:
             raise TemperatureError(f"no run of {cell.name} {library.when(vector)} "

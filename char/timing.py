@@ -77,12 +77,20 @@ def measured(folder, corners, cells):
                              "arc_seconds": float(seconds["arcs"]),
                              "arc_runs": int(runs["arcs"]),
                              "leakage_seconds": float(seconds["leakage"]),
-                             "leakage_runs": int(runs["leakage"])})
+                             "leakage_runs": int(runs["leakage"]),
+                             "constraint_seconds": float(seconds.get("constraints", 0.0)),
+                             "constraint_runs": int(runs.get("constraints", 0)),
+                             "searches": len([value for entry in record.get("constraints", [])
+                                              for value in flat(entry["values"])])})
             except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
                 raise TimingError(f"{path}: {error}") from error
             if rows[-1]["arc_runs"] <= 0 or rows[-1]["leakage_runs"] <= 0:
                 raise TimingError(f"{path}: no runs recorded")
     return rows
+
+
+def flat(values):
+    return [value for row in values for value in (row if isinstance(row, list) else [row])]
 
 
 def fit_line(points):
@@ -135,6 +143,21 @@ def per_run_model(rows, devices, slope):
     return sum(offsets) / len(offsets), slope
 
 
+def searched(rows):
+    """Runs per constraint search and the offset of a constraint run's cost.
+
+    Constraint runs are shorter than arc runs of the same cell, so where
+    latches were characterised their own cost is taken, with the slope per
+    device of the arc runs. Without them both are None.
+    """
+    latches = [row for row in rows if row.get("searches")]
+    if not latches:
+        return None, None
+    runs = sum(row["constraint_runs"] for row in latches) / sum(row["searches"]
+                                                                 for row in latches)
+    return runs, latches
+
+
 def library_estimate(rows, corner_count, slope, arc_grid=len(liberty.SLEWS), constraint_grid=3,
                      search_runs=5):
     devices = {name: count for name, count, *_ in PLANNED}
@@ -142,17 +165,28 @@ def library_estimate(rows, corner_count, slope, arc_grid=len(liberty.SLEWS), con
     if unknown:
         raise TimingError(f"cells without a plan: {sorted(set(unknown))}")
     offset, slope = per_run_model(rows, devices, slope)
+    constraint_offset = offset
+    _, latches = searched(rows)
+    if latches:
+        constraint_offset = sum(row["constraint_seconds"] / row["constraint_runs"]
+                                - slope * devices[row["cell"]]
+                                for row in latches) / len(latches)
     leakage_run = (sum(row["leakage_seconds"] for row in rows)
                    / sum(row["leakage_runs"] for row in rows))
     estimate = []
     for name, count, arcs, searches, states in PLANNED:
         grid = arc_grid if searches else len(liberty.SLEWS)
-        runs = arcs * grid ** 2 + searches * constraint_grid ** 2 * search_runs
-        seconds = runs * (offset + slope * count) + states * leakage_run
+        arc_runs = arcs * grid ** 2
+        constraint_runs = searches * constraint_grid ** 2 * search_runs
+        runs = arc_runs + constraint_runs
+        seconds = (arc_runs * (offset + slope * count)
+                   + constraint_runs * (constraint_offset + slope * count)
+                   + states * leakage_run)
         estimate.append({"cell": name, "devices": count, "runs": runs, "states": states,
                          "seconds": seconds * corner_count})
     total = sum(row["seconds"] for row in estimate)
     return {"offset": offset, "slope": slope, "leakage_run": leakage_run,
+            "constraint_offset": constraint_offset,
             "cells": estimate, "cpu_seconds": total,
             "minutes_on_cores": total / CORES / 60.0}
 
@@ -172,7 +206,7 @@ def choose(rows, corner_count, slope, options=OPTIONS):
 
 
 def report(rows, summary, estimate, corner_count, estimates, chosen, fits, chain, command="",
-           stage=""):
+           stage="", present=None):
     lines = [
         "# Characterisation report",
         "",
@@ -185,14 +219,21 @@ def report(rows, summary, estimate, corner_count, estimates, chosen, fits, chain
         "## 1. Measured",
         "",
         "The CPU seconds of each cell and corner are listed below, for the transient "
-        "runs of the arc grid and the operating points of the leakage states.",
+        "runs of the arc grid, the constraint searches of the latches and the operating "
+        "points of the leakage states. A latch state takes a held and a released "
+        "operating point, which count as two runs.",
         "",
-        "| Cell | Corner | Arc runs | Arc CPU (s) | s per run | Leakage runs | Leakage CPU (s) |",
-        "|---|---|---|---|---|---|---|",
+        "| Cell | Corner | Arc runs | Arc CPU (s) | s per run | Searches | Search runs | "
+        "Search CPU (s) | Leakage runs | Leakage CPU (s) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
+        searches = row.get("searches", 0)
+        search_cells = (f"{searches} | {row['constraint_runs']} | "
+                        f"{row['constraint_seconds']:.1f}" if searches else "0 | 0 | 0")
         lines.append(f"| {row['cell']} | {row['corner']} | {row['arc_runs']} | "
                      f"{row['arc_seconds']:.1f} | {row['arc_seconds'] / row['arc_runs']:.2f} | "
+                     f"{search_cells} | "
                      f"{row['leakage_runs']} | {row['leakage_seconds']:.2f} |")
     lines += [
         "",
@@ -240,13 +281,29 @@ def report(rows, summary, estimate, corner_count, estimates, chosen, fits, chain
               f"{constraint_grid} grid for every constraint, searched by the {search} method "
               f"in about {runs} runs")
     if fits:
-        lines.append(f"The sequential cells take the first option within the share: {choice}.")
+        lines.append(f"The first option within the share is {choice}.")
     else:
         minutes = dict((option, value["minutes_on_cores"]) for option, value in estimates)[chosen]
         lines.append(f"No option fits the share. The sequential cells take the cheapest, "
                      f"{choice}, which comes to {minutes:.1f} minutes on {CORES} cores. The "
                      "overrun stands in signoff/pending.")
     lines.append("")
+    if present:
+        runs, value = present
+        verdict = "within" if value["minutes_on_cores"] <= SHARE_MINUTES else "over"
+        lines += [
+            f"The characteriser takes the latch arcs on a {len(liberty.LATCH_SLEWS)} x "
+            f"{len(liberty.LATCH_LOADS)} grid and every constraint on a "
+            f"{len(liberty.CONSTRAINT_SLEWS)} x {len(liberty.CONSTRAINT_SLEWS)} grid. Its "
+            "searches above took "
+            f"{runs:.1f} runs on average, because the capture margin saturates at the rails "
+            "and the secant falls back to bisection, and a constraint run cost "
+            f"{value['constraint_offset']:.3f} s plus the same share per device. With those "
+            f"measured figures the library comes to {value['cpu_seconds'] / 60:.1f} CPU "
+            f"minutes, or {value['minutes_on_cores']:.1f} minutes on {CORES} cores, {verdict} "
+            f"the {SHARE_MINUTES:.0f} minute share.",
+            "",
+        ]
     return "\n".join(lines)
 
 
@@ -284,12 +341,18 @@ def main(argv=None):
         slope, chain = chain_slope(netlist, library.read_corners()["tt"], folder / "run" / "chain")
         estimate = library_estimate(rows, len(corners), slope)
         estimates, chosen, fits = choose(rows, len(corners), slope)
+        runs, _ = searched(rows)
+        present = None
+        if runs:
+            present = (runs, library_estimate(rows, len(corners), slope,
+                                              len(liberty.LATCH_SLEWS),
+                                              len(liberty.CONSTRAINT_SLEWS), runs))
         stage = stage_section(args.stage) if args.stage else ""
     except (OSError, json.JSONDecodeError, KeyError, TimingError, spice.SpiceError) as error:
         print(f"timing: {error}", file=sys.stderr)
         return 1
     text = report(rows, summary, estimate, len(corners), estimates, chosen, fits, chain,
-                  args.command, stage)
+                  args.command, stage, present)
     pathlib.Path(args.out).write_text(text + ("\n" + stage if stage else ""))
     print(f"timing: {args.out}, library {estimate['minutes_on_cores']:.1f} min on {CORES} cores")
     return 0

@@ -145,13 +145,10 @@ The findings on budgets are listed below.
      - Two corners in CI, one grid point per deck, one thread per ngspice
        run, secant search for constraints, grid set from a measured timing
        record.
-     - the characterisation report from ``make char report``, now with
-       the inverter and NAND2 pairs. The estimate for the whole library
-       fits the share only with sequential arcs on a 4 x 4 grid, a 2 x 2
-       constraint grid and about 3 secant runs per search, and a second
-       run on the same machine fitted no option, so the pending row
-       ``budget/constraint_search`` stays until a constraint search shows
-       it
+     - the characterisation report from ``make char report``, run on
+       four cores with both latches. The latch searches took 12.0 runs
+       each, and with 3 x 3 latch arcs and 2 x 2 constraints the library
+       comes to 19.1 minutes on four cores against the 22 minute share
    * - B3
      - One demonstrator set of 500 patterns with 10 ms gaps took about 16
        minutes.
@@ -203,11 +200,18 @@ both latch forms, plain and LECTOR, at tt (3.3 V, 25 C) and ss (3.0 V,
        then moved Q by at most 2.6 mV. With this form S_N and R_N can both
        be low for one inverter delay when D changes while GATE is high,
        which the latch's setup arc must cover.
-     - ``cells/nelo_dlhq_1.cdl`` takes R_N from D_N, and
-       ``signoff run signoff/central.toml`` holds its layout to that
-       schematic in check lvs; the open-edge bench waits for the latch
-       characterisation (``cell/nelo_dlhq_1`` in ``signoff/pending``), and
-       ``cell/nelo_dlhq_lc_1`` and ``cell/nelo_dllrq_lc_1`` carry the rule
+     - ``cells/nelo_dlhq_1.cdl`` and ``cells/nelo_dlhq_lc_1.cdl`` take
+       R_N from D_N, held to the layout by lvs. The bench
+       ``signoff/benches/open_edge.sp`` (row open_edge of
+       ``signoff/central.toml``, at most the static-level limit of 50 mV)
+       opens both latches with D equal to either stored value, GATE edges
+       of 0.03 and 3 ns, and gave at most 21.0 mV at tt and 19.7 mV at ss
+       in ``signoff run signoff/central.toml`` on the commit that added it,
+       an undershoot of the plain latch with a stored 0 (4.3 mV for the
+       LECTOR latch). ``char/open_edge.py`` runs it at fs and -40 C
+       (20.7 mV, ``tests/test_open_edge.py``), because signoff binds every
+       check to a corner (``tool/open_edge_fs``). ``cell/nelo_dllrq_lc_1``
+       carries the rule
 
 3. Review of the central cells after the template
 =================================================
@@ -249,10 +253,19 @@ extracted inverters. The findings are listed in the table below.
      - high
      - Every storage node is compared with the intended state after each
        leakage operating point, one cell and one state a deck.
-     - the characteriser already runs one cell and one state a deck, and
-       fails a state whose output is more than 10 % of VDD off its rail
-       (``tests/test_char_benches.py``); the storage-node check waits for
-       ``cell/nelo_dlhq_1``
+     - ``char/sequential.py`` runs one latch and one stored state a deck.
+       The state is first solved with Q_INT and QN_INT held by sources,
+       then released with every inner net set by ``.nodeset`` from that
+       solution, and after the operating point Q_INT, QN_INT and Q are
+       compared with the state and a mismatch fails the run.
+       ``tests/test_char_sequential.py`` runs the six-latch deck
+       (``tests/cases/char_six_latches.sp``): its log is clean, latch 2
+       holds the wrong value with Q on a rail and latches 1 and 3 sit
+       between the rails, and only the state check refuses them. With
+       nodesets from the end of a writing transient, as first planned, the
+       check refused nelo_dlhq_lc_1 in the temperature run at -40 C and
+       again at 85 C, both with clean logs, so the held solution replaced
+       the transient, and a test holds both states
    * - N4
      - Tying only the PMOS bulk terminal to VDD left the klayout-pex well
        net on capacitors alone, and the fallback printed 375 nA for a
@@ -277,6 +290,17 @@ extracted inverters. The findings are listed in the table below.
        against a ``.meas`` deck. Open fanout outputs and the 0.12 pF load
        stay outside 5 %: ``bench/two_stage_open_fanout``,
        ``bench/two_stage_max_load``
+
+The same review measured negative hold times on pre-layout latches and a
+capture that fails as a step. ``char/search.py`` searches a bracket that
+reaches negative offsets and treats capture as pass or fail
+(``tests/test_char_search.py`` finds a known crossing from brackets in both
+orders and refuses a bracket without a sign change and a failed run). On
+the extracted nelo_dlhq_lc_1 at tt the hold is -336 ps for a rising D and
+-534 ps for a falling D at 0.03 ns slews, and signoff's arcs check found the
+latch working at each setup and hold and disturbed 30 % short of it.
+``tests/test_char_sequential.py`` holds the plain latch's setup for a rising
+D in the tt Liberty against a 5 ps scan in a second deck, within 10 ps.
 
 4. Review of the Y rule over temperature and the library stage
 ===============================================================
@@ -327,8 +351,9 @@ had no part in them. The findings are listed in the table below.
      - the generator fixes landed in commit 218fc9d, and ``make sizing``
        ran both base cells once on that clean commit; the Iso search
        aims at 1.03 (``tests/test_sizing_choose.py``, target just past
-       3 %); ``tests/test_gds_digest.py`` holds each cell's digest;
-       iso_delay_tt on the final layout is 1.027
+       3 %); ``tests/test_gds_digest.py`` holds each cell's digest, and
+       the LECTOR latch was drawn with no generator change, so every other
+       digest holds; iso_delay_tt on the final layout is 1.027
    * - T4
      - With the library stage, a later cell's build error would abort CI
        before the central verdict, and fillers in the central block would
@@ -349,7 +374,7 @@ had no part in them. The findings are listed in the table below.
        characteriser, the two-stage bench and the temperature run from
        ``os.sched_getaffinity`` (``tests/test_char_workers.py``), and
        ``make sizing`` splits ``nproc`` between its two runs; the
-       characterisation report, run on four cores with the Y = 2 cells,
-       estimates 11.0 minutes for the library with that grid against the
-       22 minute share; the timed latch characterisation waits for the
-       first latch (``budget/constraint_search``)
+       characterisation report, run on four cores with both latches
+       characterised (321 s of wall time for the central cells), estimates
+       19.1 minutes for the library with that grid and the measured 12.0
+       runs per search, against the 22 minute share

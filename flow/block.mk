@@ -5,8 +5,10 @@
 BLOCK       := $(BUILD)/block
 BLOCK_TOP   := nelo_central
 BLOCK_TCL   := flow/route.tcl flow/pack.tcl $(BLOCK)/template.tcl
+# Rows of 180, 183, 186 and 189 sites leave no packing in whole taps with
+# both latches.
 BLOCK_ROWS  := 3
-BLOCK_SITES := 180            # sites of one row
+BLOCK_SITES := 192            # sites of one row
 
 .PHONY: block
 

@@ -1,17 +1,17 @@
 // ---------------------------------------------------------------------------
-// central.v    inverter chain, NAND2 gates and latch of the central cells
+// central.v    inverter chain, NAND2 gates and latches of the central cells
 // ---------------------------------------------------------------------------
 
-module nelo_central (A, B, Y, Z, W, V, U, T, S);
+module nelo_central (A, B, Y, Z, W, V, U, T, S, R);
   input  A, B;
-  output Y, Z, W, V, U, T, S;
+  output Y, Z, W, V, U, T, S, R;
 
   wire   n01, n02, n03, n04, n05, n06, n07, n08, n09, n10,
          n11, n12, n13, n14, n15, n16, n17, n18, n19, n20,
          n21, n22, n23, n24, n25, n26, n27, n28, n29, n30, n31,
          m01, m03, m04, m06, m07,
          k01, k02, k03, k04, k05,
-         q01, q02;
+         q01, q02, q03, q04;
 
   // main chain; its NAND2 stages are spread along the rows because rows are
   // packed with whole taps, and only cells that are not a whole number of
@@ -73,5 +73,10 @@ module nelo_central (A, B, Y, Z, W, V, U, T, S);
   nelo_dlhq_1      l01 (.D(k04), .GATE(n15), .Q(q01));
   nelo_inv_lc_1    l02 (.A(q01), .Y(q02));
   nelo_inv_lc_1    l03 (.A(q02), .Y(S));
+
+  // LECTOR latch on the same D and GATE
+  nelo_dlhq_lc_1   l04 (.D(k04), .GATE(n15), .Q(q03));
+  nelo_inv_lc_1    l05 (.A(q03), .Y(q04));
+  nelo_inv_lc_1    l06 (.A(q04), .Y(R));
 
 endmodule

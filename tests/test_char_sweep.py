@@ -37,7 +37,8 @@ def netlist(name):
 def test_pairs_of_the_cell_table():
     pairs = temperature.pairs(library.read_cells())
     assert pairs == [("nelo_inv_lc_1", "nelo_inv_1"), ("nelo_nand2_lc_1", "nelo_nand2_1"),
-                     ("nelo_inv_lci_1", "nelo_inv_1"), ("nelo_nand2_lci_1", "nelo_nand2_1")]
+                     ("nelo_inv_lci_1", "nelo_inv_1"), ("nelo_nand2_lci_1", "nelo_nand2_1"),
+                     ("nelo_dlhq_lc_1", "nelo_dlhq_1")]
 
 
 def test_both_sizings_are_swept():
@@ -145,10 +146,26 @@ def test_sweep_without_the_hot_temperature_fails():
 def fake_netlists(folder, cells):
     folder.mkdir()
     for name in ("nelo_inv_1", "nelo_inv_lc_1", "nelo_nand2_1", "nelo_nand2_lc_1",
-                 "nelo_inv_lci_1", "nelo_nand2_lci_1"):
+                 "nelo_inv_lci_1", "nelo_nand2_lci_1", "nelo_dlhq_1", "nelo_dlhq_lc_1"):
         ports = " ".join(cells[name].ports)
-        (folder / f"{name}.spice").write_text(f".subckt {name} {ports}\n.ends\n")
+        (folder / f"{name}.spice").write_text(
+            f".subckt {name} {ports}\nX0 q_int qn_int VSS VSS sg13_hv_nmos\n.ends\n")
     return folder
+
+
+def latch_values(cells, corner, deck, names, power):
+    """Printed figures of a latch's settling transient or held operating point."""
+    if names and names[0].startswith("n_"):
+        return {name: 0.0 for name in names}
+    title = deck.splitlines()[0]
+    name = title.split()[3]
+    state = dict((pin.lstrip("!"), 0 if pin.startswith("!") else 1)
+                 for pin in title.split()[5].split("&"))
+    values = {"i_vdd": -power / corner.vdd, "i_d": 0.0, "i_gate": 0.0,
+              "v_q": state["Q"] * corner.vdd, "s_q_int": state["Q"] * corner.vdd,
+              "s_qn_int": (1 - state["Q"]) * corner.vdd}
+    assert sorted(values) == sorted(names), name
+    return values
 
 
 def fake_run(cells, corner, fault=None):
@@ -161,6 +178,14 @@ def fake_run(cells, corner, fault=None):
         title = deck.splitlines()[0]
         degrees = float(re.search(r"^\.temp (\S+)$", deck, re.M).group(1))
         name = title.split()[3]
+        if "_dlhq_" in name:
+            lector = "_lc_" in name
+            power = 4e-12 * math.exp((0.06 if lector else 0.04) * (degrees + 40)) * (
+                1 / 3 if lector else 1)
+            values = latch_values(cells, corner, deck, list(names), power)
+            if fault == "state" and lector and degrees == 85 and "s_q_int" in values:
+                values["s_q_int"] = corner.vdd - values["s_q_int"]
+            return values, "", 0.01
         vector = dict((pin, int(level)) for pin, level in
                       (item.split("=") for item in title.split()[5:]))
         if fault == "op" and name == "nelo_nand2_lc_1" and degrees == 85:
@@ -189,10 +214,16 @@ def test_command_writes_the_record(tmp_path, monkeypatch):
     assert status == 0
     record = json.loads(out.read_text())
     assert record["corner"] == "tt" and record["vdd"] == corner.vdd
-    # states: 2 + 2 + 4 + 4 of the Y-LCT pairs, 2 + 4 of the Iso-LCT cells
-    assert record["runs"] == 18 * len(temperature.TEMPERATURES)
+    # states: 2 + 2 + 4 + 4 of the Y-LCT pairs, 2 + 4 of the Iso-LCT cells and
+    # 6 + 6 of the latch pair
+    assert record["runs"] == 30 * len(temperature.TEMPERATURES)
     assert [pair["cell"] for pair in record["pairs"]] == ["nelo_inv_lc_1", "nelo_nand2_lc_1",
-                                                          "nelo_inv_lci_1", "nelo_nand2_lci_1"]
+                                                          "nelo_inv_lci_1", "nelo_nand2_lci_1",
+                                                          "nelo_dlhq_lc_1"]
+    latch = record["pairs"][4]
+    assert sorted(latch["rows"][0]["cell_states"]) == sorted(
+        library.when(state) for state in cells["nelo_dlhq_lc_1"].states())
+    assert latch["rows"][0]["ratio"] == pytest.approx(1 / 3)
     inverter = record["pairs"][0]
     assert [row["temperature"] for row in inverter["rows"]] == list(temperature.TEMPERATURES)
     # mean of 1 and 2 pW at -40 C for the twin, a third of it for the LECTOR cell
@@ -208,6 +239,7 @@ def test_command_writes_the_record(tmp_path, monkeypatch):
 @pytest.mark.parametrize("fault, message", [
     ("op", "nelo_nand2_lc_1 !A&!B at 85 C: transient operating point"),
     ("rail", "nelo_inv_1 .* Y at 1.65 V"),
+    ("state", "nelo_dlhq_lc_1 !D&!GATE&!Q at 85 C: .*q_int at 3.3 V"),
 ])
 def test_failed_run_fails_the_command(tmp_path, monkeypatch, capsys, fault, message):
     cells = library.read_cells()

@@ -4,6 +4,7 @@
 
 import json
 import pathlib
+import re
 import shutil
 
 import pytest
@@ -281,7 +282,7 @@ def test_function_in_words(function, words):
     ("variable_1 : input_net_transition", "variable_1 : total_output_net_capacitance",
      "axes"),
     ('index_2 ("0.002, 0.006, 0.02,', 'index_2 ("0.002, 0.006, 0.021,',
-     "nelo slew and load grid"),
+     "holds no grid point at the reference"),
 ])
 def test_garbled_liberty_fails(tree, old, new, message):
     edit(tree["lib"] / "nelo_ss_3p00V_125C.lib", old, new)
@@ -342,7 +343,7 @@ def test_missing_leakage_state_fails(tree):
         pages(tree)
 
 
-@pytest.mark.parametrize("when, message", [("A|!A", "covers 2 input states"),
+@pytest.mark.parametrize("when, message", [("A|!A", "covers 2 states"),
                                            ("A&B", "no value for B")])
 def test_leakage_state_not_one_input_state_fails(tree, when, message):
     edit(tree["lib"] / "nelo_tt_3p30V_25C.lib", 'when : "A";\n      value : 0.4;',
@@ -571,3 +572,270 @@ def test_main_refuses_with_message(tree, tmp_path, capsys):
     assert status == 1
     assert "nelo_tap.lef" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+# ----------------------------------------------------------------- latch ---
+
+LATCH_CASES = CASES / "latch_liberty"
+LATCH_PORTS = ["Q", "D", "GATE", "VDD", "VSS"]
+LATCH_DIRECTIONS = {"Q": "output", "D": "input", "GATE": "input", "VDD": "inout",
+                    "VSS": "inout"}
+LATCH_KEYS = {"enable": "GATE", "data_in": "D", "state": "IQ"}
+LATCHES = {
+    "nelo_dlhq_1": library.Cell("nelo_dlhq_1", "D latch", LATCH_PORTS, LATCH_DIRECTIONS,
+                                {"Q": library.Function("IQ")}, kit_cell="sg13g2_dlhq_1",
+                                latch=LATCH_KEYS),
+    "nelo_dlhq_lc_1": library.Cell("nelo_dlhq_lc_1", "LECTOR D latch", LATCH_PORTS,
+                                   LATCH_DIRECTIONS, {"Q": library.Function("IQ")},
+                                   twin="nelo_dlhq_1", kit_cell="sg13g2_dlhq_1",
+                                   latch=LATCH_KEYS),
+}
+
+
+def scaled(text, tables=1.0, leakage=1.0):
+    """Every table entry times tables and every leakage figure times leakage."""
+    def times(factor):
+        def replace(match):
+            values = ", ".join(f"{float(item) * factor:.6g}"
+                               for item in match.group(2).split(","))
+            return match.group(1) + values + match.group(3)
+        return replace
+    text = re.sub(r'^(\s+")([^"]*)(")', times(tables), text, flags=re.M)
+    return re.sub(r"^(\s+(?:value|cell_leakage_power) : )(\S+)(;)", times(leakage), text,
+                  flags=re.M)
+
+
+def with_lector(text):
+    """The latch of the file followed by a LECTOR copy, twice as slow and 0.6 times the leakage."""
+    start = text.index("  cell (nelo_dlhq_1) {")
+    end = text.rindex("\n}")
+    copy = scaled(text[start:end], 2.0, 0.6).replace("cell (nelo_dlhq_1)",
+                                                     "cell (nelo_dlhq_lc_1)")
+    return text[:end] + "\n\n" + copy + text[end:]
+
+
+@pytest.fixture
+def latch_tree(tmp_path):
+    folders = {name: tmp_path / name for name in ("lib", "lef", "kit")}
+    for folder in folders.values():
+        folder.mkdir()
+
+    # ss is the tt case with every entry 1.2 times as large
+    typical = (LATCH_CASES / "latch_tt.lib").read_text()
+    slow = scaled(typical, 1.2, 1.2).replace("nelo_tt_3p30V_25C", "nelo_ss_3p00V_125C")
+    (folders["lib"] / "nelo_tt_3p30V_25C.lib").write_text(with_lector(typical))
+    (folders["lib"] / "nelo_ss_3p00V_125C.lib").write_text(with_lector(slow))
+
+    lef = (LATCH_CASES / "nelo_dlhq_1.lef").read_text()
+    (folders["lef"] / "nelo_dlhq_1.lef").write_text(lef)
+    (folders["lef"] / "nelo_dlhq_lc_1.lef").write_text(lef.replace("nelo_dlhq_1",
+                                                                   "nelo_dlhq_lc_1"))
+    kit = (LATCH_CASES / "kit_dlhq.lib").read_text()
+    (folders["kit"] / "sg13g2_stdcell_typ_1p20V_25C.lib").write_text(kit)
+    (folders["kit"] / "sg13g2_stdcell_slow_1p08V_125C.lib").write_text(
+        kit.replace("sg13g2_stdcell_typ_1p20V_25C", "sg13g2_stdcell_slow_1p08V_125C")
+           .replace("nom_voltage : 1.2;", "nom_voltage : 1.08;")
+           .replace("nom_temperature : 25;", "nom_temperature : 125;"))
+    return folders
+
+
+def latch_sweep():
+    record = sweep()
+    record["pairs"][0].update(cell="nelo_dlhq_lc_1", twin="nelo_dlhq_1")
+    return record
+
+
+def latch_page(tree, name="nelo_dlhq_1", heat=None, cells=LATCHES):
+    return datasheet.build([name], tree["lib"], tree["lef"], tree["kit"], cells=cells,
+                           corners=CORNERS, sweep=heat or latch_sweep())[name]
+
+
+def test_latch_table(latch_tree):
+    page = latch_page(latch_tree)
+    assert ("Output Q follows D while GATE is high and holds its value while GATE is low."
+            in page)
+    table = page[page.index("| GATE | D | Q |"):page.index("## 3. Pins")].split("\n")
+    assert table[:5] == ["| GATE | D | Q |", "|---|---|---|", "| 1 | 0 | 0 |", "| 1 | 1 | 1 |",
+                         "| 0 | X | no change |"]
+    assert "truth table" not in page
+
+
+def test_latch_delays_at_the_reference_point(latch_tree):
+    page = latch_page(latch_tree)
+    assert "| D to Q | rise | 387 | 464 | 207 | 248 |" in page
+    assert "| GATE to Q | fall | 322 | 386 | 168 | 202 |" in page
+    assert "The arc from GATE starts at its rising edge." in page
+
+
+@pytest.mark.parametrize("row", [
+    "| Setup | D rise | 0.03 | 182 | 218 |",
+    "| Setup | D fall | 3 | 571 | 685 |",
+    "| Hold | D rise | 0.03 | -121 | -145 |",
+    "| Hold | D fall | 3 | -449 | -539 |",
+    "| Least pulse | GATE high | 0.03 | 412 | 494 |",
+    "| Least pulse | GATE high | 3 | 2386 | 2863 |",
+])
+def test_latch_constraint_rows(latch_tree, row):
+    assert row in latch_page(latch_tree)
+
+
+def test_latch_constraint_rows_in_order(latch_tree):
+    page = latch_page(latch_tree)
+    names = [line.split(" | ")[0:3] for line in page.splitlines()
+             if line.startswith(("| Setup |", "| Hold |", "| Least pulse |"))]
+    assert names == [[f"| {check}", f"{pin} {edge}", slew]
+                     for check, pin, edges in (("Setup", "D", ("rise", "fall")),
+                                               ("Hold", "D", ("rise", "fall")),
+                                               ("Least pulse", "GATE", ("high",)))
+                     for edge in edges for slew in ("0.03", "3")]
+
+
+def test_latch_leakage_by_state(latch_tree):
+    page = latch_page(latch_tree)
+    assert "| D = 0, GATE = 0, Q = 1 | `!D&!GATE&Q` | 2.67 | 3.20 |" in page
+    assert "| D = 1, GATE = 1, Q = 1 | `D&GATE&Q` | 2.35 | 2.82 |" in page
+    assert "| Mean | | 2.49 | 2.99 |" in page
+    assert sum(line.startswith("| D = ") for line in page.splitlines()) == 6
+
+
+def test_latch_kit_comparison(latch_tree):
+    page = latch_page(latch_tree)
+    # the kit tables are linear in each slew and load, so interpolation is exact
+    assert "| Delay D to Q, output rise (ps) | 387 | 220 | 464 | 220 |" in page
+    assert "| Setup, D rise, slews 0.03 ns (ps) | 182 | 104 | 218 | 104 |" in page
+    # 3 ns lies past the kit's index, which ends at 2.5074 ns
+    assert "| Setup, D rise, slews 3 ns (ps) | 528 | 401 | 634 | 401 |" in page
+    assert "| Least pulse, GATE high, slews 3 ns (ps) | 2386 | 4092 | 2863 | 4092 |" in page
+    assert ("The slew of 3 ns lies outside that index, so the kit's entries at 2.51 ns, the "
+            "end of its index, are taken there.") in page
+
+
+def test_plain_latch_has_no_twin_or_stage(latch_tree):
+    page = latch_page(latch_tree)
+    assert "twin" not in page
+    assert "two-stage" not in page
+    assert "over temperature" not in page
+
+
+def test_lector_latch_against_its_twin(latch_tree):
+    page = latch_page(latch_tree, "nelo_dlhq_lc_1")
+    assert "| Leakage ratio | 0.600 | 0.600 |" in page
+    assert "| Delay ratio D to Q, output rise | 2.00 | 2.00 |" in page
+    assert "| Delay ratio GATE to Q, output fall | 2.00 | 2.00 |" in page
+    assert "covers combinational drivers only" in page
+    assert "must be derated" not in page
+    assert "## 7. Leakage over temperature" in page
+    assert "The mean leakage over the static states of nelo_dlhq_lc_1" in page
+    assert "| nelo_dlhq_lc_1 (pW) | nelo_dlhq_1 (pW) |" in page
+
+
+def test_lector_latch_twin_delay_of_zero_fails(latch_tree):
+    path = latch_tree["lib"] / "nelo_ss_3p00V_125C.lib"
+    edit(path, '"0.3612, 0.4644, 0.996"', '"0.3612, 0, 0.996"')
+    with pytest.raises(DatasheetError, match="nelo_dlhq_1 D to Q: cell_rise 0 ps is not above "
+                                             "zero"):
+        latch_page(latch_tree, "nelo_dlhq_lc_1")
+
+
+def test_lector_latch_twin_delay_just_above_zero_passes(latch_tree):
+    path = latch_tree["lib"] / "nelo_ss_3p00V_125C.lib"
+    edit(path, '"0.3612, 0.4644, 0.996"', '"0.3612, 0.0009288, 0.996"')
+    assert "| Delay ratio D to Q, output rise | 2.00 | 1000 |" in latch_page(latch_tree,
+                                                                         "nelo_dlhq_lc_1")
+
+
+def test_lector_latch_twin_that_is_no_latch_fails(latch_tree):
+    cells = {**LATCHES, "nelo_dlhq_lc_1": library.Cell(
+        "nelo_dlhq_lc_1", "LECTOR D latch", LATCH_PORTS, LATCH_DIRECTIONS,
+        {"Q": library.Function("IQ")}, twin="nelo_inv_1", kit_cell="sg13g2_dlhq_1",
+        latch=LATCH_KEYS), "nelo_inv_1": CELLS["nelo_inv_1"]}
+    with pytest.raises(DatasheetError, match="nelo_inv_1 does not have the arcs of "
+                                             "nelo_dlhq_lc_1"):
+        latch_page(latch_tree, "nelo_dlhq_lc_1", cells=cells)
+
+
+def test_lector_latch_without_its_sweep_pair_fails(latch_tree):
+    with pytest.raises(DatasheetError, match="0 pairs of nelo_dlhq_lc_1"):
+        latch_page(latch_tree, "nelo_dlhq_lc_1", heat=sweep())
+
+
+def test_lector_latch_without_a_sweep_fails(latch_tree):
+    sources = datasheet.Sources(latch_tree["lib"], latch_tree["lef"], latch_tree["kit"])
+    with pytest.raises(DatasheetError, match="nelo_dlhq_lc_1 is a LECTOR cell and no "
+                                             "temperature record"):
+        datasheet.sheet(LATCHES["nelo_dlhq_lc_1"], LATCHES, CORNERS, sources)
+
+
+EXTRA_LEAKAGE = """    leakage_power () {
+      when : "D&GATE&!Q";
+      value : 2.5;
+    }
+    latch (IQ, IQN) {"""
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("timing_type : setup_falling;", "timing_type : setup_rising;",
+     "no setup_falling timing group from GATE"),
+    ("timing_type : hold_falling;", "", "no hold_falling timing group from GATE"),
+    ("timing_type : min_pulse_width;", "timing_type : minimum_period;",
+     "no min_pulse_width timing group from GATE"),
+    ("timing_type : rising_edge;", "timing_type : falling_edge;",
+     "no rising_edge timing group from GATE"),
+    ("rise_constraint (width_2)", "rise_off (width_2)", "0 rise_constraint tables"),
+    ("latch (IQ, IQN) {", "latch_off (IQ, IQN) {", "0 latch groups"),
+    ('data_in : "D";', 'data_in : "GATE";', "latch data_in is 'GATE'"),
+    ('index_1 ("0.03, 3");\n    index_2 ("0.03, 3");', 'index_1 ("0.03, 3.1");\n    '
+     'index_2 ("0.03, 3");', "constrained_pin_transition index holds no point at 3 ns"),
+    ('index_1 ("0.03, 3");\n  }', 'index_1 ("0.1, 3");\n  }',
+     "related_pin_transition index holds no point at 0.03 ns"),
+    ('when : "D&GATE&Q";', 'when : "D&GATE&!Q";', "covers 0 states"),
+    ('    latch (IQ, IQN) {', EXTRA_LEAKAGE, "covers 0 states"),
+    ('    leakage_power () {\n      when : "D&GATE&Q";\n      value : 2.35;\n    }\n', "",
+     "no leakage for the state D&GATE&Q"),
+])
+def test_latch_fault_fails(latch_tree, old, new, message):
+    # the first match lies in the templates or in nelo_dlhq_1, ahead of its LECTOR copy
+    path = latch_tree["lib"] / "nelo_tt_3p30V_25C.lib"
+    source = path.read_text()
+    assert old in source, old
+    path.write_text(source.replace(old, new, 1))
+    with pytest.raises(DatasheetError, match=message):
+        latch_page(latch_tree)
+
+
+def test_kit_latch_without_a_pulse_width_fails(latch_tree):
+    edit(latch_tree["kit"] / "sg13g2_stdcell_slow_1p08V_125C.lib",
+         "timing_type : min_pulse_width;", "timing_type : minimum_period;")
+    with pytest.raises(DatasheetError, match="sg13g2_stdcell_slow_1p08V_125C.lib, "
+                                             "sg13g2_dlhq_1 pin GATE: no min_pulse_width"):
+        latch_page(latch_tree)
+
+
+def kit_width():
+    liberty = datasheet.Library(LATCH_CASES / "kit_dlhq.lib")
+    return datasheet.read_latch(liberty, LATCHES["nelo_dlhq_1"], "sg13g2_dlhq_1").width
+
+
+@pytest.mark.parametrize("slew, held, expected", [
+    (0.0186, 0.0186, 0.10976),
+    (0.03, 0.03, 0.128),
+    (2.5074, 2.5074, 4.09184),
+    (3.0, 2.5074, 4.09184),
+    (0.001, 0.0186, 0.10976),
+])
+def test_kit_constraint_holds_slews_within_its_index(slew, held, expected):
+    value, taken = datasheet.kit_constraint(kit_width(), (slew,), "kit")
+    assert value == pytest.approx(expected * 1e3)
+    assert taken == (held,)
+
+
+def test_main_writes_a_lector_latch_without_the_stage_record(latch_tree, tmp_path, capsys):
+    record = tmp_path / "temperature.json"
+    record.write_text(json.dumps(latch_sweep()))
+    out = tmp_path / "out"
+    status = datasheet.main(["nelo_dlhq_lc_1", "--lib", str(latch_tree["lib"]),
+                             "--lef", str(latch_tree["lef"]), "--kit", str(latch_tree["kit"]),
+                             "--stage", str(tmp_path / "none.json"),
+                             "--temperature", str(record), "--out", str(out)])
+    assert status == 0, capsys.readouterr().err
+    assert "covers combinational drivers only" in (out / "nelo_dlhq_lc_1.md").read_text()

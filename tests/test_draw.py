@@ -17,12 +17,14 @@ from tech import template
 from views import lef
 
 CELLS = ("nelo_inv_1", "nelo_inv_lc_1", "nelo_inv_lci_1", "nelo_nand2_1", "nelo_nand2_lc_1",
-         "nelo_nand2_lci_1", "nelo_dlhq_1", "nelo_tap")
+         "nelo_nand2_lci_1", "nelo_dlhq_1", "nelo_dlhq_lc_1", "nelo_tap")
 
 # The plain cells and the tap keep the widths of their hand-planned drawings,
-# and the LECTOR cells are two sites wider at the library's Y = 2.
+# and the LECTOR cells are two sites wider at the library's Y = 2. The LECTOR
+# latch misses its target of 36 sites: its 22 gate columns need 45 sites
+# before any break, and no order of them has fewer than four breaks.
 SITES = {"nelo_inv_1": 3, "nelo_nand2_1": 5, "nelo_tap": 3, "nelo_inv_lc_1": 7,
-         "nelo_nand2_lc_1": 9}
+         "nelo_nand2_lc_1": 9, "nelo_dlhq_lc_1": 49}
 LATCH_SITES = 24
 
 

@@ -16,6 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 # sizing figure drawn from it must be measured again in the same commit.
 DIGESTS = {
     "nelo_dlhq_1":       "8a19e187d8abae6612e6065ab2f6e91b71c0c962eeb49bcd51f05d2bb3e19c59",
+    "nelo_dlhq_lc_1":    "a9dca489af8bc71b3798309cff4b281109de98127d52683ec01dbf7a81d0662f",
     "nelo_inv_1":        "303ed01350c760caabfab3fcabef98da5f3dc21bcf21cdf5c3a3bb5ab5cd092b",
     "nelo_inv_lc_1":     "58f4919550e31df5c49db9676b96bcfe2ac097564f497d9c106a55ea5354608c",
     "nelo_inv_lci_1":    "b485792338ed53b16503ce7ae7b03623c676d24285e42b4638a8fb82208eb66a",

@@ -2,6 +2,7 @@
 # test_views_twostage.py    two-stage bench, table lookup and error pick
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import pathlib
 
 import numpy
@@ -152,6 +153,39 @@ def test_limit_below_one_input_fails(tmp_path):
 def test_missing_max_capacitance_fails():
     with pytest.raises(ViewError):
         twostage.limit_capacitor(liberty(), library.read_cells(), "nelo_inv_lc_1")
+
+
+# ------------------------------------------------------------- selection ---
+
+def test_drivers_and_twins_are_combinational():
+    cells = library.read_cells()
+    chosen = twostage.drivers(cells)
+    assert [name for name, kind in chosen if kind == "LECTOR"] == list(twostage.LECTOR_DRIVERS)
+    assert [name for name, kind in chosen if kind == "plain"] == \
+        [cells[name].twin for name in twostage.LECTOR_DRIVERS]
+    assert not any(cells[name].sequential for name, _ in chosen)
+
+
+def test_latch_driver_fails(monkeypatch):
+    monkeypatch.setattr(twostage, "LECTOR_DRIVERS", ("nelo_inv_lc_1", "nelo_dlhq_lc_1"))
+    with pytest.raises(twostage.TwoStageError, match="nelo_dlhq_lc_1 is a latch"):
+        twostage.drivers(library.read_cells())
+
+
+def test_latch_twin_fails():
+    cells = library.read_cells()
+    cells["nelo_inv_lc_1"] = dataclasses.replace(cells["nelo_inv_lc_1"], twin="nelo_dlhq_1")
+    with pytest.raises(twostage.TwoStageError, match="nelo_dlhq_1 is a latch"):
+        twostage.drivers(cells)
+
+
+@pytest.mark.parametrize("fanout, message", [("nelo_dlhq_1", "is a latch"),
+                                             ("nelo_tap", "is a physical cell"),
+                                             ("nelo_nokit_1", "no cell nelo_nokit_1")])
+def test_fanout_that_is_not_combinational_fails(monkeypatch, fanout, message):
+    monkeypatch.setattr(twostage, "NEXT_STAGE", fanout)
+    with pytest.raises(twostage.TwoStageError, match=message):
+        twostage.drivers(library.read_cells())
 
 
 # ---------------------------------------------------------------- derate ---

@@ -19,7 +19,7 @@ from char import library, temperature                               # noqa: E402
 from char.liberty import LOADS, REFERENCE_LOAD, REFERENCE_SLEW, SLEWS  # noqa: E402
 from tech import template                                           # noqa: E402
 from views.liberty_file import (Library, ViewError, attribute, number,  # noqa: E402
-                                single, single_table, text)
+                                read_latch, single, single_table, text)
 
 ROOT = library.ROOT
 TEMPLATES = pathlib.Path(__file__).with_name("templates")
@@ -33,6 +33,12 @@ KIT_CORNERS = {
 
 EDGES = (("rise", "cell_rise", "rise_transition"),
          ("fall", "cell_fall", "fall_transition"))
+KINDS = tuple(kind for _, delay, slew in EDGES for kind in (delay, slew))
+
+# Latch constraints are listed with both pins at the least and at the
+# greatest slew of the grid.
+CONSTRAINT_SLEWS = (SLEWS[0], SLEWS[-1])
+CHECKS = (("setup", "Setup"), ("hold", "Hold"))
 
 
 DatasheetError = ViewError
@@ -82,9 +88,9 @@ def timing_tables(liberty, group, cell_name, pin, output, kinds):
 
 
 def leakage_states(liberty, group, cell):
-    """Leakage of each input state, in the order of library.states."""
+    """Leakage of each static state, in the order of Cell.states."""
     where = f"{liberty.name}, {cell.name}"
-    vectors = list(library.states(cell.inputs))
+    vectors = list(cell.states())
     found = [None] * len(vectors)
     for entry in group.get_groups("leakage_power"):
         condition = text(attribute(entry, "when", where))
@@ -96,7 +102,7 @@ def leakage_states(liberty, group, cell):
             raise DatasheetError(f"{where}: leakage state {condition!r}: {error}") from None
         if len(matches) != 1:
             raise DatasheetError(f"{where}: leakage state {condition!r} covers "
-                                 f"{len(matches)} input states, expected one")
+                                 f"{len(matches)} states, expected one")
         if found[matches[0]] is not None:
             raise DatasheetError(f"{where}: leakage state {condition!r} is listed twice")
         found[matches[0]] = (condition, number(attribute(entry, "value", where), where))
@@ -131,38 +137,94 @@ def corner_figures(liberty, cell):
     limits.update({pin: limit_value(group, pin, "max_capacitance", where)
                    for pin in cell.outputs})
     arcs = {}
-    for pin, output in arc_pairs(cell):
-        tables = timing_tables(liberty, group, cell.name, pin, output,
-                               [kind for _, delay, slew in EDGES for kind in (delay, slew)])
-        arcs[pin, output] = {kind: max(table.at_reference(f"{where} {pin} to {output}, {kind}")
-                                       for table in found) * 1e3
-                             for kind, found in tables.items()}
+    constraints = None
+    if cell.sequential:
+        latch = read_latch(liberty, cell)
+        for (pin, output), tables in zip(arc_pairs(cell), (latch.data, latch.enable)):
+            arcs[pin, output] = {kind: tables[kind].at_reference(f"{where} {pin} to {output}, "
+                                                                 f"{kind}") * 1e3
+                                 for kind in KINDS}
+        constraints = {key: table.entry(slews, f"{where} {key[0]} {key[1]}") * 1e3
+                       for key, table, slews in constraint_points(latch)}
+    else:
+        for pin, output in arc_pairs(cell):
+            tables = timing_tables(liberty, group, cell.name, pin, output, KINDS)
+            arcs[pin, output] = {kind: max(table.at_reference(f"{where} {pin} to {output}, "
+                                                              f"{kind}")
+                                           for table in found) * 1e3
+                                 for kind, found in tables.items()}
     vectors, states = leakage_states(liberty, group, cell)
     return {"capacitance": capacitance, "limits": limits, "arcs": arcs, "vectors": vectors,
-            "states": states, "leakage": mean([value for _, value in states])}
+            "states": states, "leakage": mean([value for _, value in states]),
+            "constraints": constraints}
 
 
-def kit_figures(liberty, kit_cell, pairs):
+def constraint_points(latch):
+    """Each listed constraint as its key, table and slews, one slew per table axis.
+
+    Keys are (check, data edge, slew), with the check width and the edge rise
+    for the high pulse of the enable.
+    """
+    points = []
+    for check, _ in CHECKS:
+        for edge in ("rise", "fall"):
+            table = getattr(latch, check)[edge]
+            points += [((check, edge, slew), table, (slew,) * len(table.indices))
+                       for slew in CONSTRAINT_SLEWS]
+    points += [(("width", "rise", slew), latch.width, (slew,) * len(latch.width.indices))
+               for slew in CONSTRAINT_SLEWS]
+    return points
+
+
+def kit_figures(liberty, cell, pairs):
+    kit_cell = cell.kit_cell
     group = liberty.cell(kit_cell)
     where = f"{liberty.name}, {kit_cell}"
     slew, load = SLEWS[REFERENCE_SLEW], LOADS[REFERENCE_LOAD]
+    if cell.sequential:
+        latch = read_latch(liberty, cell, kit_cell)
+        found = {pair: {kind: [tables[kind]] for kind in KINDS}
+                 for pair, tables in zip(pairs, (latch.data, latch.enable))}
+    else:
+        found = {(pin, output): timing_tables(liberty, group, kit_cell, pin, output, KINDS)
+                 for pin, output in pairs}
     arcs = {}
-    for pin, output in pairs:
-        tables = timing_tables(liberty, group, kit_cell, pin, output,
-                               [kind for _, delay, slew in EDGES for kind in (delay, slew)])
+    for (pin, output), tables in found.items():
         arcs[pin, output] = {}
-        for kind, found in tables.items():
+        for kind, choices in tables.items():
             try:
                 arcs[pin, output][kind] = max(interpolate(table, slew, load)
-                                              for table in found) * 1e3
+                                              for table in choices) * 1e3
             except DatasheetError as error:
                 raise DatasheetError(f"{where} {pin} to {output}, {kind}: {error}") from None
-    return {"arcs": arcs,
+    constraints, taken = None, {}
+    if cell.sequential:
+        constraints = {}
+        for key, table, slews in constraint_points(latch):
+            constraints[key], held = kit_constraint(table, slews, f"{where} {key[0]} {key[1]}")
+            if held != slews:
+                taken.setdefault(slews[0], set()).update(held)
+    return {"arcs": arcs, "constraints": constraints, "taken": taken,
             "leakage": number(attribute(group, "cell_leakage_power", where), where),
             "vdd": liberty.value("nom_voltage"), "temp": liberty.value("nom_temperature")}
 
 
+def kit_constraint(table, slews, where):
+    """Kit constraint at the given slews, ps, and the slews it is taken at.
+
+    The kit's own index is interpolated within its range. A slew past either
+    end of the index is held at that end, so the kit's end entry is taken
+    rather than a value carried on beyond its measurements.
+    """
+    held = tuple(min(max(slew, index[0]), index[-1])
+                 for slew, index in zip(slews, table.indices))
+    return table.lookup(held, where) * 1e3, held
+
+
 def arc_pairs(cell):
+    if cell.sequential:
+        output = cell.latch_output
+        return [(cell.latch["data_in"], output), (cell.latch["enable"], output)]
     pairs = []
     for output in cell.outputs:
         for pin in cell.inputs:
@@ -293,18 +355,36 @@ def twin_rows(cell, cells, libraries, figures):
     if cell.twin not in cells:
         raise DatasheetError(f"{cell.name} names an unknown twin {cell.twin}")
     twin = cells[cell.twin]
+    if cell.sequential != twin.sequential or arc_pairs(twin) != arc_pairs(cell):
+        raise DatasheetError(f"{twin.name} does not have the arcs of {cell.name}")
     means = []
     for liberty in libraries:
         _, states = leakage_states(liberty, liberty.cell(twin.name), twin)
         means.append(mean([value for _, value in states]))
     if any(value <= 0 for value in means):
         raise DatasheetError(f"{twin.name}: mean leakage is not above zero")
-    return {"name": twin.name, "mean": means,
+
+    # delays over the twin's, given for the latches
+    delays = []
+    if cell.sequential:
+        theirs = [corner_figures(liberty, twin) for liberty in libraries]
+        for pin, output in arc_pairs(cell):
+            for edge, delay, _ in EDGES:
+                ratios = []
+                for own, other in zip(figures, theirs):
+                    base = other["arcs"][pin, output][delay]
+                    if base <= 0:
+                        raise DatasheetError(f"{twin.name} {pin} to {output}: {delay} "
+                                             f"{base:g} ps is not above zero")
+                    ratios.append(own["arcs"][pin, output][delay] / base)
+                delays.append({"name": f"Delay ratio {pin} to {output}, output {edge}",
+                               "figures": ratios})
+    return {"name": twin.name, "mean": means, "delays": delays,
             "ratio": [corner["leakage"] / value for corner, value in zip(figures, means)]}
 
 
 def kit_rows(cell, corners, sources, pairs, figures):
-    found = [kit_figures(sources.kit(corner), cell.kit_cell, pairs) for corner in corners]
+    found = [kit_figures(sources.kit(corner), cell, pairs) for corner in corners]
     columns, sides = [], []
     for corner, kit, own in zip(corners, found, figures):
         label, file_name = KIT_CORNERS[corner.name]
@@ -319,9 +399,46 @@ def kit_rows(cell, corners, sources, pairs, figures):
                 values = [side["arcs"][pin, output][kind] for pair in sides for side in pair]
                 rows.append({"name": f"{label} {pin} to {output}, output {edge} (ps)",
                              "figures": values})
+    if cell.sequential:
+        for row in constraint_rows(cell, [side for pair in sides for side in pair]):
+            rows.append({"name": f"{row['name']}, {row['edge']}, slews {row['slew']} ns (ps)",
+                         "figures": row["figures"]})
     rows.append({"name": "Mean leakage (pW)",
                  "figures": [side["leakage"] for pair in sides for side in pair]})
-    return {"cell": cell.kit_cell, "corners": found, "columns": columns, "rows": rows}
+
+    # slews past the end of the kit's constraint index
+    taken = {}
+    for kit in found:
+        for slew, held in kit["taken"].items():
+            taken.setdefault(slew, set()).update(held)
+    notes = [{"slew": f"{slew:g}", "taken": [f"{value:.3g}" for value in sorted(held)]}
+             for slew, held in sorted(taken.items())]
+    return {"cell": cell.kit_cell, "corners": found, "columns": columns, "rows": rows,
+            "taken": notes}
+
+
+def latch_table(cell):
+    """Rows of the latch table, enable, data and outputs."""
+    enable, data, state = (cell.latch[key] for key in ("enable", "data_in", "state"))
+    rows = [[1, value] + [function.evaluate({state: value})
+                          for function in cell.functions.values()] for value in (0, 1)]
+    rows.append([0, "X"] + ["no change"] * len(cell.functions))
+    return {"columns": [enable, data] + list(cell.functions), "rows": rows}
+
+
+def constraint_rows(cell, figures):
+    data, enable = cell.latch["data_in"], cell.latch["enable"]
+    rows = []
+    for check, label in CHECKS:
+        for edge in ("rise", "fall"):
+            rows += [{"name": label, "edge": f"{data} {edge}", "slew": f"{slew:g}",
+                      "figures": [corner["constraints"][check, edge, slew]
+                                  for corner in figures]}
+                     for slew in CONSTRAINT_SLEWS]
+    rows += [{"name": "Least pulse", "edge": f"{enable} high", "slew": f"{slew:g}",
+              "figures": [corner["constraints"]["width", "rise", slew] for corner in figures]}
+             for slew in CONSTRAINT_SLEWS]
+    return rows
 
 
 def read_stage(path):
@@ -440,10 +557,19 @@ def sheet(cell, cells, corners, sources, stage=None, sweep=None):
     model["functions"] = [{"output": output, "text": function.text,
                            "words": phrase(function.tree, top=True)}
                           for output, function in cell.functions.items()]
-    model["truth"] = {"columns": cell.inputs + list(cell.functions), "rows": []}
-    for vector in library.states(cell.inputs):
-        outputs = [function.evaluate(vector) for function in cell.functions.values()]
-        model["truth"]["rows"].append(list(vector.values()) + outputs)
+    model["latch"] = None
+    if cell.sequential:
+        model["latch"] = {**cell.latch, "output": cell.latch_output,
+                          "table": latch_table(cell),
+                          "constraints": constraint_rows(cell, figures),
+                          "least": f"{CONSTRAINT_SLEWS[0]:g}",
+                          "greatest": f"{CONSTRAINT_SLEWS[-1]:g}"}
+        model["truth"] = None
+    else:
+        model["truth"] = {"columns": cell.inputs + list(cell.functions), "rows": []}
+        for vector in library.states(cell.inputs):
+            outputs = [function.evaluate(vector) for function in cell.functions.values()]
+            model["truth"]["rows"].append(list(vector.values()) + outputs)
 
     # pins
     model["pins"] = [{"name": pin, "direction": "input",
@@ -464,6 +590,7 @@ def sheet(cell, cells, corners, sources, stage=None, sweep=None):
     model["stage"] = None
     if cell.twin:
         model["twin"] = twin_rows(cell, cells, libraries, figures)
+    if cell.twin and not cell.sequential:
         if stage is None:
             raise DatasheetError(f"{cell.name} is a LECTOR cell and no two-stage record "
                                  "is given")
@@ -534,7 +661,8 @@ def main(argv=None):
         cells = library.read_cells()
         stage = None
         sweep = None
-        if any(cells[name].twin for name in args.cells if name in cells):
+        if any(cells[name].twin and not cells[name].sequential
+               for name in args.cells if name in cells):
             stage = read_stage(args.stage)
         if any(temperature.swept(name) for name in args.cells if name in cells):
             sweep = read_sweep(args.temperature)

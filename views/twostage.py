@@ -96,7 +96,24 @@ def drivers(cells):
         if name not in cells or not cells[name].twin:
             raise TwoStageError(f"no cell {name} with a plain twin in the cell table")
         chosen += [(name, "LECTOR"), (cells[name].twin, "plain")]
+    for name in [name for name, _ in chosen] + [NEXT_STAGE]:
+        combinational(cells, name)
     return chosen
+
+
+def combinational(cells, name):
+    """Refuse a driver or fanout cell that is not combinational logic.
+
+    The bench drives each stage through its combinational arcs, which a
+    latch or a physical cell does not have.
+    """
+    if name not in cells:
+        raise TwoStageError(f"no cell {name} in the cell table")
+    cell = cells[name]
+    if cell.sequential or not cell.logic:
+        kind = "a latch" if cell.sequential else "a physical cell"
+        raise TwoStageError(f"{name} is {kind}, and the bench takes combinational "
+                            "drivers and fanouts only")
 
 
 def limit_capacitor(liberty, cells, name):

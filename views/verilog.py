@@ -10,7 +10,8 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from char import library
-from views.liberty_file import Library, ViewError, attribute, single_table, text
+from views.liberty_file import (Library, ViewError, attribute, read_latch, single_table,
+                                text)
 
 SUPPLIES = ("VDD", "VSS")
 DELAY_TYPES = ("cell_rise", "cell_fall")
@@ -23,7 +24,11 @@ VerilogError = ViewError
 
 def reference_delay(liberty, timing, kind, where):
     where = f"{where} {kind}"
-    value = liberty.table(single_table(timing, kind, where), where).at_reference(where)
+    return at_reference(liberty.table(single_table(timing, kind, where), where), where)
+
+
+def at_reference(table, where):
+    value = table.at_reference(where)
 
     # A negative delay is refused rather than clipped to zero, so that a
     # characterisation fault does not disappear into the model.
@@ -39,28 +44,34 @@ def check_function(cell, output, pin, where):
         function = library.Function(text(attribute(pin, "function", where)))
     except library.LibraryError as error:
         raise VerilogError(f"{where}: {error}") from error
-    unknown = set(function.inputs) - set(cell.inputs)
+    names = cell.inputs + ([cell.latch["state"]] if cell.sequential else [])
+    unknown = set(function.inputs) - set(names)
     if unknown:
         raise VerilogError(f"{where}: function {function.text!r} reads unknown pins "
                            f"{sorted(unknown)}")
     expected = cell.functions[output]
-    for vector in library.states(cell.inputs):
+    for vector in library.states(names):
         if function.evaluate(vector) != expected.evaluate(vector):
             raise VerilogError(f"{where}: function {function.text!r} disagrees with "
                                f"{expected.text!r} of cells.toml at {library.when(vector)}")
 
 
-def output_paths(cell, output, liberty, cell_group, where):
-    where = f"{where} pin {output}"
+def output_pin(cell, output, cell_group, where):
     pins = [pin for pin in cell_group.get_groups("pin")
             if pin.args and text(pin.args[0]) == output]
     if len(pins) != 1:
         raise VerilogError(f"{where}: {len(pins)} pin groups, expected 1")
     check_function(cell, output, pins[0], where)
+    return pins[0]
+
+
+def output_paths(cell, output, liberty, cell_group, where):
+    where = f"{where} pin {output}"
+    pin = output_pin(cell, output, cell_group, where)
 
     # one path per related pin
     delays = {}
-    for timing in pins[0].get_groups("timing"):
+    for timing in pin.get_groups("timing"):
         types = timing.get_attributes("timing_type")
         timing_type = text(types[0]) if len(types) == 1 else "combinational"
         if len(types) > 1:
@@ -88,11 +99,47 @@ def output_paths(cell, output, liberty, cell_group, where):
     return [(name, output, *delays[name]) for name in cell.inputs if name in delays]
 
 
+def latch_timing(cell, liberty):
+    """Path delays at the reference point and the timing checks of a latch, ns."""
+    where = f"{liberty.name}: {cell.name}"
+    for output in cell.outputs:
+        if output not in cell.functions:
+            raise VerilogError(f"{where}.{output} has no function in cells.toml")
+        output_pin(cell, output, liberty.cell(cell.name), f"{where} pin {output}")
+    latch = read_latch(liberty, cell)
+    output = cell.latch_output
+    enable, data = cell.latch["enable"], cell.latch["data_in"]
+    paths = {}
+    for label, tables, related in (("data", latch.data, data), ("enable", latch.enable, enable)):
+        paths[label] = tuple(at_reference(tables[kind], f"{where} pin {output} from {related} "
+                                                        f"{kind}")
+                             for kind in DELAY_TYPES)
+
+    # signoff requires each specify value to lie within its Liberty tables, so
+    # the greatest entry of the rise and fall tables is taken, the safe end.
+    setup = max(table.greatest() for table in latch.setup.values())
+    hold = max(table.greatest() for table in latch.hold.values())
+    width = latch.width.greatest()
+    if width <= 0:
+        raise VerilogError(f"{where}: min_pulse_width of {enable} is {width:g} ns, "
+                           "expected above zero")
+
+    # A hold below zero is allowed, but setup and hold must sum to more than
+    # zero, as Verilog's negative timing checks require.
+    if setup + hold <= 0:
+        raise VerilogError(f"{where}: setup {setup:g} ns and hold {hold:g} ns of {data} "
+                           "leave no window")
+    return {"data": paths["data"], "enable": paths["enable"], "setup": setup, "hold": hold,
+            "width": width}
+
+
 def cell_paths(cell, liberty):
     where = liberty.name
     cell_group = liberty.cell(cell.name)
     if cell.physical:
         return []
+    if cell.sequential:
+        return latch_timing(cell, liberty)
     paths = []
     for output in cell.outputs:
         if output not in cell.functions:
@@ -133,6 +180,8 @@ def render(cell, paths, liberty_name):
              "`timescale 1ns / 1ps", "", "`celldefine"]
     if cell.physical:
         lines += [f"module {cell.name} ();", "  specify", "  endspecify", "endmodule"]
+    elif cell.sequential:
+        lines += latch_model(cell, ports, paths)
     else:
         lines.append(f"module {cell.name} ({', '.join(ports)});")
         lines += [f"  {cell.directions[port]} {port};" for port in ports]
@@ -145,6 +194,30 @@ def render(cell, paths, liberty_name):
         lines += ["  endspecify", "endmodule"]
     lines.append("`endcelldefine")
     return "\n".join(lines) + "\n"
+
+
+def latch_model(cell, ports, timing):
+    enable, data, state = (cell.latch[key] for key in ("enable", "data_in", "state"))
+    output = cell.latch_output
+    lines = [f"module {cell.name} ({', '.join(ports)});"]
+    lines += [f"  {cell.directions[port]} {port};" for port in ports]
+    lines += ["", f"  reg {state};", "",
+              f"  always @({enable} or {data})",
+              f"    if ({enable})",
+              f"      {state} <= {data};", ""]
+    lines += [f"  assign {name} = {expression(cell.functions[name].tree)};"
+              for name in cell.outputs]
+    lines += ["", "  specify",
+              f"    ({data} => {output}) = ({delay(timing['data'][0])}, "
+              f"{delay(timing['data'][1])});",
+              f"    (posedge {enable} => ({output} +: {data})) = ({delay(timing['enable'][0])}, "
+              f"{delay(timing['enable'][1])});", "",
+              "    // greatest entries of the setup, hold and min_pulse_width tables",
+              f"    $setuphold(negedge {enable}, {data}, {delay(timing['setup'])}, "
+              f"{delay(timing['hold'])});",
+              f"    $width(posedge {enable}, {delay(timing['width'])});",
+              "  endspecify", "endmodule"]
+    return lines
 
 
 def build(cell_names, liberty_path, cells=None):

@@ -38,9 +38,10 @@ The cells drawn so far are listed below. Widths are in sites of 0.48 um, and eve
 | nelo_nand2_lc_1 | Y = !(A & B), LECTOR, Y-LCT with Y = 2 | 9 | 21.773 | klayout.db (layout/draw.py) |
 | nelo_nand2_lci_1 | Y = !(A & B), LECTOR, Iso-LCT | 33 | 79.834 | klayout.db (layout/draw.py) |
 | nelo_dlhq_1 | D latch, transparent while GATE is high, plain | 23 | 55.642 | klayout.db (layout/draw.py) |
+| nelo_dlhq_lc_1 | D latch, transparent while GATE is high, LECTOR, Y-LCT with Y = 2 | 49 | 118.54 | klayout.db (layout/draw.py) |
 | nelo_tap | well and substrate ties, row end cap | 3 | 7.2576 | klayout.db (layout/draw.py) |
 
-For comparison, sg13g2_inv_1 of the kit covers 1.44 x 3.78 um (5.44 um2), sg13g2_nand2_1 covers 1.92 x 3.78 um (7.26 um2) and sg13g2_dlhq_1 covers 8.16 x 3.78 um (30.8 um2), all at 1.2 V. The generator places and routes every cell from its CDL. Where lclayout drew the same cell in its trial, its drawing was 1 to 7 sites wider (Section 3 of `layout/README.md`). nelo_dlhq_1 is drawn and signed off as layout, and it is in the central block, but it is not characterised yet, so it has no Liberty, Verilog model or datasheet. Every other cell of the library is still open and listed in `signoff/pending`.
+For comparison, sg13g2_inv_1 of the kit covers 1.44 x 3.78 um (5.44 um2), sg13g2_nand2_1 covers 1.92 x 3.78 um (7.26 um2) and sg13g2_dlhq_1 covers 8.16 x 3.78 um (30.8 um2), all at 1.2 V. The generator places and routes every cell from its CDL. Where lclayout drew the same cell in its trial, its drawing was 1 to 7 sites wider (Section 3 of `layout/README.md`). The LECTOR latch misses the plan's width target of 36 sites, because at Y = 2 every LCT folds into two fingers, which gives 22 gate columns, and no column order has fewer than four diffusion breaks. Every other cell of the library is still open and listed in `signoff/pending`.
 
 The logic cells are characterised at the specification's corners tt (3.3 V, 25 C) and ss (3.0 V, 125 C). The table below gives the inverters' figures at an input slew of 0.3 ns and a load of 0.02 pF (four `nelo_inv_1` inputs), from the committed Liberty files `lib/nelo_tt_3p30V_25C.lib` and `lib/nelo_ss_3p00V_125C.lib`, which the check rebuilt of `signoff run signoff/central.toml` holds equal to a fresh `make`. The kit's sg13g2_inv_1 runs at its own 1.2 V, and its figures are interpolated to the same point from the kit's typical (1.2 V, 25 C) and slow (1.08 V, 125 C) Liberty files. Delay and slew are in ps, leakage is the mean over the input states in pW.
 
@@ -64,7 +65,24 @@ The NAND2 pair is listed in the same way below, beside sg13g2_nand2_1 at its own
 | Delay B to Y, output fall | 159 | 232 | 215 | 239 | 386 | 307 |
 | Leakage | 0.535 | 0.352 | 81.2 | 63.1 | 83.4 | 316 |
 
-The LECTOR NAND2 (Y = 2) leaks 0.657 times its twin at tt and 1.32 times at ss, where its state A = B = 1 leaks 278 pW against 193 pW. Both tables were read from the datasheets in `doc/datasheets/`, which `make datasheets` writes from the committed Liberty files and the kit's Liberty files, and which give every figure of each cell with the run that made it.
+The LECTOR NAND2 (Y = 2) leaks 0.657 times its twin at tt and 1.32 times at ss, where its state A = B = 1 leaks 278 pW against 193 pW.
+
+The latch pair is listed below beside sg13g2_dlhq_1 at its own 1.2 V. Delays are taken at the reference point, setup and hold of D against the falling GATE with both slews at 0.03 ns, in ps, and leakage is the mean over the six static states (D, GATE and the stored Q) in pW. Areas are in um2.
+
+| Figure | nelo_dlhq_1 tt | nelo_dlhq_lc_1 tt | sg13g2_dlhq_1 typical | nelo_dlhq_1 ss | nelo_dlhq_lc_1 ss | sg13g2_dlhq_1 slow |
+|---|---|---|---|---|---|---|
+| Area | 55.6 | 118.5 | 30.8 | 55.6 | 118.5 | 30.8 |
+| Delay D to Q, output rise | 418 | 1053 | 313 | 631 | 1692 | 468 |
+| Delay D to Q, output fall | 415 | 1056 | 282 | 591 | 1687 | 426 |
+| Delay GATE to Q, output rise | 400 | 920 | 289 | 612 | 1509 | 429 |
+| Delay GATE to Q, output fall | 320 | 793 | 290 | 484 | 1321 | 439 |
+| Setup, D rise | 118 | 338 | 105 | 179 | 507 | 162 |
+| Setup, D fall | 185 | 536 | 46.2 | 283 | 865 | 75.6 |
+| Hold, D rise | -114 | -336 | -97.2 | -175 | -503 | -149 |
+| Hold, D fall | -182 | -534 | -36.5 | -279 | -862 | -61.0 |
+| Leakage | 3.36 | 2.09 | 369 | 425 | 631 | 1701 |
+
+The LECTOR latch leaks 0.622 times its twin at tt and 1.49 times at ss, and it is 2.3 to 2.9 times slower. Over temperature at tt its ratio is 0.284 at -40 C and 0.954 at 85 C, and it crosses 1 at 97 C. The three tables were read from the datasheets in `doc/datasheets/`, which `make datasheets` writes from the committed Liberty files and the kit's Liberty files, and which give every figure of each cell with the run that made it. The committed Liberty files and datasheets are those of `make` on the commit that added the latch table, and `signoff run signoff/central.toml` on that commit held them equal to a fresh build in check rebuilt.
 
 ## 3. Row template
 
@@ -98,11 +116,26 @@ The characteriser in `char/` runs `signoff extract` for each logic cell and simu
 
 A log with failed gmin or source stepping, a transient operating point, no convergence or any error fails the run, as does an output more than 10 % of VDD off its rail in a leakage state.
 
+The latches are characterised by `char/sequential.py` on a smaller grid, because each constraint point is a search of about a dozen runs.
+
+| Item | Method |
+|---|---|
+| Arc grid | input slew 0.03, 0.3, 3 ns; load 0.002, 0.02, 0.12 pF |
+| D to Q | GATE held high, D ramped, as a combinational arc |
+| GATE to Q | D at the new value, the latch started in the other state by `.ic` on Q_INT and QN_INT, GATE ramped up |
+| Setup, hold | D moved against the falling GATE, at D and GATE slews of 0.03 and 3 ns, Q loaded with 0.02 pF |
+| Least GATE pulse | a high pulse from the other state, at GATE slews of 0.03 and 3 ns, never shorter than one full ramp, so that the pulse reaches the rail |
+| Criterion | Q on the intended side of VDD/2 10 ns after the last edge, pass or fail |
+| Search | secant with Illinois halving inside a bracket that reaches negative offsets, bisection where the margin saturates, to 5 ps within 20 runs; a bracket without a sign change, a failed run or an undecided search fails |
+| Leakage | every static state (D, GATE, stored Q); the state is solved with Q_INT and QN_INT held by sources, then released with every inner net set by `.nodeset`, and the run fails unless Q_INT, QN_INT and Q sit within 10 % of VDD of the state |
+
+The storage check is not a formality. Nodesets taken from the end of a writing transient left nelo_dlhq_lc_1 in the other state at -40 C and at 85 C with a clean log, which the check refused (Section 3 of `doc/design_review.rst`, N3).
+
 A LECTOR output hands the next stage an edge with a long tail, not the straight ramp of that stage's tables. The two-stage bench `views/twostage.py` drives a nelo_inv_1 from each LECTOR cell and its twin at fo4, at the LECTOR cell's max_capacitance and at 0.12 pF, and compares the Liberty stage delay with ngspice at tt and ss. Within max_capacitance the stage after a rising Y-LCT output is up to 8.5 % long in Liberty and the stage after a falling one up to 6.3 % short, so the datasheets of nelo_inv_lc_1 and nelo_nand2_lc_1 state a derate of -3.4 % and -2.8 % on the stage after a rising output and +4 % and +2 % after a falling one. The Iso-LCT cells drive like plain cells, and nelo_nand2_lci_1 gets +1 % after either edge. A derate was chosen over a library input waveform because one waveform serves every input pin, while plain and LECTOR outputs, which both drive the same pins, err in opposite directions. The derate holds for fanout gates that drive about four inputs. With open fanout outputs and at 0.12 pF the error stays larger, after a plain output the stage is up to 9.9 % long in Liberty, and after a rising nelo_nand2_lc_1 output at ss the errors spread over 11 % (from -2.6 % at fo4 to +8.4 % at its max_capacitance), so two of its cases stay 0.3 % and 0.4 % over 5 % after the derate. These cases are rows of `signoff/pending`. Every case within max_capacitance that stays over 5 % after the derate is listed in the bench by corner, driver, pin, load and edge, and the bench fails on a case over 5 % that is not listed and on a listed case that passes.
 
 The leakage of the LECTOR cells over temperature is run by `char/temperature.py` (`make temperature`) on the netlists of `signoff extract`. Each LECTOR cell and its twin are run at process tt and 3.3 V at -40, 0, 25, 55, 85, 105 and 125 C, one input state and temperature a deck, with the characteriser's own leakage run and its rules, so at 25 C the figures equal the tt Liberty. The ratio of the mean leakage of a Y-LCT cell over its twin rises with temperature and crosses 1 at 92 C for nelo_inv_lc_1 and at 109 C for nelo_nand2_lc_1, and the Iso-LCT cells leak more than their twins over the whole range. At 125 C the state A = 1 of the inverter and A = B = 1 of the NAND2 leak most above the twin. The datasheet of each LECTOR cell lists its sweep, and Section 5 gives it. At tt and -40 C the cells draw a few fA, far below ngspice's default abstol, and a test holds the operating point of the LECTOR inverter there against a gear transient run out to 20 ms, within 2 %.
 
-`make char report` writes `build/char/characterisation.md` with the CPU time of each cell and corner, an estimate for the whole library and the two-stage results, and `doc/characterisation.md` holds a copy from a run pinned to four cores (`taskset -c 0-3`), the basis on which CI is measured. With the Y = 2 and Iso-LCT cells the estimate of the library comes to 26.6 minutes on four cores with 5 x 5 sequential arcs and 3 x 3 constraints, against the 22 minute share of extraction and characterisation, and to 11.0 minutes with 3 x 3 arcs, 2 x 2 constraints and three secant runs. The grid and search of the sequential cells are set from the first characterised latch.
+`make char report` writes `build/char/characterisation.md` with the CPU time of each cell and corner, an estimate for the whole library and the two-stage results, and `doc/characterisation.md` holds a copy from a run pinned to four cores (`taskset -c 0-3`), the basis on which CI is measured. In that run the central cells took 321 s of wall time for 1188 runs, and the two latches 75 % of the CPU time. A constraint search took 12.0 runs on average, because the capture margin saturates at the rails. With the 3 x 3 latch arcs, 2 x 2 constraints and those measured searches the characterisation report estimates 19.1 minutes on four cores for the library, within the 22 minute share of extraction and characterisation.
 
 ## 5. Sizing study
 
@@ -134,13 +167,13 @@ Sign-off runs in stages, and each stage is a whole `signoff run` of its own conf
 
 | Stage | Configuration | Contents |
 |---|---|---|
-| central | `signoff/central.toml` | nelo_inv_1, nelo_inv_lc_1, nelo_inv_lci_1, nelo_nand2_1, nelo_nand2_lc_1, nelo_nand2_lci_1, nelo_dlhq_1, nelo_tap |
+| central | `signoff/central.toml` | nelo_inv_1, nelo_inv_lc_1, nelo_inv_lci_1, nelo_nand2_1, nelo_nand2_lc_1, nelo_nand2_lci_1, nelo_dlhq_1, nelo_dlhq_lc_1, nelo_tap |
 
-The checks drc, abutment, lvs, pex, lef, original, lock and rebuilt pass on the eight cells, logic, liberty and arcs pass on all but nelo_dlhq_1, which is not characterised yet, and the check routed passes on the central block. The tap has no logic, so logic and arcs have nothing to simulate there. Two benches of the project run in the same stage on the extraction of `signoff` itself. `signoff/benches/leakage.sp` gives the worst mean-state leakage ratio of the Y-LCT cells over their twins (row leak_ratio, at most 1.0 at tt, and row leak_ratio_hot, the same at tt at -40 and 85 C), and `signoff/benches/delay.sp` the worst delay ratio of the Iso-LCT cells over their twins (row iso_delay_tt, at most 1.05 at tt) and the settling ratio of every LECTOR output. On the commit that drew the Y = 2 cells leak_ratio passes at 0.657, leak_ratio_hot at 0.961 (85 C, 0.333 at -40 C) and iso_delay_tt at 1.027. The printed stretch rows that miss stand in `signoff/pending`. Every item not met yet, and every cell, block, study and fault of the library not built yet, is a row of `signoff/pending`, which CI prints. The files `signoff/*.limits.toml` are the specification's limits and are kept unchanged.
+The checks drc, abutment, lvs, pex, lef, original, lock, rebuilt, logic, liberty and arcs pass on the nine cells, and the check routed passes on the central block. The tap has no logic, so logic and arcs have nothing to simulate there. The check faults plants the D/GATE swap of the latches (`tests/faults/latch_d_gate.patch`, a patch to the generator's netlist reader) in a copy of the project, and lvs fails on both latches. Three benches of the project run in the same stage on the extraction of `signoff` itself. `signoff/benches/leakage.sp` gives the worst mean-state leakage ratio of the Y-LCT cells over their twins (row leak_ratio, at most 1.0 at tt, and row leak_ratio_hot, the same at tt at -40 and 85 C), `signoff/benches/delay.sp` the worst delay ratio of the Iso-LCT cells over their twins (row iso_delay_tt, at most 1.05 at tt) and the settling ratio of every LECTOR output, and `signoff/benches/open_edge.sp` the greatest excursion of Q when either latch opens with D equal to its stored value (row open_edge, at most 50 mV, the static-level limit). open_edge gave 21.0 mV at tt and 19.7 mV at ss, and `char/open_edge.py` runs the same deck at fs and -40 C in the tests (20.7 mV), because a corner of its own would bind every check of the stage. On the commit that drew the Y = 2 cells leak_ratio passes at 0.657, leak_ratio_hot at 0.961 (85 C, 0.333 at -40 C) and iso_delay_tt at 1.027. The printed stretch rows that miss stand in `signoff/pending`. Every item not met yet, and every cell, block, study and fault of the library not built yet, is a row of `signoff/pending`, which CI prints. The files `signoff/*.limits.toml` are the specification's limits and are kept unchanged.
 
 ## 7. Blocks
 
-The central block (`flow/central.v`, module nelo_central) holds an inverter chain with branches, a net of NAND2 gates and a latch, with 11 nelo_inv_1, 24 nelo_inv_lc_1, 1 nelo_inv_lci_1, 11 nelo_nand2_1, 1 nelo_nand2_lc_1, 1 nelo_nand2_lci_1 and 1 nelo_dlhq_1 cells in three rows of 86.4 um. Every cell output drives a cell input or a block output. OpenROAD places and routes it with `flow/route.tcl` on Metal2 to Metal4, with Metal1 rails and Metal4 straps, and KLayout merges the cells' GDS into the block GDS with `flow/def2gds.py`. `make block` builds it, and `make` includes it.
+The central block (`flow/central.v`, module nelo_central) holds an inverter chain with branches, a net of NAND2 gates and both latches on the same D and GATE, with 11 nelo_inv_1, 26 nelo_inv_lc_1, 1 nelo_inv_lci_1, 11 nelo_nand2_1, 1 nelo_nand2_lc_1, 1 nelo_nand2_lci_1, 1 nelo_dlhq_1 and 1 nelo_dlhq_lc_1 cells in three rows of 92.16 um. Every cell output drives a cell input or a block output. OpenROAD places and routes it with `flow/route.tcl` on Metal2 to Metal4, with Metal1 rails and Metal4 straps, and KLayout merges the cells' GDS into the block GDS with `flow/def2gds.py`. `make block` builds it, and `make` includes it.
 
 `nelo_tap` is placed every 30 um, at both ends of every row, and in every gap that placement leaves. A bare gap in a row breaks NW.c1, NW.b and TGO.e, because NWell and ThickGateOx reach only 0.31 um past a cell's side edge. Until the fill cells are drawn, `flow/pack.tcl` moves the cells so that every gap is a whole number of taps. A row segment can then close only where the cells in it add up to whole taps less its own length, and the cells that are not whole taps wide are the plain NAND2 and the latch, two sites past a whole tap, and the LECTOR inverter, one site past. The packer therefore first keeps the placement order, and where that leaves no solution it brings such cells together in groups of whole taps. The cells of a row set must add up to whole taps as well, so the branch that drives V ends in a plain NAND2. The chain of the central block holds nine NAND2 stages so that enough of these cells spread along the rows.
 
@@ -151,7 +184,7 @@ The central block (`flow/central.v`, module nelo_central) holds an inverter chai
 | `cells/*.cdl` | hand-written transistor netlists, the schematics for LVS |
 | `layout/draw.py`, `layout/place.py`, `layout/route.py` | klayout.db cell generator, its gate-column placer and its grid router |
 | `layout/plans.py` | column orders that fix a cell's placement, and the tap's plan |
-| `char/` | characteriser, Liberty writer, CPU record and leakage over temperature (`char/temperature.py`) |
+| `char/` | characteriser with its latch benches (`char/sequential.py`) and boundary search (`char/search.py`), Liberty writer, CPU record, leakage over temperature (`char/temperature.py`) and the open-edge run at fs (`char/open_edge.py`) |
 | `views/lef.py`, `views/verilog.py`, `views/datasheet.py` | LEF, Verilog and datasheet writers |
 | `views/twostage.py` | two-stage bench of Liberty stage delays after a LECTOR driver |
 | `cells/cells.toml` | function, plain twin and nearest kit cell of each cell |

@@ -31,6 +31,7 @@ Each cell is drawn by the generator named in the table below. Widths are in site
 | nelo_nand2_lc_1 | draw.py | 9 (7 at Y = 1) | none at Y = 1 or 2 | lclayout leaves Y open and fails its own LVS at Y = 1, and stops at Y = 2 |
 | nelo_nand2_lci_1 | draw.py | 33 | not tried | as nelo_inv_lci_1 |
 | nelo_dlhq_1 | draw.py | 23 | 28 to 30 | lclayout breaks the pin rule and NW.d1 |
+| nelo_dlhq_lc_1 | draw.py | 49 | not run | `LCLAYOUT_CELLS` leaves it out, because lclayout stops on LECTOR stages at Y = 2 |
 | nelo_tap | draw.py | 3 | not tried | holds no device, only ties drawn from plain layers |
 
 The LECTOR cells are drawn at the library's Y = 2 from the sizing study, and the Iso-LCT cells came from the same run. At Y = 2 each LCT folds into two fingers, and both cells route on Metal1 alone. lclayout stopped on nelo_inv_lc_1 at Y = 3 after 0.6 s, and at Y = 2 on both nelo_inv_lc_1 and nelo_nand2_lc_1 after 0.3 s and 0.4 s (`layout/lclayout_run.py` run alone on each), each time with an assertion that a diffusion node reserved for N2 was used for Y, so `LCLAYOUT_CELLS` leaves both out. lclayout was not run on the Iso-LCT cells, whose networks and LCTs are folded into up to six fingers each. Their LCT fingers sit in neighbouring split columns, whose gates `draw.py` joins with poly bridges along both contact rows. Each output still forms a Metal1 wall between the bands, so they use Metal2 (`make layout` prints it). Their A networks (and the B network of the NAND2) have more PMOS than NMOS fingers, and the PMOS-only columns are bridged in both rows. Because each such piece of poly is contacted once (Section 2), nelo_nand2_lci_1 has two gate contacts fewer than on the commit that added the table, and nelo_inv_lci_1 has one A contact in the lower row instead of the upper. Both keep their widths, and `signoff run --only drc,lvs,abutment` judged the new drawings clean.
@@ -38,6 +39,10 @@ The LECTOR cells are drawn at the library's Y = 2 from the sizing study, and the
 `draw.py` also draws the variants of the sizing study (`study/sizing/variants.py`), whose pull-up and pull-down factors run from 1 to 6 in steps of 0.05 and whose LCT factors run from 0.5 to 6. A seeded sample of 316 variants of both bases, holding every corner of that grid, was drawn without a failure, at most 11.1 s for one cell, and `signoff run --only drc,lvs` passed all of them.
 
 `draw.py` draws nelo_dlhq_1 in 10 gate columns with two diffusion breaks, both in the NMOS band: one between the cross-coupled NAND2 pair and the output inverter, and one between the R_N stage and the input inverter. These breaks limit the width. The PMOS of all six stages share diffusion in one run. In the NMOS band each series stack and each inverter has one end on VSS and one on its output, and two of them can share only their VSS ends, so the six form three chains at least. Ten columns and two breaks give 2 x 10 + 1 + 2 = 23 sites against the target of 24. Every stage output joins its PMOS and NMOS straps across the channel, and such a joint is a Metal1 wall that no other net can pass on Metal1, because the straps fill both bands. Metal1 alone therefore cannot route the latch, and four nets (S_N, R_N, QN_INT and GATE) cross walls on Metal2 through eight Via1. The plain inverter and NAND2 need no Metal2.
+
+`draw.py` draws nelo_dlhq_lc_1 in 22 gate columns with four diffusion breaks, which gives 2 x 22 + 1 + 4 = 49 sites against the target of 36. Each stage of nelo_dlhq_1 becomes a LECTOR stage at Y = 2, and every LCT folds into two fingers (3.60 um PMOS into two of 1.80 um, 2.20 um and 1.60 um NMOS into two of 1.10 um and 0.80 um). The 22 columns alone take 45 sites, so the target cannot be met, and `signoff/pending` lists the miss. The placer puts each NAND2 stage in a diffusion run of its own and the two inverter stages in one run, where they share their VDD and VSS ends. No order does better. In the NMOS band the N2 node of every stage joins three diffusions (the input device and two LCT fingers), so each of the six is the end of a run. The NMOS stack of a NAND2 stage shares NS, and its two PMOS above share either N1 or VDD. If they share VDD, the VSS end of the stack lies under N1, which no device of another stage carries. If they share N1, the N2 end of the stack lies under VDD, which no LCT carries, and the two LCT fingers on N2 are cut off from the stack. Each of the four NAND2 stages therefore adds at least one end, and ten ends need five runs. An exhaustive search over every order and orientation of the placer's 22 columns, run once outside the tree (8.6 min), found none with fewer than four breaks. `plans.py` therefore holds no order for the cell, and the generator is unchanged.
+
+As in nelo_dlhq_1, every stage output is a Metal1 wall, and 13 nets cross walls on Metal2 through 32 Via1: D, D_N, S_N, R_N, QN_INT and the LCT gate nets N1I, N2I, N2S, N1R, N1Q, N2Q, N1N and N2N. `.venv/bin/python layout/draw.py nelo_dlhq_lc_1` draws it in 12.4 s with 324 net routings. `signoff run --only drc,lvs,lef,abutment,original,pex` on a scratch copy of `signoff/central.toml` judged it clean (CELL.area_um2 118.54), and `--only routed` passed on the central block, which holds both latches. The fault latch_d_gate of the central stage swaps D and GATE on the devices of both latches as `cdl.py` reads them, and `--only faults` reported it caught by lvs on both latches.
 
 ## 4. lclayout trial
 
