@@ -163,8 +163,8 @@ include flow/block.mk
 # ----------------------------------------------------------------- check ---
 
 # The simulation tests run on the extracted cells and read the Liberty files
-# made from them.
-test: $(NETLIST) $(LIB) | $(PYTHON)
+# and the temperature record made from them.
+test: $(NETLIST) $(LIB) $(SWEEP) | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -55,10 +55,6 @@ def data(cell):
     return cell.latch["data_in"]
 
 
-def opposite(edge):
-    return "fall" if edge == "rise" else "rise"
-
-
 def levels(edge):
     """Old and new value of a signal on an edge."""
     return (0, 1) if edge == "rise" else (1, 0)
@@ -66,7 +62,7 @@ def levels(edge):
 
 # ------------------------------------------------------------------ arcs ---
 
-def data_arc(cell, output_edge):
+def data_arc(cell):
     """D to Q through the open latch."""
     return library.Arc(cell.latch_output, data(cell), "positive_unate",
                        ((enable(cell), 1),))
@@ -82,7 +78,7 @@ def gate_arc(cell, output_edge):
 def run_latch_arc(folder, cell, netlist, corner, pin, output_edge, slew, load):
     """One grid point of D to Q or GATE to Q."""
     if pin == data(cell):
-        arc = data_arc(cell, output_edge)
+        arc = data_arc(cell)
         point = benches.ArcPoint(slew, load, output_edge, output_edge)
         extra = ()
     elif pin == enable(cell):

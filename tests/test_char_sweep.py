@@ -295,3 +295,71 @@ def test_state_run_against_the_tt_liberty(tmp_path):
     deck = benches.leakage_deck(inverter, netlist(inverter.name),
                                 temperature.corner_at(corner, 125), {"A": 1})
     assert ".temp 125" in deck.splitlines()
+
+
+# ---------------------------------------------------------- latch rows ---
+
+LIMITS = {"leak_ratio": (1.0, [25.0]), "leak_ratio_hot": (1.0, [-40.0, 85.0])}
+
+
+def latch_record(ratios, cell="nelo_dlhq_lc_1"):
+    rows = [{"temperature": degrees, "ratio": ratio} for degrees, ratio in ratios.items()]
+    return {"pairs": [{"cell": "nelo_inv_lc_1", "rows": [{"temperature": 85, "ratio": 7.0}]},
+                      {"cell": cell, "rows": rows}]}
+
+
+def test_limits_file_gives_both_leakage_rows():
+    assert temperature.row_limits() == LIMITS
+
+
+def test_limits_file_without_a_row_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\ntemp = 25\n\n[[spec]]\nname = "leak_ratio"\n'
+                    'max = 1.0\ncorners = ["tt"]\n')
+    with pytest.raises(temperature.TemperatureError, match="no row leak_ratio_hot"):
+        temperature.row_limits(path)
+
+
+def test_garbled_limits_file_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[spec]\nname = ")
+    with pytest.raises(temperature.TemperatureError):
+        temperature.row_limits(path)
+
+
+def test_latch_within_both_rows_passes():
+    cells = library.read_cells()
+    checked = temperature.latch_rows(latch_record({-40: 0.3, 25: 0.6, 85: 1.0}), cells, LIMITS)
+    assert [(row, degrees) for _, row, degrees, _, _ in checked] == [
+        ("leak_ratio", 25.0), ("leak_ratio_hot", -40.0), ("leak_ratio_hot", 85.0)]
+
+
+@pytest.mark.parametrize("ratios, message", [
+    ({-40: 0.3, 25: 0.6, 85: 1.001}, "1.001 at 85 C"),
+    ({-40: 1.001, 25: 0.6, 85: 0.9}, "1.001 at -40 C"),
+    ({-40: 0.3, 25: 1.001, 85: 0.9}, "1.001 at 25 C"),
+])
+def test_latch_just_past_a_row_fails(ratios, message):
+    with pytest.raises(temperature.TemperatureError, match=message):
+        temperature.latch_rows(latch_record(ratios), library.read_cells(), LIMITS)
+
+
+def test_latch_without_a_row_temperature_fails():
+    with pytest.raises(temperature.TemperatureError, match="no run at 85 C"):
+        temperature.latch_rows(latch_record({-40: 0.3, 25: 0.6}), library.read_cells(), LIMITS)
+
+
+def test_record_without_a_latch_pair_fails():
+    with pytest.raises(temperature.TemperatureError, match="no Y-LCT latch pair"):
+        temperature.latch_rows(latch_record({25: 0.6}, cell="nelo_nand2_lc_1"),
+                               library.read_cells(), LIMITS)
+
+
+def test_latch_pair_of_the_run_meets_the_leakage_rows():
+    """The latch pair of make temperature, which signoff's leakage bench lacks."""
+    path = ROOT / "build" / "char" / "temperature.json"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; make temperature writes it")
+    record = json.loads(path.read_text())
+    checked = temperature.latch_rows(record, library.read_cells(), temperature.row_limits())
+    assert {name for name, *_ in checked} == {"nelo_dlhq_lc_1"}

@@ -169,7 +169,7 @@ Sign-off runs in stages, and each stage is a whole `signoff run` of its own conf
 |---|---|---|
 | central | `signoff/central.toml` | nelo_inv_1, nelo_inv_lc_1, nelo_inv_lci_1, nelo_nand2_1, nelo_nand2_lc_1, nelo_nand2_lci_1, nelo_dlhq_1, nelo_dlhq_lc_1, nelo_tap |
 
-The checks drc, abutment, lvs, pex, lef, original, lock, rebuilt, logic, liberty and arcs pass on the nine cells, and the check routed passes on the central block. The tap has no logic, so logic and arcs have nothing to simulate there. The check faults plants the D/GATE swap of the latches (`tests/faults/latch_d_gate.patch`, a patch to the generator's netlist reader) in a copy of the project, and lvs fails on both latches. Three benches of the project run in the same stage on the extraction of `signoff` itself. `signoff/benches/leakage.sp` gives the worst mean-state leakage ratio of the Y-LCT cells over their twins (row leak_ratio, at most 1.0 at tt, and row leak_ratio_hot, the same at tt at -40 and 85 C), `signoff/benches/delay.sp` the worst delay ratio of the Iso-LCT cells over their twins (row iso_delay_tt, at most 1.05 at tt) and the settling ratio of every LECTOR output, and `signoff/benches/open_edge.sp` the greatest excursion of Q when either latch opens with D equal to its stored value (row open_edge, at most 50 mV, the static-level limit). open_edge gave 21.0 mV at tt and 19.7 mV at ss, and `char/open_edge.py` runs the same deck at fs and -40 C in the tests (20.7 mV), because a corner of its own would bind every check of the stage. On the commit that drew the Y = 2 cells leak_ratio passes at 0.657, leak_ratio_hot at 0.961 (85 C, 0.333 at -40 C) and iso_delay_tt at 1.027. The printed stretch rows that miss stand in `signoff/pending`. Every item not met yet, and every cell, block, study and fault of the library not built yet, is a row of `signoff/pending`, which CI prints. The files `signoff/*.limits.toml` are the specification's limits and are kept unchanged.
+The checks drc, abutment, lvs, pex, lef, original, lock, rebuilt, logic, liberty and arcs pass on the nine cells, and the check routed passes on the central block. The tap has no logic, so logic and arcs have nothing to simulate there. The check faults plants the D/GATE swap of the latches (`tests/faults/latch_d_gate.patch`, a patch to the generator's netlist reader) in a copy of the project, and lvs fails on both latches. Three benches of the project run in the same stage on the extraction of `signoff` itself. `signoff/benches/leakage.sp` gives the worst mean-state leakage ratio of the Y-LCT cells over their twins (row leak_ratio, at most 1.0 at tt, and row leak_ratio_hot, the same at tt at -40 and 85 C), `signoff/benches/delay.sp` the worst delay ratio of the Iso-LCT cells over their twins (row iso_delay_tt, at most 1.05 at tt) and the settling ratio of every LECTOR output, and `signoff/benches/open_edge.sp` the greatest excursion of Q when either latch opens with D equal to its stored value (row open_edge, at most 50 mV, the static-level limit). open_edge gave 21.0 mV at tt and 19.7 mV at ss, and `char/open_edge.py` runs the same deck at fs and -40 C in the tests (20.7 mV), because a corner of its own would bind every check of the stage. On the commit that drew the Y = 2 cells leak_ratio passes at 0.657, leak_ratio_hot at 0.961 (85 C, 0.333 at -40 C) and iso_delay_tt at 1.027. The leakage bench holds the inverter and NAND2 pairs only, because a held latch state must be released into an operating point of its own, which one deck cannot do. `tests/test_char_sweep.py` therefore holds the latch pair of `char/temperature.py` to the limits of both rows (0.622 at 25 C, 0.284 at -40 C and 0.954 at 85 C), and `signoff/pending` keeps the row open. The printed stretch rows that miss stand in `signoff/pending`. Every item not met yet, and every cell, block, study and fault of the library not built yet, is a row of `signoff/pending`, which CI prints. The files `signoff/*.limits.toml` are the specification's limits and are kept unchanged.
 
 ## 7. Blocks
 
