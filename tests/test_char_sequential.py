@@ -211,6 +211,15 @@ def test_capture_margin_sense(cells, corner, kind, edge, final, margin):
     assert found == pytest.approx(margin)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: miss/constraint_glitch in signoff/pending")
+def test_capture_margin_refuses_a_glitch_that_recovers(cells, corner):
+    """A hold run whose Q crosses VDD/2 and returns before it is judged."""
+    cell = cells["nelo_dlhq_1"]
+    wave = {"v(q)": [0.0, 2.5, 0.0]}
+    check = sequential.Check("hold", "rise", 0.03e-9, 0.03e-9)
+    assert sequential.capture_margin(wave, cell, corner, check) <= 0
+
+
 # ----------------------------------------------------------------- setup ---
 
 def liberty_setup(cell):
