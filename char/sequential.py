@@ -226,14 +226,22 @@ def expected(check):
 
 
 def capture_margin(wave, cell, corner, check):
-    """Share of the supply by which Q ends on the passing side of 50 %."""
+    """Share of the supply by which Q stays on the passing side of 50 %.
+
+    Setup and pulse runs pass where Q ends at the new value. A hold run
+    passes only where Q never crosses 50 %, because a pulse that recovers
+    before the end is a failed hold too.
+    """
     q = wave[f"v({cell.latch_output.lower()})"]
     final, start = expected(check)
     if abs(q[0] - start * corner.vdd) > benches.RAIL_SHARE * corner.vdd:
         raise SequentialError(f"{cell.name} {check}: Q starts at {q[0]:.4g} V, "
                               f"expected {start * corner.vdd:g} V")
+    judged = q[-1]
+    if check.kind == "hold":
+        judged = min(q) if final else max(q)
     sign = 1 if final else -1
-    return sign * (q[-1] - 0.5 * corner.vdd) / corner.vdd
+    return sign * (judged - 0.5 * corner.vdd) / corner.vdd
 
 
 def run_capture(folder, cell, netlist, corner, check, offset):

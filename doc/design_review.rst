@@ -146,9 +146,9 @@ The findings on budgets are listed below.
        run, secant search for constraints, grid set from a measured timing
        record.
      - the characterisation report from ``make char report``, run on
-       four cores with both latches. The latch searches took 12.0 runs
+       four cores with both latches. The latch searches took 11.9 runs
        each, and with 3 x 3 latch arcs and 2 x 2 constraints the library
-       comes to 19.1 minutes on four cores against the 22 minute share
+       comes to 18.9 minutes on four cores against the 22 minute share
    * - B3
      - One demonstrator set of 500 patterns with 10 ms gaps took about 16
        minutes.
@@ -296,7 +296,7 @@ capture that fails as a step. ``char/search.py`` searches a bracket that
 reaches negative offsets and treats capture as pass or fail
 (``tests/test_char_search.py`` finds a known crossing from brackets in both
 orders and refuses a bracket without a sign change and a failed run). On
-the extracted nelo_dlhq_lc_1 at tt the hold is -336 ps for a rising D and
+the extracted nelo_dlhq_lc_1 at tt the hold is -334 ps for a rising D and
 -534 ps for a falling D at 0.03 ns slews, and signoff's arcs check found the
 latch working at each setup and hold and disturbed 30 % short of it.
 ``tests/test_char_sequential.py`` holds the plain latch's setup for a rising
@@ -375,6 +375,7 @@ had no part in them. The findings are listed in the table below.
        ``os.sched_getaffinity`` (``tests/test_char_workers.py``), and
        ``make sizing`` splits ``nproc`` between its two runs; the
        characterisation report, run on four cores with both latches
-       characterised (321 s of wall time for the central cells), estimates
-       19.1 minutes for the library with that grid and the measured 12.0
-       runs per search, against the 22 minute share
+       characterised (302 s of wall time for the central cells), estimates
+       18.9 minutes for the library with that grid and the measured 11.9
+       runs per search, against the 22 minute share; CI on a clean clone
+       took 686 s on four cores and 1123 s on two

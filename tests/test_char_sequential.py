@@ -211,13 +211,20 @@ def test_capture_margin_sense(cells, corner, kind, edge, final, margin):
     assert found == pytest.approx(margin)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: miss/constraint_glitch in signoff/pending")
-def test_capture_margin_refuses_a_glitch_that_recovers(cells, corner):
-    """A hold run whose Q crosses VDD/2 and returns before it is judged."""
+@pytest.mark.parametrize("peak, passes", [(1.6, True), (1.7, False), (2.5, False)])
+def test_hold_margin_sees_a_pulse_that_recovers(cells, corner, peak, passes):
+    """A hold run whose Q nears or crosses VDD/2 and returns before the end."""
     cell = cells["nelo_dlhq_1"]
-    wave = {"v(q)": [0.0, 2.5, 0.0]}
+    wave = {"v(q)": [0.0, peak, 0.0]}
     check = sequential.Check("hold", "rise", 0.03e-9, 0.03e-9)
-    assert sequential.capture_margin(wave, cell, corner, check) <= 0
+    assert (sequential.capture_margin(wave, cell, corner, check) > 0) == passes
+
+
+def test_setup_margin_takes_the_end_alone(cells, corner):
+    cell = cells["nelo_dlhq_1"]
+    wave = {"v(q)": [0.0, 0.2, 3.3]}
+    check = sequential.Check("setup", "rise", 0.03e-9, 0.03e-9)
+    assert sequential.capture_margin(wave, cell, corner, check) == pytest.approx(0.5)
 
 
 # ----------------------------------------------------------------- setup ---

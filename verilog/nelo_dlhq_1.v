@@ -24,7 +24,7 @@ module nelo_dlhq_1 (Q, D, GATE);
     (posedge GATE => (Q +: D)) = (0.400271, 0.319977);
 
     // greatest entries of the setup, hold and min_pulse_width tables
-    $setuphold(negedge GATE, D, 0.616667, -0.0814236);
+    $setuphold(negedge GATE, D, 0.616667, -0.0798681);
     $width(posedge GATE, 5);
   endspecify
 endmodule

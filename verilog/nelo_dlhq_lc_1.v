@@ -24,7 +24,7 @@ module nelo_dlhq_lc_1 (Q, D, GATE);
     (posedge GATE => (Q +: D)) = (0.919703, 0.792911);
 
     // greatest entries of the setup, hold and min_pulse_width tables
-    $setuphold(negedge GATE, D, 1.0708, -0.0861695);
+    $setuphold(negedge GATE, D, 1.0708, -0.0890019);
     $width(posedge GATE, 5);
   endspecify
 endmodule

@@ -78,8 +78,8 @@ The latch pair is listed below beside sg13g2_dlhq_1 at its own 1.2 V. Delays are
 | Delay GATE to Q, output fall | 320 | 793 | 290 | 484 | 1321 | 439 |
 | Setup, D rise | 118 | 338 | 105 | 179 | 507 | 162 |
 | Setup, D fall | 185 | 536 | 46.2 | 283 | 865 | 75.6 |
-| Hold, D rise | -114 | -336 | -97.2 | -175 | -503 | -149 |
-| Hold, D fall | -182 | -534 | -36.5 | -279 | -862 | -61.0 |
+| Hold, D rise | -115 | -334 | -97.2 | -175 | -504 | -149 |
+| Hold, D fall | -182 | -534 | -36.5 | -281 | -863 | -61.0 |
 | Leakage | 3.36 | 2.09 | 369 | 425 | 631 | 1701 |
 
 The LECTOR latch leaks 0.622 times its twin at tt and 1.49 times at ss, and it is 2.3 to 2.9 times slower. Over temperature at tt its ratio is 0.284 at -40 C and 0.954 at 85 C, and it crosses 1 at 97 C. The three tables were read from the datasheets in `doc/datasheets/`, which `make datasheets` writes from the committed Liberty files and the kit's Liberty files, and which give every figure of each cell with the run that made it. The committed Liberty files and datasheets are those of `make` on the commit that added the latch table, and `signoff run signoff/central.toml` on that commit held them equal to a fresh build in check rebuilt.
@@ -125,7 +125,7 @@ The latches are characterised by `char/sequential.py` on a smaller grid, because
 | GATE to Q | D at the new value, the latch started in the other state by `.ic` on Q_INT and QN_INT, GATE ramped up |
 | Setup, hold | D moved against the falling GATE, at D and GATE slews of 0.03 and 3 ns, Q loaded with 0.02 pF |
 | Least GATE pulse | a high pulse from the other state, at GATE slews of 0.03 and 3 ns, never shorter than one full ramp, so that the pulse reaches the rail |
-| Criterion | Q on the intended side of VDD/2 10 ns after the last edge, pass or fail |
+| Criterion | Q on the intended side of VDD/2 10 ns after the last edge, and for hold at every point of the run, pass or fail |
 | Search | secant with Illinois halving inside a bracket that reaches negative offsets, bisection where the margin saturates, to 5 ps within 20 runs; a bracket without a sign change, a failed run or an undecided search fails |
 | Leakage | every static state (D, GATE, stored Q); the state is solved with Q_INT and QN_INT held by sources, then released with every inner net set by `.nodeset`, and the run fails unless Q_INT, QN_INT and Q sit within 10 % of VDD of the state |
 
@@ -135,7 +135,7 @@ A LECTOR output hands the next stage an edge with a long tail, not the straight 
 
 The leakage of the LECTOR cells over temperature is run by `char/temperature.py` (`make temperature`) on the netlists of `signoff extract`. Each LECTOR cell and its twin are run at process tt and 3.3 V at -40, 0, 25, 55, 85, 105 and 125 C, one input state and temperature a deck, with the characteriser's own leakage run and its rules, so at 25 C the figures equal the tt Liberty. The ratio of the mean leakage of a Y-LCT cell over its twin rises with temperature and crosses 1 at 92 C for nelo_inv_lc_1 and at 109 C for nelo_nand2_lc_1, and the Iso-LCT cells leak more than their twins over the whole range. At 125 C the state A = 1 of the inverter and A = B = 1 of the NAND2 leak most above the twin. The datasheet of each LECTOR cell lists its sweep, and Section 5 gives it. At tt and -40 C the cells draw a few fA, far below ngspice's default abstol, and a test holds the operating point of the LECTOR inverter there against a gear transient run out to 20 ms, within 2 %.
 
-`make char report` writes `build/char/characterisation.md` with the CPU time of each cell and corner, an estimate for the whole library and the two-stage results, and `doc/characterisation.md` holds a copy from a run pinned to four cores (`taskset -c 0-3`), the basis on which CI is measured. In that run the central cells took 321 s of wall time for 1188 runs, and the two latches 75 % of the CPU time. A constraint search took 12.0 runs on average, because the capture margin saturates at the rails. With the 3 x 3 latch arcs, 2 x 2 constraints and those measured searches the characterisation report estimates 19.1 minutes on four cores for the library, within the 22 minute share of extraction and characterisation.
+`make char report` writes `build/char/characterisation.md` with the CPU time of each cell and corner, an estimate for the whole library and the two-stage results, and `doc/characterisation.md` holds a copy from a run pinned to four cores (`taskset -c 0-3`), the basis on which CI is measured. In that run the central cells took 302 s of wall time for 1188 runs, and the two latches 73 % of the CPU time. A constraint search took 11.9 runs on average, because the capture margin saturates at the rails. With the 3 x 3 latch arcs, 2 x 2 constraints and those measured searches the characterisation report estimates 18.9 minutes on four cores for the library, within the 22 minute share of extraction and characterisation.
 
 ## 5. Sizing study
 

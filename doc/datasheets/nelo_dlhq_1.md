@@ -63,10 +63,10 @@ Setup and hold of D are taken against the falling edge of GATE, for a rising and
 | Setup | D rise | 3 | 617 | 842 |
 | Setup | D fall | 0.03 | 185 | 283 |
 | Setup | D fall | 3 | 562 | 766 |
-| Hold | D rise | 0.03 | -114 | -175 |
-| Hold | D rise | 3 | -612 | -840 |
-| Hold | D fall | 0.03 | -182 | -279 |
-| Hold | D fall | 3 | -560 | -761 |
+| Hold | D rise | 0.03 | -115 | -175 |
+| Hold | D rise | 3 | -609 | -840 |
+| Hold | D fall | 0.03 | -182 | -281 |
+| Hold | D fall | 3 | -560 | -765 |
 | Least pulse | GATE high | 0.03 | 142 | 217 |
 | Least pulse | GATE high | 3 | 5000 | 5000 |
 
@@ -102,10 +102,10 @@ sg13g2_dlhq_1 runs at 1.2 V, so its figures are taken at its own corners, typica
 | Setup, D rise, slews 3 ns (ps) | 617 | 325 | 842 | 534 |
 | Setup, D fall, slews 0.03 ns (ps) | 185 | 46.2 | 283 | 75.6 |
 | Setup, D fall, slews 3 ns (ps) | 562 | -11.8 | 766 | 26.6 |
-| Hold, D rise, slews 0.03 ns (ps) | -114 | -97.2 | -175 | -149 |
-| Hold, D rise, slews 3 ns (ps) | -612 | -277 | -840 | -416 |
-| Hold, D fall, slews 0.03 ns (ps) | -182 | -36.5 | -279 | -61.0 |
-| Hold, D fall, slews 3 ns (ps) | -560 | 20.7 | -761 | -11.8 |
+| Hold, D rise, slews 0.03 ns (ps) | -115 | -97.2 | -175 | -149 |
+| Hold, D rise, slews 3 ns (ps) | -609 | -277 | -840 | -416 |
+| Hold, D fall, slews 0.03 ns (ps) | -182 | -36.5 | -281 | -61.0 |
+| Hold, D fall, slews 3 ns (ps) | -560 | 20.7 | -765 | -11.8 |
 | Least pulse, GATE high, slews 0.03 ns (ps) | 142 | 97.5 | 217 | 138 |
 | Least pulse, GATE high, slews 3 ns (ps) | 5000 | 4138 | 5000 | 4138 |
 | Mean leakage (pW) | 3.36 | 369 | 425 | 1701 |

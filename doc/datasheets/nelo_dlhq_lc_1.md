@@ -64,10 +64,10 @@ Setup and hold of D are taken against the falling edge of GATE, for a rising and
 | Setup | D rise | 3 | 390 | 800 |
 | Setup | D fall | 0.03 | 536 | 865 |
 | Setup | D fall | 3 | 924 | 1288 |
-| Hold | D rise | 0.03 | -336 | -503 |
-| Hold | D rise | 3 | -387 | -796 |
-| Hold | D fall | 0.03 | -534 | -862 |
-| Hold | D fall | 3 | -920 | -1285 |
+| Hold | D rise | 0.03 | -334 | -504 |
+| Hold | D rise | 3 | -387 | -794 |
+| Hold | D fall | 0.03 | -534 | -863 |
+| Hold | D fall | 3 | -920 | -1288 |
 | Least pulse | GATE high | 0.03 | 331 | 538 |
 | Least pulse | GATE high | 3 | 5000 | 5000 |
 
@@ -133,10 +133,10 @@ sg13g2_dlhq_1 runs at 1.2 V, so its figures are taken at its own corners, typica
 | Setup, D rise, slews 3 ns (ps) | 390 | 325 | 800 | 534 |
 | Setup, D fall, slews 0.03 ns (ps) | 536 | 46.2 | 865 | 75.6 |
 | Setup, D fall, slews 3 ns (ps) | 924 | -11.8 | 1288 | 26.6 |
-| Hold, D rise, slews 0.03 ns (ps) | -336 | -97.2 | -503 | -149 |
-| Hold, D rise, slews 3 ns (ps) | -387 | -277 | -796 | -416 |
-| Hold, D fall, slews 0.03 ns (ps) | -534 | -36.5 | -862 | -61.0 |
-| Hold, D fall, slews 3 ns (ps) | -920 | 20.7 | -1285 | -11.8 |
+| Hold, D rise, slews 0.03 ns (ps) | -334 | -97.2 | -504 | -149 |
+| Hold, D rise, slews 3 ns (ps) | -387 | -277 | -794 | -416 |
+| Hold, D fall, slews 0.03 ns (ps) | -534 | -36.5 | -863 | -61.0 |
+| Hold, D fall, slews 3 ns (ps) | -920 | 20.7 | -1288 | -11.8 |
 | Least pulse, GATE high, slews 0.03 ns (ps) | 331 | 97.5 | 538 | 138 |
 | Least pulse, GATE high, slews 3 ns (ps) | 5000 | 4138 | 5000 | 4138 |
 | Mean leakage (pW) | 2.09 | 369 | 631 | 1701 |
