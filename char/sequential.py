@@ -295,20 +295,27 @@ def run_check(folder, cell, netlist, corner, check):
 
 def internal_nets(netlist, cell):
     """Nets of the extracted subcircuit that are not its ports."""
-    nets, inside = set(), False
+    nets, inside, found = set(), False, False
     for line in pathlib.Path(netlist).read_text().splitlines():
         tokens = line.split()
         if not tokens:
             continue
         head = tokens[0].lower()
         if head == ".subckt" and len(tokens) > 1 and tokens[1] == cell.name:
-            inside = True
+            inside = found = True
         elif head == ".ends":
             inside = False
         elif inside and head[0] in "xmcr":
             count = 4 if head[0] in "xm" else 2
             nets.update(tokens[1:1 + count])
-    return sorted(nets - set(cell.ports) - {"0"})
+    inner = sorted(nets - set(cell.ports) - {"0"})
+    if not found:
+        raise SequentialError(f"{netlist} holds no subcircuit {cell.name}")
+    missing = [net for net in cell.latch["nodes"] if net.lower() not in inner]
+    if missing:
+        raise SequentialError(f"{netlist}: {cell.name} has no storage net "
+                              f"{', '.join(missing)}")
+    return inner
 
 
 def held_deck(cell, netlist, corner, state, nets):

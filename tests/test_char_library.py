@@ -135,3 +135,48 @@ def test_bad_corner_file_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(library.LibraryError):
         library.read_corners(path)
+
+
+# ----------------------------------------------------------------- latch ---
+
+LATCH_CDL = """.SUBCKT nelo_dlhq_1 Q D GATE VDD VSS
+*.PININFO D:I GATE:I Q:O VDD:B VSS:B
+.ENDS
+"""
+
+LATCH_ENTRY = """[nelo_dlhq_1]
+function  = {{Q = "{function}"}}
+
+[nelo_dlhq_1.latch]
+{lines}
+"""
+
+GOOD_LATCH = ['enable = "GATE"', 'data_in = "D"', 'state = "IQ"',
+              'nodes = {Q_INT = "true", QN_INT = "inverted"}']
+
+
+def latch_table(tmp_path, lines=GOOD_LATCH, function="IQ"):
+    (tmp_path / "nelo_dlhq_1.cdl").write_text(LATCH_CDL)
+    table = tmp_path / "cells.toml"
+    table.write_text(LATCH_ENTRY.format(function=function, lines="\n".join(lines)))
+    return library.read_cells(table)
+
+
+def test_latch_entry_is_read(tmp_path):
+    cell = latch_table(tmp_path)["nelo_dlhq_1"]
+    assert cell.sequential and cell.latch_output == "Q"
+    assert len(list(cell.states())) == 6
+    with pytest.raises(library.LibraryError, match="sequential"):
+        cell.arcs()
+
+
+@pytest.mark.parametrize("lines, function, message", [
+    (GOOD_LATCH[1:], "IQ", "exactly"),
+    (GOOD_LATCH[:3] + ['nodes = {Q_INT = "high"}'], "IQ", "true or inverted"),
+    (['enable = "CLK"'] + GOOD_LATCH[1:], "IQ", "enable CLK is not an input"),
+    (GOOD_LATCH[:2] + ['state = "Q"'] + GOOD_LATCH[3:], "Q", "is a port name"),
+    (GOOD_LATCH, "IQN", "0 outputs carry IQ"),
+])
+def test_garbled_latch_entry_fails(tmp_path, lines, function, message):
+    with pytest.raises(library.LibraryError, match=message):
+        latch_table(tmp_path, lines, function)

@@ -79,10 +79,10 @@ def test_margin_that_is_no_finite_number_fails(value):
 
 
 def test_undecided_search_fails_at_its_run_limit():
-    """Bisection from a 3.0 wide bracket needs 12 runs to reach 1e-3."""
+    """This bracket needs exactly 12 runs to reach 1e-3."""
     with pytest.raises(search.SearchError, match="after 11 runs"):
         search.boundary(saturating, -1.0, 2.0, 1e-3, 11)
-    assert search.boundary(saturating, -1.0, 2.0, 1e-3, 14).value >= CROSSING
+    assert search.boundary(saturating, -1.0, 2.0, 1e-3, 12).runs == 12
 
 
 @pytest.mark.parametrize("first, second, tolerance", [(1.0, 1.0, 1e-3), (-1.0, 2.0, 0.0)])

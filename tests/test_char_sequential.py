@@ -137,6 +137,24 @@ def test_lector_latch_keeps_its_state_where_transient_nodesets_flipped_it(
     assert 0 < power < 1e-9
 
 
+def test_inner_nets_of_the_extracted_latch(cells):
+    nets = sequential.internal_nets(netlist("nelo_dlhq_lc_1"), cells["nelo_dlhq_lc_1"])
+    assert {"q_int", "qn_int", "n1q", "n2q", "d_n"} <= set(nets)
+    assert not {"q", "d", "gate", "vdd", "vss", "Q", "D"} & set(nets)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt nelo_dlhq_2 Q D GATE VDD VSS\nX0 q_int qn_int VSS VSS m\n.ends\n", "no subcircuit"),
+    (".subckt nelo_dlhq_1 Q D GATE VDD VSS\nX0 q_int D VSS VSS m\n.ends\n", "QN_INT"),
+    ("", "no subcircuit"),
+])
+def test_inner_nets_refuse_a_wrong_netlist(cells, tmp_path, text, message):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    with pytest.raises(sequential.SequentialError, match=message):
+        sequential.internal_nets(path, cells["nelo_dlhq_1"])
+
+
 def test_held_deck_holds_each_storage_net(cells, corner):
     cell = cells["nelo_dlhq_1"]
     deck, names = sequential.held_deck(cell, "cell.spice", corner,
