@@ -265,6 +265,8 @@ def command_line():
     parser.add_argument("--corners", nargs="+", default=None)
     parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"))
     parser.add_argument("--out", default=str(ROOT / "build" / "char"))
+    parser.add_argument("--summary", default=None,
+                        help="run record, summary.json in --out by default")
     parser.add_argument("--workers", type=int, default=spice.worker_count())
     parser.add_argument("--no-extract", action="store_true",
                         help="use the netlists already in --extracted")
@@ -302,7 +304,8 @@ def main(argv=None):
                 record = collect(cell, corners[name], netlists[cell.name], results)
                 print(f"char: {write_record(record, args.out)}")
         summary = {"workers": args.workers, "wall_seconds": wall, "jobs": len(jobs)}
-        (pathlib.Path(args.out) / "summary.json").write_text(json.dumps(summary) + "\n")
+        summary_path = pathlib.Path(args.summary or pathlib.Path(args.out) / "summary.json")
+        summary_path.write_text(json.dumps(summary) + "\n")
     except (CharError, library.LibraryError) as error:
         print(f"char: {error}", file=sys.stderr)
         return 1

@@ -49,6 +49,13 @@ LATCH_REFERENCE = (LATCH_SLEWS.index(SLEWS[REFERENCE_SLEW]),
                    LATCH_LOADS.index(LOADS[REFERENCE_LOAD]))
 
 
+# Supply pins of every cell, with their pg_type. VSS sits at 0 V in every
+# corner and VDD at the corner's supply.
+SUPPLIES = {"VDD": "primary_power", "VSS": "primary_ground"}
+
+PHYSICAL_KINDS = ("tap", "fill")
+
+
 class LibertyError(ValueError):
     pass
 
@@ -156,6 +163,8 @@ def pin_capacitance(record, pin, edge):
 def timing_groups(cell, record, output):
     groups, powers = [], []
     arcs = [arc for arc in record["arcs"] if arc["output"] == output]
+    if not arcs:
+        raise LibertyError(f"{cell.name}: record holds no arc to {output}")
     for pin in cell.inputs:
         own = [arc for arc in arcs if arc["pin"] == pin]
         if not own:
@@ -302,13 +311,74 @@ def latch_model(cell, record, model):
     return model
 
 
+# ------------------------------------------------------------------- tie ---
+
+def constant_outputs(cell):
+    return [output for output, function in cell.functions.items() if not function.inputs]
+
+
+def tie_model(cell, record, model):
+    """A cell without inputs whose every output is a constant.
+
+    Such a cell has no arcs and one static state, so it gets neither timing,
+    internal power nor a when condition, only its cell_leakage_power.
+    """
+    for output in cell.outputs:
+        if output not in cell.functions:
+            raise LibertyError(f"{cell.name}: output {output} has no function")
+    if record["arcs"]:
+        raise LibertyError(f"{cell.name}: a tie cell has no arcs, the record holds "
+                           f"{len(record['arcs'])}")
+    states = record["leakage"]
+    if len(states) != 1 or states[0].get("state") != {}:
+        found = [entry.get("state") for entry in states]
+        raise LibertyError(f"{cell.name}: a tie cell has one leakage state with an empty "
+                           f"vector, the record holds {found}")
+    power = states[0].get("power")
+    if isinstance(power, bool) or not isinstance(power, (int, float)) \
+            or not math.isfinite(power):
+        raise LibertyError(f"{cell.name}: leakage {power!r} is not a number")
+    model["leakage"] = []
+    model["leakage_mean"] = number(power * 1e12)
+    model["inputs"] = []
+    model["outputs"] = [{"name": output,
+                         "function": str(cell.functions[output].evaluate({})),
+                         "max_capacitance": None, "timing": [], "power": []}
+                        for output in cell.outputs]
+    return model
+
+
+# ------------------------------------------------------------ cell model ---
+
+def supply_pins(cell):
+    found = sorted(port for port in cell.ports if cell.directions.get(port) == "inout")
+    if found != sorted(SUPPLIES):
+        raise LibertyError(f"{cell.name}: inout ports {', '.join(found) or 'none'}, "
+                           f"expected exactly {', '.join(sorted(SUPPLIES))}")
+    return [{"name": name, "type": kind} for name, kind in SUPPLIES.items()]
+
+
 def cell_model(cell, record, area):
     model = {"name": cell.name, "area": number(area), "physical": cell.physical,
-             "latch": None}
+             "filler": cell.physical == "fill", "latch": None,
+             "supplies": supply_pins(cell)}
     if cell.physical:
+        if cell.physical not in PHYSICAL_KINDS:
+            raise LibertyError(f"{cell.name}: physical kind {cell.physical!r} is not "
+                               f"one of {', '.join(PHYSICAL_KINDS)}")
+        signals = [port for port in cell.ports if port not in SUPPLIES]
+        if signals:
+            raise LibertyError(f"{cell.name}: a {cell.physical} cell has no signal pins, "
+                               f"it has {', '.join(signals)}")
         return model
     if cell.sequential:
         return latch_model(cell, record, model)
+    constant = constant_outputs(cell)
+    if constant and cell.inputs:
+        raise LibertyError(f"{cell.name}: constant output {', '.join(constant)} beside the "
+                           f"inputs {', '.join(cell.inputs)} is not modelled")
+    if not cell.inputs:
+        return tie_model(cell, record, model)
     model["leakage"] = leakage_groups(cell, record)
     model["leakage_mean"] = number(mean(entry["power"] for entry in record["leakage"]) * 1e12)
     model["inputs"] = []

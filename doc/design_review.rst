@@ -48,7 +48,9 @@ The findings on ordinary operation are listed in the table below.
      - The characteriser also writes a Liberty set per stage under
        ``build/lib/STAGE/``.
      - ``signoff run signoff/central.toml``, check liberty item
-       ``listed``, which reads ``build/lib/central/`` at tt and ss
+       ``listed``, which reads ``build/lib/central/`` at tt and ss; with
+       the six cells of the library stage drawn, ``make central`` writes
+       that set from the central cells' records alone
    * - O3
      - klayout-pex netlists of tapless cells hold NWell and substrate as
        nets on no supply.
@@ -246,7 +248,11 @@ extracted inverters. The findings are listed in the table below.
      - The central block stays structural. The demonstrator synthesises its
        LECTOR and plain copies as separate modules with the other set
        marked ``dont_use``.
-     - part not built yet: ``block/demo``
+     - the buffer gives ABC a third function, and ``flow/synth.tcl`` maps
+       the block nelo_ctrl with every ``lc`` and ``lci`` cell marked
+       ``dont_use`` (``tests/test_flow_synth.py``), with the LECTOR cells
+       placed by hand; the demonstrator's two copies are not built yet:
+       ``block/demo``
    * - N3
      - Several latches in one deck, held by ``.nodeset``, came out inverted
        after a gmin stepping that the log reported as completed.
@@ -327,9 +333,19 @@ had no part in them. The findings are listed in the table below.
      - high
      - Every OpenROAD run sets ``set_dont_use`` on the ``lc`` and ``lci``
        cells and ``set_dont_touch`` on instances placed by hand.
-     - part not built yet: the synthesised block of the library stage,
-       ``stage/nelo``; the central block is structural and runs no
-       resizer
+     - ``flow/route.tcl`` sets ``set_dont_use`` on the ``lc`` and ``lci``
+       cells and ``set_dont_touch`` on the instances that
+       ``flow/netlist_check.py`` finds placed by hand in the RTL, before
+       ``repair_design``. After routing, ``flow/netlist_check.py routed``
+       fails the build of nelo_ctrl when the DEF lacks an ``lc`` or
+       ``lci`` instance of the netlist or holds it on another master
+       (``tests/test_flow_netlist.py``, one instance missing and one
+       swapped to its twin). ``signoff run signoff/nelo.toml`` passed
+       routed on nelo_ctrl, which keeps its five ``lc`` and ``lci``
+       instances. In a run with a 0.3 ns slew limit, outside the build,
+       the resizer put plain cells in place of four LECTOR instances
+       without these settings, and with them it stopped in RSZ-3006 at
+       net match. The central block is structural and runs no resizer.
    * - T2
      - Copying leak_ratio_hot while the LECTOR cells are at Y = 3 makes
        the central stage print 1.034 at 85 C with no pending row.
@@ -361,8 +377,16 @@ had no part in them. The findings are listed in the table below.
      - medium
      - CI builds and signs off stage by stage, and the central block keeps
        ``nelo_tap`` as its fill.
-     - part not built yet: ``stage/nelo``; CI runs only the central stage,
-       whose block is filled by ``flow/pack.tcl``
+     - ``.ci/run`` runs ``make central``, which builds the central cells,
+       their Liberty set, views and the central block from central files
+       alone, and then ``signoff run signoff/central.toml``, before
+       ``make`` builds anything of the library stage. In the CI log of a
+       clean clone of the commit that added the library stage, the line
+       SIGNOFF OPEN central comes before the first drawing of
+       ``nelo_buf_2``. The central
+       block reads the central cells' LEF alone and keeps ``nelo_tap`` as
+       its fill through ``flow/pack.tcl``, and the fillers close the rows
+       of nelo_ctrl.
    * - T5
      - The characterisation estimate of 203 CPU minutes is 51 minutes on
        four cores against a 25 minute share, and the two-stage bench ran

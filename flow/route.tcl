@@ -23,6 +23,13 @@ set row_sites    [env_or ROW_SITES  150]
 set margin_sites 10
 set margin_rows  1
 
+# Synthesised blocks only. Left empty, as for the central block, no Liberty
+# is read, no cell is fixed beforehand and the rows are packed with taps.
+set liberty      [env_or LIBERTY    {}]
+set keep         [env_or KEEP       {}]
+set fixed        [env_or FIXED      {}]
+set fillers      [env_or FILLERS    {}]
+
 source $out/template.tcl
 set site         $template(site.name)
 set site_width   $template(site.width)
@@ -48,6 +55,9 @@ read_lef $pdk_root/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 read_lef $build/lef/nelo_site.lef
 foreach cell $cells {
     read_lef $build/lef/$cell.lef
+}
+if {$liberty ne ""} {
+    read_liberty $liberty
 }
 read_verilog $netlist
 link_design $design
@@ -79,6 +89,12 @@ foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
 
 tapcell -tapcell_master $tap -endcap_master $tap -distance $tap_pitch
 
+# --------------------------------------------------------- fixed cells ---
+
+if {$fixed ne ""} {
+    source $fixed
+}
+
 # ------------------------------------------------------------ power grid ---
 
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
@@ -93,6 +109,42 @@ add_pdn_stripe  -grid core -layer $strap_layer -width $strap_width \
 add_pdn_connect -grid core -layers [list $rail_layer $strap_layer]
 pdngen
 
+# ------------------------------------------------------------- dont use ---
+
+# The resizer swaps cells of one function to mend slews, so a LECTOR cell
+# would turn into its plain twin unless its masters are barred and the
+# instances placed by hand are left alone. global_connect skips instances
+# that are dont_touch, so they are marked only after the power grid.
+if {$liberty ne ""} {
+    set barred {}
+    foreach cell $cells {
+        if {[regexp {_lci?_} $cell]} {
+            lappend barred $cell
+        }
+    }
+    if {$barred ne ""} {
+        set_dont_use [get_lib_cells $barred]
+    }
+}
+if {$keep ne ""} {
+    set stream [open $keep]
+    set kept   0
+    foreach line [split [read $stream] "\n"] {
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} {
+            continue
+        }
+        lassign $line name master
+        set inst [[ord::get_db_block] findInst $name]
+        if {$inst eq "NULL" || [[$inst getMaster] getName] ne $master} {
+            error "kept instance $name ($master) is not in $netlist"
+        }
+        set_dont_touch [get_cells $name]
+        incr kept
+    }
+    close $stream
+    puts "dont_touch: $kept instances placed by hand"
+}
+
 # --------------------------------------------------------------- io pins ---
 
 set_io_pin_constraint -direction INPUT  -region left:*
@@ -102,12 +154,35 @@ place_pins -hor_layers Metal3 -ver_layers Metal2
 # ------------------------------------------------------------- placement ---
 
 global_placement -density 0.6
+
+# ---------------------------------------------------------------- repair ---
+
+# The resizer takes every buffer that is not dont_use, and nelo_buf_2 is the
+# library's only one.
+if {$liberty ne ""} {
+    set_wire_rc -signal -layer Metal2
+    set_wire_rc -clock  -layer Metal2
+    estimate_parasitics -placement
+    repair_design
+}
+
 detailed_placement
 
-# Any bare gap in a row breaks the wells, so the rows are packed and filled
-# with taps until the library has filler cells.
-source [file join [file dirname [info script]] pack.tcl]
-pack_rows [[ord::get_db] findMaster $tap]
+# ------------------------------------------------------------------ fill ---
+
+# Any bare gap in a row breaks the wells. Blocks without fillers have their
+# rows packed and filled with taps. Placement blockages kept logic out of
+# sites that the fillers must close, and filler_placement leaves them bare,
+# so they are removed first.
+if {$fillers ne ""} {
+    foreach blockage [[ord::get_db_block] getBlockages] {
+        odb::dbBlockage_destroy $blockage
+    }
+    filler_placement $fillers
+} else {
+    source [file join [file dirname [info script]] pack.tcl]
+    pack_rows [[ord::get_db] findMaster $tap]
+}
 global_connect
 check_placement -verbose
 

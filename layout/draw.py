@@ -548,6 +548,17 @@ class CellDrawing:
         return sorted(piece[2] for piece in pieces)
 
     def draw(self):
+        if self.plan.frame_only:
+            if self.circuit.devices:
+                raise LayoutError(f"{self.circuit.name} is a filler but holds devices")
+            signals = sorted(set(self.circuit.ports) - {"VDD", "VSS"})
+            if signals:
+                raise LayoutError(f"{self.circuit.name} is a filler but has signal ports {signals}")
+            if self.width is None:
+                raise LayoutError(f"the filler plan of {self.circuit.name} gives no width")
+            self.draw_frame()
+            return self
+
         if self.plan.tie_column is not None:
             self.draw_frame(logic=False)
             self.draw_tap()

@@ -22,7 +22,7 @@ import klayout.db as db
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from layout import cdl, plans                  # noqa: E402
+from layout import cdl, place, plans           # noqa: E402
 from layout.draw import CellDrawing, DBU       # noqa: E402
 from tech import template                      # noqa: E402
 
@@ -72,6 +72,24 @@ def spice_text(tech, circuit):
                      f"{models[device.model]} W={device.width}u L={device.length}u")
     lines += [".ENDS", ""]
     return "\n".join(lines)
+
+
+def folded(tech, circuit):
+    """The circuit with every device wider than its band split as place.py does.
+
+    lclayout draws each device in one piece, so a PMOS wider than its band
+    runs into the NMOS band and its router stops on a shared diffusion node.
+    """
+    devices = tech.devices
+    limits = {devices.pmos: devices.pmos_top - devices.pmos_bottom,
+              devices.nmos: devices.nmos_top - devices.nmos_bottom}
+    fingers = {}
+    for device in circuit.devices.values():
+        if device.model not in limits:
+            raise LclayoutError(f"{device.name}: model {device.model} is not a template device")
+        for finger in place.fold(device, limits[device.model]):
+            fingers[finger.name] = finger
+    return cdl.Subcircuit(circuit.name, list(circuit.ports), fingers)
 
 
 # -------------------------------------------------------------- generator ---
@@ -198,9 +216,11 @@ def pin_hashing():
               {**os.environ, "PYTHONHASHSEED": HASH_SEED, PINNED: "1"})
 
 
-def build(cell, out_dir, tech=None, keep=None, tech_file=TECH_FILE):
+def build(cell, out_dir, tech=None, keep=None, tech_file=TECH_FILE, fold=False):
     tech = tech or template.load()
     circuit = cdl.read(ROOT / "cells" / f"{cell}.cdl", cell)
+    if fold:
+        circuit = folded(tech, circuit)
     with tempfile.TemporaryDirectory(prefix=f"lclayout-{cell}-") as scratch:
         work = pathlib.Path(keep) if keep else pathlib.Path(scratch)
         work.mkdir(parents=True, exist_ok=True)
@@ -223,6 +243,8 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build" / "lclayout"))
     parser.add_argument("--keep", help="folder for lclayout's netlist and raw GDS")
     parser.add_argument("--tech", default=str(TECH_FILE), help="lclayout technology file")
+    parser.add_argument("--fold", action="store_true",
+                        help="split devices wider than their band before lclayout")
     parser.add_argument("-v", "--verbose", action="store_true")
     args = parser.parse_args(argv)
     logging.basicConfig(format="%(module)16s %(levelname)8s: %(message)s",
@@ -233,7 +255,8 @@ def main(argv=None):
         keep = pathlib.Path(args.keep) / cell if args.keep else None
         start = time.perf_counter()
         try:
-            result = build(cell, args.out, tech, keep, pathlib.Path(args.tech).resolve())
+            result = build(cell, args.out, tech, keep, pathlib.Path(args.tech).resolve(),
+                           args.fold)
         except Exception as error:    # lclayout raises bare exceptions and asserts
             failed += 1
             print(f"lclayout: {cell} failed after {time.perf_counter() - start:.1f} s: "

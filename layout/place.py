@@ -227,6 +227,9 @@ def check_device(tech, device):
 
 def place(tech, circuit, column_order=None, max_columns=12):
     """Gate columns of a cell, with x positions and width in sites."""
+    if not circuit.devices:
+        raise LayoutError(f"{circuit.name} holds no device to place; a cell without "
+                          "devices needs a tap or filler plan")
     devices = tech.devices
     limits = {devices.pmos: devices.pmos_top - devices.pmos_bottom,
               devices.nmos: devices.nmos_top - devices.nmos_bottom}

@@ -4,6 +4,10 @@
 
 import copy
 import json
+import pathlib
+import re
+import shutil
+import subprocess
 
 import pytest
 from liberty.parser import parse_liberty
@@ -11,6 +15,7 @@ from liberty.parser import parse_liberty
 from char import library, liberty
 
 SIZE = (len(liberty.SLEWS), len(liberty.LOADS))
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
 def table(base):
@@ -211,3 +216,203 @@ def test_rendered_liberty_parses():
     values = pin.get_groups("timing")[0].get_group("cell_fall").get_array("values")
     assert values[1][2] == pytest.approx(table(100)[1][2] * 1e-3)
     assert float(pin["max_capacitance"]) == liberty.LOADS[-1]
+
+
+# ------------------------------------------------------------ supply pins ---
+
+def expected(name):
+    """Hand-written text of a case file, without its banner."""
+    return (CASES / name).read_text().split("*/\n\n", 1)[1]
+
+
+def cell_group(text, name):
+    start = text.index(f"  cell ({name}) {{\n")
+    end = text.index("\n  }\n", start) + len("\n  }\n")
+    return text[start:end]
+
+
+def tie_record(name="nelo_tiehi", power=5.5e-17):
+    return {"cell": name, "corner": "tt",
+            "slews_ns": list(liberty.SLEWS), "loads_pf": list(liberty.LOADS),
+            "arcs": [], "leakage": [{"state": {}, "power": power}]}
+
+
+def rendered(*models, corner="tt"):
+    return liberty.render(library.read_corners()[corner], list(models))
+
+
+@pytest.mark.parametrize("corner, volts", [("tt", "3.3"), ("ss", "3")])
+def test_voltage_map_at_the_corner_supply(corner, volts):
+    text = rendered(liberty.cell_model(inverter(), record(), 7.2576), corner=corner)
+    assert f"  voltage_map (VDD, {volts});\n  voltage_map (VSS, 0);\n" in text
+    assert text.count("voltage_map") == 2
+    supplies = [str(group["voltage_name"])
+                for group in parse_liberty(text).get_groups("cell")[0].get_groups("pg_pin")]
+    assert supplies == ["VDD", "VSS"]
+
+
+def test_inverter_supply_groups():
+    text = rendered(liberty.cell_model(inverter(), record(), 7.2576))
+    assert expected("liberty_inv_pins.lib") in cell_group(text, "nelo_inv_1")
+
+
+def test_every_signal_pin_names_its_supplies():
+    cells = library.read_cells()
+    models = [liberty.cell_model(inverter(), record(), 7.2576),
+              liberty.cell_model(cells["nelo_tiehi"], tie_record(), 12.096)]
+    parsed = parse_liberty(rendered(*models))
+    pins = [pin for cell in parsed.get_groups("cell") for pin in cell.get_groups("pin")]
+    assert len(pins) == 3
+    for pin in pins:
+        assert str(pin["related_power_pin"]) == "VDD"
+        assert str(pin["related_ground_pin"]) == "VSS"
+
+
+# ------------------------------------------------------------------- ties ---
+
+@pytest.mark.parametrize("name, power, case", [
+    ("nelo_tiehi", 5.5e-17, "liberty_tiehi.lib"),
+    ("nelo_tielo", 3.4e-17, "liberty_tielo.lib"),
+])
+def test_tie_group(name, power, case):
+    cell = library.read_cells()[name]
+    text = rendered(liberty.cell_model(cell, tie_record(name, power), 12.096))
+    assert cell_group(text, name) == expected(case)
+
+
+def tie_refusal(change):
+    data = tie_record()
+    change(data)
+    return data
+
+
+@pytest.mark.parametrize("data, message", [
+    (tie_refusal(lambda data: data["arcs"].append(arc_entry("rise", "rise", 100))),
+     "a tie cell has no arcs, the record holds 1"),
+    (tie_refusal(lambda data: data["leakage"].append({"state": {}, "power": 6e-17})),
+     "one leakage state with an empty vector"),
+    (tie_refusal(lambda data: data.update(leakage=[])),
+     "one leakage state with an empty vector"),
+    (tie_refusal(lambda data: data["leakage"][0].update(state={"A": 0})),
+     "one leakage state with an empty vector"),
+    (tie_refusal(lambda data: data["leakage"][0].update(power=None)), "None is not a number"),
+    (tie_refusal(lambda data: data["leakage"][0].update(power=float("nan"))),
+     "nan is not a number"),
+])
+def test_tie_record_refusals(data, message):
+    cell = library.read_cells()["nelo_tiehi"]
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.cell_model(cell, data, 12.096)
+
+
+def odd_cell(functions, ports, directions, physical=""):
+    return library.Cell("nelo_odd_1", "odd", ports, directions,
+                        {pin: library.Function(text) for pin, text in functions.items()},
+                        physical=physical)
+
+
+SUPPLY_DIRECTIONS = {"VDD": "inout", "VSS": "inout"}
+
+
+def test_constant_output_beside_inputs_fails():
+    cell = odd_cell({"Y": "1"}, ["Y", "A", "VDD", "VSS"],
+                    {"Y": "output", "A": "input", **SUPPLY_DIRECTIONS})
+    with pytest.raises(liberty.LibertyError, match="constant output Y beside the inputs A"):
+        liberty.cell_model(cell, record(), 7.2576)
+
+
+def test_output_without_arcs_fails():
+    # A|!A reads A and never changes with it, so the record holds no arc to Z.
+    cell = odd_cell({"Y": "!A", "Z": "A|!A"}, ["Y", "Z", "A", "VDD", "VSS"],
+                    {"Y": "output", "Z": "output", "A": "input", **SUPPLY_DIRECTIONS})
+    with pytest.raises(liberty.LibertyError, match="no arc to Z"):
+        liberty.cell_model(cell, record(), 7.2576)
+
+
+def test_tie_output_without_function_fails():
+    cell = odd_cell({"L_HI": "1"}, ["L_HI", "L_LO", "VDD", "VSS"],
+                    {"L_HI": "output", "L_LO": "output", **SUPPLY_DIRECTIONS})
+    with pytest.raises(liberty.LibertyError, match="output L_LO has no function"):
+        liberty.cell_model(cell, tie_record(), 12.096)
+
+
+# ---------------------------------------------------------------- physical ---
+
+def test_filler_group():
+    cell = library.read_cells()["nelo_fill_2"]
+    assert cell_group(rendered(liberty.cell_model(cell, None, 4.8384)),
+                      "nelo_fill_2") == expected("liberty_fill_2.lib")
+
+
+def test_tap_group():
+    cell = library.read_cells()["nelo_tap"]
+    assert cell_group(rendered(liberty.cell_model(cell, None, 7.2576)),
+                      "nelo_tap") == expected("liberty_tap.lib")
+
+
+def test_unknown_physical_kind_fails():
+    cell = odd_cell({}, ["VDD", "VSS"], SUPPLY_DIRECTIONS, physical="endcap")
+    with pytest.raises(liberty.LibertyError, match="physical kind 'endcap'"):
+        liberty.cell_model(cell, None, 1.0)
+
+
+def test_physical_cell_with_a_signal_pin_fails():
+    cell = odd_cell({}, ["A", "VDD", "VSS"], {"A": "input", **SUPPLY_DIRECTIONS},
+                    physical="fill")
+    with pytest.raises(liberty.LibertyError, match="has no signal pins, it has A"):
+        liberty.cell_model(cell, None, 1.0)
+
+
+@pytest.mark.parametrize("ports", [["VDD"], ["VPWR", "VSS"], ["VDD", "VSS", "VNW"]])
+def test_supply_ports_other_than_vdd_and_vss_fail(ports):
+    cell = odd_cell({}, ports, {port: "inout" for port in ports}, physical="fill")
+    with pytest.raises(liberty.LibertyError, match="expected exactly VDD, VSS"):
+        liberty.cell_model(cell, None, 1.0)
+
+
+# ------------------------------------------------------------- readers ---
+
+def whole_library(corner):
+    cells = library.read_cells()
+    models = [liberty.cell_model(inverter(), record(), 7.2576),
+              liberty.cell_model(cells["nelo_tiehi"], tie_record(), 12.096),
+              liberty.cell_model(cells["nelo_tielo"], tie_record("nelo_tielo"), 12.096),
+              liberty.cell_model(cells["nelo_tap"], None, 7.2576),
+              liberty.cell_model(cells["nelo_fill_1"], None, 2.4192)]
+    return rendered(*models, corner=corner)
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not installed")
+    return path
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_opensta_reads_without_a_warning(tmp_path, corner):
+    path = tmp_path / "nelo.lib"
+    path.write_text(whole_library(corner))
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n"
+                      'puts "CELLS [llength [get_lib_cells */*]]"\nexit\n')
+    # OpenROAD carries the same OpenSTA where the bare sta is missing
+    if shutil.which("sta"):
+        command = ["sta", "-no_init", "-exit", str(script)]
+    else:
+        command = [tool("openroad"), "-no_init", "-threads", "1", "-exit", str(script)]
+    run = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    said = run.stdout + run.stderr
+    assert run.returncode == 0, said
+    assert "CELLS 5" in said
+    assert not re.findall(r"(?im)^\[?(?:warning|error).*", said)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_yosys_reads_without_a_warning(tmp_path, corner):
+    path = tmp_path / "nelo.lib"
+    path.write_text(whole_library(corner))
+    run = subprocess.run([tool("yosys"), "-q", "-p", f'read_liberty -lib "{path}"'],
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "warning" not in (run.stdout + run.stderr).lower()

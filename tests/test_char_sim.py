@@ -77,3 +77,21 @@ def test_missing_netlist_fails(tmp_path):
     cell = library.read_cells()["nelo_inv_1"]
     with pytest.raises(spice.SpiceError):
         benches.run_leakage(tmp_path, cell, tmp_path / "none.spice", corner, {"A": 0})
+
+
+# ------------------------------------------------------------ tie cells ---
+
+@pytest.mark.parametrize("corner_name", ["tt", "ss"])
+@pytest.mark.parametrize("cell_name", ["nelo_tiehi", "nelo_tielo"])
+def test_tie_leakage_against_a_hand_estimate(tmp_path, cell_name, corner_name):
+    """Both devices of a tie cell conduct with no voltage from drain to source.
+
+    No channel current flows and every junction sits at zero bias, so the
+    estimate is zero. The operating point must give less than 1 fW, under 1 %
+    of the least state of nelo_inv_1 at tt (0.32 pW), and put the output at
+    its rail, which run_leakage checks.
+    """
+    corner = library.read_corners()[corner_name]
+    cell = library.read_cells()[cell_name]
+    power, _ = benches.run_leakage(tmp_path, cell, netlist(cell_name), corner, {})
+    assert abs(power) < 1e-15

@@ -839,3 +839,215 @@ def test_main_writes_a_lector_latch_without_the_stage_record(latch_tree, tmp_pat
                              "--temperature", str(record), "--out", str(out)])
     assert status == 0, capsys.readouterr().err
     assert "covers combinational drivers only" in (out / "nelo_dlhq_lc_1.md").read_text()
+
+
+# ------------------------------------------------- buffer, ties and fillers ---
+
+SUPPLY_PORTS = {"VDD": "inout", "VSS": "inout"}
+NEW_CELLS = {
+    "nelo_buf_2": library.Cell("nelo_buf_2", "Buffer, drive 2", ["X", "A", "VDD", "VSS"],
+                               {"X": "output", "A": "input", **SUPPLY_PORTS},
+                               {"X": library.Function("A")}, kit_cell="sg13g2_buf_2"),
+    "nelo_tiehi": library.Cell("nelo_tiehi", "Tie-high", ["L_HI", "VDD", "VSS"],
+                               {"L_HI": "output", **SUPPLY_PORTS},
+                               {"L_HI": library.Function("1")}, kit_cell="sg13g2_tiehi"),
+    "nelo_tielo": library.Cell("nelo_tielo", "Tie-low", ["L_LO", "VDD", "VSS"],
+                               {"L_LO": "output", **SUPPLY_PORTS},
+                               {"L_LO": library.Function("0")}, kit_cell="sg13g2_tielo"),
+    "nelo_fill_2": library.Cell("nelo_fill_2", "Filler, two sites", ["VDD", "VSS"],
+                                SUPPLY_PORTS, {}, kit_cell="sg13g2_fill_2", physical="fill"),
+}
+
+
+@pytest.fixture
+def new_tree(tmp_path):
+    folders = {name: tmp_path / name for name in ("lib", "lef", "kit")}
+    for folder in folders.values():
+        folder.mkdir()
+
+    # ss is the tt case with tables 1.2 and leakage 100 times as large
+    typical = (CASES / "datasheet_new_tt.lib").read_text()
+    slow = (scaled(typical, 1.2, 100.0).replace("nelo_tt_3p30V_25C", "nelo_ss_3p00V_125C")
+            .replace("nom_voltage : 3.3;", "nom_voltage : 3;").replace("(VDD, 3.3)", "(VDD, 3)")
+            .replace("nom_temperature : 25;", "nom_temperature : 125;"))
+    (folders["lib"] / "nelo_tt_3p30V_25C.lib").write_text(typical)
+    (folders["lib"] / "nelo_ss_3p00V_125C.lib").write_text(slow)
+
+    for name in NEW_CELLS:
+        shutil.copy(CASES / "datasheet_new.lef", folders["lef"] / f"{name}.lef")
+    kit = (CASES / "datasheet_kit_new.lib").read_text()
+    (folders["kit"] / "sg13g2_stdcell_typ_1p20V_25C.lib").write_text(kit)
+    slow_kit = kit.replace("sg13g2_stdcell_typ_1p20V_25C", "sg13g2_stdcell_slow_1p08V_125C")
+    for old, new in (("nom_voltage : 1.2;", "nom_voltage : 1.08;"),
+                     ("nom_temperature : 25;", "nom_temperature : 125;"),
+                     ("cell_leakage_power : 181;", "cell_leakage_power : 880;"),
+                     ("cell_leakage_power : 58;", "cell_leakage_power : 14;"),
+                     ("cell_leakage_power : 57;", "cell_leakage_power : 13;")):
+        assert slow_kit.count(old) == 1, old
+        slow_kit = slow_kit.replace(old, new)
+    (folders["kit"] / "sg13g2_stdcell_slow_1p08V_125C.lib").write_text(slow_kit)
+    return folders
+
+
+def new_page(tree, name, cells=NEW_CELLS):
+    return datasheet.build([name], tree["lib"], tree["lef"], tree["kit"], cells=cells,
+                           corners=CORNERS)[name]
+
+
+@pytest.mark.parametrize("row", [
+    "| A to X | rise | 122 | 146 | 322 | 386 |",
+    "| A to X | fall | 522 | 626 | 722 | 866 |",
+    "| A = 0 | `!A` | 1.50 | 150 |",
+    "| A = 1 | `A` | 1.30 | 130 |",
+    "| Mean | | 1.40 | 140 |",
+    "| A | input | 5.40 | 5.40 |",
+    "| X | Max capacitance (pF) | 0.120 | 0.120 |",
+    "| 7 | 3.36 | 1 | 5.04 | 16.9 |",
+    # Hand value: s = 0.126 / 0.1554, t = 0.019 / 0.0224 between 0.2, 0.3, 0.4 and 0.8.
+    "| Delay A to X, output rise (ps) | 122 | 653 | 146 | 653 |",
+    "| Output slew A to X, output rise (ps) | 322 | 335 | 386 | 335 |",
+    "| Delay A to X, output fall (ps) | 522 | 327 | 626 | 327 |",
+    "| Mean leakage (pW) | 1.40 | 181 | 140 | 880 |",
+])
+def test_buffer_sheet_rows(new_tree, row):
+    assert row in new_page(new_tree, "nelo_buf_2")
+
+
+def test_buffer_sheet_sections(new_tree):
+    page = new_page(new_tree, "nelo_buf_2")
+    headings = [line for line in page.splitlines() if line.startswith("## ")]
+    assert headings == ["## 1. Description", "## 2. Function", "## 3. Pins", "## 4. Size",
+                        "## 5. Timing", "## 6. Leakage", "## 7. Nearest kit cell"]
+    assert "Output X is A (`A` in Liberty syntax)." in page
+    assert "twin" not in page and "two-stage" not in page
+
+
+@pytest.mark.parametrize("name, pin, level, kit", [
+    ("nelo_tiehi", "L_HI", 1, "| Leakage (pW) | 0.0000550 | 58.0 | 0.00550 | 14.0 |"),
+    ("nelo_tielo", "L_LO", 0, "| Leakage (pW) | 0.0000550 | 57.0 | 0.00550 | 13.0 |"),
+])
+def test_tie_sheet(new_tree, name, pin, level, kit):
+    page = new_page(new_tree, name)
+    headings = [line for line in page.splitlines() if line.startswith("## ")]
+    assert headings == ["## 1. Description", "## 2. Function", "## 3. Pins", "## 4. Size",
+                        "## 5. Leakage", "## 6. Nearest kit cell"]
+    assert f"Output {pin} is constant {level} (`{level}` in Liberty syntax)." in page
+    assert f"| {pin} | output |" in page
+    assert "| 5 | 2.40 | 1 | 5.04 | 12.1 |" in page
+    assert "| Leakage | 0.0000550 | 0.00550 |" in page
+    assert "| Area (um2) | 12.1 | 7.26 | 12.1 | 7.26 |" in page
+    assert kit in page
+    assert "sg13g2_stdcell_slow_1p08V_125C.lib" in page.splitlines()[2]
+
+
+def test_filler_sheet(new_tree):
+    # the sheet reads no nelo Liberty, as in the central stage before the fillers exist
+    for path in new_tree["lib"].iterdir():
+        path.unlink()
+    page = new_page(new_tree, "nelo_fill_2")
+    assert page.splitlines()[2] == ("Generated by views/datasheet.py from cells/cells.toml, "
+                                    "tech/template.toml, nelo_fill_2.lef and "
+                                    "sg13g2_stdcell_typ_1p20V_25C.lib. Do not edit.")
+    assert "It carries only the frame layers of the row" in page
+    assert "| 2 | 0.960 | 1 | 5.04 | 4.84 |" in page
+    assert "| Area (um2) | 4.84 | 3.63 |" in page
+    headings = [line for line in page.splitlines() if line.startswith("## ")]
+    assert headings == ["## 1. Description", "## 2. Size", "## 3. Nearest kit cell"]
+
+
+def test_tie_leakage_of_zero_passes(new_tree):
+    edit(new_tree["lib"] / "nelo_ss_3p00V_125C.lib", "cell_leakage_power : 0.0055;",
+         "cell_leakage_power : 0;")
+    assert "| Leakage | 0.0000550 | 0 |" in new_page(new_tree, "nelo_tiehi")
+
+
+TIE_TIMING = """      function : "1";
+      timing () {
+        related_pin : "A";
+      }"""
+
+TIE_LEAKAGE = """    cell_leakage_power : 5.5e-05;
+    leakage_power () {
+      value : 5.5e-05;
+    }"""
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('function : "1";', 'function : "0";', "pin L_HI: function '0', nelo_tiehi ties L_HI to 1"),
+    ('function : "1";', 'function : "A";', "pin L_HI: function 'A', nelo_tiehi ties"),
+    ('function : "1";', 'function : "(1";', r"pin L_HI: function '\(1' ends too early"),
+    ('function : "1";', TIE_TIMING, "a tie output has no timing group"),
+    ("    cell_leakage_power : 5.5e-05;\n    pg_pin (VDD)",
+     "    cell_leakage_power : -1e-09;\n    pg_pin (VDD)",
+     "cell_leakage_power -1e-09 is below zero"),
+    ("    cell_leakage_power : 5.5e-05;\n    pg_pin (VDD)", "    pg_pin (VDD)",
+     "nelo_tiehi: 0 cell_leakage_power attributes"),
+    ("    pin (L_HI) {", "    pin (L_H) {", "0 pin groups named L_HI"),
+    ("cell (nelo_tiehi)", "cell (nelo_tie)", "holds no cell nelo_tiehi"),
+])
+def test_tie_fault_fails(new_tree, old, new, message):
+    path = new_tree["lib"] / "nelo_tt_3p30V_25C.lib"
+    source = path.read_text()
+    assert old in source, old
+    path.write_text(source.replace(old, new, 1))
+    with pytest.raises(DatasheetError, match=message):
+        new_page(new_tree, "nelo_tiehi")
+
+
+def test_tie_with_a_leakage_group_fails(new_tree):
+    path = new_tree["lib"] / "nelo_tt_3p30V_25C.lib"
+    edit(path, "    cell_leakage_power : 5.5e-05;\n", TIE_LEAKAGE + "\n")
+    with pytest.raises(DatasheetError, match="takes no leakage_power group"):
+        new_page(new_tree, "nelo_tiehi")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('      function : "1";', '      function : "0";', "sg13g2_tiehi pin L_HI: function '0'"),
+    ("    pin (L_HI) {", "    pin (Y) {", "sg13g2_tiehi: 0 pin groups named L_HI"),
+    ("cell (sg13g2_tiehi)", "cell (sg13g2_tie)", "holds no cell sg13g2_tiehi"),
+])
+def test_kit_tie_fault_fails(new_tree, old, new, message):
+    edit(new_tree["kit"] / "sg13g2_stdcell_slow_1p08V_125C.lib", old, new)
+    with pytest.raises(DatasheetError, match=message):
+        new_page(new_tree, "nelo_tiehi")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("    is_filler_cell : true;\n  }\n}", "  }\n}", "0 is_filler_cell attributes"),
+    ("    is_filler_cell : true;\n  }\n}", "    is_filler_cell : false;\n  }\n}",
+     "is_filler_cell is not true"),
+    ("cell (sg13g2_fill_2)", "cell (sg13g2_fill_3)", "holds no cell sg13g2_fill_2"),
+    ("    area : 3.6288;\n", "", "0 area attributes"),
+])
+def test_kit_filler_fault_fails(new_tree, old, new, message):
+    edit(new_tree["kit"] / "sg13g2_stdcell_typ_1p20V_25C.lib", old, new)
+    with pytest.raises(DatasheetError, match=message):
+        new_page(new_tree, "nelo_fill_2")
+
+
+def test_tap_beside_a_kit_cell_fails(new_tree):
+    cells = {"nelo_tap": library.Cell("nelo_tap", "Ties", ["VDD", "VSS"], SUPPLY_PORTS, {},
+                                      kit_cell="sg13g2_fill_2", physical="tap")}
+    shutil.copy(CASES / "datasheet_tap.lef", new_tree["lef"] / "nelo_tap.lef")
+    with pytest.raises(DatasheetError, match="nelo_tap is a tap cell and only a filler"):
+        new_page(new_tree, "nelo_tap", cells=cells)
+
+
+def test_main_writes_the_new_sheets(new_tree, tmp_path, capsys):
+    out = tmp_path / "out"
+    names = ["nelo_buf_2", "nelo_tiehi", "nelo_tielo", "nelo_fill_2"]
+    status = datasheet.main([*names, "--lib", str(new_tree["lib"]),
+                             "--lef", str(new_tree["lef"]), "--kit", str(new_tree["kit"]),
+                             "--stage", str(tmp_path / "none.json"),
+                             "--temperature", str(tmp_path / "none.json"),
+                             "--out", str(out)])
+    assert status == 0, capsys.readouterr().err
+    assert sorted(path.name for path in out.iterdir()) == sorted(f"{name}.md"
+                                                                 for name in names)
+
+
+def test_pages_do_not_depend_on_the_liberty_folder(tree, tmp_path):
+    central = tmp_path / "central"
+    shutil.copytree(tree["lib"], central)
+    names = ("nelo_inv_lc_1", "nelo_tap")
+    assert pages(tree, names) == pages({**tree, "lib": central}, names)

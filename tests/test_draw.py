@@ -17,14 +17,19 @@ from tech import template
 from views import lef
 
 CELLS = ("nelo_inv_1", "nelo_inv_lc_1", "nelo_inv_lci_1", "nelo_nand2_1", "nelo_nand2_lc_1",
-         "nelo_nand2_lci_1", "nelo_dlhq_1", "nelo_dlhq_lc_1", "nelo_tap")
+         "nelo_nand2_lci_1", "nelo_dlhq_1", "nelo_dlhq_lc_1", "nelo_tap", "nelo_buf_2",
+         "nelo_tiehi", "nelo_tielo", "nelo_fill_1", "nelo_fill_2", "nelo_fill_4")
+FILLERS = {"nelo_fill_1": 1, "nelo_fill_2": 2, "nelo_fill_4": 4}
 
 # The plain cells and the tap keep the widths of their hand-planned drawings,
 # and the LECTOR cells are two sites wider at the library's Y = 2. The LECTOR
 # latch misses its target of 36 sites: its 22 gate columns need 45 sites
-# before any break, and no order of them has fewer than four breaks.
+# before any break, and no order of them has fewer than four breaks. The
+# buffer's output stage folds into two fingers beside its input column, and
+# the two devices of a tie cell have different gates, so each takes a column.
 SITES = {"nelo_inv_1": 3, "nelo_nand2_1": 5, "nelo_tap": 3, "nelo_inv_lc_1": 7,
-         "nelo_nand2_lc_1": 9, "nelo_dlhq_lc_1": 49}
+         "nelo_nand2_lc_1": 9, "nelo_dlhq_lc_1": 49, "nelo_buf_2": 7, "nelo_tiehi": 5,
+         "nelo_tielo": 5, **FILLERS}
 LATCH_SITES = 24
 
 
@@ -53,9 +58,38 @@ def layer_region(path, tech, name):
     layout.read(str(path))
     top = layout.top_cell()
     index = layout.find_layer(*tech.layer(name))
+    region = db.Region()
     if index is None:
-        return db.Region()
-    return db.Region(top.begin_shapes_rec(index))
+        return region
+
+    # copy the shapes, because a region built on the iterator reads the
+    # layout lazily and comes back empty once the layout is collected
+    region.insert(top.begin_shapes_rec(index))
+    return region
+
+
+def layer_names(path, tech):
+    """Template names of the layers that hold shapes in a GDS."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    names = {tech.layer(name): name for name in template.SCHEMA["layers"]}
+    found = set()
+    for index in layout.layer_indexes():
+        if top.shapes(index).is_empty():
+            continue
+        info = layout.get_info(index)
+        found.add(names.get((info.layer, info.datatype), f"{info.layer}/{info.datatype}"))
+    return found
+
+
+def gds_labels(path, tech):
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    index = layout.find_layer(*tech.layer("Metal1_text"))
+    return sorted((shape.text_string, shape.text_pos.x * layout.dbu, shape.text_pos.y * layout.dbu)
+                  for shape in top.shapes(index).each() if shape.is_text())
 
 
 # ------------------------------------------------------------ real cells ---
@@ -89,25 +123,81 @@ def test_metal1_closes_the_plain_gates(tech, built, cell):
     assert layer_region(folder / f"{cell}.gds", tech, "Metal2").is_empty()
 
 
-@pytest.mark.parametrize("cell", CELLS)
-def test_pins_land_on_metal2_tracks(tech, built, cell):
-    folder, drawings = built
+def pin_faults(path, tech):
+    """Pin bars inside the row that miss a Metal2 track, the pin width or the tracks."""
     pins = tech.pins
     pitch = tech.site.track_pitch
     reach = tech.rules.via1_size / 2 + tech.rules.m1_endcap
     height = tech.site.height
-    for shape in layer_region(folder / f"{cell}.gds", tech, "Metal1_pin").each():
+    faults = []
+    for shape in layer_region(path, tech, "Metal1_pin").each():
         box = shape.bbox()
         x1, y1, x2, y2 = (value * draw.DBU for value in (box.left, box.bottom, box.right,
                                                           box.top))
         if y1 < 0 or y2 > height:
             continue
-        centre = (x1 + x2) / 2
-        assert (centre - pins.m2_offset) / pins.m2_pitch == pytest.approx(
-            round((centre - pins.m2_offset) / pins.m2_pitch), abs=1e-6)
-        assert x2 - x1 == pytest.approx(pins.width)
-        assert y1 >= pins.lowest_track * pitch - reach - 1e-6
-        assert y2 <= pins.highest_track * pitch + reach + 1e-6
+        track = (x1 + x2) / 2 / pins.m2_pitch - pins.m2_offset / pins.m2_pitch
+        if abs(track - round(track)) > 1e-6:
+            faults.append(f"off track at x = {x1:.3f}")
+        if abs(x2 - x1 - pins.width) > 1e-6:
+            faults.append(f"width {x2 - x1:.3f}")
+        if y1 < pins.lowest_track * pitch - reach - 1e-6:
+            faults.append(f"below the lowest track at y = {y1:.3f}")
+        if y2 > pins.highest_track * pitch + reach + 1e-6:
+            faults.append(f"above the highest track at y = {y2:.3f}")
+    return faults
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_pins_land_on_metal2_tracks(tech, built, cell):
+    folder, _ = built
+    assert pin_faults(folder / f"{cell}.gds", tech) == []
+
+
+# A bar of 0.22 um on the track at x = 0.72 um, from y = 0.695 um (track 2
+# less the Via1 reach) to y = 4.345 um (track 10 plus it), then one grid
+# step past each limit. A bar 5 nm narrower is off its track as well, so the
+# width alone is shown by bars 10 nm narrower and wider about the track.
+@pytest.mark.parametrize("bar, faults", [
+    ((0.610, 0.695, 0.830, 4.345), []),
+    ((0.615, 0.695, 0.835, 4.345), ["off track at x = 0.615"]),
+    ((0.605, 0.695, 0.825, 4.345), ["off track at x = 0.605"]),
+    ((0.610, 0.695, 0.825, 4.345), ["off track at x = 0.610", "width 0.215"]),
+    ((0.615, 0.695, 0.825, 4.345), ["width 0.210"]),
+    ((0.605, 0.695, 0.835, 4.345), ["width 0.230"]),
+    ((0.610, 0.690, 0.830, 4.345), ["below the lowest track at y = 0.690"]),
+    ((0.610, 0.695, 0.830, 4.350), ["above the highest track at y = 4.350"]),
+])
+def test_pin_check_just_past_each_limit(tech, tmp_path, bar, faults):
+    layout = db.Layout()
+    layout.dbu = draw.DBU
+    cell = layout.create_cell("pin_case")
+    index = layout.layer(*tech.layer("Metal1_pin"))
+    cell.shapes(index).insert(db.DBox(0.0, -0.22, 1.44, 0.22))
+    cell.shapes(index).insert(db.DBox(0.0, 4.82, 1.44, 5.26))
+    cell.shapes(index).insert(db.DBox(*bar))
+    layout.write(str(tmp_path / "pin_case.gds"))
+    found = pin_faults(tmp_path / "pin_case.gds", tech)
+    assert found == faults
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_signal_port_has_one_pin_bar(tech, built, cell):
+    """The track check above passes on a cell with no bar, so the bars are counted."""
+    folder, _ = built
+    path = folder / f"{cell}.gds"
+    height = draw.nm(tech.site.height)
+    bars = [db.Region(shape) for shape in layer_region(path, tech, "Metal1_pin").merged().each()
+            if shape.bbox().bottom >= 0 and shape.bbox().top <= height]
+    ports = [port for port in circuit(cell).ports if port not in draw.SUPPLIES]
+    assert len(bars) == len(ports)
+
+    # each signal label on exactly one bar
+    labels = [label for label in gds_labels(path, tech) if label[0] not in draw.SUPPLIES]
+    assert sorted(label[0] for label in labels) == sorted(ports)
+    for _, x, y in labels:
+        spot = db.Region(db.Box(draw.nm(x) - 1, draw.nm(y) - 1, draw.nm(x) + 1, draw.nm(y) + 1))
+        assert len([bar for bar in bars if not (bar & spot).is_empty()]) == 1
 
 
 @pytest.mark.parametrize("cell", ["nelo_nand2_lc_1", "nelo_dlhq_1"])
@@ -122,6 +212,88 @@ def test_two_runs_write_equal_gds(tmp_path, cell):
                        capture_output=True)
         files.append((out / f"{cell}.gds").read_bytes())
     assert files[0] == files[1]
+
+
+# --------------------------------------------------------------- fillers ---
+
+FRAME_LAYERS = {"prBoundary", "Metal1", "Metal1_pin", "Metal1_text", "NWell", "ThickGateOx",
+                "pSD"}
+
+
+@pytest.mark.parametrize("cell", FILLERS)
+def test_filler_holds_the_frame_layers_alone(tech, built, cell):
+    folder, _ = built
+    path = folder / f"{cell}.gds"
+    found = layer_names(path, tech)
+    assert found == FRAME_LAYERS
+    for name in ("Activ", "GatPoly", "Cont", "Via1", "Metal2"):
+        assert layer_region(path, tech, name).is_empty()
+
+
+@pytest.mark.parametrize("cell", FILLERS)
+def test_filler_frame_spans_its_sites(tech, built, cell):
+    folder, _ = built
+    path = folder / f"{cell}.gds"
+    width = draw.nm(FILLERS[cell] * tech.site.width)
+    height = draw.nm(tech.site.height)
+    half = draw.nm(tech.rails.width / 2)
+    rails = db.Region()
+    rails.insert(db.Box(0, -half, width, half))
+    rails.insert(db.Box(0, height - half, width, height + half))
+
+    # boundary and rails
+    boundary = layer_region(path, tech, "prBoundary").merged()
+    assert [shape.bbox() for shape in boundary.each()] == [db.Box(0, 0, width, height)]
+    for name in ("Metal1", "Metal1_pin"):
+        assert (layer_region(path, tech, name).merged() ^ rails).is_empty()
+    middle = FILLERS[cell] * tech.site.width / 2
+    assert gds_labels(path, tech) == [
+        ("VDD", pytest.approx(middle), pytest.approx(tech.site.height)),
+        ("VSS", pytest.approx(middle), pytest.approx(0.0))]
+
+    # wells and implants reach past both side edges, so neighbours merge
+    wells = tech.wells
+    for name, bottom, over in (("NWell", wells.nwell_bottom, wells.nwell_overhang),
+                               ("ThickGateOx", -wells.tgo_overhang, wells.tgo_overhang),
+                               ("pSD", wells.psd_bottom, wells.psd_overhang_x)):
+        shapes = list(layer_region(path, tech, name).merged().each())
+        assert len(shapes) == 1
+        assert shapes[0].bbox().left == -draw.nm(over)
+        assert shapes[0].bbox().right == width + draw.nm(over)
+        assert shapes[0].bbox().bottom == draw.nm(bottom)
+
+
+def test_filler_with_a_device_fails(tech, tmp_path):
+    source = draw.ROOT / "tests" / "cases" / "draw_fill_with_device.cdl"
+    with pytest.raises(draw.LayoutError, match="nelo_fill_1 is a filler but holds devices"):
+        draw.build("nelo_fill_1", tmp_path, tech, source=source)
+    assert not (tmp_path / "nelo_fill_1.gds").exists()
+
+
+def test_filler_with_a_signal_port_fails(tech, tmp_path):
+    source = draw.ROOT / "tests" / "cases" / "draw_fill_with_port.cdl"
+    with pytest.raises(draw.LayoutError, match=r"nelo_fill_2 is a filler but has signal ports \['A'\]"):
+        draw.build("nelo_fill_2", tmp_path, tech, source=source)
+    assert not (tmp_path / "nelo_fill_2.gds").exists()
+
+
+def test_filler_plan_without_width_fails(tech):
+    circuit = cdl.read(draw.ROOT / "cells" / "nelo_fill_1.cdl", "nelo_fill_1")
+    with pytest.raises(draw.LayoutError, match="gives no width"):
+        draw.CellDrawing(tech, circuit, plans.Plan(frame_only=True)).draw()
+
+
+def test_cell_without_devices_or_plan_fails(tech, tmp_path):
+    source = draw.ROOT / "tests" / "cases" / "draw_no_device.cdl"
+    with pytest.raises(draw.LayoutError, match="nelo_spare holds no device to place"):
+        draw.build("nelo_spare", tmp_path, tech, source=source)
+
+
+def test_filler_plan_is_frame_only(tech):
+    """A filler without its plan would reach the placer, which has no columns to place."""
+    for cell, sites in FILLERS.items():
+        assert plans.plan_of(cell) == plans.Plan(sites=sites, frame_only=True)
+    assert not plans.plan_of("nelo_tiehi").frame_only
 
 
 # --------------------------------------------------------------- routing ---

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_lef.py    LEF writer against a small drawn cell
+# test_lef.py    LEF writer on a small case and drawn cells
 # ----------------------------------------------------------------------------
 
 import copy
@@ -9,6 +9,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
+from layout import draw
 from tech import template
 from views import lef
 
@@ -149,3 +150,69 @@ def test_port_without_pininfo_fails(tech, tmp_path):
     assert edited != text
     with pytest.raises(lef.LefError, match=r"no direction for \['Y'\]"):
         write_lef(tech, tmp_path, cdl_text=edited)
+
+
+# ---------------------------------------------------------------- classes ---
+
+@pytest.fixture(scope="module")
+def drawn(tech, tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds")
+    for cell in ("nelo_fill_1", "nelo_fill_4", "nelo_tiehi", "nelo_tielo", "nelo_buf_2",
+                 "nelo_tap"):
+        draw.build(cell, out, tech)
+    return out
+
+
+def macro_text(tech, folder, cell, out_dir):
+    out = out_dir / f"{cell}.lef"
+    lef.write_cell_lef(tech, folder / f"{cell}.gds", draw.ROOT / "cells" / f"{cell}.cdl",
+                       cell, out)
+    return out.read_text()
+
+
+@pytest.mark.parametrize("cell, kind", [
+    ("nelo_fill_1", "CORE SPACER"),
+    ("nelo_fill_4", "CORE SPACER"),
+    ("nelo_tiehi",  "CORE"),
+    ("nelo_tielo",  "CORE"),
+    ("nelo_buf_2",  "CORE"),
+    ("nelo_tap",    "CORE WELLTAP"),
+])
+def test_macro_class_of_drawn_cells(tech, drawn, tmp_path, cell, kind):
+    text = macro_text(tech, drawn, cell, tmp_path)
+    classes = [line.strip() for line in text.splitlines() if line.strip().startswith("CLASS")]
+    assert classes == [f"CLASS {kind} ;"]
+
+
+def test_filler_abstract_holds_the_rails_alone(tech, drawn, tmp_path):
+    blocks = geometry(macro_text(tech, drawn, "nelo_fill_1", tmp_path))
+    assert blocks == {"VDD": {"Metal1": [rect((0.0, 4.82, 0.48, 5.26))]},
+                      "VSS": {"Metal1": [rect((0.0, -0.22, 0.48, 0.22))]}}
+
+
+# One signal pin among the supplies makes a cell CORE, wherever it stands,
+# and the tap stays WELLTAP whatever pins it has.
+@pytest.mark.parametrize("tap, names, kind", [
+    (False, ["VDD", "VSS"],           "CORE SPACER"),
+    (False, ["L_HI", "VDD", "VSS"],   "CORE"),
+    (False, ["VDD", "VSS", "L_LO"],   "CORE"),
+    (False, ["VDD", "L_HI", "VSS"],   "CORE"),
+    (True,  ["VDD", "VSS"],           "CORE WELLTAP"),
+    (True,  ["A", "VDD", "VSS"],      "CORE WELLTAP"),
+])
+def test_macro_class_rules(tap, names, kind):
+    directions = {name: "INOUT" if name in lef.SUPPLY_USE else "OUTPUT" for name in names}
+    assert lef.macro_class(tap, directions) == kind
+
+
+def test_filler_netlist_with_a_signal_port_fails(tech, drawn, tmp_path):
+    """A filler GDS carries no signal label, so a port added to its CDL cannot pass."""
+    text = (draw.ROOT / "cells" / "nelo_fill_1.cdl").read_text()
+    edited = text.replace(".SUBCKT nelo_fill_1 VDD VSS", ".SUBCKT nelo_fill_1 A VDD VSS")
+    edited = edited.replace("*.PININFO VDD:B", "*.PININFO A:I VDD:B")
+    assert "nelo_fill_1 A VDD VSS" in edited and "A:I" in edited
+    cdl_path = tmp_path / "nelo_fill_1.cdl"
+    cdl_path.write_text(edited)
+    with pytest.raises(lef.LefError, match=r"no Metal1 label for \['A'\]"):
+        lef.write_cell_lef(tech, drawn / "nelo_fill_1.gds", cdl_path, "nelo_fill_1",
+                           tmp_path / "nelo_fill_1.lef")

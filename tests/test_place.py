@@ -91,6 +91,22 @@ def test_wide_nmos_fingers_share_their_output(tech):
     assert placement.sites == 5
 
 
+def test_buffer_output_fingers_share_their_output(tech):
+    """The 3.60 um PMOS and 1.60 um NMOS of nelo_buf_2 fold into two columns."""
+    circuit = cdl.read(ROOT / "cells" / "nelo_buf_2.cdl")
+    forward = place.place(tech, circuit)
+    assert layout_of(forward) == layout_of(place.place(tech, reversed_devices(circuit)))
+    assert forward.sites == 7
+    fingers = [c for c in forward.columns if c.top.gate == "XN"]
+    assert sorted((c.top.name, c.bottom.name) for c in fingers) == [("MP1.1", "MN1.1"),
+                                                                    ("MP1.2", "MN1.2")]
+    assert all(c.top.width == pytest.approx(1.80) and c.bottom.width == pytest.approx(0.80)
+               for c in fingers)
+    first, second = sorted(fingers, key=lambda c: c.x)
+    assert first.top_sides[1] == second.top_sides[0] == "X"
+    assert first.bottom_sides[1] == second.bottom_sides[0] == "X"
+
+
 # --------------------------------------------------------------- columns ---
 
 def test_lector_transistors_share_a_split_column(tech):

@@ -463,3 +463,89 @@ def test_icarus_latch(tmp_path):
     run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert run.stdout.split() == ["100", "111", "001", "100"]
+
+
+# ------------------------------------------------------- ties and fillers ---
+
+TIE_CASE = CASES / "verilog_tie_fill.lib"
+TIE_TEXT = TIE_CASE.read_text()
+TIE_CELLS = ["nelo_tiehi", "nelo_tielo", "nelo_fill_1"]
+
+TIE_BENCH = """\
+`timescale 1ns / 1ps
+module bench; wire high, low;
+nelo_tiehi tie_high (.L_HI(high)); nelo_tielo tie_low (.L_LO(low)); nelo_fill_1 filler ();
+initial begin #1 $display("%b%b", high, low); end endmodule
+"""
+
+
+def tie_models(tmp_path, text=TIE_TEXT):
+    path = tmp_path / TIE_CASE.name
+    path.write_text(text)
+    return verilog.build(TIE_CELLS, path)
+
+
+def tie_edited(old, new):
+    assert TIE_TEXT.count(old) == 1, old
+    return TIE_TEXT.replace(old, new)
+
+
+@pytest.mark.parametrize("name, pin, level", [("nelo_tiehi", "L_HI", "1"),
+                                              ("nelo_tielo", "L_LO", "0")])
+def test_tie_model(tmp_path, name, pin, level):
+    lines = [line.strip() for line in tie_models(tmp_path)[name].splitlines()]
+    start = lines.index(f"module {name} ({pin});")
+    assert lines[start:start + 8] == [f"module {name} ({pin});", f"output {pin};", "",
+                                      f"assign {pin} = 1'b{level};", "", "specify",
+                                      "endspecify", "endmodule"]
+
+
+def test_filler_has_no_ports(tmp_path):
+    model = tie_models(tmp_path)["nelo_fill_1"]
+    lines = [line.strip() for line in model.splitlines()]
+    start = lines.index("module nelo_fill_1 ();")
+    assert lines[start:start + 4] == ["module nelo_fill_1 ();", "specify", "endspecify",
+                                      "endmodule"]
+    assert lines[1] == "// nelo_fill_1.v    Filler, one site"
+
+
+TIE_TIMING = """      function : "1";
+      timing () {
+        related_pin : "A";
+      }"""
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('function : "1";', 'function : "0";', "disagrees with '1' of cells.toml$"),
+    ('function : "1";', 'function : "A";', "reads unknown pins"),
+    ('function : "1";', TIE_TIMING, "related_pin A is not an input"),
+    ("    is_filler_cell : true;\n", "    is_filler_cell : true;\n    pin (A) {\n"
+     "      direction : input;\n    }\n", "nelo_fill_1 is a fill cell and has the pins A"),
+    ("cell (nelo_fill_1)", "cell (nelo_fill_2)", "holds no cell nelo_fill_1"),
+])
+def test_tie_and_filler_faults(tmp_path, old, new, message):
+    with pytest.raises(verilog.VerilogError, match=message):
+        tie_models(tmp_path, tie_edited(old, new))
+
+
+def test_tie_function_compared_by_value(tmp_path):
+    text = tie_edited('function : "1";', 'function : "!0";')
+    assert "  assign L_HI = 1'b1;" in tie_models(tmp_path, text)["nelo_tiehi"]
+
+
+def test_icarus_ties_and_filler(tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("Icarus Verilog (iverilog) is not installed")
+    files = []
+    for name, model in tie_models(tmp_path).items():
+        files.append(tmp_path / f"{name}.v")
+        files[-1].write_text(model)
+    bench = tmp_path / "bench.v"
+    bench.write_text(TIE_BENCH)
+    program = tmp_path / "bench.vvp"
+    compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(program), str(bench),
+                               *map(str, files)], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.split() == ["10"]

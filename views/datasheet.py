@@ -233,6 +233,117 @@ def arc_pairs(cell):
     return pairs
 
 
+# ------------------------------------------------------- ties and fillers ---
+
+def tie_cell(cell):
+    """A logic cell without inputs, whose outputs are constants."""
+    return cell.logic and not cell.sequential and not cell.inputs
+
+
+def tie_level(cell, output):
+    function = cell.functions.get(output)
+    if function is None or function.inputs:
+        raise DatasheetError(f"{cell.name}: output {output} is no constant")
+    return function.evaluate({})
+
+
+def tie_pins(group, cell, where):
+    """Output pins of a tie in a Liberty cell group, each checked against cells.toml."""
+    for output in cell.outputs:
+        pin = single(group, "pin", output, where)
+        pin_where = f"{where} pin {output}"
+        written = text(attribute(pin, "function", pin_where))
+        try:
+            function = library.Function(written)
+        except library.LibraryError as error:
+            raise DatasheetError(f"{pin_where}: {error}") from None
+        level = tie_level(cell, output)
+        if function.inputs or function.evaluate({}) != level:
+            raise DatasheetError(f"{pin_where}: function {written!r}, {cell.name} ties "
+                                 f"{output} to {level}")
+        if pin.get_groups("timing"):
+            raise DatasheetError(f"{pin_where}: a tie output has no timing group")
+
+
+def tie_figures(liberty, cell):
+    """Leakage of a tie, the cell_leakage_power of its one static state, pW."""
+    group = liberty.cell(cell.name)
+    where = f"{liberty.name}, {cell.name}"
+    tie_pins(group, cell, where)
+    if group.get_groups("leakage_power"):
+        raise DatasheetError(f"{where}: a tie has one static state, so it takes no "
+                             "leakage_power group")
+    leakage = number(attribute(group, "cell_leakage_power", where), where)
+    if leakage < 0:
+        raise DatasheetError(f"{where}: cell_leakage_power {leakage:g} is below zero")
+    return {"leakage": leakage}
+
+
+def kit_tie(liberty, cell):
+    group = liberty.cell(cell.kit_cell)
+    where = f"{liberty.name}, {cell.kit_cell}"
+    tie_pins(group, cell, where)
+    return {"area": number(attribute(group, "area", where), where),
+            "leakage": number(attribute(group, "cell_leakage_power", where), where),
+            "vdd": liberty.value("nom_voltage"), "temp": liberty.value("nom_temperature")}
+
+
+def kit_filler(liberty, cell):
+    group = liberty.cell(cell.kit_cell)
+    where = f"{liberty.name}, {cell.kit_cell}"
+    if text(attribute(group, "is_filler_cell", where)).lower() != "true":
+        raise DatasheetError(f"{where}: is_filler_cell is not true, so it is no filler")
+    return number(attribute(group, "area", where), where)
+
+
+def tie_sheet(cell, corners, sources, model):
+    corners = list(corners.values())
+    libraries = [sources.liberty(corner) for corner in corners]
+    figures = [tie_figures(liberty, cell) for liberty in libraries]
+    model["corners"] = [{"name": corner.name, "liberty": liberty.name,
+                         "text": f"{corner.name} ({volts(corner.vdd)} V, {corner.temp:g} C)"}
+                        for corner, liberty in zip(corners, libraries)]
+    model["ties"] = [{"output": output, "level": tie_level(cell, output)}
+                     for output in cell.outputs]
+    model["pins"] = [{"name": output, "direction": "output"} for output in cell.outputs]
+    model["supplies"] = [port for port in cell.ports if port not in cell.outputs]
+    model["leakage"] = [corner["leakage"] for corner in figures]
+    model["sources"] = (["cells/cells.toml", "tech/template.toml"]
+                        + [liberty.name for liberty in libraries] + [model["lef"]])
+    if not cell.kit_cell:
+        return model
+
+    # nearest kit cell at its own corners
+    columns, rows, found = [], [{"name": "Area (um2)", "figures": []},
+                                {"name": "Leakage (pW)", "figures": []}], []
+    for corner, leakage in zip(corners, model["leakage"]):
+        kit = kit_tie(sources.kit(corner), cell)
+        label, file_name = KIT_CORNERS[corner.name]
+        kit.update(liberty=file_name, vdd=volts(kit["vdd"]),
+                   text=f"{label} ({volts(kit['vdd'])} V, {kit['temp']:g} C, {file_name})")
+        found.append(kit)
+        columns += [f"{cell.name} {corner.name}", f"{cell.kit_cell} {label}"]
+        rows[0]["figures"] += [model["size"]["area"], kit["area"]]
+        rows[1]["figures"] += [leakage, kit["leakage"]]
+    model["kit"] = {"cell": cell.kit_cell, "corners": found, "columns": columns,
+                    "rows": rows}
+    model["sources"] += [kit["liberty"] for kit in found]
+    return model
+
+
+def filler_kit(cell, corners, sources, model):
+    """Area of the kit's filler, read from the kit file of the first corner."""
+    corner = next(iter(corners.values()))
+    liberty = sources.kit(corner)
+    area = kit_filler(liberty, cell)
+    model["kit"] = {"cell": cell.kit_cell, "liberty": liberty.name,
+                    "columns": [cell.name, cell.kit_cell],
+                    "rows": [{"name": "Area (um2)",
+                              "figures": [model["size"]["area"], area]}]}
+    model["sources"].append(liberty.name)
+    return model
+
+
 # ------------------------------------------------------------------- LEF ---
 
 def whole(ratio, what, where):
@@ -539,11 +650,18 @@ def sweep_rows(cell, record):
 def sheet(cell, cells, corners, sources, stage=None, sweep=None):
     lef = sources.lef(cell.name)
     model = {"name": cell.name, "title": cell.title, "physical": cell.physical,
-             "twin": None, "kit": None, "lef": lef.name,
+             "tie": tie_cell(cell), "twin": None, "kit": None, "lef": lef.name,
              "size": read_size(lef, cell.name, template.load().site)}
     if cell.physical:
         model["sources"] = ["cells/cells.toml", "tech/template.toml", lef.name]
+        if cell.kit_cell and cell.physical != "fill":
+            raise DatasheetError(f"{cell.name} is a {cell.physical} cell and only a filler "
+                                 "is set beside a kit cell")
+        if cell.kit_cell:
+            return filler_kit(cell, corners, sources, model)
         return model
+    if model["tie"]:
+        return tie_sheet(cell, corners, sources, model)
 
     corners = list(corners.values())
     libraries = [sources.liberty(corner) for corner in corners]

@@ -134,7 +134,7 @@ def write_macro(tech, gds_path, cdl_path, cell, tap=False):
         raise LefError(f"{gds_path}: width is not a whole number of sites")
 
     lines = [f"MACRO {cell}",
-             "  CLASS CORE WELLTAP ;" if tap else "  CLASS CORE ;",
+             f"  CLASS {macro_class(tap, directions)} ;",
              f"  ORIGIN 0 0 ;",
              f"  FOREIGN {cell} 0 0 ;",
              f"  SIZE {um(boundary.width(), dbu)} BY {um(boundary.height(), dbu)} ;",
@@ -166,6 +166,15 @@ def write_macro(tech, gds_path, cdl_path, cell, tap=False):
         lines.append("  END")
     lines.append(f"END {cell}")
     return lines
+
+
+def macro_class(tap, directions):
+    """WELLTAP for the tap, SPACER for a cell of supply pins alone."""
+    if tap:
+        return "CORE WELLTAP"
+    if all(name in SUPPLY_USE for name in directions):
+        return "CORE SPACER"
+    return "CORE"
 
 
 def header(source):

@@ -52,8 +52,9 @@ def check_function(cell, output, pin, where):
     expected = cell.functions[output]
     for vector in library.states(names):
         if function.evaluate(vector) != expected.evaluate(vector):
+            state = f" at {library.when(vector)}" if vector else ""
             raise VerilogError(f"{where}: function {function.text!r} disagrees with "
-                               f"{expected.text!r} of cells.toml at {library.when(vector)}")
+                               f"{expected.text!r} of cells.toml{state}")
 
 
 def output_pin(cell, output, cell_group, where):
@@ -136,7 +137,14 @@ def latch_timing(cell, liberty):
 def cell_paths(cell, liberty):
     where = liberty.name
     cell_group = liberty.cell(cell.name)
+
+    # The model of a tap or filler has no ports, so a pin in its Liberty is
+    # refused rather than left out of the model.
     if cell.physical:
+        pins = [text(pin.args[0]) for pin in cell_group.get_groups("pin") if pin.args]
+        if pins:
+            raise VerilogError(f"{where}: {cell.name} is a {cell.physical} cell and has "
+                               f"the pins {', '.join(pins)}")
         return []
     if cell.sequential:
         return latch_timing(cell, liberty)

@@ -10,6 +10,8 @@ library (nelo_tt_3p30V_25C) {
   capacitive_load_unit (1, pf);
   nom_temperature : 25;
   nom_voltage : 3.3;
+  voltage_map (VDD, 3.3);
+  voltage_map (VSS, 0);
 
   lu_table_template (delay_3x3) {
     variable_1 : input_net_transition;
@@ -61,12 +63,22 @@ library (nelo_tt_3p30V_25C) {
       when : "D&GATE&Q";
       value : 2.35;
     }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
     latch (IQ, IQN) {
       enable : "GATE";
       data_in : "D";
     }
     pin (D) {
       direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       capacitance : 0.0041;
       rise_capacitance : 0.0042;
       fall_capacitance : 0.004;
@@ -106,6 +118,8 @@ library (nelo_tt_3p30V_25C) {
     }
     pin (GATE) {
       direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       clock : true;
       capacitance : 0.0056;
       rise_capacitance : 0.0058;
@@ -123,6 +137,8 @@ library (nelo_tt_3p30V_25C) {
     }
     pin (Q) {
       direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
       function : "IQ";
       max_capacitance : 0.12;
       timing () {

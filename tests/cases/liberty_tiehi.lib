@@ -1,0 +1,22 @@
+/* ---------------------------------------------------------------------------
+   liberty_tiehi.lib    tie-high group that char/liberty.py must write
+   --------------------------------------------------------------------------- */
+
+  cell (nelo_tiehi) {
+    area : 12.096;
+    cell_leakage_power : 5.5e-05;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (L_HI) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "1";
+    }
+  }

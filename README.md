@@ -7,11 +7,11 @@ nelo is a small open 3.3 V standard-cell library for IHP SG13G2, drawn only with
 Two commands serve on a fresh machine, from the root of a clone:
 
 ```
-make          # builds every cell's views and the central block into build/
+make          # builds every cell's views and both blocks into build/
 make test     # runs the unit tests with pytest
 ```
 
-`make` creates a Python virtual environment in `.venv` on first use. It draws each cell, writes its LEF, extracts and characterises the logic cells with ngspice at both corners, and writes Liberty, Verilog models and datasheets. `make test` extracts the logic cells first, because some tests simulate them. `make views` copies the fresh views over the committed ones in `lef/`, `lib/`, `verilog/` and `doc/datasheets/`. `make lclayout` draws the lclayout trial of the cells it can draw (Section 3 of `layout/README.md`) in a second environment, `.venv-lclayout`, because lclayout 0.0.18 needs klayout 0.29. The library is signed off by the machine's `signoff` command, which the project needs beside the tools listed below. `signoff run signoff/central.toml` judges the central cells, and only a run whose last line reads SIGNOFF PASS is signed off. `bash .ci/run` runs the whole check of continuous integration: installs, tests, build and sign-off.
+`make` creates a Python virtual environment in `.venv` on first use. It draws each cell, writes its LEF, extracts and characterises the logic cells with ngspice at both corners, writes Liberty, Verilog models and datasheets, and places and routes the central block and the synthesised block nelo_ctrl (Section 7). `make central` builds only what the central stage judges. `make test` builds the extracted cells, the Liberty files and nelo_ctrl first, because some tests simulate the cells or read the block. `make views` copies the fresh views over the committed ones in `lef/`, `lib/`, `verilog/` and `doc/datasheets/`. `make lclayout` draws the lclayout trial of the cells it can draw (Section 3 of `layout/README.md`) in a second environment, `.venv-lclayout`, because lclayout 0.0.18 needs klayout 0.29. The library is signed off by the machine's `signoff` command, which the project needs beside the tools listed below. `signoff run signoff/central.toml` judges the central cells and `signoff run signoff/nelo.toml` the whole library, and only a run whose last line reads SIGNOFF PASS is signed off. `bash .ci/run` runs the whole check of continuous integration: installs, the central stage's build and sign-off, then the library stage's build, the tests and its sign-off.
 
 The tools below must be on the machine.
 
@@ -22,12 +22,13 @@ The tools below must be on the machine.
 | KLayout and its Python module | layout generation, LEF writing |
 | Magic and netgen | used by `signoff` for LVS and extraction |
 | ngspice 45 | characterisation and benches |
+| Yosys 0.69 and OpenROAD | synthesis, placement and routing of the blocks |
 | Icarus Verilog | a unit test of the Verilog models |
 | Python 3.11 or newer, make | build; `requirements.txt` lists the Python packages (jinja2, numpy, pytest, liberty-parser) |
 
 ## 2. Cells
 
-The cells drawn so far are listed below. Widths are in sites of 0.48 um, and every cell is 5.04 um high. Areas are the figures CELL.area_um2 of `signoff run signoff/central.toml`, run on the commit that added this table.
+The cells drawn so far are listed below. Widths are in sites of 0.48 um, and every cell is 5.04 um high. Areas are the figures CELL.area_um2 of `signoff run signoff/central.toml` for the first nine cells, run on the commit that added them, and of `signoff run signoff/nelo.toml` for the buffer, the tie cells and the fillers, run on the commit that added those.
 
 | Cell | Function | Width (sites) | Area (um2) | Layout generator |
 |---|---|---|---|---|
@@ -40,8 +41,14 @@ The cells drawn so far are listed below. Widths are in sites of 0.48 um, and eve
 | nelo_dlhq_1 | D latch, transparent while GATE is high, plain | 23 | 55.642 | klayout.db (layout/draw.py) |
 | nelo_dlhq_lc_1 | D latch, transparent while GATE is high, LECTOR, Y-LCT with Y = 2 | 49 | 118.54 | klayout.db (layout/draw.py) |
 | nelo_tap | well and substrate ties, row end cap | 3 | 7.2576 | klayout.db (layout/draw.py) |
+| nelo_buf_2 | X = A, drive 2 | 7 | 16.934 | klayout.db (layout/draw.py) |
+| nelo_tiehi | L_HI = 1 | 5 | 12.096 | klayout.db (layout/draw.py) |
+| nelo_tielo | L_LO = 0 | 5 | 12.096 | klayout.db (layout/draw.py) |
+| nelo_fill_1 | filler | 1 | 2.4192 | klayout.db (layout/draw.py) |
+| nelo_fill_2 | filler | 2 | 4.8384 | klayout.db (layout/draw.py) |
+| nelo_fill_4 | filler | 4 | 9.6768 | klayout.db (layout/draw.py) |
 
-For comparison, sg13g2_inv_1 of the kit covers 1.44 x 3.78 um (5.44 um2), sg13g2_nand2_1 covers 1.92 x 3.78 um (7.26 um2) and sg13g2_dlhq_1 covers 8.16 x 3.78 um (30.8 um2), all at 1.2 V. The generator places and routes every cell from its CDL. Where lclayout drew the same cell in its trial, its drawing was 1 to 7 sites wider (Section 3 of `layout/README.md`). The LECTOR latch misses the plan's width target of 36 sites, because at Y = 2 every LCT folds into two fingers, which gives 22 gate columns, and no column order has fewer than four diffusion breaks. Every other cell of the library is still open and listed in `signoff/pending`.
+For comparison, sg13g2_inv_1 of the kit covers 1.44 x 3.78 um (5.44 um2), sg13g2_nand2_1 covers 1.92 x 3.78 um (7.26 um2), sg13g2_dlhq_1 covers 8.16 x 3.78 um (30.8 um2), sg13g2_buf_2 covers 2.40 x 3.78 um (9.07 um2), sg13g2_tiehi and sg13g2_tielo cover 1.92 x 3.78 um (7.26 um2) each, and sg13g2_fill_1, 2 and 4 cover 1.81, 3.63 and 7.26 um2, all at 1.2 V. The generator places and routes every cell from its CDL. Where lclayout drew the same cell in its trial, its drawing was 1 to 7 sites wider, except the tie cells, which it drew one site narrower with their pins off the Metal2 tracks (Section 3 of `layout/README.md`). The LECTOR latch misses the plan's width target of 36 sites, because at Y = 2 every LCT folds into two fingers, which gives 22 gate columns, and no column order has fewer than four diffusion breaks. Every other cell of the library is still open and listed in `signoff/pending`.
 
 The logic cells are characterised at the specification's corners tt (3.3 V, 25 C) and ss (3.0 V, 125 C). The table below gives the inverters' figures at an input slew of 0.3 ns and a load of 0.02 pF (four `nelo_inv_1` inputs), from the committed Liberty files `lib/nelo_tt_3p30V_25C.lib` and `lib/nelo_ss_3p00V_125C.lib`, which the check rebuilt of `signoff run signoff/central.toml` holds equal to a fresh `make`. The kit's sg13g2_inv_1 runs at its own 1.2 V, and its figures are interpolated to the same point from the kit's typical (1.2 V, 25 C) and slow (1.08 V, 125 C) Liberty files. Delay and slew are in ps, leakage is the mean over the input states in pW.
 
@@ -83,6 +90,19 @@ The latch pair is listed below beside sg13g2_dlhq_1 at its own 1.2 V. Delays are
 | Leakage | 3.36 | 2.09 | 369 | 425 | 631 | 1701 |
 
 The LECTOR latch leaks 0.622 times its twin at tt and 1.49 times at ss, and it is 2.3 to 2.9 times slower. Over temperature at tt its ratio is 0.284 at -40 C and 0.954 at 85 C, and it crosses 1 at 97 C. The three tables were read from the datasheets in `doc/datasheets/`, which `make datasheets` writes from the committed Liberty files and the kit's Liberty files, and which give every figure of each cell with the run that made it. The committed Liberty files and datasheets are those of `make` on the commit that added the latch table, and `signoff run signoff/central.toml` on that commit held them equal to a fresh build in check rebuilt.
+
+The buffer is listed below beside sg13g2_buf_2 at its own 1.2 V, at the same reference point as the inverters. Its output stage is twice nelo_inv_1, so at 0.02 pF its output slews are half those of the inverter.
+
+| Figure | nelo_buf_2 tt | sg13g2_buf_2 typical | nelo_buf_2 ss | sg13g2_buf_2 slow |
+|---|---|---|---|---|
+| Area | 16.9 | 9.07 | 16.9 | 9.07 |
+| Delay, output rise | 198 | 178 | 280 | 251 |
+| Delay, output fall | 231 | 177 | 304 | 250 |
+| Slew, output rise | 83.0 | 61.2 | 125 | 89.5 |
+| Slew, output fall | 74.7 | 52.8 | 105 | 78.4 |
+| Leakage | 1.44 | 182 | 178 | 882 |
+
+Each tie cell drives its output through one device whose gate the other device holds (a PMOS held on by an NMOS in nelo_tiehi, and the mirror in nelo_tielo), so no gate of a block is wired to a rail. Both devices conduct with no voltage across them, and no device is off between the rails. Their leakage is therefore at the floor of what the operating point resolves, 0.0000551 pW at tt and 0.0000338 pW at ss, against 58.1 pW (typical) and 14.3 pW (slow) in the kit's Liberty for sg13g2_tiehi. The fillers hold no device and carry only the frame layers of the row, so that any gap of whole sites closes the rails, NWell, pSD and ThickGateOx. The buffer and tie figures were read from their datasheets, written by `make` on the commit that added the cells, and `signoff run signoff/nelo.toml` on that commit held them equal to a fresh build in check rebuilt.
 
 ## 3. Row template
 
@@ -163,19 +183,38 @@ Larger LCTs cost little leakage at 25 C but much when hot. The split of the supp
 
 ## 6. Sign-off status
 
-Sign-off runs in stages, and each stage is a whole `signoff run` of its own configuration. Only the central stage exists so far.
+Sign-off runs in stages, and each stage is a whole `signoff run` of its own configuration. CI builds the central cells and block alone (`make central`) and runs the central stage on them before anything of a later stage is built, so a fault in a later cell never hides the central verdict. The stages that exist so far are listed below. The sequential stage, `signoff/sequential.toml`, waits for the reset latch, the clock gate and the clock mux.
 
-| Stage | Configuration | Contents |
-|---|---|---|
-| central | `signoff/central.toml` | nelo_inv_1, nelo_inv_lc_1, nelo_inv_lci_1, nelo_nand2_1, nelo_nand2_lc_1, nelo_nand2_lci_1, nelo_dlhq_1, nelo_dlhq_lc_1, nelo_tap |
+| Stage | Configuration | Cells | Block |
+|---|---|---|---|
+| central | `signoff/central.toml` | nelo_inv_1, nelo_inv_lc_1, nelo_inv_lci_1, nelo_nand2_1, nelo_nand2_lc_1, nelo_nand2_lci_1, nelo_dlhq_1, nelo_dlhq_lc_1, nelo_tap | nelo_central |
+| library | `signoff/nelo.toml` | the nine central cells, nelo_buf_2, nelo_tiehi, nelo_tielo, nelo_fill_1, nelo_fill_2, nelo_fill_4 | nelo_ctrl |
 
-The checks drc, abutment, lvs, pex, lef, original, lock, rebuilt, logic, liberty and arcs pass on the nine cells, and the check routed passes on the central block. The tap has no logic, so logic and arcs have nothing to simulate there. The check faults plants the D/GATE swap of the latches (`tests/faults/latch_d_gate.patch`, a patch to the generator's netlist reader) in a copy of the project, and lvs fails on both latches. Three benches of the project run in the same stage on the extraction of `signoff` itself. `signoff/benches/leakage.sp` gives the worst mean-state leakage ratio of the Y-LCT cells over their twins (row leak_ratio, at most 1.0 at tt, and row leak_ratio_hot, the same at tt at -40 and 85 C), `signoff/benches/delay.sp` the worst delay ratio of the Iso-LCT cells over their twins (row iso_delay_tt, at most 1.05 at tt) and the settling ratio of every LECTOR output, and `signoff/benches/open_edge.sp` the greatest excursion of Q when either latch opens with D equal to its stored value (row open_edge, at most 50 mV, the static-level limit). open_edge gave 21.0 mV at tt and 19.7 mV at ss, and `char/open_edge.py` runs the same deck at fs and -40 C in the tests (20.7 mV), because a corner of its own would bind every check of the stage. On the commit that drew the Y = 2 cells leak_ratio passes at 0.657, leak_ratio_hot at 0.961 (85 C, 0.333 at -40 C) and iso_delay_tt at 1.027. The leakage bench holds the inverter and NAND2 pairs only, because a held latch state must be released into an operating point of its own, which one deck cannot do. `tests/test_char_sweep.py` therefore holds the latch pair of `char/temperature.py` to the limits of both rows (0.622 at 25 C, 0.284 at -40 C and 0.954 at 85 C), and `signoff/pending` keeps the row open. The printed stretch rows that miss stand in `signoff/pending`. Every item not met yet, and every cell, block, study and fault of the library not built yet, is a row of `signoff/pending`, which CI prints. The files `signoff/*.limits.toml` are the specification's limits and are kept unchanged.
+In the central stage the checks drc, abutment, lvs, pex, lef, original, lock, rebuilt, logic, liberty and arcs pass on the nine cells, and the check routed passes on the central block. The tap has no logic, so logic and arcs have nothing to simulate there. The check faults plants the D/GATE swap of the latches (`tests/faults/latch_d_gate.patch`, a patch to the generator's netlist reader) in a copy of the project, and lvs fails on both latches. Three benches of the project run in the same stage on the extraction of `signoff` itself. `signoff/benches/leakage.sp` gives the worst mean-state leakage ratio of the Y-LCT cells over their twins (row leak_ratio, at most 1.0 at tt, and row leak_ratio_hot, the same at tt at -40 and 85 C), `signoff/benches/delay.sp` the worst delay ratio of the Iso-LCT cells over their twins (row iso_delay_tt, at most 1.05 at tt) and the settling ratio of every LECTOR output, and `signoff/benches/open_edge.sp` the greatest excursion of Q when either latch opens with D equal to its stored value (row open_edge, at most 50 mV, the static-level limit). open_edge gave 21.0 mV at tt and 19.7 mV at ss, and `char/open_edge.py` runs the same deck at fs and -40 C in the tests (20.7 mV), because a corner of its own would bind every check of the stage. On the commit that drew the Y = 2 cells leak_ratio passes at 0.657, leak_ratio_hot at 0.961 (85 C, 0.333 at -40 C) and iso_delay_tt at 1.027. The leakage bench holds the inverter and NAND2 pairs only, because a held latch state must be released into an operating point of its own, which one deck cannot do. `tests/test_char_sweep.py` therefore holds the latch pair of `char/temperature.py` to the limits of both rows (0.622 at 25 C, 0.284 at -40 C and 0.954 at 85 C), and `signoff/pending` keeps the row open. The printed stretch rows that miss stand in `signoff/pending`. The library stage runs the same checks, benches and fault on all fifteen cells against the specification's limits, and routed on the block nelo_ctrl. The tie cells have logic but no arcs, so logic holds each output at its rail at tt and ss and arcs has nothing to simulate there, and the fillers, like the tap, have neither. The central stage compares its own Liberty set, `lib/central/`, in check rebuilt, and the library stage compares `lib/`, which holds every cell. On the commit that added the library stage, `signoff run signoff/nelo.toml` passed lock, drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty, arcs, routed and faults on every cell and on nelo_ctrl, and its spec rows gave the figures of the central stage, with voh_drop and vol open because the levels bench is not written yet. The arcs check does not simulate the leakage of the tie cells, which have no arc, so `tests/test_char_sim.py` holds it to a hand estimate of zero (below 1 fW at tt and ss). Every item not met yet, and every cell, block, study and fault of the library not built yet, is a row of `signoff/pending`, which CI prints. The files `signoff/*.limits.toml` are the specification's limits and are kept unchanged.
 
 ## 7. Blocks
 
 The central block (`flow/central.v`, module nelo_central) holds an inverter chain with branches, a net of NAND2 gates and both latches on the same D and GATE, with 11 nelo_inv_1, 26 nelo_inv_lc_1, 1 nelo_inv_lci_1, 11 nelo_nand2_1, 1 nelo_nand2_lc_1, 1 nelo_nand2_lci_1, 1 nelo_dlhq_1 and 1 nelo_dlhq_lc_1 cells in three rows of 92.16 um. Every cell output drives a cell input or a block output. OpenROAD places and routes it with `flow/route.tcl` on Metal2 to Metal4, with Metal1 rails and Metal4 straps, and KLayout merges the cells' GDS into the block GDS with `flow/def2gds.py`. `make block` builds it, and `make` includes it.
 
-`nelo_tap` is placed every 30 um, at both ends of every row, and in every gap that placement leaves. A bare gap in a row breaks NW.c1, NW.b and TGO.e, because NWell and ThickGateOx reach only 0.31 um past a cell's side edge. Until the fill cells are drawn, `flow/pack.tcl` moves the cells so that every gap is a whole number of taps. A row segment can then close only where the cells in it add up to whole taps less its own length, and the cells that are not whole taps wide are the plain NAND2 and the latch, two sites past a whole tap, and the LECTOR inverter, one site past. The packer therefore first keeps the placement order, and where that leaves no solution it brings such cells together in groups of whole taps. The cells of a row set must add up to whole taps as well, so the branch that drives V ends in a plain NAND2. The chain of the central block holds nine NAND2 stages so that enough of these cells spread along the rows.
+`nelo_tap` is placed every 30 um, at both ends of every row, and in every gap that placement leaves. A bare gap in a row of two sites or more breaks NW.c1, NW.b and TGO.e, because NWell and ThickGateOx reach only 0.31 um past a cell's side edge. The central block keeps `nelo_tap` as its fill, because the fillers belong to the library stage and the central stage must not wait for them (Section 4 of `doc/design_review.rst`, T4). `flow/pack.tcl` therefore moves the cells so that every gap is a whole number of taps. A row segment can then close only where the cells in it add up to whole taps less its own length, and the cells that are not whole taps wide are the plain NAND2 and the latch, two sites past a whole tap, and the LECTOR inverter, one site past. The packer therefore first keeps the placement order, and where that leaves no solution it brings such cells together in groups of whole taps. The cells of a row set must add up to whole taps as well, so the branch that drives V ends in a plain NAND2. The chain of the central block holds nine NAND2 stages so that enough of these cells spread along the rows.
+
+The block nelo_ctrl is synthesised from RTL (`flow/rtl/nelo_ctrl.v`), an always-on control function of the kind the library serves. Its ports are listed below.
+
+| Port | Direction | Function |
+|---|---|---|
+| word[7:0] | input | word compared with the match value |
+| load | input | the match value follows word while load is high (a latch) |
+| enable | input | match and the flags are low while enable is low |
+| mode[1:0] | input | mode, decoded one-hot onto mode_sel |
+| sample | input | GATE of the two latches that hold match |
+| match | output | word equals the match value, under enable |
+| mode_sel[3:0] | output | one-hot decode of mode |
+| ident[3:0] | output | constant 4'b1001, from the tie cells |
+| flag, flag_lc, flag_lci | output | the held match under enable, through plain, Y-LCT and Iso-LCT gates |
+
+Yosys (`flow/synth.tcl`) maps the RTL with `abc -liberty` and `dfflibmap` on the tt Liberty file, with every `_lc_` and `_lci_` cell marked dont_use, and maps the constants onto nelo_tiehi and nelo_tielo with hilomap. The two latches that hold match and the flag gates are instantiated by hand beside the synthesised logic, in plain, Y-LCT and Iso-LCT cells, so that the block uses every row cell. `flow/netlist_check.py` fails the build when the mapped netlist holds a cell that it may not hold, such as a dont_use cell that slipped in. OpenROAD places the block with the same `flow/route.tcl` as the central block, with `set_dont_use` on the `lc` and `lci` cells and `set_dont_touch` on the instances placed by hand, because the resizer would otherwise swap a LECTOR cell for its twin (Section 4 of `doc/design_review.rst`, T1). It runs `repair_design`, whose only buffer is nelo_buf_2, and closes every gap of the rows with `filler_placement` on nelo_fill_4, nelo_fill_2 and nelo_fill_1. The flag cells are fixed in the first row with gaps of 1, 2, 3 and 4 sites between them, and `flow/gaps.py` fails the build unless each gap is closed exactly by fillers (fill_1, fill_2, fill_2 with fill_1, and fill_4). After routing, `flow/netlist_check.py` fails the build when the routed DEF lacks an `lc` or `lci` instance of the netlist or holds it on another master. `make block_nelo` builds it, and `make` includes it.
+
+On the commit that added the block, the routed nelo_ctrl held 91 logic cells (37 nelo_nand2_1, 35 nelo_inv_1, 9 nelo_dlhq_1, two of each tie cell, one nelo_buf_2 and one of each LECTOR cell), 24 taps and 155 fillers (100 nelo_fill_4, 30 nelo_fill_2 and 25 nelo_fill_1) in six rows of 96 um, and `make block_nelo` took 7.3 s. Eight of the nine nelo_dlhq_1 hold the match value, which the RTL infers as a latch, so Yosys warns of an inferred latch on every build. With no clock and the Liberty files' 3 ns max_transition, `repair_design` found no net to mend, so the one nelo_buf_2 is the cell placed by hand. A run with a 0.3 ns slew limit, outside the build, showed both sides of the guard. Without `set_dont_use` and `set_dont_touch` the resizer put plain cells in place of four LECTOR instances, and with them it stopped with RSZ-3006, because it could not buffer net match, which feeds both latches placed by hand. A block that asks for slews below the Liberty limit therefore does not build yet. A bare gap of one site passed the kit's DRC in a copy of the block with that filler removed, because the NWell and ThickGateOx overhangs of the cells on both sides meet, while bare gaps of two to four sites failed NW.c1, NW.b and TGO.e, so only `flow/gaps.py` shows that the one-site gap is filled.
 
 ## 8. Layout and views
 
@@ -188,7 +227,7 @@ The central block (`flow/central.v`, module nelo_central) holds an inverter chai
 | `views/lef.py`, `views/verilog.py`, `views/datasheet.py` | LEF, Verilog and datasheet writers |
 | `views/twostage.py` | two-stage bench of Liberty stage delays after a LECTOR driver |
 | `cells/cells.toml` | function, plain twin and nearest kit cell of each cell |
-| `flow/` | block netlists, OpenROAD script and GDS merge |
+| `flow/` | block netlists and RTL, Yosys and OpenROAD scripts, netlist and filler checks, GDS merge |
 | `lef/`, `lib/`, `verilog/`, `doc/datasheets/` | committed views, compared with fresh builds by `signoff` |
 | `doc/characterisation.md` | characterisation report: CPU record, library estimate and two-stage bench |
 | `study/prelayout/` | pre-layout benches of the plan's open questions |

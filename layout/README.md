@@ -20,7 +20,7 @@ Every choice is taken in a fixed order, so two runs give equal GDS, which is wri
 
 ## 3. Generator of each cell
 
-Each cell is drawn by the generator named in the table below. Widths are in sites of 0.48 um. The draw.py widths are those printed by `make layout`, and `signoff run signoff/central.toml` judged those cells clean in drc, abutment, lvs, lef and original on the commit that added this table. `make lclayout` draws the lclayout trial into `build/lclayout/`, and Section 4 gives the runs behind the lclayout widths.
+Each cell is drawn by the generator named in the table below. Widths are in sites of 0.48 um. The draw.py widths of the nine central cells, the first nine rows, are those printed by `make layout`, and `signoff run signoff/central.toml` judged those cells clean in drc, abutment, lvs, lef and original on the commit that added this table. `make lclayout` draws the lclayout trial into `build/lclayout/`, and Section 4 gives the runs behind the lclayout widths.
 
 | Cell | Generator | draw.py | lclayout | Reason |
 |---|---|---|---|---|
@@ -33,6 +33,12 @@ Each cell is drawn by the generator named in the table below. Widths are in site
 | nelo_dlhq_1 | draw.py | 23 | 28 to 30 | lclayout breaks the pin rule and NW.d1 |
 | nelo_dlhq_lc_1 | draw.py | 49 | not run | `LCLAYOUT_CELLS` leaves it out, because lclayout stops on LECTOR stages at Y = 2 |
 | nelo_tap | draw.py | 3 | not tried | holds no device, only ties drawn from plain layers |
+| nelo_buf_2 | draw.py | 7 | none, 8 with `--fold` | lclayout does not fold the output stage, and folded it breaks M1.d and puts pins off the Metal2 tracks |
+| nelo_tiehi | draw.py | 5 | 4 | lclayout puts the pin off the Metal2 tracks |
+| nelo_tielo | draw.py | 5 | 4 | as nelo_tiehi |
+| nelo_fill_1 | draw.py | 1 | not tried | holds no device, so lclayout has nothing to place |
+| nelo_fill_2 | draw.py | 2 | not tried | as nelo_fill_1 |
+| nelo_fill_4 | draw.py | 4 | not tried | as nelo_fill_1 |
 
 The LECTOR cells are drawn at the library's Y = 2 from the sizing study, and the Iso-LCT cells came from the same run. At Y = 2 each LCT folds into two fingers, and both cells route on Metal1 alone. lclayout stopped on nelo_inv_lc_1 at Y = 3 after 0.6 s, and at Y = 2 on both nelo_inv_lc_1 and nelo_nand2_lc_1 after 0.3 s and 0.4 s (`layout/lclayout_run.py` run alone on each), each time with an assertion that a diffusion node reserved for N2 was used for Y, so `LCLAYOUT_CELLS` leaves both out. lclayout was not run on the Iso-LCT cells, whose networks and LCTs are folded into up to six fingers each. Their LCT fingers sit in neighbouring split columns, whose gates `draw.py` joins with poly bridges along both contact rows. Each output still forms a Metal1 wall between the bands, so they use Metal2 (`make layout` prints it). Their A networks (and the B network of the NAND2) have more PMOS than NMOS fingers, and the PMOS-only columns are bridged in both rows. Because each such piece of poly is contacted once (Section 2), nelo_nand2_lci_1 has two gate contacts fewer than on the commit that added the table, and nelo_inv_lci_1 has one A contact in the lower row instead of the upper. Both keep their widths, and `signoff run --only drc,lvs,abutment` judged the new drawings clean.
 
@@ -43,6 +49,8 @@ The LECTOR cells are drawn at the library's Y = 2 from the sizing study, and the
 `draw.py` draws nelo_dlhq_lc_1 in 22 gate columns with four diffusion breaks, which gives 2 x 22 + 1 + 4 = 49 sites against the target of 36. Each stage of nelo_dlhq_1 becomes a LECTOR stage at Y = 2, and every LCT folds into two fingers (3.60 um PMOS into two of 1.80 um, 2.20 um and 1.60 um NMOS into two of 1.10 um and 0.80 um). The 22 columns alone take 45 sites, so the target cannot be met, and `signoff/pending` lists the miss. The placer puts each NAND2 stage in a diffusion run of its own and the two inverter stages in one run, where they share their VDD and VSS ends. No order does better. In the NMOS band the N2 node of every stage joins three diffusions (the input device and two LCT fingers), so each of the six is the end of a run. The NMOS stack of a NAND2 stage shares NS, and its two PMOS above share either N1 or VDD. If they share VDD, the VSS end of the stack lies under N1, which no device of another stage carries. If they share N1, the N2 end of the stack lies under VDD, which no LCT carries, and the two LCT fingers on N2 are cut off from the stack. Each of the four NAND2 stages therefore adds at least one end, and ten ends need five runs. An exhaustive search over every order and orientation of the placer's 22 columns, run once outside the tree (8.6 min), found none with fewer than four breaks. `plans.py` therefore holds no order for the cell, and the generator is unchanged.
 
 As in nelo_dlhq_1, every stage output is a Metal1 wall, and 13 nets cross walls on Metal2 through 32 Via1: D, D_N, S_N, R_N, QN_INT and the LCT gate nets N1I, N2I, N2S, N1R, N1Q, N2Q, N1N and N2N. `.venv/bin/python layout/draw.py nelo_dlhq_lc_1` draws it in 12.4 s with 324 net routings. `signoff run --only drc,lvs,lef,abutment,original,pex` on a scratch copy of `signoff/central.toml` judged it clean (CELL.area_um2 118.54), and `--only routed` passed on the central block, which holds both latches. The fault latch_d_gate of the central stage swaps D and GATE on the devices of both latches as `cdl.py` reads them, and `--only faults` reported it caught by lvs on both latches.
+
+The buffer, the tie cells and the fillers belong to the library stage, `signoff/nelo.toml`, which judged their draw.py drawings clean in drc, abutment, lvs, lef and original on the commit that added them (Section 6 of the README). A filler has a plan in `plans.py` that gives its width and marks it frame only, so it is not placed or routed. It holds the frame layers alone (prBoundary, the Metal1 rails with their pins and labels, NWell, ThickGateOx and pSD), and a filler netlist that holds a device is refused. The two devices of a tie cell have different gates and no diffusion net in common, so `place.py` gives each a gate column of its own. lclayout places them in one split column, which is where its tie cells gain a site.
 
 ## 4. lclayout trial
 
@@ -76,5 +84,11 @@ The plain latch nelo_dlhq_1 was drawn three times with the runner's fixed seed, 
 | Pin columns (D, GATE, Q) | x = 0.48 k, off the Metal2 tracks | Metal2 tracks |
 | Metal2 | none | four nets, eight Via1 |
 | DRC | three NW.d1 errors | clean |
+
+The buffer and the tie cells were tried with `.venv-lclayout/bin/python layout/lclayout_run.py nelo_buf_2 nelo_tiehi nelo_tielo`, pinned to two cores (`taskset -c 6,7`), and no cell took more than a second. lclayout drew both tie cells with its own LVS matching, each 4 sites wide. A scratch configuration of the same form as before, holding the two tie cells, LEF views written from them by `views/lef.py` and a `nelo_tap` drawn by `draw.py`, passed `signoff run --only drc,lvs,lef,abutment` (18 s) and `--only original`. The output pin of each tie cell is a Metal1 wire 0.16 um wide at x = 0.48 um, joined to a gate contact pad at x = 0.96 um, and both lie off the Metal2 tracks, so the tie cells are drawn by `draw.py` as well.
+
+lclayout stopped on nelo_buf_2 after 0.5 s with an assertion that a PMOS diffusion node reserved for VSS was used for X. Runs with hash seeds 1 and 2 stopped in the same way. lclayout draws every device in one piece, and the 3.60 um PMOS of the output stage reaches down to y = 1.13 um, into the NMOS band, whose 1.60 um NMOS reaches up to y = 1.91 um. `lclayout_run.py --fold` splits each device wider than its band into the fingers of `place.py` before lclayout sees it. With it, lclayout drew nelo_buf_2 in 8 sites with its own LVS matching, although its DRC cleaner reported that it could not meet the minimum area. The runner reports such a cell as drawn, because it refuses a cell only on lclayout's LVS. A scratch configuration of the same form, holding the three cells drawn with `--fold` below, judged it with `signoff run --only drc,lvs,lef,abutment` (16 s). LVS and LEF passed, and DRC failed once on M1.d at the A pin, which is a bare 0.26 um contact pad at x = 0.96 um, and the abutment rows failed on the same rule. Both of its pins lie off the Metal2 tracks.
+
+An assertion of the same kind stopped the LECTOR cells at Y = 2 (Section 3), whose 3.60 um LCT PMOS runs into the NMOS band as well. The runs below were pinned to two cores in the same way. With `--fold`, lclayout drew nelo_inv_lc_1 in 8 sites and nelo_nand2_lc_1 in 10, against 7 and 9 for `draw.py`, both with its own LVS matching. In that run nelo_inv_lc_1 was clean in DRC, LVS and LEF, and nelo_nand2_lc_1 failed DRC once on NW.d1 at a 1.10 um NMOS, with 13 abutment failures on that rule. Every pin of both lies off the Metal2 tracks. `make lclayout` does not pass `--fold`, and the table of Section 3 gives the results without it.
 
 lclayout 0.0.18 fails on klayout 0.30 in its notch filling, so its venv (`.venv-lclayout`) holds klayout 0.29.12. It also reads the channel type from the first letter of the model name, so `lclayout_run.py` renames the kit's models to NMOS and PMOS in the netlist it hands over.
