@@ -381,8 +381,8 @@ had no part in them. The findings are listed in the table below.
        their Liberty set, views and the central block from central files
        alone, and then ``signoff run signoff/central.toml``, before
        ``make`` builds anything of the library stage. In the CI log of a
-       clean clone of the commit that added the library stage, the line
-       SIGNOFF OPEN central comes before the first drawing of
+       clean clone of commit ecca946, which added the library stage, the
+       line SIGNOFF OPEN central comes before the first drawing of
        ``nelo_buf_2``. The central
        block reads the central cells' LEF alone and keeps ``nelo_tap`` as
        its fill through ``flow/pack.tcl``, and the fillers close the rows
@@ -402,4 +402,5 @@ had no part in them. The findings are listed in the table below.
        characterised (302 s of wall time for the central cells), estimates
        18.9 minutes for the library with that grid and the measured 11.9
        runs per search, against the 22 minute share; CI on a clean clone
-       took 686 s on four cores and 1123 s on two
+       took 686 s on four cores and 1123 s on two, and with the library
+       stage (commit ecca946) 832 s on four cores

@@ -11,7 +11,7 @@ make          # builds every cell's views and both blocks into build/
 make test     # runs the unit tests with pytest
 ```
 
-`make` creates a Python virtual environment in `.venv` on first use. It draws each cell, writes its LEF, extracts and characterises the logic cells with ngspice at both corners, writes Liberty, Verilog models and datasheets, and places and routes the central block and the synthesised block nelo_ctrl (Section 7). `make central` builds only what the central stage judges. `make test` builds the extracted cells, the Liberty files and nelo_ctrl first, because some tests simulate the cells or read the block. `make views` copies the fresh views over the committed ones in `lef/`, `lib/`, `verilog/` and `doc/datasheets/`. `make lclayout` draws the lclayout trial of the cells it can draw (Section 3 of `layout/README.md`) in a second environment, `.venv-lclayout`, because lclayout 0.0.18 needs klayout 0.29. The library is signed off by the machine's `signoff` command, which the project needs beside the tools listed below. `signoff run signoff/central.toml` judges the central cells and `signoff run signoff/nelo.toml` the whole library, and only a run whose last line reads SIGNOFF PASS is signed off. `bash .ci/run` runs the whole check of continuous integration: installs, the central stage's build and sign-off, then the library stage's build, the tests and its sign-off.
+`make` creates a Python virtual environment in `.venv` on first use. It draws each cell, writes its LEF, extracts and characterises the logic cells with ngspice at both corners, writes Liberty, Verilog models and datasheets, and places and routes the central block and the synthesised block nelo_ctrl (Section 7). `make central` builds only what the central stage judges. `make test` builds the extracted cells, the Liberty files and nelo_ctrl first, because some tests simulate the cells or read the block. `make views` copies the fresh views over the committed ones in `lef/`, `lib/`, `lib/central/`, `verilog/` and `doc/datasheets/`. `make lclayout` draws the lclayout trial of the cells it can draw (Section 3 of `layout/README.md`) in a second environment, `.venv-lclayout`, because lclayout 0.0.18 needs klayout 0.29. The library is signed off by the machine's `signoff` command, which the project needs beside the tools listed below. `signoff run signoff/central.toml` judges the central cells and `signoff run signoff/nelo.toml` the whole library, and only a run whose last line reads SIGNOFF PASS is signed off. `bash .ci/run` runs the whole check of continuous integration: installs, the central stage's build and sign-off, then the library stage's build, the tests and its sign-off.
 
 The tools below must be on the machine.
 
@@ -190,7 +190,7 @@ Sign-off runs in stages, and each stage is a whole `signoff run` of its own conf
 | central | `signoff/central.toml` | nelo_inv_1, nelo_inv_lc_1, nelo_inv_lci_1, nelo_nand2_1, nelo_nand2_lc_1, nelo_nand2_lci_1, nelo_dlhq_1, nelo_dlhq_lc_1, nelo_tap | nelo_central |
 | library | `signoff/nelo.toml` | the nine central cells, nelo_buf_2, nelo_tiehi, nelo_tielo, nelo_fill_1, nelo_fill_2, nelo_fill_4 | nelo_ctrl |
 
-In the central stage the checks drc, abutment, lvs, pex, lef, original, lock, rebuilt, logic, liberty and arcs pass on the nine cells, and the check routed passes on the central block. The tap has no logic, so logic and arcs have nothing to simulate there. The check faults plants the D/GATE swap of the latches (`tests/faults/latch_d_gate.patch`, a patch to the generator's netlist reader) in a copy of the project, and lvs fails on both latches. Three benches of the project run in the same stage on the extraction of `signoff` itself. `signoff/benches/leakage.sp` gives the worst mean-state leakage ratio of the Y-LCT cells over their twins (row leak_ratio, at most 1.0 at tt, and row leak_ratio_hot, the same at tt at -40 and 85 C), `signoff/benches/delay.sp` the worst delay ratio of the Iso-LCT cells over their twins (row iso_delay_tt, at most 1.05 at tt) and the settling ratio of every LECTOR output, and `signoff/benches/open_edge.sp` the greatest excursion of Q when either latch opens with D equal to its stored value (row open_edge, at most 50 mV, the static-level limit). open_edge gave 21.0 mV at tt and 19.7 mV at ss, and `char/open_edge.py` runs the same deck at fs and -40 C in the tests (20.7 mV), because a corner of its own would bind every check of the stage. On the commit that drew the Y = 2 cells leak_ratio passes at 0.657, leak_ratio_hot at 0.961 (85 C, 0.333 at -40 C) and iso_delay_tt at 1.027. The leakage bench holds the inverter and NAND2 pairs only, because a held latch state must be released into an operating point of its own, which one deck cannot do. `tests/test_char_sweep.py` therefore holds the latch pair of `char/temperature.py` to the limits of both rows (0.622 at 25 C, 0.284 at -40 C and 0.954 at 85 C), and `signoff/pending` keeps the row open. The printed stretch rows that miss stand in `signoff/pending`. The library stage runs the same checks, benches and fault on all fifteen cells against the specification's limits, and routed on the block nelo_ctrl. The tie cells have logic but no arcs, so logic holds each output at its rail at tt and ss and arcs has nothing to simulate there, and the fillers, like the tap, have neither. The central stage compares its own Liberty set, `lib/central/`, in check rebuilt, and the library stage compares `lib/`, which holds every cell. On the commit that added the library stage, `signoff run signoff/nelo.toml` passed lock, drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty, arcs, routed and faults on every cell and on nelo_ctrl, and its spec rows gave the figures of the central stage, with voh_drop and vol open because the levels bench is not written yet. The arcs check does not simulate the leakage of the tie cells, which have no arc, so `tests/test_char_sim.py` holds it to a hand estimate of zero (below 1 fW at tt and ss). Every item not met yet, and every cell, block, study and fault of the library not built yet, is a row of `signoff/pending`, which CI prints. The files `signoff/*.limits.toml` are the specification's limits and are kept unchanged.
+In the central stage the checks drc, abutment, lvs, pex, lef, original, lock, rebuilt, logic, liberty and arcs pass on the nine cells, and the check routed passes on the central block. The tap has no logic, so logic and arcs have nothing to simulate there. The check faults plants the D/GATE swap of the latches (`tests/faults/latch_d_gate.patch`, a patch to the generator's netlist reader) in a copy of the project, and lvs fails on both latches. Three benches of the project run in the same stage on the extraction of `signoff` itself. `signoff/benches/leakage.sp` gives the worst mean-state leakage ratio of the Y-LCT cells over their twins (row leak_ratio, at most 1.0 at tt, and row leak_ratio_hot, the same at tt at -40 and 85 C), `signoff/benches/delay.sp` the worst delay ratio of the Iso-LCT cells over their twins (row iso_delay_tt, at most 1.05 at tt) and the settling ratio of every LECTOR output, and `signoff/benches/open_edge.sp` the greatest excursion of Q when either latch opens with D equal to its stored value (row open_edge, at most 50 mV, the static-level limit). open_edge gave 21.0 mV at tt and 19.7 mV at ss, and `char/open_edge.py` runs the same deck at fs and -40 C in the tests (20.7 mV), because a corner of its own would bind every check of the stage. On the commit that drew the Y = 2 cells leak_ratio passes at 0.657, leak_ratio_hot at 0.961 (85 C, 0.333 at -40 C) and iso_delay_tt at 1.027. The leakage bench holds the inverter and NAND2 pairs only, because a held latch state must be released into an operating point of its own, which one deck cannot do. `tests/test_char_sweep.py` therefore holds the latch pair of `char/temperature.py` to the limits of both rows (0.622 at 25 C, 0.284 at -40 C and 0.954 at 85 C), and `signoff/pending` keeps the row open. The printed stretch rows that miss stand in `signoff/pending`. The library stage runs the same checks, benches and fault on all fifteen cells against the specification's limits, and routed on the block nelo_ctrl. The tie cells have logic but no arcs, so logic holds each output at its rail at tt and ss and arcs has nothing to simulate there, and the fillers, like the tap, have neither. The central stage compares its own Liberty set, `lib/central/`, in check rebuilt, and the library stage compares `lib/`, which holds every cell. On commit ecca946, which added the library stage, `signoff run signoff/nelo.toml` passed lock, drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty, arcs, routed and faults on every cell and on nelo_ctrl, and its spec rows gave the figures of the central stage, with voh_drop and vol open because the levels bench is not written yet. The arcs check does not simulate the leakage of the tie cells, which have no arc, so `tests/test_char_sim.py` holds it to a hand estimate of zero (below 1 fW at tt and ss). `bash .ci/run` on a clean clone of that commit, with an empty HOME and pinned to four cores (`taskset -c 0-3`), took 832 s, and both stages ended SIGNOFF OPEN with only voh_drop and vol open. Every item not met yet, and every cell, block, study and fault of the library not built yet, is a row of `signoff/pending`, which CI prints. The files `signoff/*.limits.toml` are the specification's limits and are kept unchanged.
 
 ## 7. Blocks
 
@@ -214,7 +214,7 @@ The block nelo_ctrl is synthesised from RTL (`flow/rtl/nelo_ctrl.v`), an always-
 
 Yosys (`flow/synth.tcl`) maps the RTL with `abc -liberty` and `dfflibmap` on the tt Liberty file, with every `_lc_` and `_lci_` cell marked dont_use, and maps the constants onto nelo_tiehi and nelo_tielo with hilomap. The two latches that hold match and the flag gates are instantiated by hand beside the synthesised logic, in plain, Y-LCT and Iso-LCT cells, so that the block uses every row cell. `flow/netlist_check.py` fails the build when the mapped netlist holds a cell that it may not hold, such as a dont_use cell that slipped in. OpenROAD places the block with the same `flow/route.tcl` as the central block, with `set_dont_use` on the `lc` and `lci` cells and `set_dont_touch` on the instances placed by hand, because the resizer would otherwise swap a LECTOR cell for its twin (Section 4 of `doc/design_review.rst`, T1). It runs `repair_design`, whose only buffer is nelo_buf_2, and closes every gap of the rows with `filler_placement` on nelo_fill_4, nelo_fill_2 and nelo_fill_1. The flag cells are fixed in the first row with gaps of 1, 2, 3 and 4 sites between them, and `flow/gaps.py` fails the build unless each gap is closed exactly by fillers (fill_1, fill_2, fill_2 with fill_1, and fill_4). After routing, `flow/netlist_check.py` fails the build when the routed DEF lacks an `lc` or `lci` instance of the netlist or holds it on another master. `make block_nelo` builds it, and `make` includes it.
 
-On the commit that added the block, the routed nelo_ctrl held 91 logic cells (37 nelo_nand2_1, 35 nelo_inv_1, 9 nelo_dlhq_1, two of each tie cell, one nelo_buf_2 and one of each LECTOR cell), 24 taps and 155 fillers (100 nelo_fill_4, 30 nelo_fill_2 and 25 nelo_fill_1) in six rows of 96 um, and `make block_nelo` took 7.3 s. Eight of the nine nelo_dlhq_1 hold the match value, which the RTL infers as a latch, so Yosys warns of an inferred latch on every build. With no clock and the Liberty files' 3 ns max_transition, `repair_design` found no net to mend, so the one nelo_buf_2 is the cell placed by hand. A run with a 0.3 ns slew limit, outside the build, showed both sides of the guard. Without `set_dont_use` and `set_dont_touch` the resizer put plain cells in place of four LECTOR instances, and with them it stopped with RSZ-3006, because it could not buffer net match, which feeds both latches placed by hand. A block that asks for slews below the Liberty limit therefore does not build yet. A bare gap of one site passed the kit's DRC in a copy of the block with that filler removed, because the NWell and ThickGateOx overhangs of the cells on both sides meet, while bare gaps of two to four sites failed NW.c1, NW.b and TGO.e, so only `flow/gaps.py` shows that the one-site gap is filled.
+On commit ecca946 the routed nelo_ctrl held 91 logic cells (37 nelo_nand2_1, 35 nelo_inv_1, 9 nelo_dlhq_1, two of each tie cell, one nelo_buf_2 and one of each LECTOR cell), 24 taps and 155 fillers (100 nelo_fill_4, 30 nelo_fill_2 and 25 nelo_fill_1) in six rows of 96 um, and `make block_nelo` took 7.3 s. Eight of the nine nelo_dlhq_1 hold the match value, which the RTL infers as a latch, so Yosys warns of an inferred latch on every build. With no clock and the Liberty files' 3 ns max_transition, `repair_design` found no net to mend, so the one nelo_buf_2 is the cell placed by hand. A run with a 0.3 ns slew limit, outside the build, showed both sides of the guard. Without `set_dont_use` and `set_dont_touch` the resizer put plain cells in place of four LECTOR instances, and with them it stopped with RSZ-3006, because it could not buffer net match, which feeds both latches placed by hand. A block that asks for slews below the Liberty limit therefore does not build yet. A bare gap of one site passed the kit's DRC in a copy of the block with that filler removed, because the NWell and ThickGateOx overhangs of the cells on both sides meet, while bare gaps of two to four sites failed NW.c1, NW.b and TGO.e, so only `flow/gaps.py` shows that the one-site gap is filled.
 
 ## 8. Layout and views
 
