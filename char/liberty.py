@@ -377,7 +377,7 @@ def cell_model(cell, record, area):
     if constant and cell.inputs:
         raise LibertyError(f"{cell.name}: constant output {', '.join(constant)} beside the "
                            f"inputs {', '.join(cell.inputs)} is not modelled")
-    if not cell.inputs:
+    if cell.tie:
         return tie_model(cell, record, model)
     model["leakage"] = leakage_groups(cell, record)
     model["leakage_mean"] = number(mean(entry["power"] for entry in record["leakage"]) * 1e12)

@@ -256,6 +256,11 @@ class Cell:
     def logic(self):
         return not self.physical
 
+    @property
+    def tie(self):
+        """A logic cell without inputs, whose outputs are constants."""
+        return self.logic and not self.sequential and not self.inputs
+
     def arcs(self):
         if self.sequential:
             raise LibraryError(f"{self.name} is a latch; its arcs are sequential")

@@ -83,7 +83,11 @@ def read_def(path):
         rows.append(Row(name, int(x), int(y), int(sites), int(step)))
     if not rows:
         raise GapError(f"{path} holds no row of the form ROW ... DO n BY 1 STEP s 0")
+    return int(units.group(1)), rows, read_components(text, path)
 
+
+def read_components(text, path):
+    """Placed components of the COMPONENTS section of a DEF text."""
     section = re.search(r"^\s*COMPONENTS\s+(\d+)\s*;(.*?)^\s*END\s+COMPONENTS\b",
                         text, re.DOTALL | re.MULTILINE)
     if section is None:
@@ -103,7 +107,7 @@ def read_def(path):
     if len(components) != int(section.group(1)):
         raise GapError(f"{path} declares {section.group(1)} components "
                        f"and holds {len(components)}")
-    return int(units.group(1)), rows, components
+    return components
 
 
 # ------------------------------------------------------------------ gaps ---
@@ -189,9 +193,10 @@ def check(def_path, widths, fillers, tap, wanted):
 
     complete = [name for name, gaps in found.items() if set(gaps) == set(wanted)]
     if not complete:
-        best = max(found.values(), key=len, default={})
+        rows_found = "; ".join(f"{name} {', '.join(map(str, sorted(gaps)))}"
+                               for name, gaps in sorted(found.items())) or "none"
         problems.append(f"no row holds gaps of {', '.join(map(str, wanted))} sites between "
-                        f"fixed cells (best: {', '.join(map(str, sorted(best))) or 'none'})")
+                        f"fixed cells (found: {rows_found})")
         return units, [], problems
     gaps = [found[complete[0]][sites] for sites in wanted]
     for gap in gaps:

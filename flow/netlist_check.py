@@ -9,6 +9,11 @@ import sys
 
 from liberty.parser import LibertyParserError, parse_liberty
 
+if __package__ in (None, ""):
+    sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from flow import gaps    # noqa: E402
+
 # LECTOR cells in both sizings, which only a designer may place
 LECTOR = re.compile(r"_lci?_")
 
@@ -197,25 +202,16 @@ def liberty_cells(path):
 
 def read_def(path):
     """COMPONENTS of a DEF file, instance name to master."""
-    text = read_text(path, "DEF")
-    section = re.search(r"^\s*COMPONENTS\s+(\d+)\s*;(.*?)^\s*END\s+COMPONENTS\b",
-                        text, re.DOTALL | re.MULTILINE)
-    if section is None:
-        raise CheckError(f"{path} holds no COMPONENTS section")
-    declared = int(section.group(1))
+    try:
+        placed = gaps.read_components(gaps.read_text(path, "DEF"), path)
+    except gaps.GapError as error:
+        raise CheckError(str(error)) from None
     components = {}
-    for statement in section.group(2).split(";"):
-        words = statement.split()
-        if not words:
-            continue
-        if words[0] != "-" or len(words) < 3:
-            raise CheckError(f"{path}: cannot read the component {' '.join(words)[:60]!r}")
-        name = plain_name(words[1])
+    for item in placed:
+        name = plain_name(item.name)
         if name in components:
             raise CheckError(f"{path}: component {name} appears twice")
-        components[name] = words[2]
-    if len(components) != declared:
-        raise CheckError(f"{path} declares {declared} components and holds {len(components)}")
+        components[name] = item.master
     return components
 
 

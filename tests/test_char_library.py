@@ -180,3 +180,10 @@ def test_latch_entry_is_read(tmp_path):
 def test_garbled_latch_entry_fails(tmp_path, lines, function, message):
     with pytest.raises(library.LibraryError, match=message):
         latch_table(tmp_path, lines, function)
+
+
+def test_tie_cells_are_the_logic_cells_without_inputs():
+    cells = library.read_cells()
+    ties = sorted(name for name, cell in cells.items() if cell.tie)
+    assert ties == ["nelo_tiehi", "nelo_tielo"]
+    assert not cells["nelo_buf_2"].tie and not cells["nelo_fill_1"].tie

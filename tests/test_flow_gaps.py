@@ -99,14 +99,14 @@ def test_a_gap_of_five_sites_instead_of_four_fails(tmp_path):
         ("COMPONENTS 20 ;", "COMPONENTS 21 ;")])
     units, result, problems = found(path)
     assert problems == ["no row holds gaps of 1, 2, 3, 4 sites between fixed cells "
-                        "(best: 1, 2, 3)"]
+                        "(found: ROW_0 1, 2, 3)"]
 
 
 def test_a_gap_beside_a_placed_cell_does_not_count(tmp_path):
     path = edited(tmp_path, [("flag_buffer nelo_buf_2 + FIXED", "flag_buffer nelo_buf_2 + PLACED")])
     units, result, problems = found(path)
     assert problems == ["no row holds gaps of 1, 2, 3, 4 sites between fixed cells "
-                        "(best: 1, 2, 3)"]
+                        "(found: ROW_0 1, 2, 3)"]
 
 
 def test_overlapping_cells_fail(tmp_path):

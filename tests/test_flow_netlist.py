@@ -215,7 +215,7 @@ def test_a_def_with_fewer_components_than_declared_fails(tmp_path):
 
 def test_a_def_component_that_cannot_be_read_fails(tmp_path):
     def_path = edited(tmp_path, ROUTED, "    - _1_ nelo_tiehi", "    _1_ nelo_tiehi")
-    with pytest.raises(CheckError, match="cannot read the component"):
+    with pytest.raises(CheckError, match="cannot read the placed component"):
         routed(def_path=def_path)
 
 

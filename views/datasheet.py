@@ -235,11 +235,6 @@ def arc_pairs(cell):
 
 # ------------------------------------------------------- ties and fillers ---
 
-def tie_cell(cell):
-    """A logic cell without inputs, whose outputs are constants."""
-    return cell.logic and not cell.sequential and not cell.inputs
-
-
 def tie_level(cell, output):
     function = cell.functions.get(output)
     if function is None or function.inputs:
@@ -650,7 +645,7 @@ def sweep_rows(cell, record):
 def sheet(cell, cells, corners, sources, stage=None, sweep=None):
     lef = sources.lef(cell.name)
     model = {"name": cell.name, "title": cell.title, "physical": cell.physical,
-             "tie": tie_cell(cell), "twin": None, "kit": None, "lef": lef.name,
+             "tie": cell.tie, "twin": None, "kit": None, "lef": lef.name,
              "size": read_size(lef, cell.name, template.load().site)}
     if cell.physical:
         model["sources"] = ["cells/cells.toml", "tech/template.toml", lef.name]
