@@ -39,8 +39,10 @@ SHEETS_ADDED    := $(ADDED:%=$(BUILD)/datasheets/%.md)
 SHEETS          := $(SHEETS_CENTRAL) $(SHEETS_ADDED)
 STAGE           := $(BUILD)/char/two_stage.json
 SWEEP           := $(BUILD)/char/temperature.json
+LEVELS          := $(BUILD)/char/levels.json
 
-.PHONY: all central layout lclayout lef extract char liberty twostage temperature report sizing \
+.PHONY: all central layout lclayout lef extract char liberty twostage temperature levels report \
+        sizing \
         verilog datasheets views test signoff clean
 
 all: layout lef block block_nelo liberty verilog datasheets
@@ -143,6 +145,16 @@ $(SWEEP): $(NETLIST_CENTRAL) cells/cells.toml char/temperature.py char/benches.p
          .spiceinit | $(PYTHON)
 	$(PYTHON) char/temperature.py --extracted $(BUILD)/extracted --out $@
 
+# Static levels of the central cells at the corner and temperatures of the
+# level rows, which the LECTOR datasheets list. signoff runs the same deck on
+# its own extraction.
+levels: $(LEVELS)
+
+$(LEVELS): $(NETLIST_CENTRAL) char/levels.py char/spice.py signoff/benches/levels_central.sp \
+           $(CENTRAL_LOGIC:%=signoff/benches/levels/%.inc) signoff/nelo.limits.toml \
+           .spiceinit | $(PYTHON)
+	$(PYTHON) char/levels.py run --out $@
+
 # Characterisation report, committed as doc/characterisation.md from a run
 # pinned to four cores.
 report: $(BUILD)/char/summary.json $(STAGE) char/timing.py | $(PYTHON)
@@ -173,7 +185,7 @@ sizing: $(NETLIST_CENTRAL) $(GDS_CENTRAL) | $(PYTHON)
 # Liberty, which holds the same figures for them as the library's.
 VIEW_SOURCES  := views/liberty_file.py cells/cells.toml
 SHEET_SOURCES := views/datasheet.py views/templates/datasheet.md.j2 char/temperature.py \
-                 $(STAGE) $(SWEEP) $(VIEW_SOURCES)
+                 char/levels.py $(STAGE) $(SWEEP) $(LEVELS) $(VIEW_SOURCES)
 
 verilog: $(VERILOG)
 
@@ -187,11 +199,11 @@ datasheets: $(SHEETS)
 
 $(SHEETS_CENTRAL) &: $(LIB_CENTRAL) $(LEF_CENTRAL) $(SHEET_SOURCES) | $(PYTHON)
 	$(PYTHON) views/datasheet.py $(CENTRAL) --lib $(BUILD)/lib/central --lef $(BUILD)/lef \
-	    --stage $(STAGE) --temperature $(SWEEP) --out $(BUILD)/datasheets
+	    --stage $(STAGE) --temperature $(SWEEP) --levels $(LEVELS) --out $(BUILD)/datasheets
 
 $(SHEETS_ADDED) &: $(LIB) $(LEF) $(SHEET_SOURCES) | $(PYTHON)
 	$(PYTHON) views/datasheet.py $(ADDED) --lib $(BUILD)/lib --lef $(BUILD)/lef \
-	    --stage $(STAGE) --temperature $(SWEEP) --out $(BUILD)/datasheets
+	    --stage $(STAGE) --temperature $(SWEEP) --levels $(LEVELS) --out $(BUILD)/datasheets
 
 # Copy the fresh views over the committed ones, which signoff compares.
 views: lef liberty verilog datasheets

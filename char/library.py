@@ -20,6 +20,15 @@ class LibraryError(ValueError):
     pass
 
 
+def shown(path):
+    """A path relative to the project, where it lies inside it."""
+    path = pathlib.Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
 # --------------------------------------------------------------- corners ---
 
 @dataclasses.dataclass(frozen=True)

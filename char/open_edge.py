@@ -33,13 +33,7 @@ class OpenEdgeError(RuntimeError):
 
 def deck(netlists, corner=CORNER, path=DECK):
     """The signoff deck with the models, cells, temperature and supply put in."""
-    lines = pathlib.Path(path).read_text().splitlines()
-    if not lines:
-        raise OpenEdgeError(f"{path} is empty")
-    header = [f".lib {corner.models} {corner.section}"]
-    header += [f".include {pathlib.Path(netlists[cell]).resolve()}" for cell in CELLS]
-    header += [f".temp {corner.temp:g}", f".param vdd = {corner.vdd:g}"]
-    return "\n".join(lines[:1] + header + lines[1:] + [".end", ""])
+    return spice.bench_deck(path, [netlists[cell] for cell in CELLS], corner)
 
 
 def figures(log):

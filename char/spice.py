@@ -121,6 +121,38 @@ def run(folder, deck, names=(), program="ngspice"):
     return values, log, seconds
 
 
+# ---------------------------------------------------------- bench decks ---
+
+def inline(path, seen=()):
+    """Lines of a bench deck with every .include of the project read in."""
+    path = pathlib.Path(path)
+    if path in seen:
+        raise SpiceError(f"{path} includes itself")
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SpiceError(f"cannot read {error.filename}") from None
+    body = []
+    for line in lines:
+        match = re.match(r"^\s*\.include\s+(\S+)", line, re.I)
+        if match:
+            body += inline(path.parent / match.group(1), (*seen, path))
+        else:
+            body.append(line)
+    return body
+
+
+def bench_deck(path, netlists, corner):
+    """A signoff bench deck with models, cells, temperature and supply put in."""
+    lines = inline(path)
+    if not lines:
+        raise SpiceError(f"{path} is empty")
+    header = [f".lib {corner.models} {corner.section}"]
+    header += [f".include {pathlib.Path(netlist).resolve()}" for netlist in netlists]
+    header += [f".temp {corner.temp:g}", f".param vdd = {corner.vdd:g}"]
+    return "\n".join(lines[:1] + header + lines[1:] + [".end", ""])
+
+
 # ------------------------------------------------------------------ pool ---
 
 def worker_count():

@@ -8,7 +8,6 @@ import json
 import math
 import pathlib
 import sys
-import tomllib
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
@@ -90,66 +89,6 @@ def hot_state(ours, twin):
     if not ours or set(ours) != set(twin):
         raise TemperatureError(f"states {sorted(ours)} and {sorted(twin)} differ")
     return min(ours, key=lambda state: (-(ours[state] - twin[state]), state))
-
-
-# ------------------------------------------------------------ leakage rows ---
-
-# signoff's leakage bench holds the combinational pairs, and a stored state
-# needs a deck of its own with a state check, so a test holds the latch pairs
-# of this run to the same rows.
-ROWS = ("leak_ratio", "leak_ratio_hot")
-
-
-def row_limits(path=library.LIMITS, rows=ROWS):
-    """Greatest ratio and temperatures of each leakage row of the limits file."""
-    try:
-        data = tomllib.loads(pathlib.Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as failure:
-        raise TemperatureError(f"{path}: {failure}") from None
-    corners = {entry["name"]: entry for entry in data.get("corner", [])}
-    found = {}
-    for entry in data.get("spec", []):
-        if entry.get("name") not in rows:
-            continue
-        if "max" not in entry or entry.get("corners") != [CORNER]:
-            raise TemperatureError(f"{path}: row {entry['name']} has no max at {CORNER} alone")
-        default = [corners[CORNER]["temp"]] if CORNER in corners else []
-        found[entry["name"]] = (float(entry["max"]),
-                                [float(value) for value in entry.get("at", {}).get("temp",
-                                                                                   default)])
-    missing = [row for row in rows if row not in found]
-    if missing:
-        raise TemperatureError(f"{path}: no row {', '.join(missing)}")
-    return found
-
-
-def latch_rows(record, cells, limits):
-    """Ratio of each Y-LCT latch pair at every temperature of the leakage rows.
-
-    Returns (cell, row, temperature, ratio, limit) for each, and raises on
-    a ratio past its limit or a temperature that the run does not hold.
-    """
-    checked, failed = [], []
-    for pair in record.get("pairs", []):
-        cell = cells.get(pair["cell"])
-        if cell is None or not cell.sequential or "_lc_" not in cell.name:
-            continue
-        ratios = {float(row["temperature"]): row["ratio"] for row in pair["rows"]}
-        for row, (limit, temperatures) in limits.items():
-            for temperature in temperatures:
-                if temperature not in ratios:
-                    raise TemperatureError(f"{cell.name} has no run at {temperature:g} C "
-                                           f"for row {row}")
-                ratio = ratios[temperature]
-                checked.append((cell.name, row, temperature, ratio, limit))
-                if not ratio <= limit:
-                    failed.append(f"{cell.name} {ratio:.4g} at {temperature:g} C "
-                                  f"(row {row}, at most {limit:g})")
-    if failed:
-        raise TemperatureError("latch leakage past its row: " + "; ".join(failed))
-    if not checked:
-        raise TemperatureError("the record holds no Y-LCT latch pair")
-    return checked
 
 
 # ----------------------------------------------------------------- pairs ---
@@ -260,14 +199,6 @@ def pair_record(ours, twin, results, temperatures=TEMPERATURES, hot=HOT_TEMPERAT
             "hot_state": hot_state(states[ours.name][hot], states[twin.name][hot])}
 
 
-def shown(path):
-    path = pathlib.Path(path).resolve()
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
-
-
 # ------------------------------------------------------------------ main ---
 
 def command_line():
@@ -297,7 +228,7 @@ def main(argv=None):
         record = {"corner": corner.name, "process": corner.process, "vdd": corner.vdd,
                   "temperatures": list(TEMPERATURES), "hot_temperature": HOT_TEMPERATURE,
                   "power_unit": "W",
-                  "netlists": {name: shown(path) for name, path in netlists.items()},
+                  "netlists": {name: library.shown(path) for name, path in netlists.items()},
                   "runs": len(jobs),
                   "seconds": sum(result["seconds"] for result in results.values()),
                   "pairs": [pair_record(cells[ours], cells[twin], results)

@@ -404,3 +404,74 @@ had no part in them. The findings are listed in the table below.
        runs per search, against the 22 minute share; CI on a clean clone
        took 686 s on four cores and 1123 s on two, and with the library
        stage (commit ecca946) 832 s on four cores
+
+5. Review of the sequential and clocking cells
+==============================================
+
+Before the reset latch, clock gate and clock mux pairs, the sequential stage
+and the static-level bench, their plan was given to one reviewer who had no
+part in it and who read the plan, the project and the source of ``signoff``.
+The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - U1
+     - A sequential stage of the six new cells and the tap includes the
+       rows iso_delay_tt, leak_ratio and leak_ratio_hot, whose decks
+       instantiate none of its cells, which ``signoff`` refuses. One levels
+       deck that names cells of all three stages fails the central stage,
+       and a VOH drop of tens of microvolts is doubted as a figure printed
+       in volts.
+     - high
+     - The sequential stage lists the central cells too. Each stage has a
+       levels deck of its own, built from per-cell include files, with
+       ``as_printed`` for both figures. The latch pairs join the leakage
+       deck through states written and held in a gear transient.
+     - Levels: ``signoff/benches/levels_central.sp`` and
+       ``levels_nelo.sp`` include only the files under
+       ``signoff/benches/levels/`` of their configuration's logic cells
+       (``tests/test_levels.py`` holds each deck's cells equal to its
+       configuration's), with ``as_printed`` on voh_drop_mv and vol_mv.
+       Both stages passed voh_drop and vol at ss at -40 and 125 C.
+       ``char/levels.py``, the bench's post script, fails a run on an
+       output that moves by more than 1 mV per microsecond (a case at 0.99
+       and 1.01 mV per microsecond), on an output off its state (a write
+       cut short) and on a missing or garbled read, and a hand estimate
+       from the PMOS on-resistance and NMOS off current of nelo_inv_1 holds
+       its VOH drop at ss and 125 C within 10 %. Latch leakage:
+       ``signoff/benches/leakage.sp`` writes and holds the six states of
+       both latches for 5 s, and ``tests/test_leakage_bench.py`` holds
+       every held state within 2 % of the per-state operating point of
+       ``char/temperature.py`` at tt at -40 and 85 C, so the row
+       ``tool/leakage_latch`` and its stand-in test are gone. A hold of
+       20 ms left the LECTOR latch up to 44 % high at -40 C. The
+       sequential stage itself is not built yet: ``stage/sequential``
+   * - U2
+     - GCLK of the LECTOR demonstrator copy drives eight latch GATE pins,
+       about 87 fF before wire against a max_capacitance of about
+       0.054 pF, and ``repair_design`` cannot buffer a clock net.
+     - high
+     - One ``nelo_buf_2`` placed by hand on GCLK in each copy.
+     - part not built yet: ``block/demo``
+   * - U3
+     - With the latches' half-swing criterion the clock gate's hold sits
+       where a GCLK runt reaches 1.65 V, which opens the latches behind
+       it.
+     - high
+     - Setup and hold of the clock gate searched on GCLK itself, and a
+       glitch bench at the Liberty values at tt, ss and fs at -40 C.
+     - part not built yet: ``cell/nelo_lgcp_lc_1``
+   * - U4
+     - With 21 row cells in one configuration, the check abutment leaves
+       403 junctions out in every CI run.
+     - medium
+     - Every pair of row cells meets in a configuration of at most 15 row
+       cells, with two configurations run with ``--only abutment``.
+     - part not built yet: ``stage/sequential``

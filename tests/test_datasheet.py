@@ -71,16 +71,20 @@ def sweep(name="datasheet_temperature.json"):
     return datasheet.read_sweep(CASES / name)
 
 
-def pages(tree, names=("nelo_inv_lc_1",), heat=None):
+def levels(name="datasheet_levels.json"):
+    return datasheet.read_levels(CASES / name)
+
+
+def pages(tree, names=("nelo_inv_lc_1",), heat=None, held=None):
     return datasheet.build(names, tree["lib"], tree["lef"], tree["kit"],
                            cells=CELLS, corners=CORNERS, stage=stage(),
-                           sweep=heat or sweep())
+                           sweep=heat or sweep(), levels=held or levels())
 
 
 def model(tree, name="nelo_inv_lc_1", record=None, heat=None):
     sources = datasheet.Sources(tree["lib"], tree["lef"], tree["kit"])
     return datasheet.sheet(CELLS[name], CELLS, CORNERS, sources, record or stage(),
-                           heat or sweep())
+                           heat or sweep(), levels())
 
 
 def kit_table(kind="cell_rise"):
@@ -420,7 +424,8 @@ def test_sweep_with_a_crossing(tree):
     page = pages(tree)["nelo_inv_lc_1"]
     assert "## 6. Leakage\n" in page
     assert "## 7. Leakage over temperature" in page
-    assert "## 8. Nearest kit cell" in page
+    assert "## 8. Static levels" in page
+    assert "## 9. Nearest kit cell" in page
     assert "at tt (3.3 V) from -40 to 125 C, in pW" in page
     assert "| Temperature (C) | nelo_inv_lc_1 (pW) | nelo_inv_1 (pW) | Ratio |" in page
     assert "| -40 | 0.0100 | 0.0400 | 0.250 |" in page
@@ -535,6 +540,82 @@ def test_garbled_sweep_record_fails(tmp_path, text):
         datasheet.read_sweep(path)
 
 
+# ---------------------------------------------------------------- levels ---
+
+def test_level_rows_take_the_worst_state_of_the_cell(tree):
+    page = pages(tree)["nelo_inv_lc_1"]
+    assert "## 8. Static levels" in page
+    assert "| -40 | 0.0520 | A = 0 | 0.0910 | A = 1 |" in page
+    assert "| 125 | 0.520 | A = 0 | 0.910 | A = 1 |" in page
+    assert "The specification allows 50 mV for each." in page
+    assert "`signoff extract` at ss (3.0 V), with no load, in every input state." in page
+    assert "the record of char/levels.py" in page.splitlines()[2]
+
+
+@pytest.mark.parametrize("first, second, state", [
+    (2e-3, 1e-3, "D = 1, GATE = 1, Q = 1"), (1e-3, 2e-3, "D = 0, GATE = 0, Q = 1")])
+def test_level_rows_in_both_orders(first, second, state):
+    record = levels()
+    for run in record["runs"]:
+        for entry in run["outputs"]:
+            if entry["cell"] == "nelo_dlhq_lc_1" and entry["rail"] == "high":
+                entry["level"] = {"d1g1q1": first, "d0g0q1": second}.get(entry["state"], 0.0)
+    rows = datasheet.level_rows(LATCHES["nelo_dlhq_lc_1"], record)["rows"]
+    assert [row["high"]["state"] for row in rows] == [state, state]
+    assert rows[0]["high"]["value"] == pytest.approx(2.0)
+
+
+def test_latch_level_states_are_named(latch_tree):
+    page = latch_page(latch_tree, "nelo_dlhq_lc_1")
+    assert "| 125 | 1.50 | D = 1, GATE = 0, Q = 1 | 1.30 | D = 1, GATE = 0, Q = 0 |" in page
+    assert "then held for more than 10 us" in page
+
+
+def test_plain_cells_have_no_level_section(tree):
+    page = datasheet.build(["nelo_tap"], tree["lib"], tree["lef"], tree["kit"], cells=CELLS,
+                           corners=CORNERS, stage=stage())["nelo_tap"]
+    assert "Static levels" not in page
+
+
+def test_lector_sheet_without_a_level_record_fails(tree):
+    sources = datasheet.Sources(tree["lib"], tree["lef"], tree["kit"])
+    with pytest.raises(DatasheetError, match="no level record"):
+        datasheet.sheet(CELLS["nelo_inv_lc_1"], CELLS, CORNERS, sources, stage(), sweep())
+
+
+def test_level_record_without_the_cell_fails(tree):
+    record = levels()
+    for run in record["runs"]:
+        run["outputs"] = [entry for entry in run["outputs"] if entry["cell"] != "nelo_inv_lc_1"]
+    with pytest.raises(DatasheetError, match="no output read at the high rail at -40 C"):
+        pages(tree, held=record)
+
+
+@pytest.mark.parametrize("tag, message", [("a2", "cannot read the bench state 'a2'"),
+                                          ("a0b1", "cannot read the bench state 'a0b1'"),
+                                          ("", "cannot read the bench state ''")])
+def test_garbled_level_state_fails(tree, tag, message):
+    record = levels()
+    record["runs"][0]["outputs"][2]["state"] = tag
+    with pytest.raises(DatasheetError, match=message):
+        pages(tree, held=record)
+
+
+@pytest.mark.parametrize("text", ['{"runs": [', '{"runs": []}', ""])
+def test_garbled_level_record_fails(tmp_path, text):
+    path = tmp_path / "levels.json"
+    path.write_text(text)
+    with pytest.raises(DatasheetError, match="level record"):
+        datasheet.read_levels(path)
+
+
+def test_level_record_with_a_garbled_output_fails(tree):
+    record = levels()
+    del record["runs"][1]["outputs"][2]["prior"]
+    with pytest.raises(DatasheetError, match="cannot read the record"):
+        pages(tree, held=record)
+
+
 # ------------------------------------------------------------ command ---
 
 def test_main_writes_pages(tree, tmp_path, capsys):
@@ -543,6 +624,7 @@ def test_main_writes_pages(tree, tmp_path, capsys):
                              "--lef", str(tree["lef"]), "--kit", str(tree["kit"]),
                              "--stage", str(CASES / "datasheet_stage.json"),
                              "--temperature", str(CASES / "datasheet_temperature.json"),
+                             "--levels", str(CASES / "datasheet_levels.json"),
                              "--out", str(out)])
     assert status == 0
     page = (out / "nelo_inv_lc_1.md").read_text()
@@ -647,7 +729,8 @@ def latch_sweep():
 
 def latch_page(tree, name="nelo_dlhq_1", heat=None, cells=LATCHES):
     return datasheet.build([name], tree["lib"], tree["lef"], tree["kit"], cells=cells,
-                           corners=CORNERS, sweep=heat or latch_sweep())[name]
+                           corners=CORNERS, sweep=heat or latch_sweep(),
+                           levels=levels())[name]
 
 
 def test_latch_table(latch_tree):
@@ -836,7 +919,9 @@ def test_main_writes_a_lector_latch_without_the_stage_record(latch_tree, tmp_pat
     status = datasheet.main(["nelo_dlhq_lc_1", "--lib", str(latch_tree["lib"]),
                              "--lef", str(latch_tree["lef"]), "--kit", str(latch_tree["kit"]),
                              "--stage", str(tmp_path / "none.json"),
-                             "--temperature", str(record), "--out", str(out)])
+                             "--temperature", str(record),
+                             "--levels", str(CASES / "datasheet_levels.json"),
+                             "--out", str(out)])
     assert status == 0, capsys.readouterr().err
     assert "covers combinational drivers only" in (out / "nelo_dlhq_lc_1.md").read_text()
 

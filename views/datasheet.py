@@ -15,6 +15,7 @@ import jinja2
 if __package__ in (None, ""):
     sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
+from char import levels as level_bench                              # noqa: E402
 from char import library, temperature                               # noqa: E402
 from char.liberty import LOADS, REFERENCE_LOAD, REFERENCE_SLEW, SLEWS  # noqa: E402
 from tech import template                                           # noqa: E402
@@ -642,7 +643,66 @@ def sweep_rows(cell, record):
             "side": side, "low": f"{temperatures[0]:g}", "high": f"{temperatures[-1]:g}"}
 
 
-def sheet(cell, cells, corners, sources, stage=None, sweep=None):
+# ---------------------------------------------------------------- levels ---
+
+def read_levels(path):
+    """Record of the static level runs, char/levels.py."""
+    path = pathlib.Path(path)
+    try:
+        record = json.loads(path.read_text())
+        record["runs"], record["corner"], record["vdd"], record["deck"], record["limit_mv"]
+    except (OSError, json.JSONDecodeError, TypeError, KeyError) as error:
+        raise DatasheetError(f"{path}: cannot read the level record ({error})") from None
+    return record
+
+
+def level_state(cell, tag):
+    """Datasheet name of a bench state tag such as d1g0q1 (D, GATE, Q)."""
+    pins = cell.inputs + ([cell.latch_output] if cell.sequential else [])
+    letters = {pin[0].lower(): pin for pin in pins}
+    if len(letters) != len(pins):
+        raise DatasheetError(f"{cell.name}: two pins share a first letter, so a bench state "
+                             "cannot name them")
+    parts = re.findall(r"([a-z])([01])", tag)
+    if "".join(letter + value for letter, value in parts) != tag or \
+            sorted(letter for letter, _ in parts) != sorted(letters):
+        raise DatasheetError(f"{cell.name}: cannot read the bench state {tag!r}")
+    return state_name({letters[letter]: int(value) for letter, value in parts})
+
+
+def level_rows(cell, record):
+    """Greatest distance of an output from each rail at each temperature, uV."""
+    where = f"level record of {cell.name}"
+    try:
+        rows = []
+        for run in record["runs"]:
+            degrees = float(run["temperature"])
+            outputs = [level_bench.Output(**entry) for entry in run["outputs"]
+                       if entry["cell"] == cell.name]
+            row = {"temperature": f"{degrees:g}"}
+            for rail in ("high", "low"):
+                found = [output for output in outputs if output.rail == rail]
+                if not found:
+                    raise DatasheetError(f"{where}: no output read at the {rail} rail at "
+                                         f"{degrees:g} C")
+                chosen = level_bench.worst(found)
+                row[rail] = {"value": 1000 * chosen.level,
+                             "state": level_state(cell, chosen.state)}
+            rows.append(row)
+        if not rows:
+            raise DatasheetError(f"{where}: no run")
+        return {"deck": record["deck"], "limit": f"{float(record['limit_mv']):g}",
+                "corner": f"{record['corner']} ({volts(float(record['vdd']))} V)",
+                "rows": rows}
+    except DatasheetError:
+        raise
+    except KeyError as error:
+        raise DatasheetError(f"{where}: no {error.args[0]!r} entry") from None
+    except (TypeError, ValueError) as error:
+        raise DatasheetError(f"{where}: cannot read the record ({error})") from None
+
+
+def sheet(cell, cells, corners, sources, stage=None, sweep=None, levels=None):
     lef = sources.lef(cell.name)
     model = {"name": cell.name, "title": cell.title, "physical": cell.physical,
              "tie": cell.tie, "twin": None, "kit": None, "lef": lef.name,
@@ -714,6 +774,12 @@ def sheet(cell, cells, corners, sources, stage=None, sweep=None):
             raise DatasheetError(f"{cell.name} is a LECTOR cell and no temperature record "
                                  "is given")
         model["sweep"] = sweep_rows(cell, sweep)
+    model["levels"] = None
+    if temperature.swept(cell.name):
+        if levels is None:
+            raise DatasheetError(f"{cell.name} is a LECTOR cell and no level record "
+                                 "is given")
+        model["levels"] = level_rows(cell, levels)
     if cell.kit_cell:
         model["kit"] = kit_rows(cell, corners, sources, pairs, figures)
 
@@ -725,6 +791,8 @@ def sheet(cell, cells, corners, sources, stage=None, sweep=None):
         model["sources"].append("the record of views/twostage.py")
     if model["sweep"]:
         model["sources"].append("the record of char/temperature.py")
+    if model["levels"]:
+        model["sources"].append("the record of char/levels.py")
     return model
 
 
@@ -741,7 +809,7 @@ def render(model):
 
 
 def build(names, lib_folder, lef_folder, kit_folder, cells=None, corners=None, stage=None,
-          sweep=None):
+          sweep=None, levels=None):
     cells = library.read_cells() if cells is None else cells
     corners = library.read_corners() if corners is None else corners
     sources = Sources(lib_folder, lef_folder, kit_folder)
@@ -749,7 +817,8 @@ def build(names, lib_folder, lef_folder, kit_folder, cells=None, corners=None, s
     for name in names:
         if name not in cells:
             raise DatasheetError(f"unknown cell {name}")
-        sheets[name] = render(sheet(cells[name], cells, corners, sources, stage, sweep))
+        sheets[name] = render(sheet(cells[name], cells, corners, sources, stage, sweep,
+                                    levels))
     return sheets
 
 
@@ -768,19 +837,23 @@ def main(argv=None):
     parser.add_argument("--temperature",
                         default=str(ROOT / "build" / "char" / "temperature.json"),
                         help="record of char/temperature.py")
+    parser.add_argument("--levels", default=str(ROOT / "build" / "char" / "levels.json"),
+                        help="record of char/levels.py")
     parser.add_argument("--out", required=True, help="folder of the datasheets")
     args = parser.parse_args(argv)
     try:
         cells = library.read_cells()
         stage = None
         sweep = None
+        levels = None
         if any(cells[name].twin and not cells[name].sequential
                for name in args.cells if name in cells):
             stage = read_stage(args.stage)
         if any(temperature.swept(name) for name in args.cells if name in cells):
             sweep = read_sweep(args.temperature)
+            levels = read_levels(args.levels)
         sheets = build(args.cells, args.lib, args.lef, args.kit or kit_default(), cells=cells,
-                       stage=stage, sweep=sweep)
+                       stage=stage, sweep=sweep, levels=levels)
     except (DatasheetError, library.LibraryError, template.TemplateError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

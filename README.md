@@ -190,7 +190,39 @@ Sign-off runs in stages, and each stage is a whole `signoff run` of its own conf
 | central | `signoff/central.toml` | nelo_inv_1, nelo_inv_lc_1, nelo_inv_lci_1, nelo_nand2_1, nelo_nand2_lc_1, nelo_nand2_lci_1, nelo_dlhq_1, nelo_dlhq_lc_1, nelo_tap | nelo_central |
 | library | `signoff/nelo.toml` | the nine central cells, nelo_buf_2, nelo_tiehi, nelo_tielo, nelo_fill_1, nelo_fill_2, nelo_fill_4 | nelo_ctrl |
 
-In the central stage the checks drc, abutment, lvs, pex, lef, original, lock, rebuilt, logic, liberty and arcs pass on the nine cells, and the check routed passes on the central block. The tap has no logic, so logic and arcs have nothing to simulate there. The check faults plants the D/GATE swap of the latches (`tests/faults/latch_d_gate.patch`, a patch to the generator's netlist reader) in a copy of the project, and lvs fails on both latches. Three benches of the project run in the same stage on the extraction of `signoff` itself. `signoff/benches/leakage.sp` gives the worst mean-state leakage ratio of the Y-LCT cells over their twins (row leak_ratio, at most 1.0 at tt, and row leak_ratio_hot, the same at tt at -40 and 85 C), `signoff/benches/delay.sp` the worst delay ratio of the Iso-LCT cells over their twins (row iso_delay_tt, at most 1.05 at tt) and the settling ratio of every LECTOR output, and `signoff/benches/open_edge.sp` the greatest excursion of Q when either latch opens with D equal to its stored value (row open_edge, at most 50 mV, the static-level limit). open_edge gave 21.0 mV at tt and 19.7 mV at ss, and `char/open_edge.py` runs the same deck at fs and -40 C in the tests (20.7 mV), because a corner of its own would bind every check of the stage. On the commit that drew the Y = 2 cells leak_ratio passes at 0.657, leak_ratio_hot at 0.961 (85 C, 0.333 at -40 C) and iso_delay_tt at 1.027. The leakage bench holds the inverter and NAND2 pairs only, because a held latch state must be released into an operating point of its own, which one deck cannot do. `tests/test_char_sweep.py` therefore holds the latch pair of `char/temperature.py` to the limits of both rows (0.622 at 25 C, 0.284 at -40 C and 0.954 at 85 C), and `signoff/pending` keeps the row open. The printed stretch rows that miss stand in `signoff/pending`. The library stage runs the same checks, benches and fault on all fifteen cells against the specification's limits, and routed on the block nelo_ctrl. The tie cells have logic but no arcs, so logic holds each output at its rail at tt and ss and arcs has nothing to simulate there, and the fillers, like the tap, have neither. The central stage compares its own Liberty set, `lib/central/`, in check rebuilt, and the library stage compares `lib/`, which holds every cell. On commit ecca946, which added the library stage, `signoff run signoff/nelo.toml` passed lock, drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty, arcs, routed and faults on every cell and on nelo_ctrl, and its spec rows gave the figures of the central stage, with voh_drop and vol open because the levels bench is not written yet. The arcs check does not simulate the leakage of the tie cells, which have no arc, so `tests/test_char_sim.py` holds it to a hand estimate of zero (below 1 fW at tt and ss). `bash .ci/run` on a clean clone of that commit, with an empty HOME and pinned to four cores (`taskset -c 0-3`), took 832 s, and both stages ended SIGNOFF OPEN with only voh_drop and vol open. Every item not met yet, and every cell, block, study and fault of the library not built yet, is a row of `signoff/pending`, which CI prints. The files `signoff/*.limits.toml` are the specification's limits and are kept unchanged.
+In the central stage the checks drc, abutment, lvs, pex, lef, original, lock, rebuilt, logic, liberty and arcs pass on the nine cells, and the check routed passes on the central block. The tap has no logic, so logic and arcs have nothing to simulate there. The check faults plants the D/GATE swap of the latches (`tests/faults/latch_d_gate.patch`, a patch to the generator's netlist reader) in a copy of the project, and lvs fails on both latches.
+
+Four benches of the project run in each stage on the extraction of `signoff` itself. They are listed below with the rows that they serve.
+
+| Bench | Deck | Rows |
+|---|---|---|
+| leakage | `signoff/benches/leakage.sp` | leak_ratio (worst mean-state ratio of a Y-LCT pair, at most 1.0 at tt), leak_ratio_hot (the same at tt at -40 and 85 C), leak_saving (printed) |
+| delay | `signoff/benches/delay.sp` | iso_delay_tt (Iso-LCT delay over the twin's, at most 1.05 at tt), iso_delay_ss and settling (printed) |
+| open_edge | `signoff/benches/open_edge.sp` | open_edge (greatest excursion of Q when either latch opens with D equal to its stored value, at most 50 mV) |
+| levels | `signoff/benches/levels_central.sp`, `levels_nelo.sp` | voh_drop and vol (static levels of every LECTOR output, at most 50 mV each at ss at -40 and 125 C) |
+
+The leakage bench takes the inverter and NAND2 pairs from one operating point. A held latch state cannot be released into an operating point of its own within one deck (Section 3 of `doc/design_review.rst`, N3), so every stored state of both latches is written through D and GATE and held to the end of a gear transient of 5 s. A LECTOR node settles as 1/t, and a hold of 20 ms, as first planned, left the LECTOR latch up to 44 % above its operating point at tt and -40 C, while 5 s brings every held state within 0.6 %. `tests/test_leakage_bench.py` holds each held state within 2 % of the per-state operating point of `char/temperature.py` at tt at -40 and 85 C. A held Q that is off its rail makes the bench print no ratio, which fails both rows, and a test shows it with a write cut short. The mean-state ratios of the three pairs are listed below, from `signoff run signoff/central.toml` on the commit that added the latch pair.
+
+| Pair | tt, -40 C | tt, 25 C | tt, 85 C | ss, 125 C |
+|---|---|---|---|---|
+| nelo_inv_lc_1 over nelo_inv_1 | 0.293 | 0.598 | 0.961 | 1.79 |
+| nelo_nand2_lc_1 over nelo_nand2_1 | 0.333 | 0.657 | 0.925 | 1.32 |
+| nelo_dlhq_lc_1 over nelo_dlhq_1 | 0.283 | 0.622 | 0.954 | 1.49 |
+
+leak_ratio therefore passes at 0.657 and leak_ratio_hot at 0.961 (85 C), and iso_delay_tt passes at 1.027. open_edge gave 21.0 mV at tt and 19.7 mV at ss, and `char/open_edge.py` runs the same deck at fs and -40 C in the tests (20.7 mV), because a corner of its own would bind every check of the stage. The printed stretch rows that miss stand in `signoff/pending`.
+
+The levels bench reads every output of every cell with logic, unloaded, in every input state and every stored state. Each cell has a file of its own under `signoff/benches/levels/`, and the deck of each stage includes the files of its configuration's cells alone, because `signoff` keeps the subcircuit lines of a cell that it does not supply. A state with the latch closed is written through D and GATE and then held for more than 10 us. Each output is read twice, 1 us apart, at the end of a gear transient, and the bench's post script `char/levels.py` takes the rows' figures over the LECTOR outputs and prints those of the plain outputs beside them. It fails the run when an output moves by more than 1 mV per microsecond, sits more than 10 % of VDD from the rail of its state, or lacks a read. Trapezoidal integration left a held plain latch 7.5 uV off its operating point, so the deck integrates with gear. Both rows declare `as_printed`, because `signoff` doubts a figure between 5 uV and 1.6 mV against a 50 mV limit as one printed in volts. `make levels` runs the central deck at the same points on the netlists of `signoff extract`, and the datasheet of each LECTOR cell lists its own worst levels from that run. The figures of `signoff run signoff/central.toml` on the commit that added the bench are listed below in uV.
+
+| Figure | ss, -40 C | ss, 125 C | Output at 125 C |
+|---|---|---|---|
+| VDD less the lowest VOH of a LECTOR output (voh_drop) | 0.314 | 1.00 | nelo_dlhq_lc_1, D = 1, GATE = 1, Q = 1 |
+| Highest VOL of a LECTOR output (vol) | 0.0323 | 1.61 | nelo_nand2_lci_1, A = 1, B = 1 |
+| VDD less the lowest VOH of a plain output | 0.0000117 | 0.0429 | nelo_nand2_1, A = 0, B = 1 |
+| Highest VOL of a plain output | 0.0000141 | 0.270 | nelo_nand2_1, A = 1, B = 1 |
+
+One level is held to a hand estimate in `tests/test_levels.py`. nelo_inv_1 with A low at ss and 125 C sits 0.0326 uV below VDD, which is the off current of its NMOS (7.24 pA, with the output clamped at VDD) through the on-resistance of its PMOS (4.51 kOhm, from a 1 mV step of that clamp).
+
+The library stage runs the same checks, benches and fault on all fifteen cells against the specification's limits, and routed on the block nelo_ctrl. Its levels deck adds the buffer and the tie cells. The tie cells have logic but no arcs, so logic holds each output at its rail at tt and ss and arcs has nothing to simulate there, and the fillers, like the tap, have neither. The arcs check does not simulate the leakage of the tie cells, so `tests/test_char_sim.py` holds it to a hand estimate of zero (below 1 fW at tt and ss). The central stage compares its own Liberty set, `lib/central/`, in check rebuilt, and the library stage compares `lib/`, which holds every cell. On the commit that added the levels bench and the latch pair, `signoff run signoff/central.toml` and `signoff run signoff/nelo.toml` each passed every check, with goals not applicable, and ended SIGNOFF PASS. The library stage gave the levels of the central stage to three digits, because the buffer and the tie cells sit closer to their rails than nelo_nand2_1 (at most 0.094 uV at 125 C). Every item not met yet, and every cell, block, study and fault of the library not built yet, is a row of `signoff/pending`, which CI prints. The files `signoff/*.limits.toml` are the specification's limits and are kept unchanged.
 
 ## 7. Blocks
 
@@ -223,7 +255,7 @@ On commit ecca946 the routed nelo_ctrl held 91 logic cells (37 nelo_nand2_1, 35 
 | `cells/*.cdl` | hand-written transistor netlists, the schematics for LVS |
 | `layout/draw.py`, `layout/place.py`, `layout/route.py` | klayout.db cell generator, its gate-column placer and its grid router |
 | `layout/plans.py` | column orders that fix a cell's placement, and the tap's plan |
-| `char/` | characteriser with its latch benches (`char/sequential.py`) and boundary search (`char/search.py`), Liberty writer, CPU record, leakage over temperature (`char/temperature.py`) and the open-edge run at fs (`char/open_edge.py`) |
+| `char/` | characteriser with its latch benches (`char/sequential.py`) and boundary search (`char/search.py`), Liberty writer, CPU record, leakage over temperature (`char/temperature.py`), the open-edge run at fs (`char/open_edge.py`) and the static-level runs and post script of the levels bench (`char/levels.py`) |
 | `views/lef.py`, `views/verilog.py`, `views/datasheet.py` | LEF, Verilog and datasheet writers |
 | `views/twostage.py` | two-stage bench of Liberty stage delays after a LECTOR driver |
 | `cells/cells.toml` | function, plain twin and nearest kit cell of each cell |
@@ -232,5 +264,5 @@ On commit ecca946 the routed nelo_ctrl held 91 logic cells (37 nelo_nand2_1, 35 
 | `doc/characterisation.md` | characterisation report: CPU record, library estimate and two-stage bench |
 | `study/prelayout/` | pre-layout benches of the plan's open questions |
 | `study/sizing/` | Y sweep and Iso-LCT search, with its report `study/sizing/README.md` |
-| `signoff/benches/` | decks of the specification's delay and leakage rows |
+| `signoff/benches/` | decks of the specification's delay, leakage and level rows and of the open-edge row, with one level file per cell in `signoff/benches/levels/` |
 | `doc/design_review.rst` | findings of the design reviews and the tests that cover them |
