@@ -14,7 +14,7 @@ import tomllib
 if __package__ in (None, ""):
     sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-from char import library, spice   # noqa: E402
+from char import library, spice, temperature   # noqa: E402
 
 ROOT = library.ROOT
 BENCHES = ROOT / "signoff" / "benches"
@@ -22,7 +22,6 @@ DECK = BENCHES / "levels_central.sp"
 
 DRIFT_LIMIT = 1.0                # mV per us, where a level counts as static
 STATE_SHARE = 0.1                # an output within 10 % of VDD of its rail
-LECTOR_MARKS = ("_lc_", "_lci_")
 ROWS = {"high": "voh_drop_mv", "low": "vol_mv"}
 PLAIN = {"high": "voh_drop_plain_mv", "low": "vol_plain_mv"}
 WINDOW = "window_us"
@@ -51,7 +50,7 @@ class Output:
 
     @property
     def lector(self):
-        return any(mark in self.cell for mark in LECTOR_MARKS)
+        return temperature.swept(self.cell)
 
     def drift(self, window):
         return abs(self.level - self.prior) / window

@@ -15,9 +15,10 @@ nelo static output levels of the central cells
 * Timing
 * ============================================================================
 
-* A latch starts open with D high, is written to the other value at tflip
-* where its state is 1, written at twrite, closed at tclose, and given its
-* final D at tfinal. It is then held for more than 10 us before tread.
+* A latch starts open with D high, as the leakage bench's latches do. One that
+* is to hold 1 is first written to 0 at tflip, so that every write flips the
+* latch. It is written at twrite, closed at tclose and given its final D at
+* tfinal, and is then held for more than 10 us before tread.
 .param tedge   = 0.1n
 .param tflip   = 5n
 .param twrite  = 15n
