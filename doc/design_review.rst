@@ -402,8 +402,11 @@ had no part in them. The findings are listed in the table below.
        characterised (302 s of wall time for the central cells), estimates
        18.9 minutes for the library with that grid and the measured 11.9
        runs per search, against the 22 minute share; CI on a clean clone
-       took 686 s on four cores and 1123 s on two, and with the library
-       stage (commit ecca946) 832 s on four cores
+       took 686 s on four cores and 1123 s on two, with the library stage
+       (commit ecca946) 832 s on four cores, and with the levels bench and
+       the held latch states (commit 5156f2e) 1688 s on four cores, of
+       which the characterisation of the central cells took 550 s against
+       302 s in the report's run
 
 5. Review of the sequential and clocking cells
 ==============================================
