@@ -18,7 +18,6 @@ SWEEP = ROOT / "build" / "char" / "temperature.json"
 CELLS = ("nelo_inv_1", "nelo_inv_lc_1", "nelo_nand2_1", "nelo_nand2_lc_1", "nelo_dlhq_1",
          "nelo_dlhq_lc_1")
 LATCHES = {"nelo_dlhq_1": "dlhq", "nelo_dlhq_lc_1": "dlhq_lc"}
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 
 
 def netlists():
@@ -38,7 +37,8 @@ def run(folder, temperature, text=None):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
     _, log, _ = spice.run(folder, spice.bench_deck(path, netlists(), corner))
-    return {name: float(value) for name, value in VALUE.findall(log)}, log
+    found = [spice.FIGURE.match(line) for line in log.splitlines()]
+    return {match.group(1).lower(): float(match.group(2)) for match in found if match}, log
 
 
 def state_name(label):

@@ -171,6 +171,15 @@ def test_plain_outputs_stay_out_of_the_rows():
     assert figures["voh_drop_plain_mv"][0] == 0.04 and figures["vol_plain_mv"][0] == 0.05
 
 
+@pytest.mark.parametrize("first, second", [(0.5, 0.2), (0.2, 0.5)])
+def test_fastest_output_in_both_orders(first, second):
+    outputs = pair() + [output("nelo_nand2_lc_1", "a0b0", "high", 0.1, 0.1 + first),
+                        output("nelo_nand2_lci_1", "a0b0", "high", 0.1, 0.1 + second)]
+    value, chosen = levels.judge(outputs, 1.0, VDD)["drift_mv_per_us"]
+    assert value == pytest.approx(0.5)
+    assert chosen.cell == ("nelo_nand2_lc_1" if first > second else "nelo_nand2_lci_1")
+
+
 def test_rail_without_a_lector_output_fails():
     outputs = [entry for entry in pair() if not (entry.lector and entry.rail == "low")]
     with pytest.raises(levels.LevelsError, match="no LECTOR output is read at the low rail"):
@@ -216,6 +225,16 @@ def test_limits_without_a_level_row_fails(tmp_path):
     path.write_text('[[spec]]\nname = "vol"\nfigure = "levels.vol_mv"\nmax = 50\n'
                     'corners = ["ss"]\nat = {temp = [-40, 125]}\n')
     with pytest.raises(levels.LevelsError, match="levels.voh_drop_mv"):
+        levels.row_points(path)
+
+
+def test_level_rows_that_disagree_fail(tmp_path):
+    row = ('[[spec]]\nname = "{name}"\nfigure = "levels.{name}_mv"\nmax = 50\n'
+           'corners = ["ss"]\nat = {{temp = [{temps}]}}\n')
+    path = tmp_path / "limits.toml"
+    path.write_text(row.format(name="voh_drop", temps="-40, 125")
+                    + row.format(name="vol", temps="-40, 85"))
+    with pytest.raises(levels.LevelsError, match="differ"):
         levels.row_points(path)
 
 
