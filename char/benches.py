@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import math
 import pathlib
 
 import numpy
@@ -20,6 +21,7 @@ STOP_SPAN = 3.0              # stop time at least 3 times the 90 % point
 ATTEMPTS = 5                 # runs of one grid point before it fails
 STEPS_PER_RAMP = 5
 STEPS_PER_RUN = 1000
+STEPS_PER_EDGE = 20          # across the output's 20 % to 80 % time
 
 
 class BenchError(RuntimeError):
@@ -99,7 +101,7 @@ def ramp_time(slew):
     return slew / (SLEW_HIGH - SLEW_LOW)
 
 
-def arc_deck(cell, netlist, corner, arc, point, stop, extra=()):
+def arc_deck(cell, netlist, corner, arc, point, stop, step, extra=()):
     vdd = corner.vdd
     start, end = (0.0, vdd) if point.input_edge == "rise" else (vdd, 0.0)
     ramp = ramp_time(point.slew)
@@ -113,7 +115,6 @@ def arc_deck(cell, netlist, corner, arc, point, stop, extra=()):
     lines.append(instance(cell))
     lines += list(extra)
     lines.append(f"CLOAD {arc.output} 0 {point.load:.6g}")
-    step = min(ramp / STEPS_PER_RAMP, stop / STEPS_PER_RUN)
     lines += transient(step, stop, arc_columns(arc))
     return "\n".join(lines)
 
@@ -180,15 +181,20 @@ def arc_figures(wave, corner, arc, point):
 
 
 def run_arc(folder, cell, netlist, corner, arc, point, extra=()):
-    """One grid point, rerun until the stop time is three times the 90 % point.
+    """One grid point, rerun until it settles and its step suits the output edge.
 
-    extra holds deck lines after the instance, such as the initial state of
-    a latch.
+    The stop time must reach three times the 90 % point and the step must be
+    at most a twentieth of the output's 20 % to 80 % time. A latch drives Q
+    from its inner stages, so Q can switch in tens of picoseconds on an input
+    ramp of nanoseconds. extra holds deck lines after the instance, such as
+    the initial state of a latch.
     """
     stop = EDGE_START + STOP_SPAN * (ramp_time(point.slew) + 1e-9 + point.load * 2e5)
+    ceiling = math.inf
     seconds = 0.0
     for attempt in range(1, ATTEMPTS + 1):
-        deck = arc_deck(cell, netlist, corner, arc, point, stop, extra)
+        step = min(ramp_time(point.slew) / STEPS_PER_RAMP, stop / STEPS_PER_RUN, ceiling)
+        deck = arc_deck(cell, netlist, corner, arc, point, stop, step, extra)
         (pathlib.Path(folder) / "wave.txt").unlink(missing_ok=True)
         _, _, used = spice.run(folder, deck)
         seconds += used
@@ -197,14 +203,27 @@ def run_arc(folder, cell, netlist, corner, arc, point, extra=()):
         if result is None:
             stop *= 4
             continue
-        needed = EDGE_START + STOP_SPAN * result["settle"]
-        if stop >= needed:
-            result["stop"] = stop
-            result["seconds"] = seconds
-            result["attempts"] = attempt
+        following = rerun(result, stop, step, ceiling)
+        if following is None:
+            result.update(stop=stop, step=step, seconds=seconds, attempts=attempt)
             return result
-        stop = needed * 1.1
-    raise BenchError(f"{cell.name} {arc.pin} {point}: output did not settle in {ATTEMPTS} runs")
+        stop, ceiling = following
+    raise BenchError(f"{cell.name} {arc.pin} {point}: output did not settle, or its step "
+                     f"did not suit its edge, in {ATTEMPTS} runs")
+
+
+def rerun(result, stop, step, ceiling):
+    """Stop time and step ceiling of the next run, or None where this run stands."""
+    needed = EDGE_START + STOP_SPAN * result["settle"]
+    fitting = result["transition"] / STEPS_PER_EDGE
+    if stop >= needed and step <= fitting:
+        return None
+
+    # A coarse step can stretch the edge it measures, so the rerun takes
+    # half the ceiling to pass on its own shorter edge.
+    if step > fitting:
+        ceiling = min(ceiling, fitting / 2)
+    return (stop if stop >= needed else needed * 1.1), ceiling
 
 
 # --------------------------------------------------------------- leakage ---

@@ -152,7 +152,8 @@ def run_jobs(jobs, cells, corners, netlists, folder, workers):
 
 # --------------------------------------------------------------- results ---
 
-ARC_TABLES = ("delay", "transition", "settle", "energy", "capacitance", "stop", "attempts")
+ARC_TABLES = ("delay", "transition", "settle", "energy", "capacitance", "stop", "step",
+              "attempts")
 
 
 def collect(cell, corner, netlist_path, results):
@@ -303,7 +304,8 @@ def main(argv=None):
             for cell in chosen:
                 record = collect(cell, corners[name], netlists[cell.name], results)
                 print(f"char: {write_record(record, args.out)}")
-        summary = {"workers": args.workers, "wall_seconds": wall, "jobs": len(jobs)}
+        summary = {"workers": args.workers, "wall_seconds": wall, "jobs": len(jobs),
+                   "cells": [cell.name for cell in chosen]}
         summary_path = pathlib.Path(args.summary or pathlib.Path(args.out) / "summary.json")
         summary_path.write_text(json.dumps(summary) + "\n")
     except (CharError, library.LibraryError) as error:

@@ -64,6 +64,15 @@ class TimingError(ValueError):
 
 # --------------------------------------------------------------- records ---
 
+def report_cells(summary, folder):
+    """Cells of the run that the summary records, since other runs share the folder."""
+    cells = summary.get("cells") if isinstance(summary, dict) else None
+    if not isinstance(cells, list) or not cells or \
+            not all(isinstance(name, str) and name for name in cells):
+        raise TimingError(f"{folder / 'summary.json'} lists no cells of its run")
+    return sorted(cells)
+
+
 def measured(folder, corners, cells):
     """CPU seconds and runs of each characterised cell and corner."""
     rows = []
@@ -108,7 +117,7 @@ def fit_line(points):
 
 # The inverters alone cannot tell device count from tail length, so the cost
 # of each added device is measured on chains of the extracted LECTOR inverter
-# with the arc bench's step rule.
+# at a fixed step of a thousandth of the run.
 CHAIN_STAGES = (1, 2, 4, 8)
 CHAIN_STOP = 10e-9
 CHAIN_REPEATS = 3                    # the least of three runs, to shed load noise
@@ -240,7 +249,8 @@ def report(rows, summary, estimate, corner_count, estimates, chosen, fits, chain
         "## 2. Library estimate",
         "",
         "The CPU time of one transient grows with the device count. Chains of the extracted "
-        "LECTOR inverter, run at tt with the step rule of the arc bench, took at least "
+        "LECTOR inverter, run at tt with a fixed step of a thousandth of the run, took at "
+        "least "
         + ", ".join(f"{seconds:.2f} s for {count} devices" for count, seconds in chain)
         + f", which gives {estimate['slope']:.4f} s per device. A transient run is taken to "
         f"cost {estimate['offset']:.3f} s plus that much per device, so that the line passes "
@@ -331,8 +341,8 @@ def main(argv=None):
         summary = json.loads((folder / "summary.json").read_text())
         corners = sorted(path.name for path in folder.iterdir()
                          if path.is_dir() and path.name in library.read_corners())
-        cells = sorted({path.stem for corner in corners for path in (folder / corner).glob("*.json")})
-        if not corners or not cells:
+        cells = report_cells(summary, folder)
+        if not corners:
             raise TimingError(f"{folder}: no records")
         rows = measured(folder, corners, cells)
         netlist = pathlib.Path(args.extracted) / "nelo_inv_lc_1.spice"

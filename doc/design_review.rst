@@ -150,7 +150,8 @@ The findings on budgets are listed below.
      - the characterisation report from ``make char report``, run on
        four cores with both latches. The latch searches took 11.9 runs
        each, and with 3 x 3 latch arcs and 2 x 2 constraints the library
-       comes to 18.9 minutes on four cores against the 22 minute share
+       comes to 37.8 minutes on four cores, over the 22 minute share
+       (``budget/char_share``)
    * - B3
      - One demonstrator set of 500 patterns with 10 ms gaps took about 16
        minutes.
@@ -397,16 +398,15 @@ had no part in them. The findings are listed in the table below.
      - ``char/spice.py`` ``worker_count`` sizes the pools of the
        characteriser, the two-stage bench and the temperature run from
        ``os.sched_getaffinity`` (``tests/test_char_workers.py``), and
-       ``make sizing`` splits ``nproc`` between its two runs; the
+       ``make sizing`` splits ``nproc`` between its two runs. The
        characterisation report, run on four cores with both latches
-       characterised (302 s of wall time for the central cells), estimates
-       18.9 minutes for the library with that grid and the measured 11.9
-       runs per search, against the 22 minute share; CI on a clean clone
-       took 686 s on four cores and 1123 s on two, with the library stage
-       (commit ecca946) 832 s on four cores, and with the levels bench and
-       the held latch states (commit 5156f2e) 1688 s on four cores, of
-       which the characterisation of the central cells took 550 s against
-       302 s in the report's run
+       characterised (660 s of wall time for the central cells), estimates
+       37.8 minutes for the library with that grid and the measured 11.9
+       runs per search, over the 22 minute share (``budget/char_share``).
+       CI on a clean clone took 686 s on four cores and 1123 s on two,
+       with the library stage (commit ecca946) 832 s on four cores, with
+       the levels bench and the held latch states (commit 5156f2e) 1688 s,
+       and with the arc step that follows the output edge CI_TIME
 
 5. Review of the sequential and clocking cells
 ==============================================
@@ -478,3 +478,22 @@ The findings are listed in the table below.
      - Every pair of row cells meets in a configuration of at most 15 row
        cells, with two configurations run with ``--only abutment``.
      - part not built yet: ``stage/sequential``
+
+6. Defects found in the built library
+=====================================
+
+Defects found in the built views after the reviews are listed in the table
+below, each with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - No.
+     - Defect
+     - Cover
+   * - D1
+     - Latch Q transitions at 3 ns and 0.002 pF were 7 to 10 % long, because
+       the arc step followed the input ramp alone.
+     - The step follows the output edge too. ``tests/test_latch_fine_step.py``
+       holds eight latch arcs at 1 ps.

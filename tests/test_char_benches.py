@@ -97,6 +97,38 @@ def test_unsettled_output_asks_for_a_longer_run():
     assert benches.arc_figures(wave, CORNER, ARC, point) is None
 
 
+# ------------------------------------------------------------- step rule ---
+
+# An edge of 40 ps allows a step of 2 ps, and a 90 % point at 1 ns asks for a
+# stop time of 3.1 ns.
+EDGE = {"transition": 40e-12, "settle": 1e-9}
+NEEDED = benches.EDGE_START + benches.STOP_SPAN * 1e-9
+
+
+@pytest.mark.parametrize("step", [2e-12, 1.99e-12])
+def test_step_within_the_edge_stands(step):
+    assert benches.rerun(EDGE, NEEDED, step, float("inf")) is None
+
+
+def test_step_just_past_the_edge_reruns_at_half_the_ceiling():
+    stop, ceiling = benches.rerun(EDGE, NEEDED, 2.01e-12, float("inf"))
+    assert stop == NEEDED
+    assert ceiling == pytest.approx(1e-12)
+
+
+def test_short_stop_reruns_longer_and_keeps_the_ceiling():
+    stop, ceiling = benches.rerun(EDGE, NEEDED * 0.999, 1e-12, 1.5e-12)
+    assert stop == pytest.approx(NEEDED * 1.1)
+    assert ceiling == 1.5e-12
+
+
+@pytest.mark.parametrize("earlier, later", [(0.5e-12, 1e-12), (1e-12, 0.5e-12)])
+def test_ceiling_keeps_the_smaller_of_two(earlier, later):
+    edge = {"transition": later * 2 * benches.STEPS_PER_EDGE, "settle": 1e-9}
+    _, ceiling = benches.rerun(edge, NEEDED, 5e-12, earlier)
+    assert ceiling == pytest.approx(min(earlier, later))
+
+
 # ------------------------------------------------------------- waveforms ---
 
 def test_wave_file_reads(tmp_path):

@@ -160,3 +160,15 @@ def test_chain_takes_the_least_of_its_repeats_in_both_orders(tmp_path, monkeypat
         monkeypatch.setattr(timing.spice, "run", lambda folder, deck: ({}, "", next(times)))
         _, points = timing.chain_slope(tmp_path / "cell.spice", corner, tmp_path)
         assert [seconds for _, seconds in points] == [0.3] * len(timing.CHAIN_STAGES)
+
+
+def test_report_takes_the_cells_of_its_own_run(tmp_path):
+    summary = {"workers": 4, "wall_seconds": 1.0, "jobs": 2, "cells": ["nelo_inv_lc_1", "nelo_inv_1"]}
+    assert timing.report_cells(summary, tmp_path) == ["nelo_inv_1", "nelo_inv_lc_1"]
+
+
+@pytest.mark.parametrize("summary", [{"workers": 4}, {"cells": []}, {"cells": "nelo_inv_1"},
+                                     {"cells": ["nelo_inv_1", ""]}, []])
+def test_summary_without_its_cells_fails(tmp_path, summary):
+    with pytest.raises(timing.TimingError):
+        timing.report_cells(summary, tmp_path)

@@ -13,7 +13,7 @@ module nelo_buf_2 (X, A);
   assign X = A;
 
   specify
-    (A => X) = (0.197655, 0.230835);
+    (A => X) = (0.197177, 0.230655);
   endspecify
 endmodule
 `endcelldefine

@@ -20,8 +20,8 @@ module nelo_dlhq_1 (Q, D, GATE);
   assign Q = IQ;
 
   specify
-    (D => Q) = (0.417769, 0.414612);
-    (posedge GATE => (Q +: D)) = (0.400271, 0.319977);
+    (D => Q) = (0.416946, 0.413806);
+    (posedge GATE => (Q +: D)) = (0.399394, 0.319605);
 
     // greatest entries of the setup, hold and min_pulse_width tables
     $setuphold(negedge GATE, D, 0.616667, -0.0798681);

@@ -13,7 +13,7 @@ module nelo_inv_1 (Y, A);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.209101, 0.170042);
+    (A => Y) = (0.209093, 0.170108);
   endspecify
 endmodule
 `endcelldefine

@@ -13,7 +13,7 @@ module nelo_inv_lc_1 (Y, A);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.378535, 0.243533);
+    (A => Y) = (0.378535, 0.24344);
   endspecify
 endmodule
 `endcelldefine

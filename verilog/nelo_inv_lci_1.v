@@ -13,7 +13,7 @@ module nelo_inv_lci_1 (Y, A);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.18958, 0.162765);
+    (A => Y) = (0.18958, 0.162642);
   endspecify
 endmodule
 `endcelldefine

@@ -14,8 +14,8 @@ module nelo_nand2_1 (Y, A, B);
   assign Y = ~(A & B);
 
   specify
-    (A => Y) = (0.215514, 0.179383);
-    (B => Y) = (0.228966, 0.159224);
+    (A => Y) = (0.215522, 0.179415);
+    (B => Y) = (0.228972, 0.159177);
   endspecify
 endmodule
 `endcelldefine

@@ -14,8 +14,8 @@ module nelo_nand2_lc_1 (Y, A, B);
   assign Y = ~(A & B);
 
   specify
-    (A => Y) = (0.403219, 0.249406);
-    (B => Y) = (0.427727, 0.232102);
+    (A => Y) = (0.403219, 0.249343);
+    (B => Y) = (0.427727, 0.232002);
   endspecify
 endmodule
 `endcelldefine

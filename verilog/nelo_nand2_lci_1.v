@@ -14,8 +14,8 @@ module nelo_nand2_lci_1 (Y, A, B);
   assign Y = ~(A & B);
 
   specify
-    (A => Y) = (0.192838, 0.174077);
-    (B => Y) = (0.211557, 0.159412);
+    (A => Y) = (0.192838, 0.174011);
+    (B => Y) = (0.211557, 0.159334);
   endspecify
 endmodule
 `endcelldefine

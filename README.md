@@ -55,9 +55,9 @@ The logic cells are characterised at the specification's corners tt (3.3 V, 25 C
 | Figure | nelo_inv_1 tt | nelo_inv_lc_1 tt | sg13g2_inv_1 typical | nelo_inv_1 ss | nelo_inv_lc_1 ss | sg13g2_inv_1 slow |
 |---|---|---|---|---|---|---|
 | Delay, output rise | 209 | 379 | 181 | 268 | 553 | 245 |
-| Delay, output fall | 170 | 244 | 173 | 231 | 376 | 236 |
-| Slew, output rise | 172 | 975 | 144 | 240 | 1284 | 185 |
-| Slew, output fall | 159 | 317 | 125 | 195 | 546 | 165 |
+| Delay, output fall | 170 | 243 | 173 | 231 | 376 | 236 |
+| Slew, output rise | 172 | 975 | 144 | 239 | 1284 | 185 |
+| Slew, output fall | 158 | 316 | 125 | 195 | 546 | 165 |
 | Leakage | 0.484 | 0.289 | 63.0 | 59.5 | 106 | 307 |
 
 The LECTOR inverter (Y = 2) leaks 0.598 times its twin at tt but 1.79 times at ss, and its rising edge is about six times slower.
@@ -79,9 +79,9 @@ The latch pair is listed below beside sg13g2_dlhq_1 at its own 1.2 V. Delays are
 | Figure | nelo_dlhq_1 tt | nelo_dlhq_lc_1 tt | sg13g2_dlhq_1 typical | nelo_dlhq_1 ss | nelo_dlhq_lc_1 ss | sg13g2_dlhq_1 slow |
 |---|---|---|---|---|---|---|
 | Area | 55.6 | 118.5 | 30.8 | 55.6 | 118.5 | 30.8 |
-| Delay D to Q, output rise | 418 | 1053 | 313 | 631 | 1692 | 468 |
-| Delay D to Q, output fall | 415 | 1056 | 282 | 591 | 1687 | 426 |
-| Delay GATE to Q, output rise | 400 | 920 | 289 | 612 | 1509 | 429 |
+| Delay D to Q, output rise | 417 | 1053 | 313 | 630 | 1692 | 468 |
+| Delay D to Q, output fall | 414 | 1056 | 282 | 590 | 1687 | 426 |
+| Delay GATE to Q, output rise | 399 | 920 | 289 | 611 | 1509 | 429 |
 | Delay GATE to Q, output fall | 320 | 793 | 290 | 484 | 1321 | 439 |
 | Setup, D rise | 118 | 338 | 105 | 179 | 507 | 162 |
 | Setup, D fall | 185 | 536 | 46.2 | 283 | 865 | 75.6 |
@@ -89,20 +89,20 @@ The latch pair is listed below beside sg13g2_dlhq_1 at its own 1.2 V. Delays are
 | Hold, D fall | -182 | -534 | -36.5 | -281 | -863 | -61.0 |
 | Leakage | 3.36 | 2.09 | 369 | 425 | 631 | 1701 |
 
-The LECTOR latch leaks 0.622 times its twin at tt and 1.49 times at ss, and it is 2.3 to 2.9 times slower. Over temperature at tt its ratio is 0.284 at -40 C and 0.954 at 85 C, and it crosses 1 at 97 C. The three tables were read from the datasheets in `doc/datasheets/`, which `make datasheets` writes from the committed Liberty files and the kit's Liberty files, and which give every figure of each cell with the run that made it. The committed Liberty files and datasheets are those of `make` on the commit that added the latch table, and `signoff run signoff/central.toml` on that commit held them equal to a fresh build in check rebuilt.
+The LECTOR latch leaks 0.622 times its twin at tt and 1.49 times at ss, and it is 2.3 to 2.9 times slower. Over temperature at tt its ratio is 0.284 at -40 C and 0.954 at 85 C, and it crosses 1 at 97 C. The three tables were read from the datasheets in `doc/datasheets/`, which `make datasheets` writes from the committed Liberty files and the kit's Liberty files, and which give every figure of each cell with the run that made it. The committed Liberty files and datasheets are those of `make` on the commit that made the arc step follow the output edge, and `signoff run signoff/central.toml` on that commit held them equal to a fresh build in check rebuilt.
 
 The buffer is listed below beside sg13g2_buf_2 at its own 1.2 V, at the same reference point as the inverters. Its output stage is twice nelo_inv_1, so at 0.02 pF its output slews are half those of the inverter.
 
 | Figure | nelo_buf_2 tt | sg13g2_buf_2 typical | nelo_buf_2 ss | sg13g2_buf_2 slow |
 |---|---|---|---|---|
 | Area | 16.9 | 9.07 | 16.9 | 9.07 |
-| Delay, output rise | 198 | 178 | 280 | 251 |
+| Delay, output rise | 197 | 178 | 280 | 251 |
 | Delay, output fall | 231 | 177 | 304 | 250 |
-| Slew, output rise | 83.0 | 61.2 | 125 | 89.5 |
-| Slew, output fall | 74.7 | 52.8 | 105 | 78.4 |
+| Slew, output rise | 82.0 | 61.2 | 125 | 89.5 |
+| Slew, output fall | 73.4 | 52.8 | 105 | 78.4 |
 | Leakage | 1.44 | 182 | 178 | 882 |
 
-Each tie cell drives its output through one device whose gate the other device holds (a PMOS held on by an NMOS in nelo_tiehi, and the mirror in nelo_tielo), so no gate of a block is wired to a rail. Both devices conduct with no voltage across them, and no device is off between the rails. Their leakage is therefore at the floor of what the operating point resolves, 0.0000551 pW at tt and 0.0000338 pW at ss, against 58.1 pW (typical) and 14.3 pW (slow) in the kit's Liberty for sg13g2_tiehi. The fillers hold no device and carry only the frame layers of the row, so that any gap of whole sites closes the rails, NWell, pSD and ThickGateOx. The buffer and tie figures were read from their datasheets, written by `make` on the commit that added the cells, and `signoff run signoff/nelo.toml` on that commit held them equal to a fresh build in check rebuilt.
+Each tie cell drives its output through one device whose gate the other device holds (a PMOS held on by an NMOS in nelo_tiehi, and the mirror in nelo_tielo), so no gate of a block is wired to a rail. Both devices conduct with no voltage across them, and no device is off between the rails. Their leakage is therefore at the floor of what the operating point resolves, 0.0000551 pW at tt and 0.0000338 pW at ss, against 58.1 pW (typical) and 14.3 pW (slow) in the kit's Liberty for sg13g2_tiehi. The fillers hold no device and carry only the frame layers of the row, so that any gap of whole sites closes the rails, NWell, pSD and ThickGateOx. The buffer and tie figures were read from their datasheets, written by `make` on the same commit, and `signoff run signoff/nelo.toml` on that commit held them equal to a fresh build in check rebuilt.
 
 ## 3. Row template
 
@@ -122,7 +122,7 @@ Logic cells carry no ties. NWell and ThickGateOx overhang every cell edge by 0.3
 
 ## 4. Characterisation
 
-The characteriser in `char/` runs `signoff extract` for each logic cell and simulates that netlist with the kit's cornerMOShv models, one grid point a deck, in a worker pool of one single-threaded ngspice run per core that the process may use (its affinity mask). Delay is taken from 50 % to 50 %, and slew from 20 % to 80 %, with a straight input ramp. A transient is rerun until its stop time is at least three times the output's 90 % point, because LECTOR tails reach tens of nanoseconds at large loads. The index grid and the reason for each value are given in `char/liberty.py`.
+The characteriser in `char/` runs `signoff extract` for each logic cell and simulates that netlist with the kit's cornerMOShv models, one grid point a deck, in a worker pool of one single-threaded ngspice run per core that the process may use (its affinity mask). Delay is taken from 50 % to 50 %, and slew from 20 % to 80 %, with a straight input ramp. A transient is rerun until its stop time is at least three times the output's 90 % point, because LECTOR tails reach tens of nanoseconds at large loads, and until its time step is at most a twentieth of the output's 20 % to 80 % time, because a latch output switches in tens of picoseconds on an input ramp of nanoseconds. A rerun for the step takes half that ceiling. The index grid and the reason for each value are given in `char/liberty.py`.
 
 | Item | Method |
 |---|---|
@@ -149,13 +149,13 @@ The latches are characterised by `char/sequential.py` on a smaller grid, because
 | Search | secant with Illinois halving inside a bracket that reaches negative offsets, bisection where the margin saturates, to 5 ps within 20 runs; a bracket without a sign change, a failed run or an undecided search fails |
 | Leakage | every static state (D, GATE, stored Q); the state is solved with Q_INT and QN_INT held by sources, then released with every inner net set by `.nodeset`, and the run fails unless Q_INT, QN_INT and Q sit within 10 % of VDD of the state |
 
-The storage check is not a formality. Nodesets taken from the end of a writing transient left nelo_dlhq_lc_1 in the other state at -40 C and at 85 C with a clean log, which the check refused (Section 3 of `doc/design_review.rst`, N3).
+At the greatest slew and least load of the latch grid (3 ns and 0.002 pF) Q switches in about 40 ps, driven by the inner stages rather than by the slow input. `tests/test_latch_fine_step.py` runs that point of nelo_dlhq_1 again at a fixed 1 ps step, with ngspice's own measurements, for D to Q and GATE to Q and both edges at tt and ss, and holds delay and transition of both committed Liberty sets within 5 % or 2 ps. The storage check is not a formality. Nodesets taken from the end of a writing transient left nelo_dlhq_lc_1 in the other state at -40 C and at 85 C with a clean log, which the check refused (Section 3 of `doc/design_review.rst`, N3).
 
-A LECTOR output hands the next stage an edge with a long tail, not the straight ramp of that stage's tables. The two-stage bench `views/twostage.py` drives a nelo_inv_1 from each LECTOR cell and its twin at fo4, at the LECTOR cell's max_capacitance and at 0.12 pF, and compares the Liberty stage delay with ngspice at tt and ss. Within max_capacitance the stage after a rising Y-LCT output is up to 8.5 % long in Liberty and the stage after a falling one up to 6.3 % short, so the datasheets of nelo_inv_lc_1 and nelo_nand2_lc_1 state a derate of -3.4 % and -2.8 % on the stage after a rising output and +4 % and +2 % after a falling one. The Iso-LCT cells drive like plain cells, and nelo_nand2_lci_1 gets +1 % after either edge. A derate was chosen over a library input waveform because one waveform serves every input pin, while plain and LECTOR outputs, which both drive the same pins, err in opposite directions. The derate holds for fanout gates that drive about four inputs. With open fanout outputs and at 0.12 pF the error stays larger, after a plain output the stage is up to 9.9 % long in Liberty, and after a rising nelo_nand2_lc_1 output at ss the errors spread over 11 % (from -2.6 % at fo4 to +8.4 % at its max_capacitance), so two of its cases stay 0.3 % and 0.4 % over 5 % after the derate. These cases are rows of `signoff/pending`. Every case within max_capacitance that stays over 5 % after the derate is listed in the bench by corner, driver, pin, load and edge, and the bench fails on a case over 5 % that is not listed and on a listed case that passes.
+A LECTOR output hands the next stage an edge with a long tail, not the straight ramp of that stage's tables. The two-stage bench `views/twostage.py` drives a nelo_inv_1 from each LECTOR cell and its twin at fo4, at the LECTOR cell's max_capacitance and at 0.12 pF, and compares the Liberty stage delay with ngspice at tt and ss. Within max_capacitance the stage after a rising Y-LCT output is up to 8.5 % long in Liberty and the stage after a falling one up to 6.3 % short, so the datasheets of nelo_inv_lc_1 and nelo_nand2_lc_1 state a derate of -3.4 % and -2.8 % on the stage after a rising output and +4 % and +2 % after a falling one. The Iso-LCT cells drive like plain cells, and nelo_nand2_lci_1 gets +1 % after either edge. A derate was chosen over a library input waveform because one waveform serves every input pin, while plain and LECTOR outputs, which both drive the same pins, err in opposite directions. The derate holds for fanout gates that drive about four inputs. With open fanout outputs and at 0.12 pF the error stays larger, after a plain output the stage is up to 9.9 % long in Liberty, and after a rising nelo_nand2_lc_1 output at ss the errors spread over 11 % (from -2.6 % at fo4 to +8.4 % at its max_capacitance), so two of its cases stay 0.3 % over 5 % after the derate. These cases are rows of `signoff/pending`. Every case within max_capacitance that stays over 5 % after the derate is listed in the bench by corner, driver, pin, load and edge, and the bench fails on a case over 5 % that is not listed and on a listed case that passes.
 
 The leakage of the LECTOR cells over temperature is run by `char/temperature.py` (`make temperature`) on the netlists of `signoff extract`. Each LECTOR cell and its twin are run at process tt and 3.3 V at -40, 0, 25, 55, 85, 105 and 125 C, one input state and temperature a deck, with the characteriser's own leakage run and its rules, so at 25 C the figures equal the tt Liberty. The ratio of the mean leakage of a Y-LCT cell over its twin rises with temperature and crosses 1 at 92 C for nelo_inv_lc_1 and at 109 C for nelo_nand2_lc_1, and the Iso-LCT cells leak more than their twins over the whole range. At 125 C the state A = 1 of the inverter and A = B = 1 of the NAND2 leak most above the twin. The datasheet of each LECTOR cell lists its sweep, and Section 5 gives it. At tt and -40 C the cells draw a few fA, far below ngspice's default abstol, and a test holds the operating point of the LECTOR inverter there against a gear transient run out to 20 ms, within 2 %.
 
-`make char report` writes `build/char/characterisation.md` with the CPU time of each cell and corner, an estimate for the whole library and the two-stage results, and `doc/characterisation.md` holds a copy from a run pinned to four cores (`taskset -c 0-3`), the basis on which CI is measured. In that run the central cells took 302 s of wall time for 1188 runs, and the two latches 73 % of the CPU time. A constraint search took 11.9 runs on average, because the capture margin saturates at the rails. With the 3 x 3 latch arcs, 2 x 2 constraints and those measured searches the characterisation report estimates 18.9 minutes on four cores for the library, within the 22 minute share of extraction and characterisation.
+`make char report` writes `build/char/characterisation.md` with the CPU time of each cell and corner, an estimate for the whole library and the two-stage results, and `doc/characterisation.md` holds a copy from a run pinned to four cores (`taskset -c 0-3`), the basis on which CI is measured. In that run, on the commit that made the arc step follow the output edge, the central cells took 660 s of wall time for 1188 jobs, and the two latches 65 % of the CPU time. 436 of the 1044 arc grid points were run a second time for their step. A constraint search took 11.9 runs on average, because the capture margin saturates at the rails. With the 3 x 3 latch arcs, 2 x 2 constraints and those measured searches the characterisation report estimates 37.8 minutes on four cores for the library, over the 22 minute share of extraction and characterisation, which is a row of `signoff/pending`. On eight workers the central cells took 339 s with the present step rule and 257 s with the step set by the input ramp alone.
 
 ## 5. Sizing study
 

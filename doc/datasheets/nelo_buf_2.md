@@ -48,8 +48,8 @@ Delay and output slew are taken at the reference point of the tables, an input s
 
 | Arc | Output edge | Delay tt (ps) | Delay ss (ps) | Output slew tt (ps) | Output slew ss (ps) |
 |---|---|---|---|---|---|
-| A to X | rise | 198 | 280 | 83.0 | 125 |
-| A to X | fall | 231 | 304 | 74.7 | 105 |
+| A to X | rise | 197 | 280 | 82.0 | 125 |
+| A to X | fall | 231 | 304 | 73.4 | 105 |
 
 ## 6. Leakage
 
@@ -67,8 +67,8 @@ sg13g2_buf_2 runs at 1.2 V, so its figures are taken at its own corners, typical
 
 | Figure | nelo_buf_2 tt | sg13g2_buf_2 typical | nelo_buf_2 ss | sg13g2_buf_2 slow |
 |---|---|---|---|---|
-| Delay A to X, output rise (ps) | 198 | 178 | 280 | 251 |
-| Output slew A to X, output rise (ps) | 83.0 | 61.2 | 125 | 89.5 |
+| Delay A to X, output rise (ps) | 197 | 178 | 280 | 251 |
+| Output slew A to X, output rise (ps) | 82.0 | 61.2 | 125 | 89.5 |
 | Delay A to X, output fall (ps) | 231 | 177 | 304 | 250 |
-| Output slew A to X, output fall (ps) | 74.7 | 52.8 | 105 | 78.4 |
+| Output slew A to X, output fall (ps) | 73.4 | 52.8 | 105 | 78.4 |
 | Mean leakage (pW) | 1.44 | 182 | 178 | 882 |

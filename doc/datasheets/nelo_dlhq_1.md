@@ -50,10 +50,10 @@ Delay and output slew are taken at the reference point of the tables, an input s
 
 | Arc | Output edge | Delay tt (ps) | Delay ss (ps) | Output slew tt (ps) | Output slew ss (ps) |
 |---|---|---|---|---|---|
-| D to Q | rise | 418 | 631 | 150 | 235 |
-| D to Q | fall | 415 | 591 | 125 | 185 |
-| GATE to Q | rise | 400 | 612 | 150 | 235 |
-| GATE to Q | fall | 320 | 484 | 125 | 185 |
+| D to Q | rise | 417 | 630 | 150 | 235 |
+| D to Q | fall | 414 | 590 | 124 | 184 |
+| GATE to Q | rise | 399 | 611 | 150 | 235 |
+| GATE to Q | fall | 320 | 484 | 124 | 184 |
 
 Setup and hold of D are taken against the falling edge of GATE, for a rising and a falling D, and the least pulse is the shortest high pulse of GATE. Each is listed with both pins at the least slew of the grid (0.03 ns) and at the greatest (3 ns), in ps. A negative hold allows D to change before GATE falls.
 
@@ -90,14 +90,14 @@ sg13g2_dlhq_1 runs at 1.2 V, so its figures are taken at its own corners, typica
 
 | Figure | nelo_dlhq_1 tt | sg13g2_dlhq_1 typical | nelo_dlhq_1 ss | sg13g2_dlhq_1 slow |
 |---|---|---|---|---|
-| Delay D to Q, output rise (ps) | 418 | 313 | 631 | 468 |
+| Delay D to Q, output rise (ps) | 417 | 313 | 630 | 468 |
 | Output slew D to Q, output rise (ps) | 150 | 89.9 | 235 | 139 |
-| Delay D to Q, output fall (ps) | 415 | 282 | 591 | 426 |
-| Output slew D to Q, output fall (ps) | 125 | 69.0 | 185 | 113 |
-| Delay GATE to Q, output rise (ps) | 400 | 289 | 612 | 429 |
+| Delay D to Q, output fall (ps) | 414 | 282 | 590 | 426 |
+| Output slew D to Q, output fall (ps) | 124 | 69.0 | 184 | 113 |
+| Delay GATE to Q, output rise (ps) | 399 | 289 | 611 | 429 |
 | Output slew GATE to Q, output rise (ps) | 150 | 89.8 | 235 | 139 |
 | Delay GATE to Q, output fall (ps) | 320 | 290 | 484 | 439 |
-| Output slew GATE to Q, output fall (ps) | 125 | 69.0 | 185 | 113 |
+| Output slew GATE to Q, output fall (ps) | 124 | 69.0 | 184 | 113 |
 | Setup, D rise, slews 0.03 ns (ps) | 118 | 105 | 179 | 162 |
 | Setup, D rise, slews 3 ns (ps) | 617 | 325 | 842 | 534 |
 | Setup, D fall, slews 0.03 ns (ps) | 185 | 46.2 | 283 | 75.6 |

@@ -94,7 +94,7 @@ The mean leakage and the delays at the reference point are set beside those of t
 | Mean of nelo_dlhq_lc_1 (pW) | 2.09 | 631 |
 | Mean of nelo_dlhq_1 (pW) | 3.36 | 425 |
 | Leakage ratio | 0.622 | 1.49 |
-| Delay ratio D to Q, output rise | 2.52 | 2.68 |
+| Delay ratio D to Q, output rise | 2.53 | 2.68 |
 | Delay ratio D to Q, output fall | 2.55 | 2.86 |
 | Delay ratio GATE to Q, output rise | 2.30 | 2.47 |
 | Delay ratio GATE to Q, output fall | 2.48 | 2.73 |

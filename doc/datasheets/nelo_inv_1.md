@@ -48,8 +48,8 @@ Delay and output slew are taken at the reference point of the tables, an input s
 
 | Arc | Output edge | Delay tt (ps) | Delay ss (ps) | Output slew tt (ps) | Output slew ss (ps) |
 |---|---|---|---|---|---|
-| A to Y | rise | 209 | 268 | 172 | 240 |
-| A to Y | fall | 170 | 231 | 159 | 195 |
+| A to Y | rise | 209 | 268 | 172 | 239 |
+| A to Y | fall | 170 | 231 | 158 | 195 |
 
 ## 6. Leakage
 
@@ -68,7 +68,7 @@ sg13g2_inv_1 runs at 1.2 V, so its figures are taken at its own corners, typical
 | Figure | nelo_inv_1 tt | sg13g2_inv_1 typical | nelo_inv_1 ss | sg13g2_inv_1 slow |
 |---|---|---|---|---|
 | Delay A to Y, output rise (ps) | 209 | 181 | 268 | 245 |
-| Output slew A to Y, output rise (ps) | 172 | 144 | 240 | 185 |
+| Output slew A to Y, output rise (ps) | 172 | 144 | 239 | 185 |
 | Delay A to Y, output fall (ps) | 170 | 173 | 231 | 236 |
-| Output slew A to Y, output fall (ps) | 159 | 125 | 195 | 165 |
+| Output slew A to Y, output fall (ps) | 158 | 125 | 195 | 165 |
 | Mean leakage (pW) | 0.484 | 63.0 | 59.5 | 307 |

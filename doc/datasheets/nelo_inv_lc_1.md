@@ -50,14 +50,14 @@ Delay and output slew are taken at the reference point of the tables, an input s
 | Arc | Output edge | Delay tt (ps) | Delay ss (ps) | Output slew tt (ps) | Output slew ss (ps) |
 |---|---|---|---|---|---|
 | A to Y | rise | 379 | 553 | 975 | 1284 |
-| A to Y | fall | 244 | 376 | 317 | 546 |
+| A to Y | fall | 243 | 376 | 316 | 546 |
 
 A LECTOR output ends each edge in a slow tail, so the cell it drives does not see the straight input ramp of its own Liberty tables. The two-stage bench of views/twostage.py sets this cell before a nelo_inv_1 and compares that stage's Liberty delay with ngspice, with loads up to the max_capacitance of this cell and fanout gates that each drive about four inputs. A stage driven by this cell's output must be derated by +4 % after a falling edge and -3.4 % after a rising edge. The worst errors of Liberty against ngspice are listed below in percent, before and after that derate. Fanout gates with open outputs make the error larger, as the characterisation report states.
 
 | Corner | Output edge | Error (%) | Derated (%) |
 |---|---|---|---|
 | tt | fall | -6.3 | -2.5 |
-| tt | rise | +5.5 | +1.9 |
+| tt | rise | +5.6 | +2.0 |
 | ss | fall | -5.7 | -2.0 |
 | ss | rise | +8.5 | -4.9 |
 
@@ -112,6 +112,6 @@ sg13g2_inv_1 runs at 1.2 V, so its figures are taken at its own corners, typical
 |---|---|---|---|---|
 | Delay A to Y, output rise (ps) | 379 | 181 | 553 | 245 |
 | Output slew A to Y, output rise (ps) | 975 | 144 | 1284 | 185 |
-| Delay A to Y, output fall (ps) | 244 | 173 | 376 | 236 |
-| Output slew A to Y, output fall (ps) | 317 | 125 | 546 | 165 |
+| Delay A to Y, output fall (ps) | 243 | 173 | 376 | 236 |
+| Output slew A to Y, output fall (ps) | 316 | 125 | 546 | 165 |
 | Mean leakage (pW) | 0.289 | 63.0 | 106 | 307 |

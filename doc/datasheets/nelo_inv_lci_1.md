@@ -50,14 +50,14 @@ Delay and output slew are taken at the reference point of the tables, an input s
 | Arc | Output edge | Delay tt (ps) | Delay ss (ps) | Output slew tt (ps) | Output slew ss (ps) |
 |---|---|---|---|---|---|
 | A to Y | rise | 190 | 266 | 382 | 470 |
-| A to Y | fall | 163 | 248 | 159 | 247 |
+| A to Y | fall | 163 | 248 | 158 | 246 |
 
 A LECTOR output ends each edge in a slow tail, so the cell it drives does not see the straight input ramp of its own Liberty tables. The two-stage bench of views/twostage.py sets this cell before a nelo_inv_1 and compares that stage's Liberty delay with ngspice, with loads up to the max_capacitance of this cell and fanout gates that each drive about four inputs. A stage driven by this cell's output must be derated by +0 % after a falling edge and +0 % after a rising edge. The worst errors of Liberty against ngspice are listed below in percent, before and after that derate. Fanout gates with open outputs make the error larger, as the characterisation report states.
 
 | Corner | Output edge | Error (%) | Derated (%) |
 |---|---|---|---|
-| tt | fall | +4.1 | +4.1 |
-| tt | rise | -1.0 | -1.0 |
+| tt | fall | +4.0 | +4.0 |
+| tt | rise | -0.9 | -0.9 |
 | ss | fall | +1.9 | +1.9 |
 | ss | rise | -4.0 | -4.0 |
 
@@ -113,5 +113,5 @@ sg13g2_inv_1 runs at 1.2 V, so its figures are taken at its own corners, typical
 | Delay A to Y, output rise (ps) | 190 | 181 | 266 | 245 |
 | Output slew A to Y, output rise (ps) | 382 | 144 | 470 | 185 |
 | Delay A to Y, output fall (ps) | 163 | 173 | 248 | 236 |
-| Output slew A to Y, output fall (ps) | 159 | 125 | 247 | 165 |
+| Output slew A to Y, output fall (ps) | 158 | 125 | 246 | 165 |
 | Mean leakage (pW) | 0.997 | 63.0 | 363 | 307 |

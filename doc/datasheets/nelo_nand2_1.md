@@ -26,7 +26,7 @@ Input capacitance is the Liberty `capacitance` of each pin, in fF. The supply pi
 
 | Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) |
 |---|---|---|---|
-| A | input | 5.88 | 5.63 |
+| A | input | 5.88 | 5.64 |
 | B | input | 5.75 | 5.50 |
 | Y | output |  |  |
 
@@ -52,10 +52,10 @@ Delay and output slew are taken at the reference point of the tables, an input s
 
 | Arc | Output edge | Delay tt (ps) | Delay ss (ps) | Output slew tt (ps) | Output slew ss (ps) |
 |---|---|---|---|---|---|
-| A to Y | rise | 216 | 277 | 174 | 243 |
+| A to Y | rise | 216 | 277 | 173 | 243 |
 | A to Y | fall | 179 | 255 | 177 | 237 |
-| B to Y | rise | 229 | 294 | 185 | 262 |
-| B to Y | fall | 159 | 239 | 169 | 234 |
+| B to Y | rise | 229 | 294 | 184 | 261 |
+| B to Y | fall | 159 | 239 | 169 | 233 |
 
 ## 6. Leakage
 
@@ -76,11 +76,11 @@ sg13g2_nand2_1 runs at 1.2 V, so its figures are taken at its own corners, typic
 | Figure | nelo_nand2_1 tt | sg13g2_nand2_1 typical | nelo_nand2_1 ss | sg13g2_nand2_1 slow |
 |---|---|---|---|---|
 | Delay A to Y, output rise (ps) | 216 | 184 | 277 | 249 |
-| Output slew A to Y, output rise (ps) | 174 | 146 | 243 | 188 |
+| Output slew A to Y, output rise (ps) | 173 | 146 | 243 | 188 |
 | Delay A to Y, output fall (ps) | 179 | 221 | 255 | 307 |
 | Output slew A to Y, output fall (ps) | 177 | 173 | 237 | 242 |
 | Delay B to Y, output rise (ps) | 229 | 192 | 294 | 259 |
-| Output slew B to Y, output rise (ps) | 185 | 149 | 262 | 192 |
+| Output slew B to Y, output rise (ps) | 184 | 149 | 261 | 192 |
 | Delay B to Y, output fall (ps) | 159 | 215 | 239 | 307 |
-| Output slew B to Y, output fall (ps) | 169 | 157 | 234 | 228 |
+| Output slew B to Y, output fall (ps) | 169 | 157 | 233 | 228 |
 | Mean leakage (pW) | 0.535 | 81.2 | 63.1 | 316 |

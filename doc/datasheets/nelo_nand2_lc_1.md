@@ -54,7 +54,7 @@ Delay and output slew are taken at the reference point of the tables, an input s
 | Arc | Output edge | Delay tt (ps) | Delay ss (ps) | Output slew tt (ps) | Output slew ss (ps) |
 |---|---|---|---|---|---|
 | A to Y | rise | 403 | 593 | 1050 | 1383 |
-| A to Y | fall | 249 | 399 | 297 | 509 |
+| A to Y | fall | 249 | 399 | 296 | 509 |
 | B to Y | rise | 428 | 628 | 1069 | 1395 |
 | B to Y | fall | 232 | 386 | 291 | 507 |
 
@@ -63,9 +63,9 @@ A LECTOR output ends each edge in a slow tail, so the cell it drives does not se
 | Corner | Output edge | Error (%) | Derated (%) |
 |---|---|---|---|
 | tt | fall | -5.3 | -3.4 |
-| tt | rise | +5.1 | +2.1 |
+| tt | rise | +5.1 | +2.2 |
 | ss | fall | -3.3 | -1.4 |
-| ss | rise | +8.4 | -5.4 |
+| ss | rise | +8.4 | +5.3 |
 
 ## 6. Leakage
 
@@ -121,7 +121,7 @@ sg13g2_nand2_1 runs at 1.2 V, so its figures are taken at its own corners, typic
 | Delay A to Y, output rise (ps) | 403 | 184 | 593 | 249 |
 | Output slew A to Y, output rise (ps) | 1050 | 146 | 1383 | 188 |
 | Delay A to Y, output fall (ps) | 249 | 221 | 399 | 307 |
-| Output slew A to Y, output fall (ps) | 297 | 173 | 509 | 242 |
+| Output slew A to Y, output fall (ps) | 296 | 173 | 509 | 242 |
 | Delay B to Y, output rise (ps) | 428 | 192 | 628 | 259 |
 | Output slew B to Y, output rise (ps) | 1069 | 149 | 1395 | 192 |
 | Delay B to Y, output fall (ps) | 232 | 215 | 386 | 307 |

@@ -54,7 +54,7 @@ Delay and output slew are taken at the reference point of the tables, an input s
 | Arc | Output edge | Delay tt (ps) | Delay ss (ps) | Output slew tt (ps) | Output slew ss (ps) |
 |---|---|---|---|---|---|
 | A to Y | rise | 193 | 274 | 416 | 509 |
-| A to Y | fall | 174 | 276 | 163 | 251 |
+| A to Y | fall | 174 | 276 | 163 | 250 |
 | B to Y | rise | 212 | 296 | 437 | 531 |
 | B to Y | fall | 159 | 265 | 157 | 247 |
 
@@ -62,10 +62,10 @@ A LECTOR output ends each edge in a slow tail, so the cell it drives does not se
 
 | Corner | Output edge | Error (%) | Derated (%) |
 |---|---|---|---|
-| tt | fall | +3.1 | +4.2 |
-| tt | rise | -1.7 | -0.8 |
+| tt | fall | +3.1 | +4.1 |
+| tt | rise | -1.7 | -0.7 |
 | ss | fall | +2.8 | +3.9 |
-| ss | rise | -5.0 | -4.1 |
+| ss | rise | -5.0 | -4.0 |
 
 ## 6. Leakage
 
@@ -121,7 +121,7 @@ sg13g2_nand2_1 runs at 1.2 V, so its figures are taken at its own corners, typic
 | Delay A to Y, output rise (ps) | 193 | 184 | 274 | 249 |
 | Output slew A to Y, output rise (ps) | 416 | 146 | 509 | 188 |
 | Delay A to Y, output fall (ps) | 174 | 221 | 276 | 307 |
-| Output slew A to Y, output fall (ps) | 163 | 173 | 251 | 242 |
+| Output slew A to Y, output fall (ps) | 163 | 173 | 250 | 242 |
 | Delay B to Y, output rise (ps) | 212 | 192 | 296 | 259 |
 | Output slew B to Y, output rise (ps) | 437 | 149 | 531 | 192 |
 | Delay B to Y, output fall (ps) | 159 | 215 | 265 | 307 |
