@@ -406,7 +406,8 @@ had no part in them. The findings are listed in the table below.
        CI on a clean clone took 686 s on four cores and 1123 s on two,
        with the library stage (commit ecca946) 832 s on four cores, with
        the levels bench and the held latch states (commit 5156f2e) 1688 s,
-       and with the arc step that follows the output edge CI_TIME
+       and with the arc step that follows the output edge (commit 52d616e)
+       1817 s, of which the central characterisation took 668 s
 
 5. Review of the sequential and clocking cells
 ==============================================

@@ -222,7 +222,7 @@ The levels bench reads every output of every cell with logic, unloaded, in every
 
 One level is held to a hand estimate in `tests/test_levels.py`. nelo_inv_1 with A low at ss and 125 C sits 0.0326 uV below VDD, which is the off current of its NMOS (7.24 pA, with the output clamped at VDD) through the on-resistance of its PMOS (4.51 kOhm, from a 1 mV step of that clamp).
 
-The library stage runs the same checks, benches and fault on all fifteen cells against the specification's limits, and routed on the block nelo_ctrl. Its levels deck adds the buffer and the tie cells. The tie cells have logic but no arcs, so logic holds each output at its rail at tt and ss and arcs has nothing to simulate there, and the fillers, like the tap, have neither. The arcs check does not simulate the leakage of the tie cells, so `tests/test_char_sim.py` holds it to a hand estimate of zero (below 1 fW at tt and ss). The central stage compares its own Liberty set, `lib/central/`, in check rebuilt, and the library stage compares `lib/`, which holds every cell. On the commit that added the levels bench and the latch pair, `signoff run signoff/central.toml` and `signoff run signoff/nelo.toml` each passed every check, with goals not applicable, and ended SIGNOFF PASS. The library stage gave the levels of the central stage to three digits, because the buffer and the tie cells sit closer to their rails than nelo_nand2_1 (at most 0.094 uV at 125 C). `bash .ci/run` on a clean clone of commit 5156f2e, with an empty HOME and pinned to four cores (`taskset -c 0-3`), took 1688 s and printed SIGNOFF PASS for both stages. Its longest parts were the characterisation of the central cells (550 s, against 302 s in the run of the characterisation report), the unit tests (396 s) and the two sign-off runs (about four minutes each). The clone had no lock folder beside it, so its runs found nothing to compare in check lock, which passed in the runs of the working tree. Every item not met yet, and every cell, block, study and fault of the library not built yet, is a row of `signoff/pending`, which CI prints. The files `signoff/*.limits.toml` are the specification's limits and are kept unchanged.
+The library stage runs the same checks, benches and fault on all fifteen cells against the specification's limits, and routed on the block nelo_ctrl. Its levels deck adds the buffer and the tie cells. The tie cells have logic but no arcs, so logic holds each output at its rail at tt and ss and arcs has nothing to simulate there, and the fillers, like the tap, have neither. The arcs check does not simulate the leakage of the tie cells, so `tests/test_char_sim.py` holds it to a hand estimate of zero (below 1 fW at tt and ss). The central stage compares its own Liberty set, `lib/central/`, in check rebuilt, and the library stage compares `lib/`, which holds every cell. On the commit that added the levels bench and the latch pair, `signoff run signoff/central.toml` and `signoff run signoff/nelo.toml` each passed every check, with goals not applicable, and ended SIGNOFF PASS. The library stage gave the levels of the central stage to three digits, because the buffer and the tie cells sit closer to their rails than nelo_nand2_1 (at most 0.094 uV at 125 C). `bash .ci/run` on a clean clone of commit 52d616e, with an empty HOME and pinned to four cores (`taskset -c 0-3`), took 1817 s and printed SIGNOFF PASS for both stages. Its longest parts were the characterisation of the central cells (668 s, against 660 s in the run of the characterisation report), the unit tests (434 s) and the two sign-off runs (about four minutes each). The clone had no lock folder beside it, so its runs found nothing to compare in check lock, which passed in the runs of the working tree. Every item not met yet, and every cell, block, study and fault of the library not built yet, is a row of `signoff/pending`, which CI prints. The files `signoff/*.limits.toml` are the specification's limits and are kept unchanged.
 
 ## 7. Blocks
 
