@@ -498,3 +498,9 @@ below, each with the test or run that covers it.
        the arc step followed the input ramp alone.
      - The step follows the output edge too. ``tests/test_latch_fine_step.py``
        holds eight latch arcs at 1 ps.
+   * - D2
+     - Datasheets and README bounded the two-stage derate up to
+       max_capacitance, but only fo4 and max_capacitance were run, and
+       lighter loads err beyond 5 % after it.
+     - The words name the two loads, and ``tests/test_datasheet.py`` reads
+       them.

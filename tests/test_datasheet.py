@@ -385,7 +385,9 @@ def test_stage_worst_in_both_orders(tree):
 
 def test_stage_derate_is_on_the_page(tree):
     page = pages(tree)["nelo_inv_lc_1"]
-    assert "derated by +5 % after a falling edge and -4 % after a rising edge" in page
+    assert "is derated by +5 % after a falling edge and -4 % after a rising edge" in page
+    assert "at two loads, four nelo_inv_1 inputs and this cell's max_capacitance" in page
+    assert "so the derate is no bound there" in page
     assert "| tt | fall | -9.0 | -4.4 |" in page
 
 
@@ -806,7 +808,7 @@ def test_lector_latch_against_its_twin(latch_tree):
     assert "| Delay ratio D to Q, output rise | 2.00 | 2.00 |" in page
     assert "| Delay ratio GATE to Q, output fall | 2.00 | 2.00 |" in page
     assert "covers combinational drivers only" in page
-    assert "must be derated" not in page
+    assert "is derated by" not in page
     assert "## 7. Leakage over temperature" in page
     assert "The mean leakage over the static states of nelo_dlhq_lc_1" in page
     assert "| nelo_dlhq_lc_1 (pW) | nelo_dlhq_1 (pW) |" in page

@@ -151,7 +151,7 @@ The latches are characterised by `char/sequential.py` on a smaller grid, because
 
 At the greatest slew and least load of the latch grid (3 ns and 0.002 pF) Q switches in about 40 ps, driven by the inner stages rather than by the slow input. `tests/test_latch_fine_step.py` runs that point of nelo_dlhq_1 again at a fixed 1 ps step, with ngspice's own measurements, for D to Q and GATE to Q and both edges at tt and ss, and holds delay and transition of both committed Liberty sets within 5 % or 2 ps. The storage check is not a formality. Nodesets taken from the end of a writing transient left nelo_dlhq_lc_1 in the other state at -40 C and at 85 C with a clean log, which the check refused (Section 3 of `doc/design_review.rst`, N3).
 
-A LECTOR output hands the next stage an edge with a long tail, not the straight ramp of that stage's tables. The two-stage bench `views/twostage.py` drives a nelo_inv_1 from each LECTOR cell and its twin at fo4, at the LECTOR cell's max_capacitance and at 0.12 pF, and compares the Liberty stage delay with ngspice at tt and ss. Within max_capacitance the stage after a rising Y-LCT output is up to 8.5 % long in Liberty and the stage after a falling one up to 6.3 % short, so the datasheets of nelo_inv_lc_1 and nelo_nand2_lc_1 state a derate of -3.4 % and -2.8 % on the stage after a rising output and +4 % and +2 % after a falling one. The Iso-LCT cells drive like plain cells, and nelo_nand2_lci_1 gets +1 % after either edge. A derate was chosen over a library input waveform because one waveform serves every input pin, while plain and LECTOR outputs, which both drive the same pins, err in opposite directions. The derate holds for fanout gates that drive about four inputs. With open fanout outputs and at 0.12 pF the error stays larger, after a plain output the stage is up to 9.9 % long in Liberty, and after a rising nelo_nand2_lc_1 output at ss the errors spread over 11 % (from -2.6 % at fo4 to +8.4 % at its max_capacitance), so two of its cases stay 0.3 % over 5 % after the derate. These cases are rows of `signoff/pending`. Every case within max_capacitance that stays over 5 % after the derate is listed in the bench by corner, driver, pin, load and edge, and the bench fails on a case over 5 % that is not listed and on a listed case that passes.
+A LECTOR output hands the next stage an edge with a long tail, not the straight ramp of that stage's tables. The two-stage bench `views/twostage.py` drives a nelo_inv_1 from each LECTOR cell and its twin at fo4, at the LECTOR cell's max_capacitance and at 0.12 pF, and compares the Liberty stage delay with ngspice at tt and ss. At fo4 and at max_capacitance the stage after a rising Y-LCT output is up to 8.5 % long in Liberty and the stage after a falling one up to 6.3 % short, so the datasheets of nelo_inv_lc_1 and nelo_nand2_lc_1 state a derate of -3.4 % and -2.8 % on the stage after a rising output and +4 % and +2 % after a falling one. The Iso-LCT cells drive like plain cells, and nelo_nand2_lci_1 gets +1 % after either edge. A derate was chosen over a library input waveform because one waveform serves every input pin, while plain and LECTOR outputs, which both drive the same pins, err in opposite directions. The derate was fitted at those two loads, with fanout gates that drive about four inputs, and at lighter loads the error after it has been seen beyond 5 %. With open fanout outputs and at 0.12 pF the error stays larger, after a plain output the stage is up to 9.9 % long in Liberty, and after a rising nelo_nand2_lc_1 output at ss the errors spread over 11 % (from -2.6 % at fo4 to +8.4 % at its max_capacitance), so two of its cases stay 0.3 % over 5 % after the derate. These cases are rows of `signoff/pending`. Every case within max_capacitance that stays over 5 % after the derate is listed in the bench by corner, driver, pin, load and edge, and the bench fails on a case over 5 % that is not listed and on a listed case that passes.
 
 The leakage of the LECTOR cells over temperature is run by `char/temperature.py` (`make temperature`) on the netlists of `signoff extract`. Each LECTOR cell and its twin are run at process tt and 3.3 V at -40, 0, 25, 55, 85, 105 and 125 C, one input state and temperature a deck, with the characteriser's own leakage run and its rules, so at 25 C the figures equal the tt Liberty. The ratio of the mean leakage of a Y-LCT cell over its twin rises with temperature and crosses 1 at 92 C for nelo_inv_lc_1 and at 109 C for nelo_nand2_lc_1, and the Iso-LCT cells leak more than their twins over the whole range. At 125 C the state A = 1 of the inverter and A = B = 1 of the NAND2 leak most above the twin. The datasheet of each LECTOR cell lists its sweep, and Section 5 gives it. At tt and -40 C the cells draw a few fA, far below ngspice's default abstol, and a test holds the operating point of the LECTOR inverter there against a gear transient run out to 20 ms, within 2 %.
 

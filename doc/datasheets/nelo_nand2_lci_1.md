@@ -58,7 +58,7 @@ Delay and output slew are taken at the reference point of the tables, an input s
 | B to Y | rise | 212 | 296 | 437 | 531 |
 | B to Y | fall | 159 | 265 | 157 | 247 |
 
-A LECTOR output ends each edge in a slow tail, so the cell it drives does not see the straight input ramp of its own Liberty tables. The two-stage bench of views/twostage.py sets this cell before a nelo_inv_1 and compares that stage's Liberty delay with ngspice, with loads up to the max_capacitance of this cell and fanout gates that each drive about four inputs. A stage driven by this cell's output must be derated by +1 % after a falling edge and +1 % after a rising edge. The worst errors of Liberty against ngspice are listed below in percent, before and after that derate. Fanout gates with open outputs make the error larger, as the characterisation report states.
+A LECTOR output ends each edge in a slow tail, so the cell it drives does not see the straight input ramp of its own Liberty tables. The two-stage bench of views/twostage.py sets this cell before a nelo_inv_1 and compares that stage's Liberty delay with ngspice, at two loads, four nelo_inv_1 inputs and this cell's max_capacitance, and fanout gates that each drive about four inputs. A stage driven by this cell's output is derated by +1 % after a falling edge and +1 % after a rising edge. The worst errors at those two loads of Liberty against ngspice are listed below in percent, before and after that derate. At other loads, light ones and those made mostly of wire in particular, the error after the derate has been seen beyond 5 % in either direction, so the derate is no bound there. Fanout gates with open outputs make the error larger, as the characterisation report states.
 
 | Corner | Output edge | Error (%) | Derated (%) |
 |---|---|---|---|
